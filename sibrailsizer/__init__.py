@@ -1,0 +1,1 @@
+"""sibrailsizer: sizing and views of the sib_ldo regulator."""

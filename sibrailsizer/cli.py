@@ -1,0 +1,34 @@
+"""Command line: python -m sibrailsizer build DESIGN [--out build]."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design as design_module
+from . import layout, lef, netlist
+
+
+def build(source: str, out: Path) -> None:
+    design = design_module.load(source)
+    for folder in ("cells", "gds", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    (out / "cells" / f"{design.name}.spice").write_text(netlist.write(design, source))
+    drawn = layout.write(design, str(out / "gds" / f"{design.name}.gds"))
+    (out / "lef" / f"{design.name}.lef").write_text(lef.write(design, drawn, source))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="sibrailsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write netlist, GDS and LEF of a design")
+    command.add_argument("design")
+    command.add_argument("--out", default="build")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.design, Path(arguments.out))
+    except design_module.DesignError as error:
+        print(f"sibrailsizer: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,195 @@
+"""Typed design of sib_ldo, read from and written to designs/*.toml."""
+
+from __future__ import annotations
+
+import os
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+
+class DesignError(ValueError):
+    """A design file that can't be used, with the file and field that failed."""
+
+
+TRANSISTORS = ("nfet_01v8", "pfet_01v8")
+RESISTORS = ("res_high_po_0p35",)
+CAPACITORS = ("cap_mim_m3_1",)
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """res_high_po stripes of one width and length, in series."""
+
+    device: str
+    stripes: int
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """Equal MIM units in parallel."""
+
+    device: str
+    units: int
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """A MOS device of total width W drawn as equal fingers."""
+
+    device: str
+    width: float
+    length: float
+    fingers: int
+
+    @property
+    def finger_width(self) -> float:
+        return self.width / self.fingers
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    kit: str
+    ladder_units: int
+    ladder_tap: int
+    ladder_unit: Resistor
+    tail: Resistor
+    c_ref: Capacitor
+    pair: Transistor
+    mirror: Transistor
+    pass_device: Transistor
+    c_gate: Capacitor | None = None
+    c_c: Capacitor | None = None
+    r_z: Resistor | None = None
+    c_out: Capacitor | None = None
+    r_b: Resistor | None = None
+
+
+PARTS = {
+    "ladder_unit": Resistor,
+    "tail": Resistor,
+    "c_ref": Capacitor,
+    "pair": Transistor,
+    "mirror": Transistor,
+    "pass_device": Transistor,
+    "c_gate": Capacitor,
+    "c_c": Capacitor,
+    "r_z": Resistor,
+    "c_out": Capacitor,
+    "r_b": Resistor,
+}
+OPTIONAL = ("c_gate", "c_c", "r_z", "c_out", "r_b")
+DEVICES = {Resistor: RESISTORS, Capacitor: CAPACITORS, Transistor: TRANSISTORS}
+
+
+def kit_root(kit: str) -> Path:
+    """The kit's folder under PDK_ROOT; a kit that is not installed is an error."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not (root / "libs.tech").is_dir():
+        raise DesignError(f"kit {kit!r} is not installed under {root.parent}")
+    return root
+
+
+def _number(value, where: str, integer: bool = False) -> float | int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: expected a number, got {value!r}")
+    if integer and not isinstance(value, int):
+        raise DesignError(f"{where}: expected a whole number, got {value!r}")
+    if value <= 0:
+        raise DesignError(f"{where}: must be positive, got {value!r}")
+    return value
+
+
+def _part(kind: type, table, where: str):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table, got {table!r}")
+    names = [field.name for field in fields(kind)]
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise DesignError(f"{where}.{unknown[0]}: unknown field")
+    values = {}
+    for name in names:
+        if name not in table:
+            raise DesignError(f"{where}.{name}: missing")
+        value = table[name]
+        if name == "device":
+            if value not in DEVICES[kind]:
+                raise DesignError(f"{where}.device: unknown device {value!r}, expected one of {', '.join(DEVICES[kind])}")
+        else:
+            value = _number(value, f"{where}.{name}", integer=name in ("stripes", "units", "fingers"))
+        values[name] = value
+    return kind(**values)
+
+
+def from_dict(data: dict, source: str = "<design>") -> Design:
+    known = {"name", "kit", "ladder"} | set(PARTS)
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise DesignError(f"{source}: {unknown[0]}: unknown field")
+    for key in ("name", "kit", "ladder"):
+        if key not in data:
+            raise DesignError(f"{source}: {key}: missing")
+    if not isinstance(data["name"], str) or not data["name"]:
+        raise DesignError(f"{source}: name: expected a cell name")
+    if not isinstance(data["kit"], str):
+        raise DesignError(f"{source}: kit: expected a kit name")
+    try:
+        kit_root(data["kit"])
+    except DesignError as error:
+        raise DesignError(f"{source}: kit: {error}") from None
+
+    ladder = data["ladder"]
+    if not isinstance(ladder, dict):
+        raise DesignError(f"{source}: ladder: expected a table")
+    for key in ladder:
+        if key not in ("units", "tap"):
+            raise DesignError(f"{source}: ladder.{key}: unknown field")
+    for key in ("units", "tap"):
+        if key not in ladder:
+            raise DesignError(f"{source}: ladder.{key}: missing")
+    units = _number(ladder["units"], f"{source}: ladder.units", integer=True)
+    tap = _number(ladder["tap"], f"{source}: ladder.tap", integer=True)
+    if tap >= units:
+        raise DesignError(f"{source}: ladder.tap: {tap} must be below ladder.units ({units})")
+
+    parts = {}
+    for name, kind in PARTS.items():
+        if name not in data:
+            if name in OPTIONAL:
+                parts[name] = None
+                continue
+            raise DesignError(f"{source}: {name}: missing")
+        parts[name] = _part(kind, data[name], f"{source}: {name}")
+    return Design(name=data["name"], kit=data["kit"], ladder_units=units, ladder_tap=tap, **parts)
+
+
+def load(path: str | Path) -> Design:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    return from_dict(data, str(path))
+
+
+def dumps(design: Design) -> str:
+    lines = [f'name = "{design.name}"', f'kit = "{design.kit}"', "",
+             "[ladder]", f"units = {design.ladder_units}", f"tap = {design.ladder_tap}"]
+    for name in PARTS:
+        part = getattr(design, name)
+        if part is None:
+            continue
+        lines += ["", f"[{name}]"]
+        for field in fields(part):
+            value = getattr(part, field.name)
+            lines.append(f'{field.name} = "{value}"' if isinstance(value, str) else f"{field.name} = {value!r}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,340 @@
+"""Drawn primitives of sky130A: res_high_po stripes, MIM units, MOS fingers, taps and vias.
+
+Sizes are in um. Rules follow the kit's drawing of each device by Magic's own generator.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+GRID = 0.005
+
+
+def snap(value: float) -> float:
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    """A cell to draw boxes in um, through an optional placement."""
+
+    def __init__(self, layout: db.Layout, cell: db.Cell, trans: db.DCplxTrans | None = None):
+        self.layout = layout
+        self.cell = cell
+        self.trans = trans or db.DCplxTrans()
+        self.indexes = {}
+
+    def layer(self, name: str, table=LAYERS) -> int:
+        key = table[name]
+        if key not in self.indexes:
+            self.indexes[key] = self.layout.layer(*key)
+        return self.indexes[key]
+
+    def box(self, layer: str, left: float, bottom: float, right: float, top: float) -> db.DBox:
+        shape = db.DBox(snap(min(left, right)), snap(min(bottom, top)), snap(max(left, right)), snap(max(bottom, top)))
+        self.cell.shapes(self.layer(layer)).insert(self.trans * shape)
+        return self.trans * shape
+
+    def point(self, x: float, y: float) -> db.DPoint:
+        return self.trans * db.DPoint(x, y)
+
+    def label(self, layer: str, text: str, x: float, y: float) -> None:
+        self.cell.shapes(self.layer(layer, LABELS)).insert(db.DText(text, db.DTrans(self.point(x, y))))
+
+    def pin(self, layer: str, text: str, box: db.DBox) -> None:
+        self.cell.shapes(self.layer(layer, PINS)).insert(box)
+        self.cell.shapes(self.layer(layer, PINS)).insert(db.DText(text, db.DTrans(box.center())))
+        self.cell.shapes(self.layer(layer, LABELS)).insert(db.DText(text, db.DTrans(box.center())))
+
+
+def row(count: int, size: float, pitch: float, length: float, margin: float) -> list[float]:
+    """Starts of as many cuts as fit in length with the margin at both ends, centred."""
+    fit = max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
+    fit = min(fit, count) if count else fit
+    span = size + (fit - 1) * pitch
+    first = (length - span) / 2
+    return [snap(first + index * pitch) for index in range(fit)]
+
+
+def cuts(canvas: Canvas, layer: str, size: float, pitch: float, left: float, bottom: float, right: float, top: float,
+         margin_x: float, margin_y: float) -> None:
+    for x in row(0, size, pitch, right - left, margin_x):
+        for y in row(0, size, pitch, top - bottom, margin_y):
+            canvas.box(layer, left + x, bottom + y, left + x + size, bottom + y + size)
+
+
+# vias and stacks
+
+def via1(canvas: Canvas, x: float, y: float) -> None:
+    """via1 centred at x, y with met1 and met2 pads."""
+    canvas.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    canvas.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    canvas.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(canvas: Canvas, x: float, y: float) -> None:
+    canvas.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.box("met2", x - 0.15, y - 0.19, x + 0.15, y + 0.19)
+    canvas.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def via3(canvas: Canvas, x: float, y: float) -> None:
+    canvas.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def mcon(canvas: Canvas, x: float, y: float) -> None:
+    """li to met1 at x, y."""
+    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.box("met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+
+
+# taps and guard rings
+
+@dataclass
+class Ring:
+    left: float
+    bottom: float
+    right: float
+    top: float
+    width: float = 0.29
+
+
+def guard_ring(canvas: Canvas, left: float, bottom: float, right: float, top: float, well: bool) -> Ring:
+    """Tap ring whose inner edge is the given box: p-tap in the substrate, or n-tap in an n-well."""
+    width = 0.29
+    sides = [
+        (left - width, bottom - width, right + width, bottom),
+        (left - width, top, right + width, top + width),
+        (left - width, bottom, left, top),
+        (right, bottom, right + width, top),
+    ]
+    for side in sides:
+        canvas.box("tap", *side)
+        canvas.box("li", *side)
+    for x in row(0, 0.17, 0.34, right - left + 2 * width, 0.2):
+        for y in (bottom - width + 0.06, top + 0.06):
+            canvas.box("licon", left - width + x, y, left - width + x + 0.17, y + 0.17)
+    for y in row(0, 0.17, 0.34, top - bottom, 0.2):
+        for x in (left - width + 0.06, right + 0.06):
+            canvas.box("licon", x, bottom + y, x + 0.17, bottom + y + 0.17)
+    implant = "nsdm" if well else "psdm"
+    canvas.box(implant, left - width - 0.125, bottom - width - 0.125, right + width + 0.125, bottom + 0.125)
+    canvas.box(implant, left - width - 0.125, top - 0.125, right + width + 0.125, top + width + 0.125)
+    canvas.box(implant, left - width - 0.125, bottom, left + 0.125, top)
+    canvas.box(implant, right - 0.125, bottom, right + width + 0.125, top)
+    if well:
+        canvas.box("nwell", left - width - 0.18, bottom - width - 0.18, right + width + 0.18, top + width + 0.18)
+    return Ring(left, bottom, right, top, width)
+
+
+def ring_tie(canvas: Canvas, ring: Ring, x: float) -> tuple[float, float]:
+    """mcon and via1 on the ring's lower side at x; returns the via's centre."""
+    y = ring.bottom - ring.width / 2
+    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    canvas.box("met1", x - 0.175, y - 0.175, x + 0.175, y + 0.175)
+    via1(canvas, x, y)
+    point = canvas.point(x, y)
+    return point.x, point.y
+
+
+# res_high_po stripes
+
+HEAD = 2.08
+SLOT = 2.0
+
+
+@dataclass
+class Stripe:
+    length: float
+    bottom: str
+    top: str
+
+
+@dataclass
+class StripeArray:
+    ring: Ring
+    heads: list = field(default_factory=list)  # (net, x, y, end) of each head's centre
+    exits: list = field(default_factory=list)  # (net, x, y) of each via1 placed for a column
+
+
+def stripe(canvas: Canvas, x: float, y: float, length: float, width: float = 0.35) -> tuple[float, float]:
+    """One res_high_po stripe centred on x with its body from y to y + length; returns the two head centres."""
+    half = width / 2
+    canvas.box("poly", x - half, y - HEAD, x + half, y + length + HEAD)
+    canvas.box("polyres", x - half, y, x + half, y + length)
+    canvas.box("npc", x - 0.27, y - HEAD - 0.095, x + 0.27, y + length + HEAD + 0.095)
+    for start in (y - SLOT, y + length):
+        canvas.box("licon", x - 0.095, start, x + 0.095, start + SLOT)
+        canvas.box("li", x - half, start - 0.08, x + half, start + SLOT + 0.08)
+        canvas.box("met1", x - 0.125, start - 0.055, x + 0.125, start + SLOT + 0.05)
+        for offset in row(0, 0.17, 0.36, SLOT, 0.0):
+            canvas.box("mcon", x - 0.085, start + offset, x + 0.085, start + offset + 0.17)
+    return y - SLOT / 2, y + length + SLOT / 2
+
+
+def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitch: float = 1.0,
+                 exits: bool = True) -> StripeArray:
+    """Straight stripes side by side from x, bodies starting at y, joined where adjacent heads share a net."""
+    centres = [x + index * pitch for index in range(len(stripes))]
+    heads = []
+    for centre, item in zip(centres, stripes):
+        low, high = stripe(canvas, centre, y, item.length)
+        heads.append(((item.bottom, centre, low, "bottom"), (item.top, centre, high, "top")))
+
+    # jumpers between neighbours
+    joined = set()
+    for index in range(len(stripes) - 1):
+        for end in (0, 1):
+            left, right = heads[index][end], heads[index + 1][end]
+            if left[0] == right[0] and abs(left[2] - right[2]) < 1e-6:
+                canvas.box("met1", left[1] - 0.125, left[2] - SLOT / 2 - 0.055, right[1] + 0.125, left[2] + SLOT / 2 + 0.05)
+                joined.add((index, end))
+                joined.add((index + 1, end))
+
+    tallest = max(item.length for item in stripes)
+    poly_left, poly_right = centres[0] - 0.175, centres[-1] + 0.175
+    canvas.box("rpm", poly_left - 0.46, y - HEAD - 0.2, poly_right + 0.46, y + tallest + HEAD + 0.2)
+    ring = guard_ring(canvas, poly_left - 0.48 - 0.2, y - HEAD - 0.65, poly_right + 0.48 + 0.2,
+                      y + tallest + HEAD + 0.65, well=False)
+    canvas.box("psdm", ring.left, ring.bottom, ring.right, ring.top)
+
+    result = StripeArray(ring)
+    for index, pair in enumerate(heads):
+        for end, (net, centre, middle, side) in enumerate(pair):
+            point = canvas.point(centre, middle)
+            result.heads.append((net, point.x, point.y, side))
+            if not exits or net.startswith(("LADDER_", "TAIL_", "RZ_", "RB_")):
+                continue
+            if side == "bottom":
+                via1(canvas, centre, middle)
+                point = canvas.point(centre, middle)
+                result.exits.append((net, point.x, point.y))
+            else:
+                # top heads leave half a pitch aside so that the column clears the bottom head
+                aside = centre + pitch / 2
+                canvas.box("met1", centre - 0.125, middle - 0.16, aside + 0.16, middle + 0.16)
+                via1(canvas, aside, middle)
+                point = canvas.point(aside, middle)
+                result.exits.append((net, point.x, point.y))
+    return result
+
+
+# MIM units
+
+@dataclass
+class CapArray:
+    top: list  # (x, y) where top-plate columns may start, on the top bar
+    bottom: tuple  # (x, y) of the bottom-plate strip's upper end
+    box: db.DBox
+
+
+def mim_unit(canvas: Canvas, x: float, y: float, width: float, length: float) -> None:
+    """cap_mim_m3_1 with capm from (x, y); the bottom-plate contact strip is on the right."""
+    canvas.box("capm", x, y, x + width, y + length)
+    canvas.box("met3", x - 0.2, y - 0.2, x + width + 1.66, y + length + 0.2)
+    canvas.box("met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    cuts(canvas, "via3", 0.2, 0.4, x, y, x + width, y + length, 0.3, 0.3)
+    for offset in row(0, 0.2, 0.4, length + 0.4, 0.16):
+        canvas.box("via3", x + width + 1.3, y - 0.2 + offset, x + width + 1.5, y - 0.2 + offset + 0.2)
+
+
+def mim_array(canvas: Canvas, x: float, y: float, width: float, length: float, columns: int, rows: int,
+              bar: float = 1.0) -> CapArray:
+    """Units in a grid; top plates joined up each column and by a bar above, bottom strips by a bar below."""
+    pitch_x = width + 3.06
+    pitch_y = length + 1.6
+    for column in range(columns):
+        for index in range(rows):
+            mim_unit(canvas, x + column * pitch_x, y + index * pitch_y, width, length)
+    top = y + (rows - 1) * pitch_y + length
+    for column in range(columns):
+        left = x + column * pitch_x
+        canvas.box("met4", left + 1.0, y + length - 1.0, left + width - 1.0, top + 1.0 + bar)
+        canvas.box("met4", left + width + 1.16, y - 0.2 - (1.0 + bar if columns > 1 else 0), left + width + 1.64,
+                   top + 0.2)
+    last = x + (columns - 1) * pitch_x
+    canvas.box("met4", x + 1.0, top + 1.0, last + width - 1.0, top + 1.0 + bar)
+    if columns > 1:
+        canvas.box("met4", x + width + 1.16, y - 1.2 - bar, last + width + 1.64, y - 1.2)
+    outline = db.DBox(x - 0.2, y - 1.2 - bar, last + width + 1.66, top + 1.0 + bar)
+    starts = [(snap(left + width / 2), top + 1.0 + bar / 2) for left in (x + column * pitch_x for column in range(columns))]
+    return CapArray(starts, (snap(last + width + 1.4), top + 0.2), outline)
+
+
+# MOS
+
+@dataclass
+class Mos:
+    gate: tuple  # (x, y) of via1 for each terminal's column
+    drain: tuple
+    source: tuple
+    box: db.DBox  # diffusion, poly, li and met1 of the device
+
+
+def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: float, fingers: int) -> Mos:
+    """Fingers side by side on one diffusion from (x, y), sources at both ends, gates joined by a poly strap above."""
+    if fingers % 2:
+        raise ValueError("an even finger count keeps a source at both ends")
+    contact = 0.29
+    pitch = length + contact
+    right = x + fingers * pitch + contact
+    top = y + width
+    canvas.box("diff", x, y, right, top)
+    canvas.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+
+    # gates and their strap
+    strap = top + 0.3
+    for index in range(fingers):
+        left = x + contact + index * pitch
+        canvas.box("poly", left, y - 0.13, left + length, strap)
+    canvas.box("poly", x + contact, strap, right - contact, strap + 0.33)
+    canvas.box("npc", x + contact - 0.1, strap - 0.02, right - contact + 0.1, strap + 0.35)
+    canvas.box("li", x + contact, strap, right - contact, strap + 0.33)
+    for offset in row(0, 0.17, 0.34, right - x - 2 * contact, 0.08):
+        canvas.box("licon", x + contact + offset, strap + 0.08, x + contact + offset + 0.17, strap + 0.25)
+    for offset in row(0, 0.17, 0.36, right - x - 2 * contact, 0.08):
+        canvas.box("mcon", x + contact + offset, strap + 0.08, x + contact + offset + 0.17, strap + 0.25)
+    gate_x = x - 0.8
+    canvas.box("met1", gate_x - 0.16, strap + 0.02, right - contact, strap + 0.31)
+    via1(canvas, gate_x, strap + 0.165)
+
+    # source and drain strips
+    source_bar = y - 0.6
+    drain_y = y + width / 2
+    for index in range(fingers + 1):
+        centre = x + contact / 2 + index * pitch
+        contacts = row(0, 0.17, 0.34, width, 0.06)
+        offsets = row(0, 0.17, 0.36, width, 0.1)
+        canvas.box("li", centre - 0.085, y + min(contacts[0] - 0.08, offsets[0]), centre + 0.085,
+                   y + max(contacts[-1] + 0.25, offsets[-1] + 0.17))
+        for offset in contacts:
+            canvas.box("licon", centre - 0.085, y + offset, centre + 0.085, y + offset + 0.17)
+        for offset in offsets:
+            canvas.box("mcon", centre - 0.085, y + offset, centre + 0.085, y + offset + 0.17)
+        upper = y + offsets[-1] + 0.17 + 0.06
+        if index % 2 == 0:
+            canvas.box("met1", centre - 0.145, source_bar, centre + 0.145, upper)
+        else:
+            canvas.box("met1", centre - 0.145, y + offsets[0] - 0.06, centre + 0.145, upper)
+            canvas.box("via1", centre - 0.075, drain_y - 0.075, centre + 0.075, drain_y + 0.075)
+    canvas.box("met1", x, source_bar, right, source_bar + 0.3)
+    source_x = snap((x + right) / 2)
+    via1(canvas, source_x, source_bar + 0.15)
+    drain_x = right + 0.8
+    canvas.box("met2", x + contact / 2 + pitch - 0.165, drain_y - 0.165, drain_x + 0.15, drain_y + 0.165)
+    outline = db.DBox(gate_x - 0.16, source_bar, drain_x + 0.16, strap + 0.35)
+    return Mos((gate_x, strap + 0.165), (drain_x, drain_y), (source_x, source_bar + 0.15), outline)
