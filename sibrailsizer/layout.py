@@ -73,10 +73,10 @@ class Channel:
 
 
 def split(capacitor: Capacitor) -> tuple[int, int]:
-    """Columns and rows of a capacitor's units, as square as they go."""
-    columns = math.ceil(math.sqrt(capacitor.units))
+    """Columns and rows of a capacitor's units, as square as they go, never wider than tall."""
+    columns = math.floor(math.sqrt(capacitor.units))
     while capacitor.units % columns:
-        columns += 1
+        columns -= 1
     return columns, capacitor.units // columns
 
 
