@@ -1,0 +1,76 @@
+Design review findings
+======================
+
+The plan of sib_ldo was reviewed once before design work began, and the review found eight
+failing cases (the design review of the sib_ldo plan). This table is the project's own record of
+them: what fails, how badly, what the plan changed, and which test or run now covers the change.
+A finding that nothing covers yet says so, and its open row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - The 0 to 200 uA load step at ss_125 undershoots by 89 mV for point A against 60 mV. The
+       undershoot is slew-limited, and the tail was tied to the ladder so no size could raise it.
+     - high
+     - The tail resistor is sized on its own and the sizer carries a calibrated load-step
+       estimate. The start design (point C) takes about 16 uA of tail current.
+     - Nothing yet. There is no load_step bench, so sib_ldo:spec:load_step_undershoot is pending.
+   * - 2
+     - The sheet-resistance budget gave 42.1 uA of supply current at ff_m40 where the kit's model
+       gives 36.2 uA, because it left out the heads and the effective width and length.
+     - medium
+     - Every resistance comes from the kit's res_high_po formula at the corner's sheet resistance
+       and temperature, read from the kit's parameter files (sibrailsizer/kit.py).
+     - tests/test_kit.py compares the ladder unit, tail, R_z and R_b and the divider, tail and
+       bleeder currents with ngspice operating points at tt_27 within 5%, with a case just past 5%
+       that must fail. signoff's quiescent_current row measures 35.06 uA at ff_m40 on the
+       extracted start design.
+   * - 3
+     - sib_ldo_trim at code 15 with the DAC string as bleeder draws 39.3 uA at ff_m40, so a
+       bleeder over 12 uA passes sib_ldo and fails the trim row.
+     - medium
+     - The sizer will hold Iq(ff_m40, 0 uA) + 0.25 I_b(ff_m40) at most 40 uA.
+     - Nothing yet. The sizer and sib_ldo_trim are not built (brief:sizer:search, brief:trim:dac).
+   * - 4
+     - More C_ref slows line-step settling past 5 us at ss_125 and makes PSRR at 1 MHz worse, so
+       an objective that counted the stretch row would push C_ref past the settling bound.
+     - medium
+     - C_ref is bounded by settling at the slow corners (about 22 pF drawn), and stretch rows rank
+       designs only after every binding row passes.
+     - Nothing yet. There is no line_step bench, so the line-step rows are pending.
+   * - 5
+     - A session that loads the library's ss section simulates nominal passives, so the no-load
+       output pole is 21% off between the sizer and sign-off at ss_125.
+     - medium
+     - Sessions will build each corner's model lines with the high or low passive files, as the
+       corners ask. kit.py already reads the corner's own parameter files.
+     - Nothing yet. The ngspice sessions are not built (brief:sizer:session).
+   * - 6
+     - The generator wrote into the committed cells/ and lef/, so the rebuilt check compared a
+       file with itself.
+     - medium
+     - The generator writes to build/ only. ``make views`` refreshes cells/ and lef/.
+     - signoff's rebuilt check in CI compares cells/ and lef/ with build/. The short sizer case
+       is not written yet.
+   * - 7
+     - The design type could not hold the notes' original design (no C_gate, and the Miller and
+       bleeder parts were mandatory).
+     - medium
+     - The design type has C_gate, and C_gate, C_c, R_z, C_out and R_b are optional.
+     - tests/test_design.py loads a design without the optional parts. designs/original.toml and
+       its phase-margin prediction are not built yet (brief:sizer:original_prediction).
+   * - 8
+     - At the crossing of ff with high passives, 125 C and 1.7 V, the output is 1.137 V by
+       design, a vout miss no sizing can fix, while the real miss there (101 mV of undershoot)
+       was never run.
+     - medium
+     - At 1.7 V the output is judged against 2/3 of the supply within 30 mV, and dc, lstb and
+       load_step run at both crossings.
+     - Nothing yet. The crossings have not been run (brief:study:crossings).
