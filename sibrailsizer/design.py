@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -15,6 +17,8 @@ class DesignError(ValueError):
 TRANSISTORS = ("nfet_01v8", "pfet_01v8")
 RESISTORS = ("res_high_po_0p35",)
 CAPACITORS = ("cap_mim_m3_1",)
+RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35}
+GRID = 0.005
 
 
 @dataclass(frozen=True)
@@ -100,8 +104,8 @@ def _number(value, where: str, integer: bool = False) -> float | int:
         raise DesignError(f"{where}: expected a number, got {value!r}")
     if integer and not isinstance(value, int):
         raise DesignError(f"{where}: expected a whole number, got {value!r}")
-    if value <= 0:
-        raise DesignError(f"{where}: must be positive, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"{where}: must be positive and finite, got {value!r}")
     return value
 
 
@@ -123,6 +127,19 @@ def _part(kind: type, table, where: str):
         else:
             value = _number(value, f"{where}.{name}", integer=name in ("stripes", "units", "fingers"))
         values[name] = value
+    if kind is Resistor and abs(values["width"] - RESISTOR_WIDTHS[values["device"]]) > 1e-9:
+        raise DesignError(f"{where}.width: {values['device']} is {RESISTOR_WIDTHS[values['device']]} um wide, "
+                          f"not {values['width']}")
+    if kind is Transistor:
+        if values["fingers"] % 2:
+            raise DesignError(f"{where}.fingers: must be even so that a source sits at both ends, got {values['fingers']}")
+        finger = values["width"] / values["fingers"]
+        if abs(finger / GRID - round(finger / GRID)) > 1e-6:
+            raise DesignError(f"{where}.width: a finger of {finger:g} um is off the {GRID} um grid")
+    if kind is Capacitor:
+        for name in ("width", "length"):
+            if abs(values[name] / GRID - round(values[name] / GRID)) > 1e-6:
+                raise DesignError(f"{where}.{name}: {values[name]:g} um is off the {GRID} um grid")
     return kind(**values)
 
 
@@ -168,6 +185,21 @@ def from_dict(data: dict, source: str = "<design>") -> Design:
     return Design(name=data["name"], kit=data["kit"], ladder_units=units, ladder_tap=tap, **parts)
 
 
+def _field_at(text: str, message: str) -> str:
+    """The table and key of the line a TOML error points at, as 'table.key: '."""
+    found = re.search(r"line (\d+)", message)
+    if not found:
+        return ""
+    lines = text.splitlines()[: int(found.group(1))]
+    if not lines:
+        return ""
+    key = re.match(r"\s*([A-Za-z0-9_]+)\s*=", lines[-1])
+    table = next((re.match(r"\s*\[([^\]]+)\]", line).group(1) for line in reversed(lines)
+                  if re.match(r"\s*\[([^\]]+)\]", line)), None)
+    parts = [part for part in (table, key.group(1) if key else None) if part]
+    return ".".join(parts) + ": " if parts else ""
+
+
 def load(path: str | Path) -> Design:
     path = Path(path)
     try:
@@ -177,7 +209,7 @@ def load(path: str | Path) -> Design:
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+        raise DesignError(f"{path}: {_field_at(text, str(error))}{error}") from None
     return from_dict(data, str(path))
 
 

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import Capacitor, DesignError, Resistor, kit_root
+from .design import RESISTOR_WIDTHS, Capacitor, DesignError, Resistor, kit_root
 
 # Terms of sky130_fd_pr__res_high_po in the combined library's models_resistors.spice
 HEAD_SHEET = 345.8312
@@ -20,7 +20,6 @@ BODY_TC1 = 0.514e-3
 BODY_TC2 = 0.122e-5
 BODY_TNOM = 30.0
 
-RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35}
 
 FET_FILES = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 PASSIVE_FILES = {"typical": "nom", "high": "high", "low": "low"}

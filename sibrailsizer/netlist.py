@@ -21,7 +21,7 @@ class Instance:
     group: str
 
     def line(self) -> str:
-        sizes = " ".join(f"{key}={value:g}" for key, value in self.sizes)
+        sizes = " ".join(f"{key}={round(value, 4):g}" for key, value in self.sizes)
         return f"X{self.name} {' '.join(self.nets)} {PREFIX}{self.device} {sizes}"
 
 

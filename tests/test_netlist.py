@@ -1,0 +1,97 @@
+from collections import Counter
+
+import pytest
+
+from sibrailsizer import netlist
+
+PREFIX = "sky130_fd_pr__"
+
+
+@pytest.fixture(scope="module")
+def text(start):
+    return netlist.write(start, "designs/start.toml")
+
+
+@pytest.fixture(scope="module")
+def devices(text):
+    """Name, nets, kit device and sizes of every instance line."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        model = next(index for index, word in enumerate(words) if word.startswith(PREFIX))
+        sizes = dict(word.split("=") for word in words[model + 1:])
+        found[words[0][1:]] = (words[1:model], words[model][len(PREFIX):], {key: float(value) for key, value in sizes.items()})
+    return found
+
+
+def group(name):
+    return name.rsplit("_", 1)[0]
+
+
+def test_header_and_ports(text):
+    first, second = text.splitlines()[:2]
+    assert first.startswith("*") and "generated" in first
+    assert second.split()[:2] == [".subckt", "sib_ldo"]
+    assert " ".join(second.split()[2:]) == "VDD_1V8 VDD_1V2 LPI VSS"
+
+
+def test_device_counts(devices):
+    kinds = Counter(device for _, device, _ in devices.values())
+    assert kinds["res_high_po_0p35"] == 25
+    assert kinds["cap_mim_m3_1"] == 12
+    assert kinds["nfet_01v8"] + kinds["pfet_01v8"] == 20
+    assert len(devices) == 57
+
+
+def test_dummies_are_shorted_to_vss(devices):
+    dummies = [nets for name, (nets, _, _) in devices.items() if group(name) == "RDUMMY"]
+    assert dummies == [["VSS", "VSS", "VSS"]] * 2
+
+
+@pytest.mark.parametrize("name, part, count", [
+    ("RLADDER", "ladder_unit", 18),
+    ("RDUMMY", "ladder_unit", 2),
+    ("RTAIL", "tail", 3),
+    ("RZ", "r_z", 1),
+    ("RB", "r_b", 1),
+])
+def test_resistor_sizes(start, devices, name, part, count):
+    resistor = getattr(start, part)
+    sizes = [(device, found) for key, (_, device, found) in devices.items() if group(key) == name]
+    assert sizes == [(resistor.device, {"l": resistor.length})] * count
+
+
+@pytest.mark.parametrize("name, part, count", [("CREF", "c_ref", 2), ("CC", "c_c", 1), ("COUT", "c_out", 9)])
+def test_capacitor_sizes(start, devices, name, part, count):
+    capacitor = getattr(start, part)
+    sizes = [(device, found) for key, (_, device, found) in devices.items() if group(key) == name]
+    assert sizes == [(capacitor.device, {"w": capacitor.width, "l": capacitor.length})] * count
+
+
+@pytest.mark.parametrize("name, part, count", [
+    ("MPAIR_REF", "pair", 2),
+    ("MPAIR_FB", "pair", 2),
+    ("MMIRROR_IN", "mirror", 4),
+    ("MMIRROR_OUT", "mirror", 4),
+    ("MPASS", "pass_device", 8),
+])
+def test_finger_sizes(start, devices, name, part, count):
+    transistor = getattr(start, part)
+    sizes = [(device, found) for key, (_, device, found) in devices.items() if group(key) == name]
+    assert sizes == [(transistor.device, {"w": transistor.finger_width, "l": transistor.length})] * count
+
+
+def test_ladder_tap_after_twelve_stripes(devices):
+    # r0 is the upper end of every stripe, r1 the lower
+    above = {nets[1]: nets[0] for key, (nets, _, _) in devices.items() if group(key) == "RLADDER"}
+    walk = ["VSS"]
+    while walk[-1] in above:
+        walk.append(above[walk[-1]])
+    assert walk.index("REF_1V2") == 12
+    assert (len(walk), walk[-1]) == (19, "VDD_1V8")
+
+
+def test_no_multiplier(text):
+    assert "m=" not in text

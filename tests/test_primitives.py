@@ -1,0 +1,80 @@
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from sibrailsizer import kit, layout, netlist, primitives
+
+
+@pytest.fixture
+def canvas():
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    return primitives.Canvas(drawing, drawing.create_cell("probe"))
+
+
+def shapes(canvas, name, table=primitives.LAYERS):
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*table[name]))).merged()
+
+
+def extent(canvas, region):
+    """Width and height in um of a region's bounding box."""
+    box = region.bbox().to_dtype(canvas.layout.dbu)
+    return box.width(), box.height()
+
+
+def gates(canvas):
+    return list((shapes(canvas, "poly") & shapes(canvas, "diff")).merged().each())
+
+
+# single primitives
+
+def test_stripe_width_and_body_length(canvas, start):
+    primitives.stripe(canvas, 0.0, 0.0, start.r_b.length)
+    assert extent(canvas, shapes(canvas, "poly"))[0] == pytest.approx(start.r_b.width)
+    assert extent(canvas, shapes(canvas, "polyres")) == pytest.approx((start.r_b.width, start.r_b.length))
+
+
+def test_mim_unit_area(canvas, start):
+    primitives.mim_unit(canvas, 0.0, 0.0, start.c_c.width, start.c_c.length)
+    drawn = shapes(canvas, "capm").area() * canvas.layout.dbu ** 2 * 2e-15
+    assert drawn == pytest.approx(1.75232e-12)
+    assert kit.capacitance(start.c_c, start.kit) - drawn == pytest.approx(17.805e-15)
+
+
+@pytest.mark.parametrize("part, kind", [("pair", "n"), ("mirror", "p"), ("pass_device", "p")])
+def test_mos_gates(canvas, start, part, kind):
+    transistor = getattr(start, part)
+    primitives.mos(canvas, 0.0, 0.0, kind, transistor.finger_width, transistor.length, transistor.fingers)
+    found = gates(canvas)
+    assert len(found) == transistor.fingers
+    for gate in found:
+        box = gate.bbox().to_dtype(canvas.layout.dbu)
+        assert (box.height(), box.width()) == pytest.approx((transistor.finger_width, transistor.length))
+
+
+# whole cell
+
+@pytest.fixture(scope="module")
+def drawn(start):
+    whole = layout.draw_layout(start)
+    return primitives.Canvas(whole, whole.top_cell())
+
+
+def test_ports_labelled_on_met3(drawn):
+    metal = shapes(drawn, "met3")
+    labels = {}
+    for shape in drawn.cell.shapes(drawn.layout.layer(*primitives.LABELS["met3"])).each():
+        if shape.is_text():
+            labels[shape.text_string] = shape.text.trans.disp
+    assert set(netlist.PORTS) <= set(labels)
+    for port in netlist.PORTS:
+        probe = db.Region(db.Box(labels[port], labels[port]).enlarged(1, 1))
+        assert not metal.interacting(probe).is_empty(), port
+
+
+def test_drawn_counts_match_netlist(drawn, start):
+    kinds = Counter(instance.device for instance in netlist.instances(start))
+    assert len(list(shapes(drawn, "capm").each())) == kinds["cap_mim_m3_1"] == 12
+    assert len(list(shapes(drawn, "polyres").each())) == kinds["res_high_po_0p35"] == 25
+    assert len(gates(drawn)) == kinds["nfet_01v8"] + kinds["pfet_01v8"] == 20
