@@ -21,6 +21,7 @@ $(VENV)/installed: pyproject.toml
 views: all
 	cp build/cells/$(CELL).spice cells/
 	cp build/lef/$(CELL).lef lef/
+	cp build/benches/*.sp benches/
 
 test: install
 	$(BIN)/python -m pytest -q tests

@@ -74,3 +74,30 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - At 1.7 V the output is judged against 2/3 of the supply within 30 mV, and dc, lstb and
        load_step run at both crossings.
      - Nothing yet. The crossings have not been run (brief:study:crossings).
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, found two more cases.
+Both concern parts that are not built yet, so each rule is written into the part's description
+and the case stands in signoff/pending until the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failing case
+     - Fix
+     - Where it stands
+   * - trim_phase_margin is judged on the extracted sib_ldo_trim, but the plan gave the cell no
+       port at which its loop can be broken, and a deck can't place a series source inside an
+       extracted instance.
+     - The top of the DAC string is a port of its own (SENSE), tied to VDD_1V2 outside the cell,
+       and trim_lstb places its probe there (doc/sib_ldo_trim.rst).
+     - study:trim_sense_port, until sib_ldo_trim is built.
+   * - differential evolution keeps each member's score, so after the load-step factor is refitted
+       the population holds scores made under different factors, and a design scored under an
+       early, optimistic factor can win.
+     - The factor is fixed within each run, and the whole population is rescored after every
+       refit before any comparison (doc/sizer.rst).
+     - study:sizer_rescore, until the sizer is built.

@@ -1,4 +1,4 @@
-"""Command line: python -m sibrailsizer build DESIGN [--out build]."""
+"""Command line of sibrailsizer."""
 
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
-from . import layout, lef, netlist
+from . import benches, layout, lef, netlist
 
 
 def build(source: str, out: Path) -> None:
@@ -17,6 +17,7 @@ def build(source: str, out: Path) -> None:
     (out / "cells" / f"{design.name}.spice").write_text(netlist.write(design, source))
     drawn = layout.write(design, str(out / "gds" / f"{design.name}.gds"))
     (out / "lef" / f"{design.name}.lef").write_text(lef.write(design, drawn, source))
+    benches.write(out / "benches", design.name)
 
 
 def main(argv: list[str] | None = None) -> int:

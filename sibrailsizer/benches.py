@@ -1,0 +1,56 @@
+"""Testbenches of sib_ldo, rendered from jinja2 templates as a harness and its measurement lines."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+TITLES = {
+    "dc": "sib_ldo dc operating point, output voltage and quiescent current",
+    "lstb": "sib_ldo loop stability with Tian's probe between VDD_1V2 and LPI",
+    "load_step": "sib_ldo load step from 0 to 200 uA and back with 100 ns edges",
+    "line_step": "sib_ldo line step from vdd to vdd - 0.1 V with a 100 ns edge",
+    "noise": "sib_ldo output noise from 100 Hz to 100 kHz",
+    "psrr": "sib_ldo supply rejection with 1 V ac on VDD_1V8",
+    "startup": "sib_ldo start-up with the supply ramped from 0 V in 10 us",
+}
+
+# measurement settings shared by the benches and their cases
+SETTINGS = {
+    "lstb": {"points": 40, "start": 1, "stop": "1e9"},
+    "load_step": {"edge": 100e-9, "load": 200e-6, "rise_at": 20e-6, "fall_at": 70e-6, "stop": 120e-6, "step": 10e-9},
+    "line_step": {"edge": 100e-9, "drop": 0.1, "edge_at": 2e-6, "window": 20e-6, "step": "5n", "ring_from": 15e-6},
+    "noise": {"points": 50, "start": 100, "stop": "100e3"},
+    "psrr": {"points": 20, "start": 1, "stop": "1e9", "at": "1e6"},
+    "startup": {"ramp": "10u", "stop": 100e-6, "step": "10n", "band": 0.03},
+}
+
+FOLDER = Path(__file__).parent / "templates"
+ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(str(FOLDER)), undefined=jinja2.StrictUndefined,
+                                 keep_trailing_newline=True)
+
+
+def harness(name: str, cell: str = "sib_ldo") -> str:
+    return ENVIRONMENT.get_template(f"harness/{name}.sp.j2").render(cell=cell, **SETTINGS.get(name, {})).rstrip()
+
+
+def measure(name: str) -> str:
+    return ENVIRONMENT.get_template(f"measure/{name}.sp.j2").render(**SETTINGS.get(name, {})).rstrip()
+
+
+def render(name: str, cell: str = "sib_ldo", circuit: str | None = None, title: str | None = None) -> str:
+    """A whole deck: the bench's own harness around the cell, or the given circuit in its place."""
+    return ENVIRONMENT.get_template("bench.sp.j2").render(
+        title=title or TITLES[name], harness=circuit.rstrip() if circuit is not None else harness(name, cell),
+        measure=measure(name))
+
+
+def write(folder: Path, cell: str = "sib_ldo") -> list[Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in TITLES:
+        path = folder / f"{name}.sp"
+        path.write_text(render(name, cell))
+        written.append(path)
+    return written

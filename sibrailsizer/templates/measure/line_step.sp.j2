@@ -1,0 +1,33 @@
+tran {{ step }} {{ edge_at + window }} 0 {{ step }}
+meas tran before find v(vout) at={{ edge_at }}
+meas tran final avg v(vout) from={{ edge_at + window - 1e-6 }} to={{ edge_at + window }}
+meas tran ring_high max v(vout) from={{ edge_at + ring_from }} to={{ edge_at + window }}
+meas tran ring_low min v(vout) from={{ edge_at + ring_from }} to={{ edge_at + window }}
+let change = before - final
+let band = abs(change) * 0.01
+
+* last time after the edge that the output is outside the band
+let output = v(vout)
+let times = time
+let index = length(times) - 1
+let settled_at = -1
+while index > 0
+  if times[index] <= {{ edge_at }}
+    break
+  end
+  if abs(output[index] - final) > band
+    let settled_at = times[index]
+    break
+  end
+  let index = index - 1
+end
+
+let dv_mv = change * 1000
+let ring_mv = (ring_high - ring_low) * 1000
+print dv_mv ring_mv
+if settled_at > 0
+  let settle_us = (settled_at - {{ edge_at }}) * 1e6
+  print settle_us
+else
+  echo "line_step: the output never left the band after the edge"
+end
