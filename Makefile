@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/start.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff clean
+.PHONY: all install views test signoff crossings startup clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -28,6 +28,14 @@ test: install
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+
+crossings: all
+	signoff extract signoff/$(CELL).toml
+	$(BIN)/python -m sibrailsizer crossings --netlist build/extracted/$(CELL).spice --report doc/crossings.rst
+
+startup: all
+	signoff sim signoff/$(CELL).toml startup --corner ss_m40 --at iload=0,200u
+	signoff sim signoff/$(CELL).toml startup --corner ff_125 --at iload=0,200u
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
-from . import benches, layout, lef, netlist
+from . import benches, layout, lef, netlist, spice
 
 
 def build(source: str, out: Path) -> None:
@@ -26,10 +26,21 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("build", help="write netlist, GDS and LEF of a design")
     command.add_argument("design")
     command.add_argument("--out", default="build")
+    command = commands.add_parser("crossings", help="dc, lstb and load_step at the two crossings of the corners")
+    command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
+    command.add_argument("--out", default="build/crossings")
+    command.add_argument("--report", default="doc/crossings.rst")
     arguments = parser.parse_args(argv)
     try:
-        build(arguments.design, Path(arguments.out))
-    except design_module.DesignError as error:
+        if arguments.command == "build":
+            build(arguments.design, Path(arguments.out))
+        else:
+            from . import crossings
+            rows = crossings.run(Path(arguments.netlist), Path(arguments.out))
+            text = crossings.report(rows, "make crossings")
+            Path(arguments.report).write_text(text)
+            print(text)
+    except (design_module.DesignError, spice.SpiceError) as error:
         print(f"sibrailsizer: {error}", file=sys.stderr)
         return 1
     return 0

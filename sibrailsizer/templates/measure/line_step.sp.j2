@@ -5,13 +5,14 @@ meas tran ring_high max v(vout) from={{ edge_at + ring_from }} to={{ edge_at + w
 meas tran ring_low min v(vout) from={{ edge_at + ring_from }} to={{ edge_at + window }}
 let change = before - final
 let band = abs(change) * 0.01
+let run_end = time[length(time) - 1]
 
 * last time after the edge that the output is outside the band
 let output = v(vout)
 let times = time
 let index = length(times) - 1
 let settled_at = -1
-while index > 0
+while index > 0 & band > 1e-6
   if times[index] <= {{ edge_at }}
     break
   end
@@ -24,10 +25,16 @@ end
 
 let dv_mv = change * 1000
 let ring_mv = (ring_high - ring_low) * 1000
-print dv_mv ring_mv
-if settled_at > 0
-  let settle_us = (settled_at - {{ edge_at }}) * 1e6
-  print settle_us
+
+* a run that stops short gives window figures of the part that ran, without an error
+if run_end < {{ edge_at + window - 1e-9 }}
+  echo "line_step: the run stopped short of the window"
 else
-  echo "line_step: the output never left the band after the edge"
+  print dv_mv ring_mv
+  if settled_at > 0
+    let settle_us = (settled_at - {{ edge_at }}) * 1e6
+    print settle_us
+  else
+    echo "line_step: the output never left the band after the edge"
+  end
 end

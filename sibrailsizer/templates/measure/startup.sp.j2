@@ -13,7 +13,8 @@ while index > 0
   end
   let index = index - 1
 end
-if started_at > 0 & started_at < {{ stop - 5e-6 }}
+let run_end = times[length(times) - 1]
+if started_at > 0 & started_at < {{ stop - 5e-6 }} & run_end >= {{ stop - 1e-9 }}
   let start_us = started_at * 1e6
   let vfinal = final
   print start_us vfinal

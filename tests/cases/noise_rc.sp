@@ -1,0 +1,6 @@
+* resistor with a capacitor across it on vout, fed from the supply through a large resistor
+.param rload=1e4 cload=1.6e-9 rfeed=1e7
+vsupply vdd 0 dc 1.8 ac 1
+rfeed vdd vout {rfeed}
+rload vout 0 {rload}
+cload vout 0 {cload}

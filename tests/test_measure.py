@@ -1,0 +1,276 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from sibrailsizer import benches, spice
+from sibrailsizer.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+TEMPERATURE = 300.15  # ngspice's default of 27 C
+LOOP_FIGURES = ["pm_deg", "ugf_hz", "gain_db"]
+LINE_FIGURES = ["dv_mv", "ring_mv", "settle_us"]
+LOAD_SETTINGS = ("rise_at", "edge", "load", "fall_at")
+
+
+def parameters(case):
+    """Values on the case's own .param lines."""
+    found = {}
+    for line in (CASES / f"{case}.sp").read_text().splitlines():
+        if line.startswith(".param"):
+            found.update((key, float(value)) for key, value in (word.split("=") for word in line.split()[1:]))
+    return found
+
+
+def deck(bench, case, *names):
+    """The bench's measurement lines around a case, with the named settings put in front as .param lines."""
+    settings = benches.SETTINGS[bench]
+    head = [f".param {name}={settings[name]!r}" for name in names]
+    return benches.render(bench, circuit="\n".join([*head, (CASES / f"{case}.sp").read_text()]))
+
+
+def measure(bench, case, folder, figures, *names):
+    return spice.run(deck(bench, case, *names), folder, figures, name=case)
+
+
+def cut_short(text, stop):
+    """The deck with its first transient or ac sweep stopped at stop (seconds or hertz)."""
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(("tran ", "ac ")))
+    words = lines[index].split()
+    words[2 if words[0] == "tran" else 4] = repr(stop)
+    lines[index] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+# loop gains of the lstb cases, T(s) from their element values
+
+def output(s, values):
+    # rout drives rin through the break, with cout on vout
+    rin, rout = values["rin"], values["rout"]
+    return rin / (rin + rout + s * rin * rout * values["cout"])
+
+
+def two_pole(s, values):
+    return values["a0"] / (1 + s * values["rd"] * values["cd"]) * output(s, values)
+
+
+def three_pole(s, values):
+    return two_pole(s, values) / (1 + s * values["rp"] * values["cp"])
+
+
+def notch(s, values):
+    shunt = values["rn"] + s * values["l"] + 1 / (s * values["cn"])
+    return three_pole(s, values) * shunt / (values["rs"] + shunt)
+
+
+def peak(s, values):
+    series = values["rs"] + s * values["l"] + 1 / (s * values["cn"])
+    arm = values["rb"] * series / (values["rb"] + series)
+    return two_pole(s, values) * values["rg"] / (values["rg"] + arm)
+
+
+def margins(loop, values):
+    """Frequency and phase margin at every 0 dB crossing in the sweep, and the gain margin where the phase
+    first falls through -180 degrees (None if it never does)."""
+    settings = benches.SETTINGS["lstb"]
+
+    def gain(log_hertz):
+        return loop(2j * np.pi * 10.0 ** log_hertz, values)
+
+    grid = np.linspace(math.log10(settings["start"]), math.log10(float(settings["stop"])), 20001)
+    decibels = 20 * np.log10(np.abs(gain(grid)))
+    degrees = np.degrees(np.unwrap(np.angle(gain(grid))))
+
+    # exact angle, unwrapped next to the grid point below it
+    def phase(log_hertz, index):
+        step = np.degrees(np.angle(gain(log_hertz))) - degrees[index]
+        return degrees[index] + (step + 180) % 360 - 180
+
+    crossings = []
+    for index in np.flatnonzero(np.diff(np.sign(decibels))):
+        point = brentq(lambda log_hertz: np.abs(gain(log_hertz)) - 1, grid[index], grid[index + 1])
+        crossings.append((10 ** point, 180 + phase(point, index)))
+
+    falls = np.flatnonzero((degrees[:-1] >= -180) & (degrees[1:] < -180))
+    if not falls.size:
+        return crossings, None
+    index = falls[0]
+    point = brentq(lambda log_hertz: phase(log_hertz, index) + 180, grid[index], grid[index + 1])
+    return crossings, -20 * math.log10(abs(gain(point)))
+
+
+def check_loop(found, loop, values, log):
+    crossings, gain_margin = margins(loop, values)
+    assert found["pm_deg"] == pytest.approx(min(margin for _, margin in crossings), abs=1)
+    assert found["ugf_hz"] == pytest.approx(crossings[-1][0], rel=0.02)
+    start = benches.SETTINGS["lstb"]["start"]
+    assert found["gain_db"] == pytest.approx(20 * math.log10(abs(loop(2j * np.pi * start, values))), rel=0.02)
+    if gain_margin is None:
+        assert "gm_db" not in log.read_text()
+    else:
+        assert found["gm_db"] == pytest.approx(gain_margin, rel=0.02)
+
+
+# lstb
+
+@pytest.mark.parametrize("case, above", [("lstb_two_pole_51", True), ("lstb_two_pole_49", False)])
+def test_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above):
+    values = parameters(case)
+    crossings, _ = margins(two_pole, values)
+    hand = crossings[0][1]
+    assert len(crossings) == 1 and abs(hand - 50) > 1 and (hand > 50) == above
+
+    found = measure("lstb", case, tmp_path, LOOP_FIGURES)
+    check_loop(found, two_pole, values, tmp_path / f"{case}.log")
+    assert (found["pm_deg"] > 50) == above
+
+
+@pytest.mark.parametrize("case, loop, least", [("lstb_notch", notch, 0), ("lstb_peak", peak, 2)])
+def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least):
+    values = parameters(case)
+    crossings, gain_margin = margins(loop, values)
+    hand = [margin for _, margin in crossings]
+    assert len(hand) == 3 and hand.index(min(hand)) == least
+
+    # the other falling crossing is far enough off that reading it instead would fail
+    assert abs(hand[0] - hand[2]) > 10
+
+    figures = LOOP_FIGURES + (["gm_db"] if gain_margin is not None else [])
+    check_loop(measure("lstb", case, tmp_path, figures), loop, values, tmp_path / f"{case}.log")
+
+
+def test_lstb_gain_margin(tmp_path):
+    values = parameters("lstb_three_pole")
+    assert margins(three_pole, values)[1] is not None
+    found = measure("lstb", "lstb_three_pole", tmp_path, LOOP_FIGURES + ["gm_db"])
+    check_loop(found, three_pole, values, tmp_path / "lstb_three_pole.log")
+
+
+@pytest.mark.parametrize("case", ["lstb_positive_feedback", "lstb_low_gain", "lstb_misnamed_probe"])
+def test_lstb_without_a_margin_prints_none(tmp_path, case):
+    with pytest.raises(SpiceError, match="pm_deg"):
+        measure("lstb", case, tmp_path, ["pm_deg"])
+
+
+def test_lstb_low_gain_stays_below_0_db():
+    grid = np.logspace(0, 9, 901)
+    assert np.abs(two_pole(2j * np.pi * grid, parameters("lstb_low_gain"))).max() < 1
+
+
+# psrr
+
+def test_psrr_of_a_divider(tmp_path):
+    values = parameters("psrr_divider")
+    hand = 20 * math.log10(values["rbottom"] / (values["rtop"] + values["rbottom"]))
+    assert hand == pytest.approx(-3.5218, abs=1e-4)
+
+    found = measure("psrr", "psrr_divider", tmp_path, ["psrr_1mhz_db", "psrr_dc_db"])
+    assert found["psrr_1mhz_db"] == pytest.approx(hand, abs=0.01)
+    assert found["psrr_dc_db"] == pytest.approx(hand, abs=0.01)
+
+
+def test_psrr_without_vout_raises(tmp_path):
+    with pytest.raises(SpiceError, match="psrr_1mhz_db"):
+        measure("psrr", "psrr_no_output", tmp_path, ["psrr_1mhz_db", "psrr_dc_db"])
+
+
+def test_psrr_sweep_short_of_1mhz_raises(tmp_path):
+    text = cut_short(deck("psrr", "psrr_divider"), 1e5)
+    with pytest.raises(SpiceError, match="psrr_1mhz_db"):
+        spice.run(text, tmp_path, ["psrr_1mhz_db", "psrr_dc_db"])
+
+
+# noise
+
+def test_noise_of_an_rc(tmp_path):
+    values = parameters("noise_rc")
+    settings = benches.SETTINGS["noise"]
+
+    # rload and rfeed in parallel, 4kTR shaped by the pole with cload
+    resistance = 1 / (1 / values["rload"] + 1 / values["rfeed"])
+    corner = 2 * math.pi * resistance * values["cload"]
+    angle = math.atan(corner * float(settings["stop"])) - math.atan(corner * settings["start"])
+    hand = math.sqrt(2 * BOLTZMANN * TEMPERATURE / (math.pi * values["cload"]) * angle) * 1e6
+
+    found = measure("noise", "noise_rc", tmp_path, ["vn_uv"])
+    assert found["vn_uv"] == pytest.approx(hand, rel=0.02)
+
+
+def test_noise_without_vsupply_raises(tmp_path):
+    with pytest.raises(SpiceError, match="vn_uv"):
+        measure("noise", "noise_no_supply", tmp_path, ["vn_uv"])
+
+
+# load_step
+
+def test_load_step_into_an_rc(tmp_path):
+    values = parameters("load_step_rc")
+    settings = benches.SETTINGS["load_step"]
+    constant = values["rfeed"] * values["cload"]
+    edge = settings["edge"]
+
+    def reached(time):
+        # share of the full drop reached a time after the start of a ramped step, past the ramp
+        return 1 - constant / edge * math.exp(-time / constant) * (math.exp(edge / constant) - 1)
+
+    full = settings["load"] * values["rfeed"] * 1000
+    loaded = reached(settings["fall_at"] - settings["rise_at"])
+    undershoot = full * loaded
+    overshoot = full * (loaded - reached(settings["stop"] - settings["rise_at"])
+                        + reached(settings["stop"] - settings["fall_at"]))
+    assert loaded < 0.95
+
+    found = measure("load_step", "load_step_rc", tmp_path, ["undershoot_mv", "overshoot_mv"], *LOAD_SETTINGS)
+    assert found["undershoot_mv"] == pytest.approx(undershoot, rel=0.02)
+    assert found["overshoot_mv"] == pytest.approx(overshoot, rel=0.02)
+
+
+def test_load_step_cut_before_release_raises(tmp_path):
+    text = cut_short(deck("load_step", "load_step_rc", *LOAD_SETTINGS), 60e-6)
+    with pytest.raises(SpiceError, match="overshoot_mv"):
+        spice.run(text, tmp_path, ["undershoot_mv", "overshoot_mv"])
+
+
+def test_load_step_cut_inside_release_window_raises(tmp_path):
+    text = cut_short(deck("load_step", "load_step_rc", *LOAD_SETTINGS), 100e-6)
+    with pytest.raises(SpiceError):
+        spice.run(text, tmp_path, ["undershoot_mv", "overshoot_mv"])
+
+
+# line_step
+
+# Each case falls from 1.2 V to 1.1 V, so the band is 1 mV, and its last ramp crosses 1.099 V halfway.
+@pytest.mark.parametrize("case, settle", [("line_step_settle_48", 4.8), ("line_step_settle_52", 5.2)])
+def test_line_step_settling(tmp_path, case, settle):
+    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at")
+    assert found["dv_mv"] == pytest.approx(100, abs=0.01)
+    assert found["ring_mv"] == pytest.approx(0, abs=1e-6)
+
+    # the last sample outside the band is up to one 5 ns step before the crossing
+    assert found["settle_us"] == pytest.approx(settle, abs=0.01)
+    assert (found["settle_us"] > 5) == (settle > 5)
+
+
+@pytest.mark.parametrize("case", ["line_step_ring_68", "line_step_ring_66"])
+def test_line_step_ringing(tmp_path, case):
+    ring = parameters(case)["ring"] * 1000
+    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at")
+    assert found["ring_mv"] == pytest.approx(ring, abs=0.002)
+    assert (found["ring_mv"] > 0.67) == (ring > 0.67)
+    assert found["dv_mv"] == pytest.approx(100, abs=0.01)
+    assert found["settle_us"] == pytest.approx(4.8, abs=0.01)
+
+
+def test_line_step_flat_output_prints_no_settling(tmp_path):
+    with pytest.raises(SpiceError, match="settle_us"):
+        measure("line_step", "line_step_flat", tmp_path, LINE_FIGURES, "edge_at")
+
+
+def test_line_step_cut_short_raises(tmp_path):
+    text = cut_short(deck("line_step", "line_step_settle_48", "edge_at"), 10e-6)
+    with pytest.raises(SpiceError):
+        spice.run(text, tmp_path, LINE_FIGURES)
