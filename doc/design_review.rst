@@ -21,7 +21,9 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - high
      - The tail resistor is sized on its own and the sizer carries a calibrated load-step
        estimate. The start design (point C) takes about 16 uA of tail current.
-     - Nothing yet. There is no load_step bench, so sib_ldo:spec:load_step_undershoot is pending.
+     - load_step in signoff at all seven corners on the extracted layout: 63.5 mV at ss_125 is
+       still over the limit (56.9 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
+       pending. The estimate and its pytest case are not written yet.
    * - 2
      - The sheet-resistance budget gave 42.1 uA of supply current at ff_m40 where the kit's model
        gives 36.2 uA, because it left out the heads and the effective width and length.
@@ -44,14 +46,18 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - medium
      - C_ref is bounded by settling at the slow corners (about 22 pF drawn), and stretch rows rank
        designs only after every binding row passes.
-     - Nothing yet. There is no line_step bench, so the line-step rows are pending.
+     - line_step_settling in signoff at all seven corners on the extracted layout, at most
+       0.98 us (ss_125, 200 uA), with the settling measurement proved in tests/test_measure.py.
+       The case that the objective ignores stretch rows waits for the sizer.
    * - 5
      - A session that loads the library's ss section simulates nominal passives, so the no-load
        output pole is 21% off between the sizer and sign-off at ss_125.
      - medium
      - Sessions will build each corner's model lines with the high or low passive files, as the
        corners ask. kit.py already reads the corner's own parameter files.
-     - Nothing yet. The ngspice sessions are not built (brief:sizer:session).
+     - tests/test_models.py builds the ss_125 model lines with the high passive files and checks
+       R_b and C_out there against the kit's parameter files within 1%. The session against plain
+       deck case waits for the sessions (brief:sizer:session).
    * - 6
      - The generator wrote into the committed cells/ and lef/, so the rebuilt check compared a
        file with itself.
@@ -73,7 +79,10 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - medium
      - At 1.7 V the output is judged against 2/3 of the supply within 30 mV, and dc, lstb and
        load_step run at both crossings.
-     - Nothing yet. The crossings have not been run (brief:study:crossings).
+     - ``make crossings`` runs dc, lstb and load_step at both crossings on the extracted layout
+       (doc/crossings.rst), with the 2/3 rule tested in tests/test_crossings.py. The output at
+       1.7 V is 1.137 V, within the rule. The undershoot there is 69.1 mV, over 60 mV, and stands
+       as study:crossing_ff_high_125_1v7.
 
 Second review
 -------------

@@ -34,15 +34,40 @@ The layout has three bands. The MIM capacitors (C_out, C_c, C_ref) fill the bott
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the ladder unit is 42.5 kOhm, the tail 28.3 kOhm and R_b 109.1 kOhm.
 
+## Testbenches
+
+Every testbench is a jinja2 template in sibrailsizer/templates, split into a harness (the circuit around the cell) and its measurement lines. `make` renders them into build/benches/ and `make views` copies them to benches/, where signoff reads them. Each measurement is proved in tests/test_measure.py on a circuit of tests/cases whose answer is worked out by hand, with cases just inside and just past each limit.
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| dc | op | vout, iq_ua |
+| lstb | Tian's probe between VDD_1V2 and LPI, two ac runs from 1 Hz to 1 GHz | pm_deg (least over every 0 dB crossing), ugf_hz (last crossing), gain_db, gm_db |
+| load_step | 0 to 200 uA at 20 us and back at 70 us, 100 ns edges | undershoot_mv, overshoot_mv |
+| line_step | supply down by 0.1 V at 2 us with a 100 ns edge, 20 us window | dv_mv, settle_us, ring_mv |
+| noise | output noise from 100 Hz to 100 kHz | vn_uv |
+| psrr | 1 V ac on VDD_1V8 | psrr_1mhz_db, psrr_dc_db |
+| startup | supply ramped from 0 V in 10 us | start_us (within 30 mV of the final output) |
+
+A measurement that can't find its answer (no 0 dB crossing, positive feedback, a run that stops short of its window) prints no figure, so signoff fails the row.
+
 ## Results
 
 From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC parasitics, at all seven corners:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2108 V (least 1.1926 V) | tt_27, 0 uA |
-| quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA |
-| area (stretch) | under 20000 um2 | 17498 um2 | |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| phase_margin | at least 50 deg | 45.8 deg (58.5 deg on the schematic) | tt_m40, 200 uA | missed at the three cold corners at 200 uA |
+| vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2108 V (least 1.1926 V) | tt_27, 0 uA | met |
+| load_step_undershoot | at most 60 mV | 63.5 mV (56.9 mV on the schematic) | ss_125 | missed at ss_125 only |
+| quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA | met |
+| noise | at most 80 uV | 38.9 uV | ss_125, 0 uA | met |
+| line_step_change | 57 mV to 77 mV | 66.1 to 66.9 mV | | met |
+| line_step_settling | at most 5 us | 0.98 us | ss_125, 200 uA | met |
+| line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | met |
+| psrr_1mhz (stretch) | at most -20 dB | -5.9 dB | ff_m40, 0 uA | missed, as the plan expects |
+| area (stretch) | under 20000 um2 | 17498 um2 | | met |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The other rows have no bench yet and stand in signoff/pending.
+DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. Extraction costs up to 15 deg of phase margin at 200 uA. The schematic netlist gives the MOS fingers no junction areas, while the extracted one does, which is one cause we have not yet separated from the wiring. The start design is resized in a later step, so the two missed rows stay in signoff/pending with these figures.
+
+The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI.
