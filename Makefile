@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/start.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff crossings startup clean
+.PHONY: all install views test signoff predict crossings startup clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -28,6 +28,10 @@ test: install
 
 signoff: all
 	signoff run signoff/$(CELL).toml
+
+predict: install
+	$(BIN)/python -m sibrailsizer predict designs/original.toml --original --report doc/predict_original.txt
+	$(BIN)/python -m sibrailsizer predict designs/start.toml --report doc/predict_start.txt
 
 crossings: all
 	signoff extract signoff/$(CELL).toml

@@ -23,7 +23,9 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
        estimate. The start design (point C) takes about 16 uA of tail current.
      - load_step in signoff at all seven corners on the extracted layout: 63.5 mV at ss_125 is
        still over the limit (56.9 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
-       pending. The estimate and its pytest case are not written yet.
+       pending. The equation model's undershoot estimate, fitted at ss_125, is checked against
+       the load_step bench at tt_125 in tests/test_equations.py. Its refit in every generation
+       waits for the sizer.
    * - 2
      - The sheet-resistance budget gave 42.1 uA of supply current at ff_m40 where the kit's model
        gives 36.2 uA, because it left out the heads and the effective width and length.
@@ -32,7 +34,8 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
        and temperature, read from the kit's parameter files (sibrailsizer/kit.py).
      - tests/test_kit.py compares the ladder unit, tail, R_z and R_b and the divider, tail and
        bleeder currents with ngspice operating points at tt_27 within 5%, with a case just past 5%
-       that must fail. signoff's quiescent_current row measures 35.06 uA at ff_m40 on the
+       that must fail, and tests/test_equations.py does the same for the equation model's divider
+       and tail currents. signoff's quiescent_current row measures 35.06 uA at ff_m40 on the
        extracted start design.
    * - 3
      - sib_ldo_trim at code 15 with the DAC string as bleeder draws 39.3 uA at ff_m40, so a
@@ -70,8 +73,10 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
        bleeder parts were mandatory).
      - medium
      - The design type has C_gate, and C_gate, C_c, R_z, C_out and R_b are optional.
-     - tests/test_design.py loads a design without the optional parts. designs/original.toml and
-       its phase-margin prediction are not built yet (brief:sizer:original_prediction).
+     - tests/test_design.py loads a design without the optional parts. tests/test_equations.py
+       renders designs/original.toml with the notes' topology and predicts a phase margin under
+       50 deg at 1 and 200 uA (about 0 and 37 deg at tt_27, doc/predict_original.txt). At no load
+       nothing draws current from the original's output, so it leaves regulation.
    * - 8
      - At the crossing of ff with high passives, 125 C and 1.7 V, the output is 1.137 V by
        design, a vout miss no sizing can fix, while the real miss there (101 mV of undershoot)

@@ -30,10 +30,30 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--report", default="doc/crossings.rst")
+    command = commands.add_parser("predict", help="hand figures, loop margins and load-step estimate of a design")
+    command.add_argument("design")
+    command.add_argument("--corners", default="", help="comma-separated corner names, all seven by default")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--out", default="build/predict")
+    command.add_argument("--report", default="")
+    command.add_argument("--original", action="store_true", help="print the notes' measured margins beside")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
             build(arguments.design, Path(arguments.out))
+        elif arguments.command == "predict":
+            from . import kit, predict
+            design = design_module.load(arguments.design)
+            corners = kit.corners(arguments.limits)
+            if arguments.corners:
+                names = arguments.corners.split(",")
+                corners = [kit.corner(arguments.limits, name) for name in names]
+            command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
+            text = predict.report(design, arguments.design, corners, Path(arguments.out), command.strip(),
+                                  arguments.original)
+            if arguments.report:
+                Path(arguments.report).write_text(text)
+            print(text)
         else:
             from . import crossings
             rows = crossings.run(Path(arguments.netlist), Path(arguments.out))

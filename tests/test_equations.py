@@ -1,0 +1,167 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sibrailsizer import benches, equations, kit, models, netlist, spice
+from sibrailsizer.compare import within
+from sibrailsizer.design import load
+from sibrailsizer.equations import Margins, OperatingPointError, margins
+
+ROOT = Path(__file__).resolve().parents[1]
+ORIGINAL = ROOT / "designs" / "original.toml"
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def original():
+    return load(ORIGINAL)
+
+
+@pytest.fixture(scope="module")
+def start_points(start, typical, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("op")
+    return {load: equations.operating_point(start, typical, load, folder) for load in (0.0, 200e-6)}
+
+
+# hand figures
+
+def test_hand_figures_repeat_the_notes(original, typical):
+    hand = equations.hand_figures(original, typical)
+    assert hand.vref == pytest.approx(1.2, rel=0.10)
+    assert hand.psrr_db == pytest.approx(-3.52, rel=0.10)
+    assert hand.divider_notes_ua == pytest.approx(15.0, rel=0.10)
+    assert hand.tail_notes_ua == pytest.approx(11.0, rel=0.10)
+
+
+def test_kit_currents_against_operating_point(start, typical, start_points):
+    point = start_points[0.0]
+    hand = equations.hand_figures(start, typical)
+    tail = point.devices["MPAIR_REF"]["id"] + point.devices["MPAIR_FB"]["id"]
+    bleeder = abs(point.devices["MPASS"]["id"])
+    divider = point.supply_ua * 1e-6 - tail - bleeder
+    within("divider current", hand.divider_kit_ua * 1e-6, divider)
+    within("tail current", point.nodes["xdut.vs"] / hand.tail_kit_ohm, tail)
+    with pytest.raises(ValueError, match="tail current"):
+        within("tail current", point.nodes["xdut.vs"] / hand.tail_kit_ohm, tail * 1.051)
+    with pytest.raises(ValueError, match="tail current"):
+        within("tail current", point.nodes["xdut.vs"] / hand.tail_kit_ohm, tail * 0.949)
+
+
+# the original design
+
+def test_original_has_the_notes_topology(original):
+    groups = {}
+    for instance in netlist.instances(original):
+        groups.setdefault(instance.group, []).append(instance)
+    assert len(groups["CGATE"]) == 20
+    assert {instance.nets for instance in groups["CGATE"]} == {("VGSO", "VDD_1V8")}
+    assert len(groups["CREF"]) == 4
+    assert {instance.nets for instance in groups["CREF"]} == {("REF_1V2", "VSS")}
+    assert not {"CC", "RZ", "COUT", "RB"} & set(groups)
+    assert original.pass_device.length == 0.22
+    assert original.ladder_unit.stripes == 2 and original.ladder_units == 9 and original.ladder_tap == 6
+
+
+def test_original_margin_is_poor(original, typical, tmp_path):
+    hertz = equations.frequencies()
+    for load in (0.0, 1e-6, 200e-6):
+        point = equations.operating_point(original, typical, load, tmp_path)
+        if point.nodes["vout"] > 0.95 * typical.vdd:
+            # at no load nothing draws current, so the output leaves regulation
+            assert load == 0.0
+            continue
+        found = margins(hertz, equations.loop_gain(original, point, typical, hertz))
+        assert found.pm_deg < 50
+        assert found.gain_db == pytest.approx(63, abs=3)
+
+
+# model against the benches
+
+def bench_figures(design, corner, name, figures, folder, iload="0"):
+    text = benches.render(name, design.name)
+    title, rest = text.split("\n", 1)
+    head = models.lines(corner.process, corner.res, corner.cap, corner.temp)
+    deck = "\n".join([title, *head, f".param vdd={corner.vdd:g}", f".param iload={iload}",
+                      netlist.write(design, "test"), rest])
+    return spice.run(deck, folder, figures, name=name)
+
+
+def test_predicted_margin_against_lstb(start, typical, start_points, tmp_path):
+    hertz = equations.frequencies()
+    predicted = margins(hertz, equations.loop_gain(start, start_points[0.0], typical, hertz))
+    measured = bench_figures(start, typical, "lstb", ["pm_deg", "ugf_hz", "gain_db"], tmp_path)
+    assert predicted.pm_deg == pytest.approx(measured["pm_deg"], abs=8)
+    assert predicted.gain_db == pytest.approx(measured["gain_db"], abs=1.5)
+    assert predicted.ugf_hz == pytest.approx(measured["ugf_hz"], rel=0.25)
+
+
+def test_undershoot_estimate_against_load_step(start, tmp_path):
+    # fitted at ss_125, checked at tt_125
+    corner = kit.corner(ROOT / "signoff" / "sib_ldo.limits.toml", "tt_125")
+    light = equations.operating_point(start, corner, 0.0, tmp_path)
+    heavy = equations.operating_point(start, corner, 200e-6, tmp_path)
+    estimate = equations.undershoot_estimate(start, light, heavy, corner)
+    measured = bench_figures(start, corner, "load_step", ["undershoot_mv"], tmp_path)["undershoot_mv"]
+    assert estimate == pytest.approx(measured, rel=0.35)
+
+
+# margins
+
+def two_crossings(first, second):
+    """A synthetic loop falling through 0 dB, rising and falling again, with the given margins."""
+    hertz = np.array([1.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0])
+    decibels = np.array([20.0, 5.0, -5.0, -5.0, 5.0, 5.0, -5.0, -20.0])
+    middle = 0.5 * (first + second) - 180.0
+    phase = np.array([0.0, first - 180.0, first - 180.0, middle, middle, second - 180.0, second - 180.0, -170.0])
+    return hertz, 10 ** (decibels / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 60.0), (60.0, 40.0)])
+def test_margins_pick_the_least_crossing(first, second):
+    hertz, loop = two_crossings(first, second)
+    found = margins(hertz, loop)
+    assert found.pm_deg == pytest.approx(min(first, second))
+    assert found.ugf_hz == pytest.approx(55.0)
+
+
+def test_margins_refuse_positive_feedback():
+    hertz, loop = two_crossings(40.0, 60.0)
+    with pytest.raises(ValueError, match="positive feedback"):
+        margins(hertz, -loop)
+
+
+def test_margins_refuse_a_loop_without_crossing():
+    hertz = np.array([1.0, 10.0, 100.0])
+    with pytest.raises(ValueError, match="never crosses"):
+        margins(hertz, np.array([0.5, 0.2, 0.1], dtype=complex))
+
+
+def test_margins_refuse_mismatched_input():
+    with pytest.raises(ValueError):
+        margins(np.array([1.0, 10.0]), np.array([10.0], dtype=complex))
+
+
+# operating point files
+
+def test_operating_point_round_trip(start_points, tmp_path):
+    path = tmp_path / "op.json"
+    equations.save(start_points[0.0], path)
+    assert equations.load(path) == start_points[0.0]
+
+
+def test_operating_point_without_a_device_fails(start_points, tmp_path):
+    path = tmp_path / "op.json"
+    equations.save(start_points[0.0], path)
+    data = json.loads(path.read_text())
+    del data["devices"]["MPASS"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(OperatingPointError, match="MPASS"):
+        equations.load(path)
+
+
+def test_garbled_operating_point_fails():
+    with pytest.raises(OperatingPointError, match="op_garbled.json"):
+        equations.load(CASES / "op_garbled.json")

@@ -34,6 +34,14 @@ The layout has three bands. The MIM capacitors (C_out, C_c, C_ref) fill the bott
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the ladder unit is 42.5 kOhm, the tail 28.3 kOhm and R_b 109.1 kOhm.
 
+## Equation model
+
+sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the flat PSRR of 20 log(2/3), the divider and tail currents from the sheet resistance alone) and the same currents from the kit's formula. Its loop model is a small-signal network of the pair, mirror, pass device, C_gate, C_c with R_z, C_out and R_b, solved over frequency with numpy, with gm, gds and the capacitances taken from an ngspice operating point at the corner. A load-step estimate takes the VGSO swing from no load to 200 uA, the steered tail current, C_c and C_out, with one factor fitted to the load_step bench at ss_125.
+
+    make predict    # doc/predict_original.txt and doc/predict_start.txt
+
+designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. The model predicts about 0 deg of phase margin at 1 uA and 37 deg at 200 uA for it, against the notes' measured -1 deg and 24 deg. On the start design it stays within 1 deg of the lstb bench at tt_27 and no load (67.4 against 66.9 deg on the schematic).
+
 ## Testbenches
 
 Every testbench is a jinja2 template in sibrailsizer/templates, split into a harness (the circuit around the cell) and its measurement lines. `make` renders them into build/benches/ and `make views` copies them to benches/, where signoff reads them. Each measurement is proved in tests/test_measure.py on a circuit of tests/cases whose answer is worked out by hand, with cases just inside and just past each limit.
