@@ -21,7 +21,7 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - high
      - The tail resistor is sized on its own and the sizer carries a calibrated load-step
        estimate. The start design (point C) takes about 16 uA of tail current.
-     - load_step in signoff at all seven corners on the extracted layout: 63.5 mV at ss_125 is
+     - load_step in signoff at all seven corners on the extracted layout: 62.3 mV at ss_125 is
        still over the limit (56.9 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
        pending. The equation model's undershoot estimate, fitted at ss_125, is checked against
        the load_step bench at tt_125 in tests/test_equations.py. Its refit in every generation
@@ -86,7 +86,7 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
        load_step run at both crossings.
      - ``make crossings`` runs dc, lstb and load_step at both crossings on the extracted layout
        (doc/crossings.rst), with the 2/3 rule tested in tests/test_crossings.py. The output at
-       1.7 V is 1.137 V, within the rule. The undershoot there is 69.1 mV, over 60 mV, and stands
+       1.7 V is 1.137 V, within the rule. The undershoot there is 67.6 mV, over 60 mV, and stands
        as study:crossing_ff_high_125_1v7.
 
 Second review

@@ -35,13 +35,22 @@ class Channel:
     tracks: dict = field(default_factory=dict)
     boxes: dict = field(default_factory=dict)
     columns: list = field(default_factory=list)
+    landings: dict = field(default_factory=dict)
 
     def __post_init__(self):
         for index, net in enumerate(TRACK_NETS):
-            centre = self.bottom + TRACK_PITCH / 2 + index * TRACK_PITCH
-            self.tracks[net] = centre
-            self.boxes[net] = self.canvas.box("met3", self.left, centre - TRACK_WIDTH / 2, self.right,
-                                              centre + TRACK_WIDTH / 2)
+            self.tracks[net] = self.bottom + TRACK_PITCH / 2 + index * TRACK_PITCH
+
+    def finish(self) -> None:
+        """Draw each track, the ports across the block and the inner nets only as far as their columns."""
+        for net, centre in self.tracks.items():
+            if net in PORTS:
+                left, right = self.left, self.right
+            elif net in self.landings:
+                left, right = min(self.landings[net]) - 0.5, max(self.landings[net]) + 0.5
+            else:
+                continue
+            self.boxes[net] = self.canvas.box("met3", left, centre - TRACK_WIDTH / 2, right, centre + TRACK_WIDTH / 2)
 
     @property
     def top(self) -> float:
@@ -61,6 +70,7 @@ class Channel:
             if other_low <= track <= other_high and min(abs(other_low + 0.2 - track), abs(other_high - 0.2 - track)) < 1e-6:
                 landed = True
         self.columns.append((net, x, low, high))
+        self.landings.setdefault(net, []).append(x)
         self.canvas.box("met2", x - 0.15, low + 0.04, x + 0.15, high - 0.04)
         if not landed:
             draw.via2(self.canvas, x, track)
@@ -70,6 +80,7 @@ class Channel:
         track = self.tracks[net]
         self.canvas.box("met4", x - 0.3, y, x + 0.3, track + 0.3)
         draw.via3(self.canvas, x, track)
+        self.landings.setdefault(net, []).append(x)
 
 
 def split(capacitor: Capacitor) -> tuple[int, int]:
@@ -136,7 +147,9 @@ def draw_layout(design: Design) -> db.Layout:
     caps = []
     x = 1.2
     base = 3.4
-    for capacitor, top_net, bottom_net in ((design.c_out, "VDD_1V2", "VSS"), (design.c_c, "VGSO", "VMIL" if design.r_z else "VDD_1V2"),
+    # C_c first, under R_z and the pair, to keep VMIL and VGSO short
+    compensation = "VMIL" if design.r_z else "VDD_1V2"
+    for capacitor, top_net, bottom_net in ((design.c_c, compensation, "VGSO"), (design.c_out, "VDD_1V2", "VSS"),
                                            (design.c_ref, "REF_1V2", "VSS"), (design.c_gate, "VGSO", "VDD_1V8")):
         if capacitor is None:
             continue
@@ -199,6 +212,7 @@ def draw_layout(design: Design) -> db.Layout:
     channel.met2("VDD_1V8", *tie)
 
     # ports, on their tracks
+    channel.finish()
     for net in PORTS:
         canvas.pin("met3", net, channel.boxes[net])
 

@@ -73,8 +73,10 @@ def instances(design: Design) -> list[Instance]:
     if design.c_gate:
         found += _array("CGATE", design.c_gate, "VGSO", "VDD_1V8")
     if design.c_c:
-        bottom = "VMIL" if design.r_z else "VDD_1V2"
-        found += _array("CC", design.c_c, "VGSO", bottom)
+        # bottom plate on VGSO, so that its substrate capacitance stays off VMIL, where it would
+        # form a pole with R_z
+        top = "VMIL" if design.r_z else "VDD_1V2"
+        found += _array("CC", design.c_c, top, "VGSO")
     if design.r_z:
         top = "VMIL" if design.c_c else "VGSO"
         found += _string("RZ", design.r_z, ["VDD_1V2"] + [f"RZ_{index}" for index in range(1, design.r_z.stripes)] + [top])

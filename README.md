@@ -30,7 +30,7 @@ signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and eve
 
 designs/start.toml is the start design, point C of the plan's starting-point table. C_out, a 68 um square in the plan, is drawn as nine equal MIM units of 22.57 um, whose total is within 0.1% of the square.
 
-The layout has three bands. The MIM capacitors (C_out, C_c, C_ref) fill the bottom, R_b lies along the band above them, and a channel of met3 tracks, one for each net, runs across the block. The res_high_po array (ladder, tail and R_z, with a dummy stripe at each end), the pair in its p-tap guard ring, and the mirror with the pass device in one n-well sit on top. Devices reach the tracks with met2 columns from above, and the capacitors with met4 columns from below. The ports are labelled on their met3 tracks.
+The layout has three bands. The MIM capacitors (C_c, C_out, C_ref, left to right) fill the bottom, R_b lies along the band above them, and a channel of met3 tracks, one for each net, runs across the block. The res_high_po array (ladder, tail and R_z, with a dummy stripe at each end), the pair in its p-tap guard ring, and the mirror with the pass device in one n-well sit on top. Devices reach the tracks with met2 columns from above, and the capacitors with met4 columns from below. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the ladder unit is 42.5 kOhm, the tail 28.3 kOhm and R_b 109.1 kOhm.
 
@@ -64,10 +64,10 @@ From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC p
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| phase_margin | at least 50 deg | 45.8 deg (58.5 deg on the schematic) | tt_m40, 200 uA | missed at the three cold corners at 200 uA |
+| phase_margin | at least 50 deg | 51.5 deg (60.3 deg on the schematic) | tt_m40, 200 uA | met |
 | vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA | met |
 | vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2108 V (least 1.1926 V) | tt_27, 0 uA | met |
-| load_step_undershoot | at most 60 mV | 63.5 mV (56.9 mV on the schematic) | ss_125 | missed at ss_125 only |
+| load_step_undershoot | at most 60 mV | 62.3 mV (56.9 mV on the schematic) | ss_125 | missed at ss_125 only |
 | quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA | met |
 | noise | at most 80 uV | 38.9 uV | ss_125, 0 uA | met |
 | line_step_change | 57 mV to 77 mV | 66.1 to 66.9 mV | | met |
@@ -76,6 +76,6 @@ From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC p
 | psrr_1mhz (stretch) | at most -20 dB | -5.9 dB | ff_m40, 0 uA | missed, as the plan expects |
 | area (stretch) | under 20000 um2 | 17498 um2 | | met |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. Extraction costs up to 15 deg of phase margin at 200 uA. The schematic netlist gives the MOS fingers no junction areas, while the extracted one does, which is one cause we have not yet separated from the wiring. The start design is resized in a later step, so the two missed rows stay in signoff/pending with these figures.
+DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). Dropping the extracted capacitors net by net showed that about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
 
 The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI.
