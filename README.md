@@ -76,6 +76,6 @@ From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC p
 | psrr_1mhz (stretch) | at most -20 dB | -5.9 dB | ff_m40, 0 uA | missed, as the plan expects |
 | area (stretch) | under 20000 um2 | 17498 um2 | | met |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). Dropping the extracted capacitors net by net showed that about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
+DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). In a probe run by hand on the extracted netlist at tt_m40 and 200 uA (the lstb deck with one net's extracted capacitors removed at a time, not kept in the repository), about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
 
 The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI.
