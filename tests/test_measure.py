@@ -274,3 +274,39 @@ def test_line_step_cut_short_raises(tmp_path):
     text = cut_short(deck("line_step", "line_step_settle_48", "edge_at"), 10e-6)
     with pytest.raises(SpiceError):
         spice.run(text, tmp_path, LINE_FIGURES)
+
+
+# startup
+
+def test_startup_time_of_a_ramp(tmp_path):
+    values = parameters("startup_ramp")
+    band = benches.SETTINGS["startup"]["band"]
+    hand = values["begin"] + (values["end"] - values["begin"]) * (values["top"] - band) / values["top"]
+    found = measure("startup", "startup_ramp", tmp_path, ["start_us", "vfinal"])
+    assert found["start_us"] == pytest.approx(hand * 1e6, abs=0.02)
+    assert found["vfinal"] == pytest.approx(values["top"], abs=1e-6)
+
+
+def test_startup_that_never_settles_raises(tmp_path):
+    with pytest.raises(SpiceError, match="start_us"):
+        measure("startup", "startup_creep", tmp_path, ["start_us"])
+
+
+def test_startup_cut_short_raises(tmp_path):
+    text = cut_short(deck("startup", "startup_ramp"), 50e-6)
+    with pytest.raises(SpiceError):
+        spice.run(text, tmp_path, ["start_us"])
+
+
+# dc
+
+def test_dc_takes_the_load_out_of_the_supply_current(tmp_path):
+    found = measure("dc", "dc_resistors", tmp_path, ["vout", "iq_ua"])
+    assert found["vout"] == pytest.approx(1.6, abs=1e-9)
+    assert found["iq_ua"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_dc_without_its_sense_source_raises(tmp_path):
+    circuit = (CASES / "dc_resistors.sp").read_text().replace("vsense vout load 0", "rsense vout load 1m")
+    with pytest.raises(SpiceError):
+        spice.run(benches.render("dc", circuit=circuit), tmp_path, ["vout", "iq_ua"])
