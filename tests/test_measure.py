@@ -301,7 +301,8 @@ def test_startup_cut_short_raises(tmp_path):
 # dc
 
 def test_dc_takes_the_load_out_of_the_supply_current(tmp_path):
-    found = measure("dc", "dc_resistors", tmp_path, ["vout", "iq_ua"])
+    circuit = (CASES / "dc_resistors.sp").read_text()
+    found = spice.run(benches.render("dc", circuit=circuit), tmp_path, ["vout", "iq_ua"])
     assert found["vout"] == pytest.approx(1.6, abs=1e-9)
     assert found["iq_ua"] == pytest.approx(10.0, rel=1e-6)
 
