@@ -50,9 +50,6 @@ class Canvas:
     def point(self, x: float, y: float) -> db.DPoint:
         return self.trans * db.DPoint(x, y)
 
-    def label(self, layer: str, text: str, x: float, y: float) -> None:
-        self.cell.shapes(self.layer(layer, LABELS)).insert(db.DText(text, db.DTrans(self.point(x, y))))
-
     def pin(self, layer: str, text: str, box: db.DBox) -> None:
         self.cell.shapes(self.layer(layer, PINS)).insert(box)
         self.cell.shapes(self.layer(layer, PINS)).insert(db.DText(text, db.DTrans(box.center())))
@@ -94,12 +91,6 @@ def via3(canvas: Canvas, x: float, y: float) -> None:
     canvas.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     canvas.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     canvas.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def mcon(canvas: Canvas, x: float, y: float) -> None:
-    """li to met1 at x, y."""
-    canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    canvas.box("met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
 
 
 # taps and guard rings
