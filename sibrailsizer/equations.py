@@ -176,6 +176,14 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
                     if control is not None:
                         matrix[node, control] += sign * weight * value
 
+        def grounded_source(device, drain, control):
+            # a stage whose source sits on a supply, so at ac ground
+            gate_source, gate_drain, gate_bulk, drain_bulk, _ = _capacitances(device)
+            transconductance(drain, None, control, None, device["gm"])
+            admittance(drain, None, device["gds"] + omega * drain_bulk)
+            admittance(control, None, omega * (gate_source + gate_bulk))
+            admittance(control, drain, omega * gate_drain)
+
         # LPI device: its gate is the injection, its gate capacitance loads the output
         device = devices["MPAIR_FB"]
         gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
@@ -208,20 +216,10 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
         device = devices["MMIRROR_IN"]
         gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
         admittance(bias, None, device["gm"] + device["gds"] + omega * (gate_source + gate_bulk + drain_bulk))
-        device = devices["MMIRROR_OUT"]
-        gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
-        transconductance(gate, None, bias, None, device["gm"])
-        admittance(gate, None, device["gds"] + omega * drain_bulk)
-        admittance(bias, None, omega * (gate_source + gate_bulk))
-        admittance(bias, gate, omega * gate_drain)
+        grounded_source(devices["MMIRROR_OUT"], gate, bias)
 
         # pass device
-        device = devices["MPASS"]
-        gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
-        transconductance(output, None, gate, None, device["gm"])
-        admittance(output, None, device["gds"] + omega * drain_bulk)
-        admittance(gate, None, omega * (gate_source + gate_bulk))
-        admittance(gate, output, omega * gate_drain)
+        grounded_source(devices["MPASS"], output, gate)
 
         # compensation and load
         if design.c_gate:
