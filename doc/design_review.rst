@@ -50,7 +50,7 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - C_ref is bounded by settling at the slow corners (about 22 pF drawn), and stretch rows rank
        designs only after every binding row passes.
      - line_step_settling in signoff at all seven corners on the extracted layout, at most
-       0.98 us (ss_125, 200 uA), with the settling measurement proved in tests/test_measure.py.
+       0.98 us (ss_125, 200 uA) in ``signoff run signoff/sib_ldo.toml``, with the settling measurement proved in tests/test_measure.py.
        The case that the objective ignores stretch rows waits for the sizer.
    * - 5
      - A session that loads the library's ss section simulates nominal passives, so the no-load

@@ -32,7 +32,7 @@ designs/start.toml is the start design, point C of the plan's starting-point tab
 
 The layout has three bands. The MIM capacitors (C_c, C_out, C_ref, left to right) fill the bottom, R_b lies along the band above them, and a channel of met3 tracks, one for each net, runs across the block. The res_high_po array (ladder, tail and R_z, with a dummy stripe at each end), the pair in its p-tap guard ring, and the mirror with the pass device in one n-well sit on top. Devices reach the tracks with met2 columns from above, and the capacitors with met4 columns from below. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
 
-Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the ladder unit is 42.5 kOhm, the tail 28.3 kOhm and R_b 109.1 kOhm.
+Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the ladder unit, 28.3 kOhm for the tail and 109.1 kOhm for R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 
 ## Equation model
 
@@ -40,7 +40,7 @@ sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the f
 
     make predict    # doc/predict_original.txt and doc/predict_start.txt
 
-designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. The model predicts about 0 deg of phase margin at 1 uA and 37 deg at 200 uA for it, against the notes' measured -1 deg and 24 deg. On the start design it stays within 1 deg of the lstb bench at tt_27 and no load (67.4 against 66.9 deg on the schematic).
+designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. In doc/predict_original.txt (`make predict`) the model gives it about 0 deg of phase margin at 1 uA and 37 deg at 200 uA at tt_27, against the notes' measured -1 deg and 24 deg. For the start design, doc/predict_start.txt gives 67.4 deg at tt_27 and no load, where `signoff sim signoff/sib_ldo.toml lstb --schematic` measures 66.9 deg.
 
 ## Testbenches
 
