@@ -36,6 +36,7 @@ class Channel:
     boxes: dict = field(default_factory=dict)
     columns: list = field(default_factory=list)
     landings: dict = field(default_factory=dict)
+    plates: list = field(default_factory=list)
 
     def __post_init__(self):
         for index, net in enumerate(TRACK_NETS):
@@ -78,6 +79,10 @@ class Channel:
     def met4(self, net: str, x: float, y: float) -> None:
         """A met4 column from a capacitor's plate or bar at (x, y) up to the net's track."""
         track = self.tracks[net]
+        for other_net, other_x, other_low, other_high in self.plates:
+            if other_net != net and other_low <= track + 0.3 and y <= other_high and abs(other_x - x) < 0.9:
+                raise LayoutError(f"met4 column of {net} at x = {x:.3f} runs into one of {other_net} at {other_x:.3f}")
+        self.plates.append((net, x, y, track + 0.3))
         self.canvas.box("met4", x - 0.3, y, x + 0.3, track + 0.3)
         draw.via3(self.canvas, x, track)
         self.landings.setdefault(net, []).append(x)
