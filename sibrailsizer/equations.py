@@ -38,6 +38,7 @@ class HandFigures:
     divider_notes_ua: float
     tail_notes_ua: float
     divider_kit_ua: float
+    tail_kit_ua: float
     tail_kit_ohm: float
     unit_kit_ohm: float
 
@@ -52,13 +53,15 @@ def hand_figures(design: Design, corner: kit.Corner, vdd: float = 1.8) -> HandFi
     unit_sheet = sheet_resistance(unit.stripes, unit.width, unit.length)
     tail_sheet = sheet_resistance(design.tail.stripes, design.tail.width, design.tail.length)
     unit_kit = kit.resistance(unit, design.kit, corner)
+    tail_kit = kit.resistance(design.tail, design.kit, corner)
     return HandFigures(
         vref=ratio * vdd,
         psrr_db=20.0 * math.log10(ratio),
         divider_notes_ua=vdd / (design.ladder_units * unit_sheet) * 1e6,
         tail_notes_ua=NOTES_TAIL_VOLTAGE / tail_sheet * 1e6,
         divider_kit_ua=vdd / (design.ladder_units * unit_kit) * 1e6,
-        tail_kit_ohm=kit.resistance(design.tail, design.kit, corner),
+        tail_kit_ua=NOTES_TAIL_VOLTAGE / tail_kit * 1e6,
+        tail_kit_ohm=tail_kit,
         unit_kit_ohm=unit_kit,
     )
 

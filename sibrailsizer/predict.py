@@ -36,7 +36,8 @@ def report(design: Design, source: str, corners: list[kit.Corner], folder: Path,
              "", f"From the kit's resistor formula at {typical.name}:", "",
              f"  ladder unit           {hand.unit_kit_ohm / 1e3:.2f} kOhm",
              f"  divider current       {hand.divider_kit_ua:.2f} uA",
-             f"  tail resistor         {hand.tail_kit_ohm / 1e3:.2f} kOhm", ""]
+             f"  tail resistor         {hand.tail_kit_ohm / 1e3:.2f} kOhm",
+             f"  tail current          {hand.tail_kit_ua:.2f} uA at {equations.NOTES_TAIL_VOLTAGE} V", ""]
 
     header = f"  {'corner':<8} {'load':<6} {'phase margin':<13} {'unity gain':<11} {'loop gain / note':<30}"
     if original:
