@@ -66,7 +66,7 @@ From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC p
 |---|---|---|---|---|
 | phase_margin | at least 50 deg | 51.5 deg (60.3 deg on the schematic) | tt_m40, 200 uA | met |
 | vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2108 V (least 1.1926 V) | tt_27, 0 uA | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2129 V (least 1.1897 V) | tt_27, 0 uA | met |
 | load_step_undershoot | at most 60 mV | 62.3 mV (56.9 mV on the schematic) | ss_125 | missed at ss_125 only |
 | quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA | met |
 | noise | at most 80 uV | 38.9 uV | ss_125, 0 uA | met |
