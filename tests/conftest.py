@@ -1,13 +1,8 @@
-import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from sibrailsizer import design, kit
+from sibrailsizer import design, kit, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 START = ROOT / "designs" / "start.toml"
@@ -28,31 +23,9 @@ def typical():
 
 @pytest.fixture(scope="session")
 def ngspice():
-    # A missing simulator must fail here, never skip, or the kit formula goes unchecked.
-    program = shutil.which("ngspice")
-    assert program, "ngspice is not on PATH"
-
+    # spice.run raises when ngspice is missing or a figure is not printed, so the test fails, never skips
     def run(folder: Path, name: str, deck: str, quantities: list[str]) -> dict[str, float]:
-        (folder / f"{name}.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=300)
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        assert result.returncode == 0, f"{name}: ngspice exited with {result.returncode}, see {folder / name}.log"
-
-        # Each quantity must appear on exactly one "name = value" line, so a failed print can't pass.
-        found = {}
-        for quantity in quantities:
-            pattern = re.compile(r"^\s*" + re.escape(quantity) + r"\s*=\s*(\S+)\s*$", re.M)
-            lines = pattern.findall(result.stdout)
-            assert len(lines) == 1, f"{name}: {len(lines)} lines for {quantity}, see {folder / name}.log"
-            try:
-                value = float(lines[0])
-            except ValueError:
-                pytest.fail(f"{name}: can't read {quantity} = {lines[0]!r}")
-            assert math.isfinite(value), f"{name}: {quantity} = {value}"
-            found[quantity] = value
-        return found
+        return spice.run(deck, folder, quantities, name=name)
 
     return run
 
