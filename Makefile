@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/start.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup clean
+.PHONY: all install views test signoff predict crossings startup sim bench clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -19,7 +19,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 views: all
-	cp build/cells/$(CELL).spice cells/
+	cp build/cells/*.spice cells/
 	cp build/lef/$(CELL).lef lef/
 	cp build/benches/*.sp benches/
 
@@ -40,6 +40,12 @@ crossings: all
 startup: all
 	signoff sim signoff/$(CELL).toml startup --corner ss_m40 --at iload=0,200u
 	signoff sim signoff/$(CELL).toml startup --corner ff_125 --at iload=0,200u
+
+sim: install
+	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
+
+bench: install
+	$(BIN)/python -m sibrailsizer bench $(DESIGN)
 
 clean:
 	rm -rf build

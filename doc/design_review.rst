@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan of sib_ldo was reviewed once before design work began, and the review found eight
-failing cases (the design review of the sib_ldo plan). This table is the project's own record of
-them: what fails, how badly, what the plan changed, and which test or run now covers the change.
-A finding that nothing covers yet says so, and its open row stands in signoff/pending.
+failing cases (the design review of the sib_ldo plan). A second round on the sizer's sections
+found six more. This table is the project's own record of them: what fails, how badly, what the
+plan changed, and which test or run now covers the change. A finding that nothing covers yet
+says so, and its open row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - The tail resistor is sized on its own and the sizer carries a calibrated load-step
        estimate. The start design (point C) takes about 16 uA of tail current.
      - load_step in signoff at all seven corners on the extracted layout: 62.3 mV at ss_125 is
-       still over the limit (56.9 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
+       still over the limit (57.1 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
        pending. The equation model's undershoot estimate, fitted at ss_125, is checked against
        the load_step bench at tt_125 in tests/test_equations.py. Its refit in every generation
        waits for the sizer.
@@ -59,8 +60,10 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
      - Sessions will build each corner's model lines with the high or low passive files, as the
        corners ask. kit.py already reads the corner's own parameter files.
      - tests/test_models.py builds the ss_125 model lines with the high passive files and checks
-       R_b and C_out there against the kit's parameter files within 1%. The session against plain
-       deck case waits for the sessions (brief:sizer:session).
+       R_b and C_out there against the kit's parameter files within 1%.
+       tests/test_session.py (test_session_agrees_with_plain_deck_at_ss_125) runs the start design
+       at ss_125 through a session and through the plain decks, every figure of every bench at both
+       loads, within 0.5 deg, 0.3 mV, 0.1%, 1% of noise and 0.5 dB.
    * - 6
      - The generator wrote into the committed cells/ and lef/, so the rebuilt check compared a
        file with itself.
@@ -89,8 +92,73 @@ A finding that nothing covers yet says so, and its open row stands in signoff/pe
        1.7 V is 1.137 V, within the rule. The undershoot there is 67.6 mV, over 60 mV, and stands
        as study:crossing_ff_high_125_1v7.
 
-Second review
--------------
+Second round: sessions, parasitic estimate, search and Monte Carlo
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 9
+     - The extraction puts 78 fF between VGSO and VMIL. Lumped to VSS on both nets, it takes the
+       extracted start design from 51.5 to 29.3 deg at tt_m40 and 200 uA and from 61.5 to 72.0 mV
+       of undershoot at ss_125, so an estimate built that way steers the sizer away from the
+       layout on every round.
+     - high
+     - The estimate keeps capacitance over 5 fF between two named nets as a capacitor between
+       them, and lumps only the rest to VSS.
+     - Not built yet. The parasitic estimate and its check against signoff's extracted figures
+       come with the sized design (brief:sizer:search).
+   * - 10
+     - Two passing candidates, one with 10% least margin and -11 dB of PSRR at 1 MHz, one with 1%
+       and -12 dB: ranking by the stretch row picks the second, and its margin is gone after
+       extraction. A smaller C_c buys PSRR with phase margin, so the drift is systematic.
+     - high
+     - Stretch rows rank only among designs whose least binding margin is at least 5%.
+     - Not built yet. The objective comes with the search (brief:sizer:search). The margin that
+       it ranks by is sibrailsizer/spec.py's, tested in tests/test_spec.py.
+   * - 11
+     - The estimate is taken from one layout, and a later redraw of the pair and mirror adds
+       about 10 fF on VGSO, about 2 deg, while nothing flags the stale file.
+     - medium
+     - After signoff has extracted the just-built layout, CI checks the committed estimate
+       against it (10% or 5 fF) and fails when it is stale.
+     - Not built yet, with the estimate (brief:sizer:search).
+   * - 12
+     - A session stuck in a long transient hangs CI without a clock, while a watchdog tuned on 8
+       cores fires only on 2 and changes which member differential evolution keeps.
+     - medium
+     - A candidate fails only for an error line or a missing figure. A session that dies or
+       stops answering ends the whole run. The watchdog allows 100 times the median command of
+       that process, and never less than 120 s.
+     - tests/test_session.py: test_killed_session_ends_the_run, test_stalled_session_ends_the_run
+       (the process is stopped with SIGSTOP), test_error_line_fails_one_candidate_and_a_new_session_goes_on
+       and test_bad_answer_fails_the_candidate. The pinned two-generation search case comes with
+       the search.
+   * - 13
+     - The C_ref settling bound of 22 pF was worked out for the notes' 16 kOhm unit. With the
+       start design's 42.6 kOhm unit the bound is about 9 pF, so most of the allowed range fails
+       the settling row.
+     - medium
+     - The bound is computed for each candidate from its own ladder unit at ss_125 with high
+       passives (2 R_u C_ref at most about 0.95 us).
+     - Not built yet, with the search's constraints (brief:sizer:search).
+   * - 14
+     - A Monte Carlo split over the ladder and the pair alone leaves out the mirror, which the
+       kit's coefficients make the largest term (about 1.95 mV sigma against 1.67 mV for the ladder
+       and 1.2 mV for the pair), so the split explains about a quarter of the variance.
+     - low
+     - The split runs the ladder, the pair and the mirror each alone, and the hand figure has all
+       three.
+     - Not built yet (brief:study:mc40, brief:study:mc500).
+
+Cases found on a second reading
+-------------------------------
 
 A second reading of the plan and the specification, with nothing simulated, found two more cases.
 Both concern parts that are not built yet, so each rule is written into the part's description

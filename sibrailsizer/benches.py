@@ -46,6 +46,12 @@ def render(name: str, cell: str = "sib_ldo", circuit: str | None = None, title: 
         measure=measure(name))
 
 
+def assemble(name: str, header: list[str], cell: str = "sib_ldo") -> str:
+    """The bench's deck with the given lines (models, parameters, netlist) after its title."""
+    title, rest = render(name, cell).split("\n", 1)
+    return "\n".join([title, *header, rest])
+
+
 def write(folder: Path, cell: str = "sib_ldo") -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []

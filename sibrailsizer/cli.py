@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
-from . import benches, layout, lef, netlist, spice
+from . import benches, layout, lef, netlist, session, spec, spice
 
 
 def build(source: str, out: Path) -> None:
@@ -15,6 +15,7 @@ def build(source: str, out: Path) -> None:
     for folder in ("cells", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "cells" / f"{design.name}.spice").write_text(netlist.write(design, source))
+    (out / "cells" / f"{design.name}.param.spice").write_text(netlist.write_parametric(design, source))
     drawn = layout.write(design, str(out / "gds" / f"{design.name}.gds"))
     (out / "lef" / f"{design.name}.lef").write_text(lef.write(design, drawn, source))
     benches.write(out / "benches", design.name)
@@ -37,6 +38,19 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/predict")
     command.add_argument("--report", default="")
     command.add_argument("--original", action="store_true", help="print the notes' measured margins beside")
+    command = commands.add_parser("sim", help="every bench at every corner on the schematic, through the sessions")
+    command.add_argument("design")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--out", default="build/sim")
+    command.add_argument("--report", default="doc/corners.rst")
+    command.add_argument("--workers", type=int, default=0, help="sessions at once, one for each core by default")
+    command = commands.add_parser("bench", help="sessions against one ngspice process for each analysis")
+    command.add_argument("design")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--out", default="build/bench")
+    command.add_argument("--candidates", type=int, default=20)
+    command.add_argument("--corners", default="tt_27,ss_125")
+    command.add_argument("--workers", type=int, default=0, help="runs at once, one for each core by default")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -54,13 +68,28 @@ def main(argv: list[str] | None = None) -> int:
             if arguments.report:
                 Path(arguments.report).write_text(text)
             print(text)
+        elif arguments.command == "sim":
+            from . import kit, sim, spec
+            design = design_module.load(arguments.design)
+            rows = spec.rows(arguments.limits)
+            figures = sim.run(design, kit.corners(arguments.limits), Path(arguments.out), arguments.workers or None)
+            sim.save(figures, Path(arguments.out) / "figures.json")
+            text = sim.report(arguments.design, rows, figures, "make sim")
+            Path(arguments.report).write_text(text)
+            print(text)
+        elif arguments.command == "bench":
+            from . import benchmark, kit
+            design = design_module.load(arguments.design)
+            corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
+            print(benchmark.run(design, corners, arguments.candidates, Path(arguments.out),
+                                arguments.workers or None))
         else:
             from . import crossings
             rows = crossings.run(Path(arguments.netlist), Path(arguments.out))
             text = crossings.report(rows, "make crossings")
             Path(arguments.report).write_text(text)
             print(text)
-    except (design_module.DesignError, spice.SpiceError) as error:
+    except (design_module.DesignError, spice.SpiceError, session.SessionError, spec.SpecError) as error:
         print(f"sibrailsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -36,9 +36,7 @@ IQ_MAX = 40.0
 def deck(bench: str, crossing: Crossing, iload: str, netlist: Path, cell: str) -> str:
     header = models.lines(crossing.process, crossing.res, crossing.cap, crossing.temp)
     header += [f".param vdd={crossing.vdd:g}", f".param iload={iload}", f".include {netlist.resolve()}"]
-    text = benches.render(bench, cell)
-    title, rest = text.split("\n", 1)
-    return "\n".join([title, *header, rest])
+    return benches.assemble(bench, header, cell)
 
 
 def vout_window(vdd: float) -> tuple[float, float]:

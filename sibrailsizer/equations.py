@@ -21,7 +21,7 @@ PARAMETERS = ("gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "cgso", "cgdo", "c
 NODES = ("vout", "xdut.vgso", "xdut.vs", "xdut.vbp", "xdut.ref_1v2")
 
 # load-step factor, fitted to the schematic load_step bench at ss_125 on the start design
-# (signoff sim signoff/sib_ldo.toml load_step --schematic: 56.9 mV)
+# (signoff sim signoff/sib_ldo.toml load_step --schematic: 56.9 mV, before the schematic had junction areas)
 UNDERSHOOT_FACTOR = 0.0731
 
 

@@ -276,11 +276,15 @@ class Mos:
     box: db.DBox  # diffusion, poly, li and met1 of the device
 
 
+# source and drain strips between the gates and at both ends
+DIFFUSION_STRIP = 0.29
+
+
 def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: float, fingers: int) -> Mos:
     """Fingers side by side on one diffusion from (x, y), sources at both ends, gates joined by a poly strap above."""
     if fingers % 2:
         raise ValueError("an even finger count keeps a source at both ends")
-    contact = 0.29
+    contact = DIFFUSION_STRIP
     pitch = length + contact
     right = x + fingers * pitch + contact
     top = y + width

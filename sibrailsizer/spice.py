@@ -1,4 +1,4 @@
-"""Batch ngspice runs and the figures their decks print."""
+"""ngspice runs and the figures their decks print."""
 
 from __future__ import annotations
 
@@ -11,48 +11,75 @@ from pathlib import Path
 
 TIMEOUT = 300
 
+# ngspice built with OpenMP runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it
+SETTINGS = "set num_threads=1\nset rndseed=1\n"
+
+ERROR_LINE = re.compile(r"\s*error\b", re.I)
+
 
 class SpiceError(RuntimeError):
     pass
 
 
+def prepare(folder: Path) -> None:
+    """Write the run folder's .spiceinit, which ngspice reads from its working folder."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text(SETTINGS)
+
+
+def error_line(text: str) -> str | None:
+    for line in text.splitlines():
+        if ERROR_LINE.match(line):
+            return line.strip()
+    return None
+
+
+def figures_in(text: str, figures: list[str], where: str, optional: tuple[str, ...] = ()) -> dict[str, float]:
+    """Figures printed as 'name = number' in ngspice's output; optional ones may be absent."""
+    found = {}
+    for figure in list(figures) + list(optional):
+        values = []
+        for value in re.findall(rf"^\s*{re.escape(figure)}\s*=(.*)$", text, re.M):
+            try:
+                values.append(float(value))
+            except ValueError:
+                raise SpiceError(f"{where}: {figure} = {value.strip()} is not a number") from None
+        if not values:
+            if figure in optional:
+                continue
+            raise SpiceError(f"{where}: {figure} was not printed")
+        if not all(math.isfinite(value) for value in values):
+            raise SpiceError(f"{where}: {figure} was printed as {values}, not a finite number")
+
+        # meas prints seven digits and print six, so a figure shown by both can differ in the last one
+        if max(values) - min(values) > 1e-5 * max(abs(value) for value in values):
+            raise SpiceError(f"{where}: {figure} was printed with different values {values}")
+        found[figure] = values[-1]
+    return found
+
+
 def run(deck: str, folder: Path, figures: list[str], name: str = "deck") -> dict[str, float]:
     """Figures printed as 'name = number' by one ngspice -b run of the deck, written to folder as name.sp."""
+    prepare(folder)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     asked = ", ".join(figures)
-    program = shutil.which("ngspice")
-    if program is None:
+    if shutil.which("ngspice") is None:
         raise SpiceError(f"{path}: ngspice is not on PATH, so {asked} can't be measured")
 
     try:
-        result = subprocess.run([program, "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT)
+        result = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=path.parent, capture_output=True,
+                                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{path}: ngspice ran past {TIMEOUT} s before printing {asked}") from None
     log = path.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{path}: ngspice exited with {result.returncode} while measuring {asked}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.match(r"\s*error\b", line, re.I):
-            raise SpiceError(f"{path}: ngspice said '{line.strip()}' while measuring {asked}, see {log}")
-
-    found = {}
-    for figure in figures:
-        values = []
-        for text in re.findall(rf"^\s*{re.escape(figure)}\s*=(.*)$", result.stdout, re.M):
-            try:
-                values.append(float(text))
-            except ValueError:
-                raise SpiceError(f"{path}: {figure} = {text.strip()} is not a number, see {log}") from None
-        if not values:
-            raise SpiceError(f"{path}: {figure} was not printed, see {log}")
-        if not all(math.isfinite(value) for value in values):
-            raise SpiceError(f"{path}: {figure} was printed as {values}, not a finite number, see {log}")
-
-        # meas prints seven digits and print six, so a figure shown by both can differ in the last one
-        if max(values) - min(values) > 1e-5 * max(abs(value) for value in values):
-            raise SpiceError(f"{path}: {figure} was printed with different values {values}, see {log}")
-        found[figure] = values[-1]
-    return found
+    said = error_line(result.stdout + result.stderr)
+    if said:
+        raise SpiceError(f"{path}: ngspice said '{said}' while measuring {asked}, see {log}")
+    try:
+        return figures_in(result.stdout, figures, str(path))
+    except SpiceError as error:
+        raise SpiceError(f"{error}, see {log}") from None

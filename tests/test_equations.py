@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sibrailsizer import benches, equations, kit, models, netlist, spice
+from sibrailsizer import benchmark, equations, kit, netlist, spice
 from sibrailsizer.compare import within
 from sibrailsizer.design import load
 from sibrailsizer.equations import Margins, OperatingPointError, margins
@@ -81,12 +81,7 @@ def test_original_margin_is_poor(original, typical, tmp_path):
 # model against the benches
 
 def bench_figures(design, corner, name, figures, folder, iload="0"):
-    text = benches.render(name, design.name)
-    title, rest = text.split("\n", 1)
-    head = models.lines(corner.process, corner.res, corner.cap, corner.temp)
-    deck = "\n".join([title, *head, f".param vdd={corner.vdd:g}", f".param iload={iload}",
-                      netlist.write(design, "test"), rest])
-    return spice.run(deck, folder, figures, name=name)
+    return spice.run(benchmark.plain_deck(design, corner, name, iload), folder, figures, name=name)
 
 
 def test_predicted_margin_against_lstb(start, typical, start_points, tmp_path):

@@ -79,8 +79,32 @@ def test_capacitor_sizes(start, devices, name, part, count):
 ])
 def test_finger_sizes(start, devices, name, part, count):
     transistor = getattr(start, part)
-    sizes = [(device, found) for key, (_, device, found) in devices.items() if group(key) == name]
-    assert sizes == [(transistor.device, {"w": transistor.finger_width, "l": transistor.length})] * count
+    sizes = [(device, found["w"], found["l"]) for key, (_, device, found) in devices.items() if group(key) == name]
+    assert sizes == [(transistor.device, transistor.finger_width, transistor.length)] * count
+
+
+# Hand figures from the drawn diffusion: every strip is 0.29 um wide and as tall as the finger, sources sit at
+# both ends, and a strip between two gates is split between them. The same numbers came out of the start
+# design's extraction (signoff extract signoff/sib_ldo.toml, build/extracted/sib_ldo.spice).
+@pytest.mark.parametrize("name, junctions", [
+    ("MPASS_0", {"ad": 0.725, "pd": 5.29, "as": 1.45, "ps": 10.58}),
+    ("MPASS_3", {"ad": 0.725, "pd": 5.29, "as": 0.725, "ps": 5.29}),
+    ("MPASS_7", {"ad": 0.725, "pd": 5.29, "as": 1.45, "ps": 10.58}),
+    ("MPAIR_REF_0", {"ad": 0.5655, "pd": 4.19, "as": 1.131, "ps": 8.38}),
+    ("MPAIR_FB_1", {"ad": 0.5655, "pd": 4.19, "as": 1.131, "ps": 8.38}),
+])
+def test_junctions_by_hand(devices, name, junctions):
+    found = devices[name][2]
+    assert {key: found[key] for key in junctions} == pytest.approx(junctions, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["MPAIR_REF", "MPAIR_FB", "MMIRROR_IN", "MMIRROR_OUT", "MPASS"])
+def test_junctions_add_up_to_the_drawn_strips(start, devices, name):
+    sizes = [found for key, (_, _, found) in devices.items() if group(key) == name]
+    fingers = len(sizes)
+    width = sizes[0]["w"]
+    assert sum(size["ad"] for size in sizes) == pytest.approx(fingers / 2 * 0.29 * width)
+    assert sum(size["as"] for size in sizes) == pytest.approx((fingers / 2 + 1) * 0.29 * width)
 
 
 def test_ladder_tap_after_twelve_stripes(devices):

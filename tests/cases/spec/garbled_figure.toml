@@ -1,0 +1,4 @@
+[[spec]]
+name = "noise"
+figure = "vn_uv"
+max = 80

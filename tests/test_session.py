@@ -1,0 +1,169 @@
+import dataclasses
+import os
+import re
+import signal
+from pathlib import Path
+
+import pytest
+
+from sibrailsizer import benchmark, kit, models, netlist, session, spice
+from sibrailsizer.session import CandidateError, SessionError, SessionLost
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
+CASES = ROOT / "tests" / "cases"
+
+# finding 5 of the design review: a session against the plain decks, figure by figure
+TOLERANCES = {"pm_deg": ("abs", 0.5), "undershoot_mv": ("abs", 0.3), "dv_mv": ("abs", 0.3), "vout": ("rel", 1e-3),
+              "iq_ua": ("rel", 1e-3), "vn_uv": ("rel", 0.01), "psrr_1mhz_db": ("abs", 0.5),
+              "psrr_dc_db": ("abs", 0.5)}
+
+
+def corner(name):
+    return kit.corner(LIMITS, name)
+
+
+@pytest.fixture(scope="module")
+def slow_session_figures(start, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("session_ss_125")
+    outcome = session.evaluate_all([start], corner("ss_125"), folder)
+    assert outcome.restarts == 0
+    return outcome.results[0]
+
+
+@pytest.mark.parametrize("name, load", session.plan())
+def test_session_agrees_with_plain_deck_at_ss_125(start, slow_session_figures, tmp_path, name, load):
+    deck = benchmark.plain_deck(start, corner("ss_125"), name, load)
+    plain = spice.run(deck, tmp_path, list(session.FIGURES[name]), name)
+    for figure, value in plain.items():
+        kind, tolerance = TOLERANCES.get(figure, ("rel", 1e-3))
+        found = slow_session_figures[(name, load)][figure]
+        if kind == "abs":
+            assert found == pytest.approx(value, abs=tolerance), figure
+        else:
+            assert found == pytest.approx(value, rel=tolerance), figure
+
+
+def test_resized_candidate_agrees_with_its_plain_deck(start, tmp_path):
+    # the session starts from the start design, so every size of this neighbour goes through alterparam
+    neighbour = benchmark.candidates(start, 2)[1]
+    changed = [name for name, value in netlist.parameters(neighbour).items()
+               if value != netlist.parameters(start)[name]]
+    assert len(changed) == len(netlist.parameters(start))
+    outcome = session.evaluate_all([start, neighbour], corner("tt_27"), tmp_path / "session", names=("dc", "lstb"))
+    for name, load in [("dc", "0"), ("lstb", "200u")]:
+        deck = benchmark.plain_deck(neighbour, corner("tt_27"), name, load)
+        plain = spice.run(deck, tmp_path, list(session.FIGURES[name]), f"{name}_{load}")
+        for figure, value in plain.items():
+            assert outcome.results[1][(name, load)][figure] == pytest.approx(value, rel=1e-4), figure
+        assert outcome.results[1][(name, load)] != outcome.results[0][(name, load)]
+
+
+def operating_point(folder, schematic, name):
+    typical = corner("tt_27")
+    lines = ["* operating point of one netlist", *models.lines("tt", "typical", "typical", typical.temp),
+             ".param vdd=1.8", ".param iload=0", schematic, "xdut vdd vout vout 0 sib_ldo", "vsupply vdd 0 1.8",
+             "iload vout 0 {iload}", ".control", "op", "print all", ".endc", ".end", ""]
+    spice.prepare(folder)
+    spice.run("\n".join(lines), folder, ["vout"], name)
+    log = (folder / f"{name}.log").read_text()
+    return {key: float(value) for key, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+
+
+def test_parametric_schematic_has_the_same_operating_point(start, tmp_path):
+    plain = operating_point(tmp_path, netlist.write(start, "test"), "plain")
+    parametric = operating_point(tmp_path, netlist.write_parametric(start, "test"), "parametric")
+    assert plain.keys() == parametric.keys() and len(plain) > 20
+    for key, value in plain.items():
+        tolerance = 1e-9 if key.endswith("#branch") else 1e-6
+        assert parametric[key] == pytest.approx(value, abs=tolerance), key
+
+
+def dc_only(start, folder):
+    return session.Session(start, corner("tt_27"), folder, names=("dc",))
+
+
+def test_killed_session_ends_the_run(start, tmp_path):
+    running = dc_only(start, tmp_path)
+    try:
+        first = running.evaluate(start)
+        assert first[("dc", "0")]["vout"] == pytest.approx(1.2, abs=0.01)
+        running.processes["dc"].process.kill()
+        running.processes["dc"].process.wait()
+        with pytest.raises(SessionLost, match=r"tt_27 dc: ngspice ended .* running dc at 0 for candidate 1"):
+            running.evaluate(start)
+    finally:
+        running.close()
+
+
+def test_stalled_session_ends_the_run(start, tmp_path, monkeypatch):
+    running = dc_only(start, tmp_path)
+    process = running.processes["dc"].process
+    try:
+        running.evaluate(start)
+        monkeypatch.setattr(session, "WATCHDOG_FLOOR", 1.0)
+        os.kill(process.pid, signal.SIGSTOP)
+        with pytest.raises(SessionLost, match=r"tt_27 dc: ngspice did not answer within \d+ s"):
+            running.evaluate(start)
+    finally:
+        if process.poll() is None:
+            os.kill(process.pid, signal.SIGCONT)
+        running.close()
+
+
+def test_error_line_fails_one_candidate_and_a_new_session_goes_on(start, tmp_path):
+    # no model bin of pfet_01v8 holds a 10 nm channel, so ngspice reports an error on the reset
+    short = dataclasses.replace(start, pass_device=dataclasses.replace(start.pass_device, length=0.01))
+    outcome = session.evaluate_all([start, short, start], corner("tt_27"), tmp_path, names=("dc",))
+    first, failed, last = outcome.results
+    assert isinstance(failed, CandidateError) and "candidate 1" in str(failed) and "dc 0" in str(failed)
+    assert outcome.restarts == 1
+    assert last[("dc", "0")]["vout"] == pytest.approx(first[("dc", "0")]["vout"], abs=1e-6)
+
+
+def test_count_change_is_refused(start, tmp_path):
+    running = dc_only(start, tmp_path)
+    wider = dataclasses.replace(start, pass_device=dataclasses.replace(start.pass_device, fingers=10))
+    try:
+        with pytest.raises(SessionError, match="counts"):
+            running.evaluate(wider)
+    finally:
+        running.close()
+
+
+def test_candidates_repeat_and_keep_the_counts(start):
+    first = benchmark.candidates(start, 5)
+    assert first == benchmark.candidates(start, 5) and first[0] == start and len(set(first)) == 5
+    assert {session.structure(candidate) for candidate in first} == {session.structure(start)}
+
+
+def test_parametric_schematic_has_the_same_instances(start):
+    plain = [line.split()[:-6] if line.startswith("XM") else line.split()[:-2] if line.startswith("XC")
+             else line.split()[:-1] for line in netlist.write(start, "test").splitlines() if line.startswith("X")]
+    parametric = [line.split()[:len(words)] for line, words in zip(
+        [line for line in netlist.write_parametric(start, "test").splitlines() if line.startswith("X")], plain)]
+    assert parametric == plain and len(plain) == 57
+
+
+def test_plan_runs_the_load_step_once():
+    plan = session.plan()
+    assert len(plan) == 11
+    assert [load for name, load in plan if name == "load_step"] == [session.STEP]
+
+
+# answers of one bench, as ngspice prints them
+
+@pytest.mark.parametrize("case, message", [
+    ("session_garbled.txt", r"pm_deg = 6\.6\.8e\+01 is not a number"),
+    ("session_missing.txt", "ugf_hz was not printed"),
+    ("session_nan.txt", "not a finite number"),
+    ("session_error.txt", "ngspice said 'Error: circuit not parsed.'"),
+])
+def test_bad_answer_fails_the_candidate(case, message):
+    with pytest.raises(CandidateError, match=message):
+        session.figures((CASES / case).read_text(), "lstb", "tt_27 lstb 0 candidate 3")
+
+
+def test_good_answer_is_read():
+    found = session.figures((CASES / "session_good.txt").read_text(), "lstb", "tt_27 lstb 0 candidate 3")
+    assert found == {"pm_deg": 66.73761, "ugf_hz": 5682098.0, "gain_db": 62.92343, "gm_db": 35.88478}

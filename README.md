@@ -14,7 +14,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
     make          # installs the package into .venv and builds every view into build/
     make test     # installs and runs pytest
 
-`make views` copies the built netlist and LEF over the committed ones in cells/ and lef/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
+`make views` copies the built netlists (the schematic and its parametric copy) and LEF over the committed ones in cells/ and lef/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
 
 The package needs numpy, scipy, jinja2 and klayout, all from PyPI. scipy is not part of the machine's Python, so `make` installs it into .venv, which otherwise reuses the installed packages. Every named package is served, so none is replaced.
 
@@ -40,7 +40,7 @@ sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the f
 
     make predict    # doc/predict_original.txt and doc/predict_start.txt
 
-designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. In doc/predict_original.txt (`make predict`) the model gives it about 0 deg of phase margin at 1 uA and 37 deg at 200 uA at tt_27, against the notes' measured -1 deg and 24 deg. For the start design, doc/predict_start.txt gives 67.4 deg at tt_27 and no load, where `signoff sim signoff/sib_ldo.toml lstb --schematic` measures 66.9 deg.
+designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. In doc/predict_original.txt (`make predict`) the model gives it about 0 deg of phase margin at 1 uA and 35 deg at 200 uA at tt_27, against the notes' measured -1 deg and 24 deg. For the start design, doc/predict_start.txt gives 67.3 deg at tt_27 and no load, where `signoff sim signoff/sib_ldo.toml lstb --schematic` measures 66.7 deg.
 
 ## Testbenches
 
@@ -58,16 +58,29 @@ Every testbench is a jinja2 template in sibrailsizer/templates, split into a har
 
 A measurement that can't find its answer (no 0 dB crossing, positive feedback, a run that stops short of its window) prints no figure, so signoff fails the row.
 
+The schematic netlist gives every MOS finger the junction areas and perimeters of the diffusion strips that the layout draws (0.29 um strips, sources at both ends, an inner strip split between its two fingers), the same values that Magic extracts. netgen ignores them in LVS.
+
+## Sessions and corners
+
+The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sessions.rst): for each corner, one ngspice in pipe mode for each bench, with the kit read once and the sizes changed by alterparam and reset on the parametric schematic, cells/sib_ldo.param.spice. A candidate that makes ngspice print an error or leaves a figure unprinted fails alone, and a session that dies or stops answering ends the run.
+
+    make sim      # every bench at every corner and load on the schematic, doc/corners.rst
+    make bench    # the same evaluations through the sessions and through plain decks
+
+`make sim` takes about 14 s on 8 cores. In doc/corners.rst the start design meets every binding row on the schematic, with the least margins at load_step_undershoot (57.1 mV at ss_125) and vout (1.2037 V at ff_125), and it misses the psrr_1mhz stretch row. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
+
+Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
+
 ## Results
 
 From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC parasitics, at all seven corners:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| phase_margin | at least 50 deg | 51.5 deg (60.3 deg on the schematic) | tt_m40, 200 uA | met |
+| phase_margin | at least 50 deg | 51.5 deg (59.2 deg on the schematic) | tt_m40, 200 uA | met |
 | vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA | met |
 | vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2129 V (least 1.1897 V) | tt_27, 0 uA | met |
-| load_step_undershoot | at most 60 mV | 62.3 mV (56.9 mV on the schematic) | ss_125 | missed at ss_125 only |
+| load_step_undershoot | at most 60 mV | 62.3 mV (57.1 mV on the schematic) | ss_125 | missed at ss_125 only |
 | quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA | met |
 | noise | at most 80 uV | 38.9 uV | ss_125, 0 uA | met |
 | line_step_change | 57 mV to 77 mV | 66.1 to 66.9 mV | | met |
@@ -76,6 +89,6 @@ From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC p
 | psrr_1mhz (stretch) | at most -20 dB | -5.9 dB | ff_m40, 0 uA | missed, as the plan expects |
 | area (stretch) | under 20000 um2 | 17498 um2 | | met |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). In a probe run by hand on the extracted netlist at tt_m40 and 200 uA (the lstb deck with one net's extracted capacitors removed at a time, not kept in the repository), about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
+DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step, on the schematic with its junction areas. Without them the schematic gave 60.3 deg and 56.9 mV. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). In a probe run by hand on the extracted netlist at tt_m40 and 200 uA (the lstb deck with one net's extracted capacitors removed at a time, not kept in the repository), about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
 
 The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI.
