@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/start.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim bench clean
+.PHONY: all install views test signoff predict crossings startup sim bench size size-case clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -43,6 +43,14 @@ startup: all
 
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
+
+size: install
+	$(BIN)/python -m sibrailsizer size $(DESIGN)
+
+# the pinned short search that tests/test_size.py repeats exactly
+size-case: install
+	$(BIN)/python -m sibrailsizer size $(DESIGN) --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
+		--out build/size_case --report build/size_case/sizing.rst --candidates tests/cases/size_short.toml
 
 bench: install
 	$(BIN)/python -m sibrailsizer bench $(DESIGN)

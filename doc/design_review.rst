@@ -42,8 +42,10 @@ says so, and its open row stands in signoff/pending.
      - sib_ldo_trim at code 15 with the DAC string as bleeder draws 39.3 uA at ff_m40, so a
        bleeder over 12 uA passes sib_ldo and fails the trim row.
      - medium
-     - The sizer will hold Iq(ff_m40, 0 uA) + 0.25 I_b(ff_m40) at most 40 uA.
-     - Nothing yet. The sizer and sib_ldo_trim are not built (brief:sizer:search, brief:trim:dac).
+     - The sizer holds Iq(ff_m40, 0 uA) + 0.25 I_b(ff_m40) at most 40 uA, judged like a row.
+     - tests/test_size.py (test_trim_budget) keeps a candidate 0.01 uA inside the budget and
+       rejects one 0.01 uA past it, both meeting every sib_ldo row. trim_quiescent_current waits
+       for sib_ldo_trim (brief:trim:dac).
    * - 4
      - More C_ref slows line-step settling past 5 us at ss_125 and makes PSRR at 1 MHz worse, so
        an objective that counted the stretch row would push C_ref past the settling bound.
@@ -52,13 +54,15 @@ says so, and its open row stands in signoff/pending.
        designs only after every binding row passes.
      - line_step_settling in signoff at all seven corners on the extracted layout, at most
        0.98 us (ss_125, 200 uA) in ``signoff run signoff/sib_ldo.toml``, with the settling measurement proved in tests/test_measure.py.
-       The case that the objective ignores stretch rows waits for the sizer.
+       tests/test_size.py (test_binding_miss_ranks_below_a_pass) ranks a candidate with a
+       better PSRR but one binding row just missed below one that passes, in both orders. The
+       sizer's C_ref bound is finding 13's.
    * - 5
      - A session that loads the library's ss section simulates nominal passives, so the no-load
        output pole is 21% off between the sizer and sign-off at ss_125.
      - medium
-     - Sessions will build each corner's model lines with the high or low passive files, as the
-       corners ask. kit.py already reads the corner's own parameter files.
+     - Sessions build each corner's model lines with the high or low passive files, as the
+       corners ask (sibrailsizer/models.py).
      - tests/test_models.py builds the ss_125 model lines with the high passive files and checks
        R_b and C_out there against the kit's parameter files within 1%.
        tests/test_session.py (test_session_agrees_with_plain_deck_at_ss_125) runs the start design
@@ -120,8 +124,9 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
        extraction. A smaller C_c buys PSRR with phase margin, so the drift is systematic.
      - high
      - Stretch rows rank only among designs whose least binding margin is at least 5%.
-     - Not built yet. The objective comes with the search (brief:sizer:search). The margin that
-       it ranks by is sibrailsizer/spec.py's, tested in tests/test_spec.py.
+     - tests/test_size.py (test_stretch_ranks_only_past_the_gate): the candidate with 10% least
+       margin and -11 dB ranks above the one with 1% and -12 dB, in both orders. The margins are
+       sibrailsizer/spec.py's, tested in tests/test_spec.py.
    * - 11
      - The estimate is taken from one layout, and a later redraw of the pair and mirror adds
        about 10 fF on VGSO, about 2 deg, while nothing flags the stale file.
@@ -138,8 +143,9 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
        that process, and never less than 120 s.
      - tests/test_session.py: test_killed_session_ends_the_run, test_stalled_session_ends_the_run
        (the process is stopped with SIGSTOP), test_error_line_fails_one_candidate_and_a_new_session_goes_on
-       and test_bad_answer_fails_the_candidate. The pinned two-generation search case comes with
-       the search.
+       and test_bad_answer_fails_the_candidate. tests/test_size.py
+       (test_short_search_repeats_its_committed_result) runs two generations of six candidates at
+       ss_125 and ff_125 on two workers and must repeat tests/cases/size_short.toml exactly.
    * - 13
      - The C_ref settling bound of 22 pF was worked out for the notes' 16 kOhm unit. With the
        start design's 42.6 kOhm unit the bound is about 9 pF, so most of the allowed range fails
@@ -147,7 +153,8 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - medium
      - The bound is computed for each candidate from its own ladder unit at ss_125 with high
        passives (2 R_u C_ref at most about 0.95 us).
-     - Not built yet, with the search's constraints (brief:sizer:search).
+     - tests/test_size.py (test_settling_bound) puts C_ref 0.05 um inside and past the bound at
+       ladder units of 20.4 and 35 um, and checks that the bound shrinks for the longer unit.
    * - 14
      - A Monte Carlo split over the ladder and the pair alone leaves out the mirror, which the
        kit's coefficients make the largest term (about 1.95 mV sigma against 1.67 mV for the ladder
@@ -161,8 +168,8 @@ Cases found on a second reading
 -------------------------------
 
 A second reading of the plan and the specification, with nothing simulated, found two more cases.
-Both concern parts that are not built yet, so each rule is written into the part's description
-and the case stands in signoff/pending until the part exists.
+Each rule is written into the part's description. The first case stands in signoff/pending until
+sib_ldo_trim exists, and the second is now covered by a test.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +189,6 @@ and the case stands in signoff/pending until the part exists.
        early, optimistic factor can win.
      - The factor is fixed within each run, and the whole population is rescored after every
        refit before any comparison (doc/sizer.rst).
-     - study:sizer_rescore, until the sizer is built.
+     - tests/test_size.py (test_handed_on_follows_the_rescored_figures): two candidates whose
+       order flips when the factor is refitted, handed on in the rescored order from either
+       order of the population.

@@ -21,6 +21,29 @@ def build(source: str, out: Path) -> None:
     benches.write(out / "benches", design.name)
 
 
+def size_design(arguments, argv) -> None:
+    from . import kit, size, sim
+    design = design_module.load(arguments.design)
+    corners = kit.corners(arguments.limits)
+    if arguments.corners:
+        corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    settings = size.Settings(Path(arguments.limits), Path(arguments.bounds), corners, arguments.generations,
+                             arguments.population, min(arguments.workers or sim.cores(), len(corners)), out,
+                             arguments.seed)
+    search, handed = size.run(design, settings, progress=lambda text: print(text, file=sys.stderr, flush=True))
+    try:
+        command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
+        Path(arguments.candidates or out / "candidates.toml").write_text(size.candidates_text(search, handed, command))
+        errors = size.model_errors(search, design)
+        text = size.report(search, handed, errors, command)
+    finally:
+        search.pool.close()
+    Path(arguments.report).write_text(text)
+    print(text)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="sibrailsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,6 +74,18 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--candidates", type=int, default=20)
     command.add_argument("--corners", default="tt_27,ss_125")
     command.add_argument("--workers", type=int, default=0, help="runs at once, one for each core by default")
+    command = commands.add_parser("size", help="first stage of the sizer: differential evolution on the model")
+    command.add_argument("design")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--bounds", default="designs/bounds.toml")
+    command.add_argument("--corners", default="", help="comma-separated corner names, all seven by default")
+    command.add_argument("--population", type=int, default=40)
+    command.add_argument("--generations", type=int, default=12)
+    command.add_argument("--workers", type=int, default=0, help="worker processes, one for each core by default")
+    command.add_argument("--seed", type=int, default=7)
+    command.add_argument("--out", default="build/size")
+    command.add_argument("--report", default="doc/sizing.rst")
+    command.add_argument("--candidates", default="", help="where the best candidates go, OUT/candidates.toml by default")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -77,6 +112,8 @@ def main(argv: list[str] | None = None) -> int:
             text = sim.report(arguments.design, rows, figures, "make sim")
             Path(arguments.report).write_text(text)
             print(text)
+        elif arguments.command == "size":
+            size_design(arguments, argv)
         elif arguments.command == "bench":
             from . import benchmark, kit
             design = design_module.load(arguments.design)
@@ -89,7 +126,8 @@ def main(argv: list[str] | None = None) -> int:
             text = crossings.report(rows, "make crossings")
             Path(arguments.report).write_text(text)
             print(text)
-    except (design_module.DesignError, spice.SpiceError, session.SessionError, spec.SpecError) as error:
+    except (design_module.DesignError, spice.SpiceError, session.SessionError, spec.SpecError,
+            ValueError) as error:
         print(f"sibrailsizer: {error}", file=sys.stderr)
         return 1
     return 0

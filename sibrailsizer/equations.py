@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import functools
 import json
 import math
 from dataclasses import dataclass
@@ -17,7 +18,8 @@ NOTES_SHEET = 325.0
 NOTES_TAIL_VOLTAGE = 0.45
 
 GROUPS = ("MPAIR_REF", "MPAIR_FB", "MMIRROR_IN", "MMIRROR_OUT", "MPASS")
-PARAMETERS = ("gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "cgso", "cgdo", "capbd", "capbs")
+PARAMETERS = ("gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "cdg", "cdd", "cds", "csg", "csd", "css", "cgso", "cgdo",
+              "cgbo", "capbd", "capbs")
 NODES = ("vout", "xdut.vgso", "xdut.vs", "xdut.vbp", "xdut.ref_1v2")
 
 # load-step factor, fitted to the schematic load_step bench at ss_125 on the start design
@@ -77,11 +79,9 @@ class OperatingPoint:
     supply_ua: float
 
 
-def op_deck(design: Design, corner: kit.Corner, iload: float) -> str:
-    lines = [f"* {design.name} operating point for the loop model", *models.lines(corner.process, corner.res, corner.cap,
-                                                                                 corner.temp, design.kit)]
-    lines += [f".param vdd={corner.vdd:g}", f".param iload={iload:g}", netlist.write(design, "the design"),
-              benches.harness("dc", design.name), ".control", "op"]
+def op_commands(design: Design) -> list[str]:
+    """Control lines after an op that print every device parameter, node and the supply current."""
+    lines = []
     for instance in netlist.instances(design):
         if instance.group not in GROUPS:
             continue
@@ -92,25 +92,41 @@ def op_deck(design: Design, corner: kit.Corner, iload: float) -> str:
     for index, node in enumerate(NODES):
         lines.append(f"let node_{index} = v({node})")
     lines.append("print " + " ".join(f"node_{index}" for index in range(len(NODES))))
-    lines += ["let supply_ua = -i(vsupply) * 1e6", "print supply_ua", ".endc", ".end"]
-    return "\n".join(lines)
+    lines += ["let supply_ua = -i(vsupply) * 1e6", "print supply_ua"]
+    return lines
 
 
-def operating_point(design: Design, corner: kit.Corner, iload: float, folder: Path) -> OperatingPoint:
-    folder.mkdir(parents=True, exist_ok=True)
+def op_figures(design: Design) -> list[str]:
     names = []
     for instance in netlist.instances(design):
         if instance.group in GROUPS:
             names += [f"op_{instance.name.lower()}_{parameter}" for parameter in PARAMETERS]
-    names += [f"node_{index}" for index in range(len(NODES))] + ["supply_ua"]
-    values = spice.run(op_deck(design, corner, iload), folder, names, name=f"op_{corner.name}_{iload:g}")
+    return names + [f"node_{index}" for index in range(len(NODES))] + ["supply_ua"]
+
+
+def op_point(design: Design, corner_name: str, iload: float, values: dict[str, float]) -> OperatingPoint:
+    """The operating point from the figures that op_commands printed, each group summed over its fingers."""
     devices = {group: dict.fromkeys(PARAMETERS, 0.0) for group in GROUPS}
     for instance in netlist.instances(design):
         if instance.group in GROUPS:
             for parameter in PARAMETERS:
                 devices[instance.group][parameter] += values[f"op_{instance.name.lower()}_{parameter}"]
     nodes = {node: values[f"node_{index}"] for index, node in enumerate(NODES)}
-    return OperatingPoint(corner.name, iload, nodes, devices, values["supply_ua"])
+    return OperatingPoint(corner_name, iload, nodes, devices, values["supply_ua"])
+
+
+def op_deck(design: Design, corner: kit.Corner, iload: float) -> str:
+    lines = [f"* {design.name} operating point for the loop model", *models.lines(corner.process, corner.res, corner.cap,
+                                                                                 corner.temp, design.kit)]
+    lines += [f".param vdd={corner.vdd:g}", f".param iload={iload:g}", netlist.write(design, "the design"),
+              benches.harness("dc", design.name), ".control", "op", *op_commands(design), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def operating_point(design: Design, corner: kit.Corner, iload: float, folder: Path) -> OperatingPoint:
+    folder.mkdir(parents=True, exist_ok=True)
+    values = spice.run(op_deck(design, corner, iload), folder, op_figures(design), name=f"op_{corner.name}_{iload:g}")
+    return op_point(design, corner.name, iload, values)
 
 
 def save(point: OperatingPoint, path: Path) -> None:
@@ -140,108 +156,112 @@ def load(path: Path) -> OperatingPoint:
 
 # small-signal loop
 
-def _capacitances(device: dict) -> tuple[float, float, float, float, float]:
-    """Gate-source, gate-drain, gate-bulk, drain-bulk and source-bulk capacitances."""
-    gate_source = max(-device["cgs"], 0.0) + device["cgso"]
-    gate_drain = max(-device["cgd"], 0.0) + device["cgdo"]
-    gate_bulk = max(-device["cgb"], 0.0)
-    return gate_source, gate_drain, gate_bulk, device["capbd"], device["capbs"]
+class Network:
+    """Conductance and capacitance matrices of a linear network, solved at every frequency in one batch."""
+
+    def __init__(self, size: int):
+        self.conductance = np.zeros((size, size))
+        self.capacitance = np.zeros((size, size))
+
+    def add(self, nodes, conductance=None, capacitance=None):
+        """Add blocks of conductance and capacitance over the given nodes, where a node of None is ac ground."""
+        for matrix, block in ((self.conductance, conductance), (self.capacitance, capacitance)):
+            if block is None:
+                continue
+            for row, first in enumerate(nodes):
+                for column, second in enumerate(nodes):
+                    if first is not None and second is not None:
+                        matrix[first, second] += block[row][column]
+
+    def admittance(self, first, second, conductance=0.0, capacitance=0.0):
+        block = np.array([[1.0, -1.0], [-1.0, 1.0]])
+        self.add((first, second), conductance * block, capacitance * block)
+
+    def transistor(self, device: dict, drain, gate, source, bulk=None):
+        """A device's gm, gds and gmbs and its whole capacitance matrix."""
+        # terminal order d, g, s, b
+        gm, gds, gmbs = device["gm"], device["gds"], device["gmbs"]
+        conductance = np.zeros((4, 4))
+        conductance[0] = (gds, gm, -(gds + gm + gmbs), gmbs)
+        conductance[2] = -conductance[0]
+
+        # ngspice gives dQ/dV of the gate, drain and source charges against those three voltages, and charge
+        # conservation gives the bulk row and column. The matrix is not symmetric. In saturation cdg is far
+        # larger than cgd, and it delays the drain current by about cdg / gm.
+        capacitance = np.zeros((4, 4))
+        capacitance[:3, :3] = ((device["cdd"], device["cdg"], device["cds"]),
+                               (device["cgd"], -(device["cgd"] + device["cgs"] + device["cgb"]), device["cgs"]),
+                               (device["csd"], device["csg"], device["css"]))
+        capacitance[:3, 3] = -capacitance[:3, :3].sum(axis=1)
+        capacitance[3] = -capacitance[:3].sum(axis=0)
+
+        # overlaps and junctions
+        for first, second, value in ((1, 2, device["cgso"]), (1, 0, device["cgdo"]), (1, 3, device["cgbo"]),
+                                     (0, 3, device["capbd"]), (2, 3, device["capbs"])):
+            capacitance[first, first] += value
+            capacitance[second, second] += value
+            capacitance[first, second] -= value
+            capacitance[second, first] -= value
+        self.add((drain, gate, source, bulk), conductance, capacitance)
+
+    def solve(self, hertz: np.ndarray, sources: np.ndarray) -> np.ndarray:
+        """Node voltages for each column of sources, indexed by frequency, node and column."""
+        omega = 2j * np.pi * np.asarray(hertz, dtype=float)
+        matrices = self.conductance + omega[:, None, None] * self.capacitance
+        return np.linalg.solve(matrices, np.broadcast_to(sources, (len(omega), *sources.shape)))
+
+
+# the kit's parameter files are read again on every call, so each value is kept
+_resistance = functools.lru_cache(maxsize=1024)(kit.resistance)
+_capacitance = functools.lru_cache(maxsize=1024)(kit.capacitance)
 
 
 def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray) -> np.ndarray:
-    """Return ratio of the loop broken at the gate of the LPI device, positive for negative feedback."""
-    source, bias, gate, miller, output = range(5)
-    size = 5
+    """Return ratio of the loop broken between VDD_1V2 and LPI, positive for negative feedback.
+
+    The break is solved with Tian's probe, placed as in the lstb bench, so the LPI gate loads the
+    output and the tail exactly as it does in the closed loop.
+    """
+    vs, vbp, vgso, vmil, vout, lpi, ref, probe = range(8)
+    network = Network(8)
     devices = point.devices
-    tail = kit.resistance(design.tail, design.kit, corner)
-    result = np.empty(len(hertz), dtype=complex)
 
-    for index, frequency in enumerate(hertz):
-        omega = 2j * math.pi * frequency
-        matrix = np.zeros((size, size), dtype=complex)
-        right = np.zeros(size, dtype=complex)
+    # pair, mirror and pass device, with bulks and supply at ac ground
+    network.transistor(devices["MPAIR_FB"], vbp, lpi, vs)
+    network.transistor(devices["MPAIR_REF"], vgso, ref, vs)
+    network.transistor(devices["MMIRROR_IN"], vbp, vbp, None)
+    network.transistor(devices["MMIRROR_OUT"], vgso, vbp, None)
+    network.transistor(devices["MPASS"], vout, vgso, None)
+    network.admittance(vs, None, 1.0 / _resistance(design.tail, design.kit, corner))
 
-        def admittance(first, second, value):
-            for node, sign in ((first, 1), (second, -1)):
-                if node is None:
-                    continue
-                matrix[node, node] += value
-                other = second if sign == 1 else first
-                if other is not None:
-                    matrix[node, other] -= value
+    # reference tap, both halves of the ladder and C_ref
+    unit = _resistance(design.ladder_unit, design.kit, corner)
+    ladder = 1.0 / (unit * design.ladder_tap) + 1.0 / (unit * (design.ladder_units - design.ladder_tap))
+    network.admittance(ref, None, ladder, _capacitance(design.c_ref, design.kit, corner))
 
-        def transconductance(drain, source_node, control_plus, control_minus, value):
-            # current value * (v+ - v-) leaves the drain node and enters the source node
-            for node, sign in ((drain, 1), (source_node, -1)):
-                if node is None:
-                    continue
-                for control, weight in ((control_plus, 1), (control_minus, -1)):
-                    if control is not None:
-                        matrix[node, control] += sign * weight * value
+    # compensation and load, wired as in the netlist
+    if design.c_gate:
+        network.admittance(vgso, None, 0.0, _capacitance(design.c_gate, design.kit, corner))
+    if design.c_c:
+        network.admittance(vgso, vmil if design.r_z else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
+    if design.r_z:
+        network.admittance(vmil if design.c_c else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
+    if not (design.c_c and design.r_z):
+        # a design without VMIL still needs a regular matrix
+        network.admittance(vmil, None, 1.0)
+    if design.c_out:
+        network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
+    if design.r_b:
+        network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
 
-        def grounded_source(device, drain, control):
-            # a stage whose source sits on a supply, so at ac ground
-            gate_source, gate_drain, gate_bulk, drain_bulk, _ = _capacitances(device)
-            transconductance(drain, None, control, None, device["gm"])
-            admittance(drain, None, device["gds"] + omega * drain_bulk)
-            admittance(control, None, omega * (gate_source + gate_bulk))
-            admittance(control, drain, omega * gate_drain)
-
-        # LPI device: its gate is the injection, its gate capacitance loads the output
-        device = devices["MPAIR_FB"]
-        gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
-        right[bias] -= device["gm"]
-        right[source] += device["gm"]
-        transconductance(bias, source, None, source, device["gm"] + device["gmbs"])
-        admittance(bias, source, device["gds"])
-        right[source] += omega * gate_source
-        right[bias] += omega * gate_drain
-        admittance(source, None, omega * gate_source)
-        admittance(bias, None, omega * gate_drain)
-        admittance(output, source, omega * gate_source)
-        admittance(output, bias, omega * gate_drain)
-        admittance(output, None, omega * gate_bulk)
-        admittance(bias, None, omega * drain_bulk)
-        admittance(source, None, omega * source_bulk)
-
-        # REF_1V2 device, gate held by C_ref
-        device = devices["MPAIR_REF"]
-        gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
-        transconductance(gate, source, None, source, device["gm"] + device["gmbs"])
-        admittance(gate, source, device["gds"])
-        admittance(source, None, omega * gate_source)
-        admittance(gate, None, omega * gate_drain + omega * drain_bulk)
-        admittance(source, None, omega * source_bulk)
-
-        admittance(source, None, 1.0 / tail)
-
-        # mirror, sources on the supply
-        device = devices["MMIRROR_IN"]
-        gate_source, gate_drain, gate_bulk, drain_bulk, source_bulk = _capacitances(device)
-        admittance(bias, None, device["gm"] + device["gds"] + omega * (gate_source + gate_bulk + drain_bulk))
-        grounded_source(devices["MMIRROR_OUT"], gate, bias)
-
-        # pass device
-        grounded_source(devices["MPASS"], output, gate)
-
-        # compensation and load
-        if design.c_gate:
-            admittance(gate, None, omega * kit.capacitance(design.c_gate, design.kit, corner))
-        if design.c_c and design.r_z:
-            admittance(gate, miller, omega * kit.capacitance(design.c_c, design.kit, corner))
-            admittance(miller, output, 1.0 / kit.resistance(design.r_z, design.kit, corner))
-        else:
-            if design.c_c:
-                admittance(gate, output, omega * kit.capacitance(design.c_c, design.kit, corner))
-            admittance(miller, None, 1.0)
-        if design.c_out:
-            admittance(output, None, omega * kit.capacitance(design.c_out, design.kit, corner))
-        if design.r_b:
-            admittance(output, None, 1.0 / kit.resistance(design.r_b, design.kit, corner))
-
-        voltages = np.linalg.solve(matrix, right)
-        result[index] = -voltages[output]
-    return result
+    # Tian's probe, a voltage source from LPI to VDD_1V2 driven first and a current into LPI second
+    network.add((lpi, vout, probe), conductance=((0, 0, 1), (0, 0, -1), (1, -1, 0)))
+    sources = np.zeros((8, 2))
+    sources[probe, 0] = 1.0
+    sources[lpi, 1] = 1.0
+    found = network.solve(hertz, sources)
+    voltage, current = found[:, lpi, 0], found[:, probe, 1]
+    return (current - voltage) / (1.0 + voltage - current)
 
 
 @dataclass(frozen=True)

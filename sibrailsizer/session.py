@@ -18,7 +18,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, kit, models, netlist, spice
+from . import benches, equations, kit, models, netlist, spice
 from .design import Design
 
 BENCHES = ("dc", "lstb", "load_step", "line_step", "noise", "psrr")
@@ -32,6 +32,9 @@ FIGURES = {
 }
 OPTIONAL = {"lstb": ("gm_db",)}
 LOADS = ("0", "200u")
+
+# the dc harness with the loop model's operating point printed in place of the bench's figures
+OPERATING_POINT = "op"
 
 # the load_step bench steps its own load, so it runs once
 STEP = "0 to 200u"
@@ -83,8 +86,18 @@ def title(name: str, corner: kit.Corner) -> str:
 def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path) -> str:
     lines = [title(name, corner), *models.lines(corner.process, corner.res, corner.cap, corner.temp, design.kit),
              f".param vdd={corner.vdd:g}", f".param iload={LOADS[0]}", f".include {schematic.resolve()}",
-             benches.harness(name, design.name), ".end", ""]
+             benches.harness("dc" if name == OPERATING_POINT else name, design.name), ".end", ""]
     return "\n".join(lines)
+
+
+def operating_point_figures(text: str, design: Design, where: str) -> dict[str, float]:
+    said = spice.error_line(text)
+    if said:
+        raise CandidateError(f"{where}: ngspice said '{said}'")
+    try:
+        return spice.figures_in(text, equations.op_figures(design), where)
+    except spice.SpiceError as error:
+        raise CandidateError(str(error)) from None
 
 
 def figures(text: str, name: str, where: str) -> dict[str, float]:
@@ -187,44 +200,77 @@ class Session:
         self.names = names
         self.shape = structure(design)
         self.candidates = 0
+        self.restarts = 0
         spice.prepare(self.folder)
-        schematic = self.folder / f"{design.name}.param.spice"
-        schematic.write_text(netlist.write_parametric(design, "the session's first design"))
+        self.schematic = self.folder / f"{design.name}.param.spice"
+        self.schematic.write_text(netlist.write_parametric(design, "the session's first design"))
         self.processes: dict[str, Process] = {}
         try:
             for name in names:
-                (self.folder / f"{name}.sp").write_text(circuit(design, corner, name, schematic))
-                self.processes[name] = Process(self.folder, f"{name}.sp", f"{corner.name} {name}")
+                self.start(name)
         except SessionError:
             self.close()
             raise
 
-    def evaluate(self, design: Design, progress=None) -> Figures:
-        """Every figure of every bench at every load for one candidate of the session's counts."""
+    def start(self, name: str) -> None:
+        (self.folder / f"{name}.sp").write_text(circuit(self.design, self.corner, name, self.schematic))
+        self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {name}")
+
+    def _check(self, design: Design) -> None:
         if structure(design) != self.shape:
             raise SessionError(f"{self.corner.name}: the candidate's counts, devices or resistor widths differ from "
                                f"the session's, and alterparam can't change them")
-        # alterparam takes one parameter a line
-        sizes = [f"alterparam {design.name} {name}={netlist.number(value)}"
-                 for name, value in netlist.parameters(design).items()]
+
+    def run(self, design: Design, name: str, load: str) -> dict[str, float]:
+        """One bench at one load for one candidate; the name op gives the loop model's operating point figures."""
+        self._check(design)
         index = self.candidates
-        self.candidates += 1
+
+        # alterparam takes one parameter a line
+        steps = [f"alterparam {design.name} {parameter}={netlist.number(value)}"
+                 for parameter, value in netlist.parameters(design).items()]
+        steps.append(f"alterparam iload={LOADS[0] if load == STEP else load}")
+        if name == "lstb":
+            steps += ["alterparam vac=1", "alterparam iac=0"]
+        steps += ["reset", "destroy all"]
+        steps += ["op", *equations.op_commands(design)] if name == OPERATING_POINT else [benches.measure(name)]
+        where = f"{self.corner.name} {name} {load} candidate {index}"
+        if name not in self.processes:
+            self.start(name)
+        text = self.processes[name].command("\n".join(steps), f"running {name} at {load} for candidate {index}")
+        try:
+            if name == OPERATING_POINT:
+                return operating_point_figures(text, design, where)
+            return figures(text, name, where)
+        except CandidateError:
+            (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
+            raise
+
+    def evaluate(self, design: Design, progress=None) -> Figures:
+        """Every figure of every bench at every load for one candidate of the session's counts."""
+        self._check(design)
         found: Figures = {}
-        for name, load in plan(self.names):
-            steps = sizes + [f"alterparam iload={LOADS[0] if load == STEP else load}"]
-            if name == "lstb":
-                steps += ["alterparam vac=1", "alterparam iac=0"]
-            steps += ["reset", "destroy all", benches.measure(name)]
-            where = f"{self.corner.name} {name} {load} candidate {index}"
-            text = self.processes[name].command("\n".join(steps), f"running {name} at {load} for candidate {index}")
-            try:
-                found[(name, load)] = figures(text, name, where)
-            except CandidateError:
-                (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
-                raise
-            if progress:
-                progress(self.corner.name, name, load)
+        try:
+            for name, load in plan(tuple(name for name in self.names if name != OPERATING_POINT)):
+                found[(name, load)] = self.run(design, name, load)
+                if progress:
+                    progress(self.corner.name, name, load)
+        finally:
+            self.candidates += 1
         return found
+
+    def operating_point(self, design: Design, load: float) -> equations.OperatingPoint:
+        try:
+            values = self.run(design, OPERATING_POINT, f"{load:g}")
+        finally:
+            self.candidates += 1
+        return equations.op_point(design, self.corner.name, load, values)
+
+    def restart(self, name: str) -> None:
+        """A new process for one circuit, after a candidate left the old one without its deck."""
+        self.processes.pop(name).close()
+        self.start(name)
+        self.restarts += 1
 
     def close(self) -> None:
         for process in self.processes.values():

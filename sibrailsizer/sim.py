@@ -99,7 +99,8 @@ def report(design_source: str, rows: list[spec.Row], figures: dict, command: str
              f"Every bench of {design_source} at the seven corners of the specification, on the schematic netlist "
              "with its junction areas and without extracted parasitics, run through the ngspice sessions. A value "
              "after extraction can be lower in phase margin and higher in undershoot, so these figures are the "
-             "schematic's, not sign-off's.", ""]
+             "schematic's, not sign-off's. A margin is the distance to the nearer limit over the limit's size, or "
+             "over half the window where the row has both a min and a max.", ""]
     misses = 0
     for row in rows:
         heading = f"{row.name} ({row.bench}.{row.figure}, {row.limit()}{', stretch' if row.stretch else ''})"
@@ -119,7 +120,7 @@ def report(design_source: str, rows: list[spec.Row], figures: dict, command: str
         if not row.met(value) and not row.stretch:
             misses += 1
         lines += ["", f"Worst point: {value:.5g} {row.unit} at {corner}, load {load}, {verdict} "
-                      f"(margin {row.margin(value) * 100:.1f}% of the limit).".replace("  ", " "), ""]
+                      f"(margin {row.margin(value) * 100:.1f}%).".replace("  ", " "), ""]
     lines += [f"Binding rows missed on the schematic: {misses}." if misses else
               "Every binding row that runs here is met on the schematic.", ""]
     return "\n".join(lines)

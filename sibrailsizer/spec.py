@@ -31,13 +31,17 @@ class Row:
     samples: int
 
     def margin(self, value: float) -> float:
-        """Distance to the nearer limit over the limit's size, negative when the value misses."""
-        found = []
+        """Distance to the nearer limit, negative when the value misses.
+
+        A one-sided row divides it by the limit's size, a window by its half width, so that the centre of the
+        window counts as 100%.
+        """
+        if self.minimum is not None and self.maximum is not None:
+            half = (self.maximum - self.minimum) / 2
+            return min(value - self.minimum, self.maximum - value) / half
         if self.minimum is not None:
-            found.append((value - self.minimum) / abs(self.minimum))
-        if self.maximum is not None:
-            found.append((self.maximum - value) / abs(self.maximum))
-        return min(found)
+            return (value - self.minimum) / abs(self.minimum)
+        return (self.maximum - value) / abs(self.maximum)
 
     def met(self, value: float) -> bool:
         return ((self.minimum is None or value >= self.minimum)

@@ -5,14 +5,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sibrailsizer import benchmark, equations, kit, netlist, spice
+from sibrailsizer import benchmark, equations, kit, models, netlist, spice
 from sibrailsizer.compare import within
 from sibrailsizer.design import load
 from sibrailsizer.equations import Margins, OperatingPointError, margins
 
 ROOT = Path(__file__).resolve().parents[1]
 ORIGINAL = ROOT / "designs" / "original.toml"
+LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
 CASES = Path(__file__).parent / "cases"
+
+CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
+LOADS = (("0", 0.0), ("200u", 200e-6))
+MARGIN_TOLERANCE = 3.0
 
 
 @pytest.fixture(scope="module")
@@ -93,6 +98,18 @@ def test_predicted_margin_against_lstb(start, typical, start_points, tmp_path):
     assert predicted.ugf_hz == pytest.approx(measured["ugf_hz"], rel=0.25)
 
 
+@pytest.mark.parametrize("load_text, iload", LOADS, ids=[text for text, _ in LOADS])
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_model_margin_against_lstb_at_every_corner(start, corner_name, load_text, iload, tmp_path):
+    corner = kit.corner(LIMITS, corner_name)
+    hertz = equations.frequencies()
+    point = equations.operating_point(start, corner, iload, tmp_path)
+    predicted = margins(hertz, equations.loop_gain(start, point, corner, hertz))
+    measured = bench_figures(start, corner, "lstb", ["pm_deg", "ugf_hz"], tmp_path, load_text)
+    assert predicted.pm_deg == pytest.approx(measured["pm_deg"], abs=MARGIN_TOLERANCE)
+    assert predicted.ugf_hz == pytest.approx(measured["ugf_hz"], rel=0.05)
+
+
 def test_undershoot_estimate_against_load_step(start, tmp_path):
     # fitted at ss_125, checked at tt_125
     corner = kit.corner(ROOT / "signoff" / "sib_ldo.limits.toml", "tt_125")
@@ -101,6 +118,55 @@ def test_undershoot_estimate_against_load_step(start, tmp_path):
     estimate = equations.undershoot_estimate(start, light, heavy, corner)
     measured = bench_figures(start, corner, "load_step", ["undershoot_mv"], tmp_path)["undershoot_mv"]
     assert estimate == pytest.approx(measured, rel=0.35)
+
+
+# transistor stamp
+
+TERMINALS = ("d", "g", "s", "b")
+SINGLE_DEVICES = {
+    # a pair finger and a mirror finger near their own bias
+    "nfet_01v8": ("w=3.9 l=2", {"d": 0.6, "g": 1.2, "s": 0.4, "b": 0.0}),
+    "pfet_01v8": ("w=4.025 l=1.12", {"d": 0.6, "g": 0.6, "s": 1.8, "b": 1.8}),
+}
+
+
+def single_device_deck(device, sizes, bias):
+    """Four copies of one device, each with one terminal driven at 1 MHz, so that one ac run gives every admittance."""
+    typical = kit.corner(LIMITS, "tt_27")
+    lines = ["* one device, operating point and admittance matrix",
+             *models.lines(typical.process, typical.res, typical.cap, typical.temp)]
+    for driven in TERMINALS:
+        lines.append(f"x{driven} d{driven} g{driven} s{driven} b{driven} {netlist.PREFIX}{device} {sizes}")
+        lines += [f"v{terminal}{driven} {terminal}{driven} 0 dc {bias[terminal]}{' ac 1' if terminal == driven else ''}"
+                  for terminal in TERMINALS]
+    lines += [".control", "op"]
+    lines += [f"let op_{parameter} = @m.xd.m{netlist.PREFIX}{device}[{parameter}]\nprint op_{parameter}"
+              for parameter in equations.PARAMETERS]
+    lines.append("ac lin 1 1e6 1e6")
+    for driven in TERMINALS:
+        for terminal in TERMINALS:
+            lines += [f"let g_{terminal}{driven} = real(-i(v{terminal}{driven}))",
+                      f"let c_{terminal}{driven} = imag(-i(v{terminal}{driven})) / (2 * pi * 1e6)",
+                      f"print g_{terminal}{driven} c_{terminal}{driven}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("device", SINGLE_DEVICES)
+def test_transistor_stamp_repeats_ngspice(device, tmp_path):
+    sizes, bias = SINGLE_DEVICES[device]
+    names = [f"op_{parameter}" for parameter in equations.PARAMETERS]
+    names += [f"{kind}_{row}{column}" for kind in "gc" for row in TERMINALS for column in TERMINALS]
+    values = spice.run(single_device_deck(device, sizes, bias), tmp_path, names, device)
+    network = equations.Network(4)
+    network.transistor({parameter: values[f"op_{parameter}"] for parameter in equations.PARAMETERS}, 0, 1, 2, 3)
+    for kind, stamped in (("g", network.conductance), ("c", network.capacitance)):
+        measured = np.array([[values[f"{kind}_{row}{column}"] for column in TERMINALS] for row in TERMINALS])
+        scale = np.abs(measured).max()
+        assert np.abs(stamped - measured).max() < 0.01 * scale, f"{kind}: stamped {stamped} against {measured}"
+
+    # a reciprocal reading, with the gate row standing in for the drain's, misses the drain's gate charge
+    assert np.abs(network.capacitance.T - measured).max() > 0.1 * scale
 
 
 # margins

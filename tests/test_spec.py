@@ -58,6 +58,11 @@ def test_margin_is_normalised_to_the_limit(rows):
     assert rows["psrr_1mhz"].margin(-22.0) == pytest.approx(0.1)
 
 
+@pytest.mark.parametrize("value, expected", [(1.2, 1.0), (1.227, 0.1), (1.173, 0.1), (1.24, -1 / 3)])
+def test_window_margin_is_over_half_the_window(rows, value, expected):
+    assert rows["vout"].margin(value) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("name, first, second, expected", [
     ("phase_margin", 58.0, 61.0, "a"),
     ("phase_margin", 61.0, 58.0, "b"),
@@ -91,4 +96,4 @@ def test_report_names_the_worst_point_and_a_miss(rows):
     assert "Worst point: 49.5 deg at tt_27, load 0, missed" in text
     assert "Binding rows missed on the schematic: 1." in text
     text = sim.report("designs/start.toml", [rows["phase_margin"]], figures(50.5), "make sim")
-    assert "met (margin 1.0% of the limit)" in text
+    assert "met (margin 1.0%)" in text

@@ -1,0 +1,239 @@
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sibrailsizer import benchmark, equations, kit, session, size, spec, spice
+from sibrailsizer.size import Margin, Prediction, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
+BOUNDS = ROOT / "designs" / "bounds.toml"
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return {row.name: row for row in spec.rows(LIMITS)}
+
+
+def prediction(design, pm=60.0, vout=1.2, supply=30.0, raw=500.0, noise=40.0, psrr=None, area=17000.0, at=None):
+    """A candidate that meets every predicted row, with the given figures at every corner and load."""
+    found = Prediction(design, noise_uv=noise, psrr_db=psrr, area_um2=area)
+    for corner in CORNERS:
+        for load, current in (("0", 0.0), ("200u", 200.0)):
+            found.points[(corner, load)] = {"pm_deg": pm, "vout": vout, "supply_ua": supply + current, "vbp": 0.6,
+                                            "vs": 0.4, "vgso": 0.65}
+        found.undershoot_raw[corner] = raw
+    for (corner, load, name), value in (at or {}).items():
+        found.points[(corner, load)][name] = value
+    return found
+
+
+def judged(found, rows, factor=0.1):
+    return size.binding(found, factor, rows, LIMITS)
+
+
+def value(found, rows, factor=0.1):
+    return size.score(judged(found, rows, factor), size.stretch(found, rows))
+
+
+# least margin
+
+def test_least_picks_the_smaller_in_both_orders():
+    first, second = Margin("a", "tt_27", "0", 1.0, 0.2), Margin("b", "ss_125", "0", 1.0, 0.1)
+    assert size.least([first, second]) == second
+    assert size.least([second, first]) == second
+    with pytest.raises(SizingError):
+        size.least([])
+
+
+@pytest.mark.parametrize("headroom, met", [(0.15, True), (0.1499, False)])
+def test_headroom_just_past_is_a_miss(start, rows, headroom, met):
+    found = prediction(start, at={("tt_m40", "200u", "vbp"): 0.4 + headroom})
+    worst = size.least(judged(found, rows))
+    assert (worst.margin >= 0) == met
+    if not met:
+        assert (worst.row, worst.corner, worst.load) == ("headroom_vbp", "tt_m40", "200u")
+
+
+def test_every_predicted_row_is_judged(start, rows):
+    names = {margin.row for margin in judged(prediction(start), rows)}
+    assert names == set(size.PREDICTED) | set(size.constraint_rows())
+
+
+def test_failed_candidate_has_no_margins(start, rows):
+    found = prediction(start)
+    found.failure = "ss_125 op 0 candidate 4: ngspice said 'Error: circuit not parsed.'"
+    with pytest.raises(SizingError, match="failed candidate"):
+        judged(found, rows)
+
+
+# finding 3: the trim cell's share of the bleeder at ff_m40
+
+def bleeder_ua(design, vout=1.2):
+    return vout / kit.resistance(design.r_b, design.kit, kit.corner(LIMITS, "ff_m40")) * 1e6
+
+
+@pytest.mark.parametrize("step, kept", [(-0.01, True), (0.01, False)])
+def test_trim_budget(start, rows, step, kept):
+    supply = 40.0 - 0.25 * bleeder_ua(start) + step
+    found = prediction(start, supply=25.0, at={("ff_m40", "0", "supply_ua"): supply})
+    assert supply < 40.0
+    margins = judged(found, rows)
+    assert all(margin.margin >= 0 for margin in margins if margin.row == "quiescent_current")
+    assert (value(found, rows) >= 0) == kept
+    if not kept:
+        assert size.least(margins).row == "trim_budget"
+
+
+# finding 4: a better stretch figure never outranks a binding miss
+
+def test_binding_miss_ranks_below_a_pass(start, rows):
+    better_psrr = prediction(start, psrr=-15.0, at={("ss_125", "200u", "pm_deg"): 49.9})
+    passing = prediction(start, psrr=-6.0)
+    for order in ((better_psrr, passing), (passing, better_psrr)):
+        ranked = size.ranked([(value(item, rows), item) for item in order])
+        assert ranked[0][1] is passing
+
+
+# finding 10: stretch rows rank only past the 5% gate
+
+def test_stretch_ranks_only_past_the_gate(start, rows):
+    # least margins of 10% and 1%, set by the phase margin at one point
+    wide = prediction(start, psrr=-11.0, at={("tt_m40", "200u", "pm_deg"): 55.0})
+    narrow = prediction(start, psrr=-12.0, at={("tt_m40", "200u", "pm_deg"): 50.5})
+    assert size.least(judged(wide, rows)).margin == pytest.approx(0.10)
+    assert size.least(judged(narrow, rows)).margin == pytest.approx(0.01)
+    for order in ((wide, narrow), (narrow, wide)):
+        assert size.ranked([(value(item, rows), item) for item in order])[0][1] is wide
+
+
+# finding 13: C_ref's settling bound follows the candidate's own ladder unit
+
+def side_at_bound(design):
+    """C_ref side at which 2 R_u C_ref at ss_125 is exactly the bound, by bisection."""
+    low, high = 1.0, 200.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        trial = dataclasses.replace(design, c_ref=dataclasses.replace(design.c_ref, width=middle, length=middle))
+        low, high = (middle, high) if size.settling_time(trial, LIMITS) < size.SETTLING_BOUND else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("unit_length", [20.4, 35.0])
+@pytest.mark.parametrize("step, met", [(-0.05, True), (0.05, False)])
+def test_settling_bound(start, rows, unit_length, step, met):
+    design = dataclasses.replace(start, ladder_unit=dataclasses.replace(start.ladder_unit, length=unit_length))
+    side = side_at_bound(design) + step
+    design = dataclasses.replace(design, c_ref=dataclasses.replace(design.c_ref, width=side, length=side))
+    settling = [margin for margin in judged(prediction(design), rows) if margin.row == "settling_bound"]
+    assert (settling[0].margin >= 0) == met
+
+
+def test_settling_bound_shrinks_with_a_longer_unit(start):
+    longer = dataclasses.replace(start, ladder_unit=dataclasses.replace(start.ladder_unit, length=35.0))
+    assert side_at_bound(longer) < side_at_bound(start)
+
+
+# rescoring after a refit
+
+class NoPool:
+    restarts = [0]
+
+    def run(self, jobs):
+        raise AssertionError(f"nothing should be simulated, asked for {jobs[:1]}")
+
+
+def test_handed_on_follows_the_rescored_figures(start, rows):
+    variables = size.bounds(BOUNDS, start)
+    settings = size.Settings(LIMITS, BOUNDS, [kit.corner(LIMITS, name) for name in CORNERS], 1, 2, 1, Path("/tmp"))
+    search = size.Search(start, settings, variables, rows, NoPool(), factor=0.05)
+    first = size.apply(start, variables, [(variable.low + variable.high) / 2 for variable in variables])
+    second = size.apply(start, variables, [variable.low * 1.1 for variable in variables])
+
+    # under the stale factor the first has the better stretch figure; its undershoot is what the refit exposes
+    search.cache[size.key(first, variables)] = prediction(first, raw=700.0, psrr=-10.0)
+    search.cache[size.key(second, variables)] = prediction(second, raw=500.0, psrr=-8.0)
+    vectors = [size.vector(first, variables), size.vector(second, variables)]
+    assert [design for _, design in size.handed_on(search, vectors, 2)] == [first, second]
+    search.factor = 0.1
+    assert [design for _, design in size.handed_on(search, vectors, 2)] == [second, first]
+    assert [design for _, design in size.handed_on(search, list(reversed(vectors)), 2)] == [second, first]
+
+
+# bounds file
+
+@pytest.mark.parametrize("text, message", [
+    ("[pair]\nwidth = [16.0, 4.0]\n", r"pair.width: expected \[low, high\]"),
+    ("[pair]\nwidth = [4.0]\n", r"pair.width: expected \[low, high\]"),
+    ("[pair]\nside = [4.0, 8.0]\n", "pair.side: not a size of a transistor"),
+    ("[c_gate]\nside = [4.0, 8.0]\n", "c_gate is not a part of the start design"),
+    ("[pair]\nwidth = [4.0, nan]\n", r"pair.width: expected \[low, high\]"),
+    ("[pair\n", "bounds.toml"),
+])
+def test_bad_bounds_fail(start, tmp_path, text, message):
+    path = tmp_path / "bounds.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        size.bounds(path, start)
+
+
+def test_apply_snaps_and_keeps_counts(start):
+    variables = size.bounds(BOUNDS, start)
+    design = size.apply(start, variables, [variable.low + 0.0123 for variable in variables])
+    assert session.structure(design) == session.structure(start)
+    assert design.pair.finger_width == pytest.approx(round(design.pair.finger_width / 0.005) * 0.005)
+    assert design.c_out.width == design.c_out.length
+    assert size.apply(start, variables, size.vector(start, variables)) == start
+
+
+# the pinned short search and checks of what it reports
+
+SHORT = CASES / "size_short.toml"
+
+
+def short_settings(folder):
+    corners = [kit.corner(LIMITS, name) for name in ("ss_125", "ff_125")]
+    return size.Settings(LIMITS, BOUNDS, corners, generations=2, population=6, workers=2, folder=folder)
+
+
+def test_short_search_repeats_its_committed_result(start, tmp_path):
+    search, handed = size.run(start, short_settings(tmp_path))
+    try:
+        text = size.candidates_text(search, handed, "make size-case")
+    finally:
+        search.pool.close()
+    assert text.split("\n", 1)[1] == SHORT.read_text().split("\n", 1)[1]
+    assert search.evaluations > 6 and len(search.factors) == 2
+
+
+@pytest.fixture(scope="module")
+def short_best(start):
+    data = tomllib.loads(SHORT.read_text())
+    variables = size.bounds(BOUNDS, start)
+    best = data["candidate"][0]
+    return size.apply(start, variables, [best[variable.name] for variable in variables]), data["factor"]
+
+
+def test_best_short_candidate_margin_against_lstb(short_best, tmp_path):
+    design, _ = short_best
+    corner = kit.corner(LIMITS, "tt_27")
+    point = equations.operating_point(design, corner, 0.0, tmp_path)
+    hertz = equations.frequencies()
+    predicted = equations.margins(hertz, equations.loop_gain(design, point, corner, hertz)).pm_deg
+    measured = spice.run(benchmark.plain_deck(design, corner, "lstb", "0"), tmp_path, ["pm_deg"], "lstb")["pm_deg"]
+    assert predicted == pytest.approx(measured, abs=3.0)
+
+
+def test_best_short_candidate_undershoot_against_load_step(short_best, tmp_path):
+    design, factor = short_best
+    corner = kit.corner(LIMITS, "ss_125")
+    light = equations.operating_point(design, corner, 0.0, tmp_path)
+    heavy = equations.operating_point(design, corner, 200e-6, tmp_path)
+    predicted = equations.undershoot_estimate(design, light, heavy, corner, factor=factor)
+    deck = benchmark.plain_deck(design, corner, "load_step", session.STEP)
+    measured = spice.run(deck, tmp_path, ["undershoot_mv"], "load_step")["undershoot_mv"]
+    assert predicted == pytest.approx(measured, rel=0.10)
