@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/start.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim bench size size-case clean
+.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check extracted clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -41,6 +41,17 @@ startup: all
 	signoff sim signoff/$(CELL).toml startup --corner ss_m40 --at iload=0,200u
 	signoff sim signoff/$(CELL).toml startup --corner ff_125 --at iload=0,200u
 
+parasitics: all
+	signoff extract signoff/$(CELL).toml
+	$(BIN)/python -m sibrailsizer parasitics --netlist build/extracted/$(CELL).spice
+
+# after signoff run, against the netlist it extracted
+parasitics-check: install
+	$(BIN)/python -m sibrailsizer parasitics --check --netlist build/signoff/$(CELL)/netlists/$(CELL).spice
+
+extracted: install
+	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst
+
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
 
@@ -51,6 +62,9 @@ size: install
 size-case: install
 	$(BIN)/python -m sibrailsizer size $(DESIGN) --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
 		--out build/size_case --report build/size_case/sizing.rst --candidates tests/cases/size_short.toml
+
+refine-case: install
+	$(BIN)/python -m sibrailsizer refine-case
 
 bench: install
 	$(BIN)/python -m sibrailsizer bench $(DESIGN)

@@ -25,8 +25,9 @@ says so, and its open row stands in signoff/pending.
      - load_step in signoff at all seven corners on the extracted layout: 62.3 mV at ss_125 is
        still over the limit (57.1 mV on the schematic), so sib_ldo:spec:load_step_undershoot is
        pending. The equation model's undershoot estimate, fitted at ss_125, is checked against
-       the load_step bench at tt_125 in tests/test_equations.py. Its refit in every generation
-       waits for the sizer.
+       the load_step bench at tt_125 within 5% and on two other designs at ss_125 and ff_125
+       within 10% in tests/test_equations.py. The sizer refits it after every generation
+       (tests/test_size.py checks the short search's best candidate within 10% at ss_125).
    * - 2
      - The sheet-resistance budget gave 42.1 uA of supply current at ff_m40 where the kit's model
        gives 36.2 uA, because it left out the heads and the effective width and length.
@@ -73,8 +74,9 @@ says so, and its open row stands in signoff/pending.
        file with itself.
      - medium
      - The generator writes to build/ only. ``make views`` refreshes cells/ and lef/.
-     - signoff's rebuilt check in CI compares cells/ and lef/ with build/. The short sizer case
-       is not written yet.
+     - signoff's rebuilt check in CI compares cells/ and lef/ with build/. The sizer writes its
+       result to build/size unless told where, and the short sizer cases in tests/test_size.py
+       write only to their own temporary folders.
    * - 7
      - The design type could not hold the notes' original design (no C_gate, and the Miller and
        bleeder parts were mandatory).
@@ -82,7 +84,7 @@ says so, and its open row stands in signoff/pending.
      - The design type has C_gate, and C_gate, C_c, R_z, C_out and R_b are optional.
      - tests/test_design.py loads a design without the optional parts. tests/test_equations.py
        renders designs/original.toml with the notes' topology and predicts a phase margin under
-       50 deg at 1 and 200 uA (about 0 and 37 deg at tt_27, doc/predict_original.txt). At no load
+       50 deg at 1 and 200 uA (-11.2 and -3.2 deg at tt_27, doc/predict_original.txt). At no load
        nothing draws current from the original's output, so it leaves regulation.
    * - 8
      - At the crossing of ff with high passives, 125 C and 1.7 V, the output is 1.137 V by
@@ -116,8 +118,12 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - high
      - The estimate keeps capacitance over 5 fF between two named nets as a capacitor between
        them, and lumps only the rest to VSS.
-     - Not built yet. The parasitic estimate and its check against signoff's extracted figures
-       come with the sized design (brief:sizer:search).
+     - tests/test_parasitics.py sums a short hand-written extraction (a coupling kept, one under
+       5 fF lumped, a missing net and a garbled value failing), and runs the start design through a
+       session with the committed estimate against signoff's extracted figures:
+       test_estimate_undershoot_against_extraction (60.3 against 62.3 mV, within 2 mV) and
+       test_estimate_phase_margin_against_extraction, a listed miss (44.5 against 51.5 deg,
+       doc/parasitics.rst, study:estimate_phase_margin).
    * - 10
      - Two passing candidates, one with 10% least margin and -11 dB of PSRR at 1 MHz, one with 1%
        and -12 dB: ranking by the stretch row picks the second, and its margin is gone after
@@ -133,7 +139,9 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - medium
      - After signoff has extracted the just-built layout, CI checks the committed estimate
        against it (10% or 5 fF) and fails when it is stale.
-     - Not built yet, with the estimate (brief:sizer:search).
+     - ``make parasitics-check`` in .ci/run after signoff run. tests/test_parasitics.py
+       (test_check_tolerances) puts values just inside and just past 10% and 5 fF, and a missing
+       extraction fails.
    * - 12
      - A session stuck in a long transient hangs CI without a clock, while a watchdog tuned on 8
        cores fires only on 2 and changes which member differential evolution keeps.

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 
 from . import benches, kit, models, netlist, spice
 from .design import Design, DesignError
@@ -22,9 +23,8 @@ PARAMETERS = ("gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "cdg", "cdd", "cds
               "cgbo", "capbd", "capbs")
 NODES = ("vout", "xdut.vgso", "xdut.vs", "xdut.vbp", "xdut.ref_1v2")
 
-# load-step factor, fitted to the schematic load_step bench at ss_125 on the start design
-# (signoff sim signoff/sib_ldo.toml load_step --schematic: 56.9 mV, before the schematic had junction areas)
-UNDERSHOOT_FACTOR = 0.0731
+# load-step factor, the load_step bench over load_step_dip on the start design at ss_125 (57.07 mV over 56.26 mV)
+UNDERSHOOT_FACTOR = 1.014
 
 
 class OperatingPointError(ValueError):
@@ -216,7 +216,20 @@ _resistance = functools.lru_cache(maxsize=1024)(kit.resistance)
 _capacitance = functools.lru_cache(maxsize=1024)(kit.capacitance)
 
 
-def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray) -> np.ndarray:
+def add_parasitics(network: Network, nodes: dict, estimate) -> None:
+    """The parasitic estimate's capacitors on the network's nodes; a net without a node is ac ground."""
+    if estimate is None:
+        return
+    for net, farad in estimate.to_vss.items():
+        if nodes.get(net) is not None:
+            network.admittance(nodes[net], None, 0.0, farad)
+    for (first, second), farad in estimate.between.items():
+        if nodes.get(first) is not None or nodes.get(second) is not None:
+            network.admittance(nodes.get(first), nodes.get(second), 0.0, farad)
+
+
+def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
+              parasitics=None) -> np.ndarray:
     """Return ratio of the loop broken between VDD_1V2 and LPI, positive for negative feedback.
 
     The break is solved with Tian's probe, placed as in the lstb bench, so the LPI gate loads the
@@ -253,6 +266,9 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
         network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
     if design.r_b:
         network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
+
+    add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
+                   parasitics)
 
     # Tian's probe, a voltage source from LPI to VDD_1V2 driven first and a current into LPI second
     network.add((lpi, vout, probe), conductance=((0, 0, 1), (0, 0, -1), (1, -1, 0)))
@@ -299,16 +315,173 @@ def frequencies(points: int = 40) -> np.ndarray:
 
 # load step
 
-def undershoot_estimate(design: Design, light: OperatingPoint, heavy: OperatingPoint, corner: kit.Corner,
-                        load: float = 200e-6, factor: float = UNDERSHOOT_FACTOR) -> float:
-    """Undershoot in mV while the steered tail current slews VGSO from the bleeder point to the full load."""
-    swing = light.nodes["xdut.vgso"] - heavy.nodes["xdut.vgso"]
-    if swing <= 0:
+# time steps of the load-step run: fine through the edge and the dip, coarse while it settles
+STEP_FINE = 1e-9
+STEP_COARSE = 10e-9
+FINE_UNTIL = 200e-9
+SETTLED_AT = 1e-6
+
+
+class _PassCurve:
+    """Pass device current against VGSO through the no-load and full-load points.
+
+    Between the points the log of the current is a cubic with the slopes gm / id of both points, so the curve
+    runs from weak inversion at the bleeder current to strong inversion at full load. Past the no-load point it
+    goes on exponentially and past the full-load point as a square law.
+    """
+
+    def __init__(self, light: OperatingPoint, heavy: OperatingPoint):
+        self.low = heavy.nodes["xdut.vgso"]
+        self.swing = light.nodes["xdut.vgso"] - self.low
+        self.current_high, self.current_low = abs(light.devices["MPASS"]["id"]), abs(heavy.devices["MPASS"]["id"])
+        self.gm_low = heavy.devices["MPASS"]["gm"]
+        self.log_low, self.log_high = math.log(self.current_low), math.log(self.current_high)
+        self.slope_low = -heavy.devices["MPASS"]["gm"] / self.current_low * self.swing
+        self.slope_high = -light.devices["MPASS"]["gm"] / self.current_high * self.swing
+
+    def __call__(self, vgso: float) -> tuple[float, float]:
+        """Current and its derivative against VGSO."""
+        u = (vgso - self.low) / self.swing
+        if u > 1.0:
+            current = self.current_high * math.exp(self.slope_high * (u - 1.0))
+            return current, current * self.slope_high / self.swing
+        if u < 0.0:
+            root = math.sqrt(self.current_low)
+            root -= 0.5 * self.gm_low / root * (vgso - self.low)
+            return root * root, -root * self.gm_low / math.sqrt(self.current_low)
+
+        # cubic Hermite between the two points
+        value = ((2 * u**3 - 3 * u**2 + 1) * self.log_low + (u**3 - 2 * u**2 + u) * self.slope_low
+                 + (3 * u**2 - 2 * u**3) * self.log_high + (u**3 - u**2) * self.slope_high)
+        slope = ((6 * u**2 - 6 * u) * (self.log_low - self.log_high) + (3 * u**2 - 4 * u + 1) * self.slope_low
+                 + (3 * u**2 - 2 * u) * self.slope_high)
+        current = math.exp(value)
+        return current, current * slope / self.swing
+
+
+def _closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=None) -> Network:
+    """The loop network of loop_gain with LPI on VDD_1V2, nodes vs, vbp, vgso, vout, ref and vmil if present."""
+    vs, vbp, vgso, vout, ref = range(5)
+    miller = design.c_c is not None and design.r_z is not None
+    vmil = 5 if miller else None
+    network = Network(6 if miller else 5)
+
+    # pair, mirror and pass device
+    network.transistor(devices["MPAIR_FB"], vbp, vout, vs)
+    network.transistor(devices["MPAIR_REF"], vgso, ref, vs)
+    network.transistor(devices["MMIRROR_IN"], vbp, vbp, None)
+    network.transistor(devices["MMIRROR_OUT"], vgso, vbp, None)
+    network.transistor(devices["MPASS"], vout, vgso, None)
+    network.admittance(vs, None, 1.0 / _resistance(design.tail, design.kit, corner))
+
+    # reference, compensation and load
+    unit = _resistance(design.ladder_unit, design.kit, corner)
+    ladder = 1.0 / (unit * design.ladder_tap) + 1.0 / (unit * (design.ladder_units - design.ladder_tap))
+    network.admittance(ref, None, ladder, _capacitance(design.c_ref, design.kit, corner))
+    if design.c_gate:
+        network.admittance(vgso, None, 0.0, _capacitance(design.c_gate, design.kit, corner))
+    if design.c_c:
+        network.admittance(vgso, vmil if miller else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
+    if design.r_z:
+        network.admittance(vmil if miller else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
+    if design.c_out:
+        network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
+    if design.r_b:
+        network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
+    add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
+                   parasitics)
+    return network
+
+
+def _hold(matrix: np.ndarray, inputs: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Exact step of dx/dt = matrix x + inputs u for u linear within the step: x' = P x + Q u + R (u' - u)."""
+    size, count = inputs.shape
+    augmented = np.zeros((size + 2 * count, size + 2 * count))
+    augmented[:size, :size] = matrix * step
+    augmented[:size, size:size + count] = inputs * step
+    augmented[size:size + count, size + count:] = np.eye(count)
+    exponential = scipy.linalg.expm(augmented)
+    return exponential[:size, :size], exponential[:size, size:size + count], exponential[:size, size + count:]
+
+
+def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, corner: kit.Corner,
+                  load: float = 200e-6, parasitics=None) -> float:
+    """Deepest output dip in mV through the load_step bench's edge, from the no-load point.
+
+    The closed loop is linear at the no-load point but for two currents, which are solved with the network at
+    every step. The pass device's current follows its curve through both operating points, and the pair's
+    steered current is held to the tail current as I tanh(gm v / I).
+    """
+    if light.nodes["xdut.vgso"] <= heavy.nodes["xdut.vgso"]:
         raise DesignError(f"VGSO does not fall from no load to full load at {corner.name}")
-    tail = light.nodes["xdut.vs"] / kit.resistance(design.tail, design.kit, corner)
-    slewed = sum(kit.capacitance(part, design.kit, corner) for part in (design.c_c, design.c_gate) if part)
-    slewed += light.devices["MPASS"]["cgso"] + light.devices["MPASS"]["cgdo"]
-    held = kit.capacitance(design.c_out, design.kit, corner) if design.c_out else 0.0
-    held += light.devices["MPASS"]["capbd"]
-    delay = swing * slewed / tail
-    return factor * load * delay / held * 1000.0
+    vgso, vout, ref = 2, 3, 4
+    network = _closed_loop(design, light.devices, corner, parasitics)
+    try:
+        matrix = -np.linalg.solve(network.capacitance, network.conductance)
+        inputs = np.linalg.solve(network.capacitance, np.eye(len(matrix))[:, [vout, vgso]])
+    except np.linalg.LinAlgError:
+        raise DesignError(f"the load-step network has a node without capacitance at {corner.name}") from None
+
+    curve = _PassCurve(light, heavy)
+    bleeder = curve.current_high
+    pass_gm = light.devices["MPASS"]["gm"]
+    start = light.nodes["xdut.vgso"]
+    tail = light.nodes["xdut.vs"] / _resistance(design.tail, design.kit, corner)
+    gm = 0.5 * (light.devices["MPAIR_FB"]["gm"] + light.devices["MPAIR_REF"]["gm"])
+    edge = benches.SETTINGS["load_step"]["edge"]
+
+    # The load is a known ramp, so it is held linear within each step and stepped exactly. The two currents
+    # beyond the network's linear parts (the pass device's into VDD_1V2, the pair's into VGSO) are held at their
+    # values at the end of each step, because holding them linear rang without bound on coarse steps. The pass
+    # device keeps its linear part so that the network alone is the stable closed loop.
+    state = np.zeros(len(matrix))
+    gate = error = drawn = 0.0
+    least = 0.0
+    elapsed = 0.0
+    for step, until in ((STEP_FINE, FINE_UNTIL), (STEP_COARSE, SETTLED_AT)):
+        step_matrix, held, ramped = _hold(matrix, inputs, step)
+        load_held, load_ramped = held[:, 0], ramped[:, 0]
+        gate_pass, gate_pair = (float(value) for value in held[vgso])
+        error_pass, error_pair = (float(value) for value in held[ref] - held[vout])
+        for _ in range(int(round((until - elapsed) / step))):
+            elapsed += step
+            before, drawn = drawn, load * min(elapsed / edge, 1.0)
+            known = step_matrix @ state - load_held * before - load_ramped * (drawn - before)
+
+            # Newton on VGSO and the pair's input together, from the last step's values
+            known_gate, known_error = float(known[vgso]), float(known[ref] - known[vout])
+            for _ in range(50):
+                current, slope = curve(start + gate)
+                surplus = current - bleeder + pass_gm * gate
+                steered = math.tanh(gm * error / tail)
+                excess = gm * error - tail * steered
+                first = gate - known_gate - gate_pass * surplus - gate_pair * excess
+                second = error - known_error - error_pass * surplus - error_pair * excess
+                a, b = 1.0 - gate_pass * (slope + pass_gm), -gate_pair * gm * steered ** 2
+                c, d = -error_pass * (slope + pass_gm), 1.0 - error_pair * gm * steered ** 2
+                determinant = a * d - b * c
+                gate_change = (first * d - second * b) / determinant
+                error_change = (second * a - first * c) / determinant
+                gate -= gate_change
+                error -= error_change
+                if abs(gate_change) < 1e-7 and abs(error_change) < 1e-7:
+                    break
+            else:
+                raise DesignError(f"the load-step run found no VGSO at {elapsed * 1e9:.0f} ns at {corner.name}")
+            surplus = curve(start + gate)[0] - bleeder + pass_gm * gate
+            excess = gm * error - tail * math.tanh(gm * error / tail)
+            state = known + held @ (surplus, excess)
+            least = min(least, state[vout])
+    return -least * 1000.0
+
+
+def undershoot_estimate(design: Design, light: OperatingPoint, heavy: OperatingPoint, corner: kit.Corner,
+                        load: float = 200e-6, factor: float = UNDERSHOOT_FACTOR, parasitics=None) -> float:
+    """Undershoot in mV of the load_step bench, the dip of load_step_dip times the fitted factor.
+
+    The pass device starts near the bleeder current in weak inversion, so the first part of the edge already
+    needs most of VGSO's swing. The output dips until C_c (through R_z) and the pair, whose current the tail
+    limits, have pulled VGSO that far. A larger C_out slows the fall of the output that drives both, so it can
+    deepen the dip rather than hold it, as the bench shows.
+    """
+    return factor * load_step_dip(design, light, heavy, corner, load, parasitics)

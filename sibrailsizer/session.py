@@ -20,6 +20,7 @@ from pathlib import Path
 
 from . import benches, equations, kit, models, netlist, spice
 from .design import Design
+from .parasitics import lines as parasitic_lines
 
 BENCHES = ("dc", "lstb", "load_step", "line_step", "noise", "psrr")
 FIGURES = {
@@ -193,7 +194,8 @@ class Session:
     keeps a process of its own.
     """
 
-    def __init__(self, design: Design, corner: kit.Corner, folder: Path, names: tuple[str, ...] = BENCHES):
+    def __init__(self, design: Design, corner: kit.Corner, folder: Path, names: tuple[str, ...] = BENCHES,
+                 parasitics=None):
         self.design = design
         self.corner = corner
         self.folder = Path(folder)
@@ -203,7 +205,12 @@ class Session:
         self.restarts = 0
         spice.prepare(self.folder)
         self.schematic = self.folder / f"{design.name}.param.spice"
-        self.schematic.write_text(netlist.write_parametric(design, "the session's first design"))
+        text = netlist.write_parametric(design, "the session's first design")
+        if parasitics is not None:
+            # the estimate's capacitors go inside the cell, so every bench sees them where the layout puts them
+            ending = f".ends {design.name}"
+            text = text.replace(ending, "\n".join([*parasitic_lines(parasitics), ending]))
+        self.schematic.write_text(text)
         self.processes: dict[str, Process] = {}
         try:
             for name in names:
@@ -246,12 +253,14 @@ class Session:
             (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
             raise
 
-    def evaluate(self, design: Design, progress=None) -> Figures:
-        """Every figure of every bench at every load for one candidate of the session's counts."""
+    def evaluate(self, design: Design, progress=None, names: tuple[str, ...] | None = None) -> Figures:
+        """Every figure of the benches (the session's own by default) at every load for one candidate."""
         self._check(design)
+        if names is None:
+            names = tuple(name for name in self.names if name != OPERATING_POINT)
         found: Figures = {}
         try:
-            for name, load in plan(tuple(name for name in self.names if name != OPERATING_POINT)):
+            for name, load in plan(names):
                 found[(name, load)] = self.run(design, name, load)
                 if progress:
                     progress(self.corner.name, name, load)
@@ -286,11 +295,11 @@ class Outcome:
 
 
 def evaluate_all(designs: list[Design], corner: kit.Corner, folder: Path, names: tuple[str, ...] = BENCHES,
-                 progress=None) -> Outcome:
+                 progress=None, parasitics=None) -> Outcome:
     """Candidates of one set of counts through a session at one corner, a new session after each failure."""
     results = []
     restarts = 0
-    session = Session(designs[0], corner, folder, names)
+    session = Session(designs[0], corner, folder, names, parasitics)
     try:
         for design in designs:
             try:
@@ -299,7 +308,7 @@ def evaluate_all(designs: list[Design], corner: kit.Corner, folder: Path, names:
                 results.append(error)
                 session.close()
                 restarts += 1
-                session = Session(designs[0], corner, folder, names)
+                session = Session(designs[0], corner, folder, names, parasitics)
     finally:
         session.close()
     return Outcome(results, restarts)

@@ -22,6 +22,8 @@ from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
 from . import equations, kit, layout, session, spec
+from . import parasitics as parasitic_estimate
+from . import design as design_module
 from .design import GRID, Capacitor, Design, DesignError, Resistor, Transistor
 from .session import CandidateError, SessionError
 
@@ -237,9 +239,9 @@ def score(binding_margins: list[Margin], stretch_margins: list[Margin]) -> float
 
 # sessions in worker processes, each holding some of the corners
 
-def _point_summary(design, corner, point, hertz):
+def _point_summary(design, corner, point, hertz, estimate):
     try:
-        pm = equations.margins(hertz, equations.loop_gain(design, point, corner, hertz)).pm_deg
+        pm = equations.margins(hertz, equations.loop_gain(design, point, corner, hertz, estimate)).pm_deg
     except ValueError:
         # no 0 dB crossing or positive feedback, counted as no margin at all
         pm = 0.0
@@ -248,7 +250,7 @@ def _point_summary(design, corner, point, hertz):
             "vs": nodes["xdut.vs"], "vgso": nodes["xdut.vgso"]}
 
 
-def _job(sessions, corners, folder, start, job):
+def _job(sessions, corners, folder, start, estimate, job):
     kind, corner_name, design = job[:3]
     if kind == "area":
         drawn = layout.draw_layout(design)
@@ -256,28 +258,37 @@ def _job(sessions, corners, folder, start, job):
         return box.width() * box.height()
     corner = corners[corner_name]
     if corner_name not in sessions:
-        sessions[corner_name] = session.Session(start, corner, folder / corner_name, names=())
+        sessions[corner_name] = session.Session(start, corner, folder / corner_name, names=(), parasitics=estimate)
     running = sessions[corner_name]
     if kind == "op":
         hertz = equations.frequencies()
         light = running.operating_point(design, LOADS[0])
         heavy = running.operating_point(design, LOADS[1])
-        summaries = {name: _point_summary(design, corner, point, hertz)
+        summaries = {name: _point_summary(design, corner, point, hertz, estimate)
                      for name, point in zip(LOAD_NAMES, (light, heavy))}
         try:
-            raw = equations.undershoot_estimate(design, light, heavy, corner, factor=1.0)
+            raw = equations.undershoot_estimate(design, light, heavy, corner, factor=1.0, parasitics=estimate)
         except DesignError:
             # VGSO does not fall with the load, so the estimate does not apply; counted as a huge undershoot
             raw = 1e6
         return summaries, raw
+    if kind == "all":
+        figures = running.evaluate(design, names=session.BENCHES)
+        nodes = {}
+        for name, load in zip(LOAD_NAMES, LOADS):
+            point = running.operating_point(design, load)
+            nodes[name] = {"vbp": point.nodes["xdut.vbp"], "vs": point.nodes["xdut.vs"],
+                           "vgso": point.nodes["xdut.vgso"]}
+        return figures, nodes
     name, load = job[3], job[4]
     found = running.run(design, name, load)
     running.candidates += 1
     return found
 
 
-def _worker(connection, start, corners, folder):
+def _worker(connection, start, corners, folder, estimate):
     sessions = {}
+    dropped = 0
     try:
         while True:
             jobs = connection.recv()
@@ -286,12 +297,16 @@ def _worker(connection, start, corners, folder):
             results = []
             for job in jobs:
                 try:
-                    results.append(("ok", _job(sessions, corners, folder, start, job)))
+                    results.append(("ok", _job(sessions, corners, folder, start, estimate, job)))
                 except CandidateError as error:
                     results.append(("failed", str(error)))
                     kind, corner_name = job[:2]
-                    sessions[corner_name].restart(session.OPERATING_POINT if kind == "op" else job[3])
-            connection.send(("done", results, sum(item.restarts for item in sessions.values())))
+                    if kind == "all":
+                        sessions.pop(corner_name).close()
+                        dropped += 1
+                    else:
+                        sessions[corner_name].restart(session.OPERATING_POINT if kind == "op" else job[3])
+            connection.send(("done", results, dropped + sum(item.restarts for item in sessions.values())))
     except SessionError as error:
         connection.send(("lost", str(error), 0))
     finally:
@@ -302,7 +317,7 @@ def _worker(connection, start, corners, folder):
 class Pool:
     """Worker processes with the corners dealt out among them, each corner's session kept for the whole run."""
 
-    def __init__(self, start: Design, corners: list[kit.Corner], folder: Path, workers: int):
+    def __init__(self, start: Design, corners: list[kit.Corner], folder: Path, workers: int, estimate=None):
         self.owner = {corner.name: index % workers for index, corner in enumerate(corners)}
         self.workers = []
         self.restarts = [0] * workers
@@ -310,8 +325,8 @@ class Pool:
         table = {corner.name: corner for corner in corners}
         for index in range(workers):
             parent, child = context.Pipe()
-            process = context.Process(target=_worker, args=(child, start, table, Path(folder) / f"worker_{index}"),
-                                      daemon=True)
+            process = context.Process(target=_worker, daemon=True,
+                                      args=(child, start, table, Path(folder) / f"worker_{index}", estimate))
             process.start()
             self.workers.append((process, parent))
 
@@ -364,6 +379,7 @@ class Settings:
     workers: int
     folder: Path
     seed: int = SEED
+    parasitics: Path | None = None
 
 
 @dataclass
@@ -499,7 +515,8 @@ def initial(variables: list[Variable], count: int, seed: int) -> np.ndarray:
 def run(start: Design, settings: Settings, progress=None) -> tuple[Search, list[tuple[float, Design]]]:
     variables = bounds(settings.bounds, start)
     rows = {row.name: row for row in spec.rows(settings.limits)}
-    pool = Pool(start, settings.corners, settings.folder, settings.workers)
+    estimate = parasitic_estimate.load(settings.parasitics) if settings.parasitics else None
+    pool = Pool(start, settings.corners, settings.folder, settings.workers, estimate)
     search = Search(start, settings, variables, rows, pool, progress=progress)
     try:
         population = initial(variables, settings.population, settings.seed)
@@ -622,3 +639,20 @@ def candidates_text(search: Search, handed: list[tuple[float, Design]], command:
             lines.append(f'"{margin.row} {margin.corner} {margin.load}" = {float(margin.value)!r}')
         lines.append("")
     return "\n".join(lines)
+
+
+def short_refine(folder: Path, command: str, evaluations: int = 3) -> str:
+    """Three evaluations of the local search from the start design at ss_125 and ff_125, on two workers."""
+    from . import refine
+    root = Path(__file__).resolve().parents[1]
+    limits = root / "signoff" / "sib_ldo.limits.toml"
+    start = design_module.load(root / "designs" / "start.toml")
+    corners = [kit.corner(limits, name) for name in REFIT_CORNERS]
+    variables = bounds(root / "designs" / "bounds.toml", start)
+    rows = {row.name: row for row in spec.rows(limits)}
+    pool = Pool(start, corners, folder, 2)
+    try:
+        refiner, score, best = refine.refine(start, start, variables, rows, corners, limits, pool, evaluations)
+    finally:
+        pool.close()
+    return refine.result_text(refiner, score, best, command)

@@ -15,6 +15,7 @@ TIMEOUT = 300
 SETTINGS = "set num_threads=1\nset rndseed=1\n"
 
 ERROR_LINE = re.compile(r"\s*error\b", re.I)
+PRINTED = re.compile(r"^\s*([^\s=]+)\s*=(.*)$", re.M)
 
 
 class SpiceError(RuntimeError):
@@ -36,10 +37,14 @@ def error_line(text: str) -> str | None:
 
 def figures_in(text: str, figures: list[str], where: str, optional: tuple[str, ...] = ()) -> dict[str, float]:
     """Figures printed as 'name = number' in ngspice's output; optional ones may be absent."""
+    printed: dict[str, list[str]] = {}
+    for name, value in PRINTED.findall(text):
+        printed.setdefault(name, []).append(value)
+
     found = {}
     for figure in list(figures) + list(optional):
         values = []
-        for value in re.findall(rf"^\s*{re.escape(figure)}\s*=(.*)$", text, re.M):
+        for value in printed.get(figure, []):
             try:
                 values.append(float(value))
             except ValueError:

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sibrailsizer import benchmark, equations, kit, models, netlist, spice
+from sibrailsizer import benchmark, equations, kit, models, netlist, session, spice
 from sibrailsizer.compare import within
 from sibrailsizer.design import load
 from sibrailsizer.equations import Margins, OperatingPointError, margins
@@ -110,14 +111,82 @@ def test_model_margin_against_lstb_at_every_corner(start, corner_name, load_text
     assert predicted.ugf_hz == pytest.approx(measured["ugf_hz"], rel=0.05)
 
 
+# load step
+
+# two designs of a spread of 41 over designs/bounds.toml, by their sizes in um
+LOAD_STEP_DESIGNS = {
+    # largest C_c of the spread, 1.8 times the start design's area
+    "large_c_c": {"ladder_unit": 14.425, "tail": 11.96, "pair": (8.39, 3.465), "mirror": (15.78, 1.95),
+                  "pass_device": (31.2, 0.28), "c_c": 39.735, "r_z": 36.245, "c_out": 21.205, "r_b": 135.28,
+                  "c_ref": 28.15},
+    # least pass device W/L of the spread, half the start design's
+    "weak_pass": {"ladder_unit": 37.235, "tail": 19.865, "pair": (9.47, 2.03), "mirror": (31.14, 0.67),
+                  "pass_device": (39.12, 0.445), "c_c": 25.135, "r_z": 32.215, "c_out": 26.995, "r_b": 81.735,
+                  "c_ref": 13.63},
+}
+
+
+def resized(design, sizes):
+    """The design with a resistor's length, a transistor's width and length or a MIM unit's side changed."""
+    parts = {}
+    for part, value in sizes.items():
+        old = getattr(design, part)
+        if isinstance(value, tuple):
+            parts[part] = dataclasses.replace(old, width=value[0], length=value[1])
+        elif part.startswith("c_"):
+            parts[part] = dataclasses.replace(old, width=value, length=value)
+        else:
+            parts[part] = dataclasses.replace(old, length=value)
+    return dataclasses.replace(design, **parts)
+
+
+def estimated_undershoot(design, corner, folder):
+    light = equations.operating_point(design, corner, 0.0, folder)
+    heavy = equations.operating_point(design, corner, 200e-6, folder)
+    return equations.undershoot_estimate(design, light, heavy, corner)
+
+
+def measured_undershoot(design, corner, folder):
+    deck = benchmark.plain_deck(design, corner, "load_step", session.STEP)
+    return spice.run(deck, folder, ["undershoot_mv"], "load_step")["undershoot_mv"]
+
+
 def test_undershoot_estimate_against_load_step(start, tmp_path):
     # fitted at ss_125, checked at tt_125
-    corner = kit.corner(ROOT / "signoff" / "sib_ldo.limits.toml", "tt_125")
-    light = equations.operating_point(start, corner, 0.0, tmp_path)
-    heavy = equations.operating_point(start, corner, 200e-6, tmp_path)
-    estimate = equations.undershoot_estimate(start, light, heavy, corner)
-    measured = bench_figures(start, corner, "load_step", ["undershoot_mv"], tmp_path)["undershoot_mv"]
-    assert estimate == pytest.approx(measured, rel=0.35)
+    corner = kit.corner(LIMITS, "tt_125")
+    estimate = estimated_undershoot(start, corner, tmp_path)
+    assert estimate == pytest.approx(measured_undershoot(start, corner, tmp_path), rel=0.05)
+
+
+@pytest.mark.parametrize("corner_name", ("ss_125", "ff_125"))
+@pytest.mark.parametrize("name", LOAD_STEP_DESIGNS)
+def test_undershoot_estimate_holds_away_from_the_start_design(start, name, corner_name, tmp_path):
+    design = resized(start, LOAD_STEP_DESIGNS[name])
+    corner = kit.corner(LIMITS, corner_name)
+    estimate = estimated_undershoot(design, corner, tmp_path)
+    assert estimate == pytest.approx(measured_undershoot(design, corner, tmp_path), rel=0.10)
+
+
+def test_undershoot_estimate_grows_as_the_tail_current_falls(start, tmp_path):
+    corner = kit.corner(LIMITS, "ss_125")
+    longer = resized(start, {"tail": 12.0})
+    assert estimated_undershoot(longer, corner, tmp_path) > estimated_undershoot(start, corner, tmp_path)
+
+
+@pytest.mark.xfail(strict=False, reason="more C_out gives more undershoot on the bench: 53.2, 57.1 and 60.3 mV at "
+                   "ss_125 for C_out units of 15, 22.57 and 30 um, and the estimate follows (53.6, 57.0, 60.3 mV)")
+def test_undershoot_estimate_falls_with_more_c_out(start, tmp_path):
+    corner = kit.corner(LIMITS, "ss_125")
+    larger = resized(start, {"c_out": 30.0})
+    assert estimated_undershoot(larger, corner, tmp_path) < estimated_undershoot(start, corner, tmp_path)
+
+
+def test_undershoot_estimate_follows_the_bench_on_c_out(start, tmp_path):
+    corner = kit.corner(LIMITS, "ss_125")
+    smaller, larger = (resized(start, {"c_out": side}) for side in (15.0, 30.0))
+    estimated = [estimated_undershoot(design, corner, tmp_path) for design in (smaller, larger)]
+    measured = [measured_undershoot(design, corner, tmp_path) for design in (smaller, larger)]
+    assert (estimated[1] > estimated[0]) == (measured[1] > measured[0])
 
 
 # transistor stamp

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sibrailsizer import benchmark, kit, models, netlist, session, spice
+from sibrailsizer import benchmark, equations, kit, models, netlist, session, spice
 from sibrailsizer.session import CandidateError, SessionError, SessionLost
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,6 +57,20 @@ def test_resized_candidate_agrees_with_its_plain_deck(start, tmp_path):
         for figure, value in plain.items():
             assert outcome.results[1][(name, load)][figure] == pytest.approx(value, rel=1e-4), figure
         assert outcome.results[1][(name, load)] != outcome.results[0][(name, load)]
+
+
+def test_session_operating_point_agrees_with_plain_deck(start, tmp_path):
+    slow = corner("ss_m40")
+    running = session.Session(start, slow, tmp_path / "session", names=())
+    try:
+        found = running.operating_point(start, 200e-6)
+    finally:
+        running.close()
+    plain = equations.operating_point(start, slow, 200e-6, tmp_path / "plain")
+    assert found.nodes == pytest.approx(plain.nodes, abs=1e-6)
+    assert found.supply_ua == pytest.approx(plain.supply_ua, abs=1e-3)
+    for group, parameters in plain.devices.items():
+        assert found.devices[group] == pytest.approx(parameters, rel=1e-4), group
 
 
 def operating_point(folder, schematic, name):

@@ -237,3 +237,35 @@ def test_best_short_candidate_undershoot_against_load_step(short_best, tmp_path)
     deck = benchmark.plain_deck(design, corner, "load_step", session.STEP)
     measured = spice.run(deck, tmp_path, ["undershoot_mv"], "load_step")["undershoot_mv"]
     assert predicted == pytest.approx(measured, rel=0.10)
+
+
+# the second stage
+
+def test_short_local_search_repeats_its_committed_result(tmp_path):
+    text = size.short_refine(tmp_path, "make refine-case")
+    committed = (CASES / "refine_short.toml").read_text()
+    assert text.split("\n", 1)[1] == committed.split("\n", 1)[1]
+
+
+class FailingPool:
+    """Every bench at ss_125 fails for the first design it sees, and the layout's area is always known."""
+
+    restarts = [0]
+
+    def __init__(self):
+        self.calls = 0
+
+    def run(self, jobs):
+        self.calls += 1
+        if self.calls == 1:
+            return [session.CandidateError(f"{job[1]} lstb 0 candidate 0: ngspice said 'Error: circuit not parsed.'")
+                    if job[0] == "all" else 17000.0 for job in jobs]
+        raise AssertionError("the search should stop after its count")
+
+
+def test_failed_evaluation_is_counted_and_the_search_goes_on(start, rows):
+    from sibrailsizer import refine
+    variables = size.bounds(BOUNDS, start)
+    corners = [kit.corner(LIMITS, "ss_125")]
+    refiner, score, best = refine.refine(start, start, variables, rows, corners, LIMITS, FailingPool(), 1)
+    assert refiner.failures == 1 and score == size.FAILED and best == start

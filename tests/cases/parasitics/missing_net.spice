@@ -1,0 +1,16 @@
+* A short RC extraction of sib_ldo with known capacitors, pieces of a net named NET__piece
+.subckt sib_ldo VDD_1V8 VDD_1V2 LPI VSS
+Rw0 VGSO vgso__a_1 12.5
+Rw1 VMIL vmil__a_2 3.1
+Cw0 vgso__a_1 VSS 10f
+Cw1 VGSO VSS__label3xt1 5e-15
+Cw2 vgso__a_1 vmil__a_2 30f
+Cw3 VGSO VMIL 40e-15
+Cw4 VMIL VSS 2f
+Cw5 VBP VGSO 4f
+Cw6 VBP VDD_1V8 3f
+Cw8 REF_1V2 VSS 20f
+Cw9 VDD_1V2 VSS 400f
+Cw10 VDD_1V2 LPI 6f
+Cw11 vgso__a_1 vgso__a_2 1f
+.ends sib_ldo

@@ -36,11 +36,13 @@ Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, 
 
 ## Equation model
 
-sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the flat PSRR of 20 log(2/3), the divider and tail currents from the sheet resistance alone) and the same currents from the kit's formula. Its loop model is a small-signal network of the pair, mirror, pass device, C_gate, C_c with R_z, C_out and R_b, solved over frequency with numpy, with gm, gds and the capacitances taken from an ngspice operating point at the corner. A load-step estimate takes the VGSO swing from no load to 200 uA, the steered tail current, C_c and C_out, with one factor fitted to the load_step bench at ss_125.
+sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the flat PSRR of 20 log(2/3), the divider and tail currents from the sheet resistance alone) and the same currents from the kit's formula. Its loop model is a small-signal network of the pair, mirror, pass device, C_gate, C_c with R_z, C_out, R_b and the ladder at REF_1V2, broken with Tian's probe between VDD_1V2 and LPI as the lstb bench does, and solved at every frequency in one batch with numpy. Each MOSFET enters with gm, gds, gmbs and its whole capacitance matrix from an ngspice operating point at the corner. The matrix is not symmetric, and in saturation the drain's gate capacitance (cdg) delays each drain current by about cdg/gm. Leaving that out made the model 5.4 deg optimistic at 200 uA, where the loop crosses near 60 MHz. With it the model is within 0.6 deg of the lstb bench at all fourteen corners and loads of the start design (tests/test_equations.py runs all fourteen).
+
+The load-step estimate steps the closed loop through the bench's 100 ns edge from the no-load point, linear except for the pass device's current, which follows its curve through the no-load and full-load points, and the pair's steered current, which the tail limits. One factor, fitted on the start design at ss_125, is 1.014. On 52 designs spread over designs/bounds.toml the factor that would fit each design lies within a ratio of 1.18 at ss_125 and ff_125, and with the start design's factor every one is within 10% of the bench.
 
     make predict    # doc/predict_original.txt and doc/predict_start.txt
 
-designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the model repeats the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. In doc/predict_original.txt (`make predict`) the model gives it about 0 deg of phase margin at 1 uA and 35 deg at 200 uA at tt_27, against the notes' measured -1 deg and 24 deg. For the start design, doc/predict_start.txt gives 67.3 deg at tt_27 and no load, where `signoff sim signoff/sib_ldo.toml lstb --schematic` measures 66.7 deg.
+designs/original.toml holds the notes' design. The notes give no transistor widths or MIM unit size, so those are assumptions, marked in the file, chosen so that the earlier, simpler model repeated the notes' 63 dB loop gain and their unity-gain frequency at 200 uA. In doc/predict_original.txt (`make predict`) the present model gives it -11.2 deg of phase margin at 1 uA and -3.2 deg at 200 uA at tt_27, and the lstb bench on the same netlist gives -11.2 and -3.6 deg, against the notes' measured -1 deg and 24 deg. So the assumed sizes reproduce the notes' loop gain but not their margins. For the start design, doc/predict_start.txt gives 66.8 deg at tt_27 and no load, where `signoff sim signoff/sib_ldo.toml lstb --schematic` measures 66.7 deg.
 
 ## Testbenches
 
@@ -70,6 +72,15 @@ The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sess
 `make sim` takes about 14 s on 8 cores. In doc/corners.rst the start design meets every binding row on the schematic, with the least margins at load_step_undershoot (57.1 mV at ss_125) and vout (1.2037 V at ff_125), and it misses the psrr_1mhz stretch row. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
 
 Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
+
+## Sizer
+
+The sizer's first stage (sibrailsizer/size.py, doc/sizer.rst) reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches thirteen sizes within designs/bounds.toml with scipy's differential evolution. Each candidate gets its operating points at every corner and load from the sessions, its phase margins from the loop network, its undershoot from the load-step estimate and its noise from one session run. The score is the least margin over the binding rows and the plan's constraints (headroom, the C_ref settling bound and the trim budget), and the stretch rows rank only candidates past a 5% least margin.
+
+    make size        # doc/sizing.rst and build/size/candidates.toml
+    make size-case   # the pinned short search behind tests/cases/size_short.toml
+
+SIZING_RESULT
 
 ## Results
 
