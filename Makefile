@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-DESIGN := designs/start.toml
+DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
 .PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check extracted clean
@@ -55,8 +55,10 @@ extracted: install
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
 
+# both stages from the start design, with the estimate of the last extracted layout
 size: install
-	$(BIN)/python -m sibrailsizer size $(DESIGN)
+	$(BIN)/python -m sibrailsizer size designs/start.toml --population 40 --generations 8 \
+		--parasitics designs/sib_ldo.parasitics.toml --refine 30 --sized designs/sib_ldo.toml
 
 # the pinned short search that tests/test_size.py repeats exactly
 size-case: install

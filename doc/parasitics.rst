@@ -11,7 +11,8 @@ VSS. The file is generated and must be refreshed after every change of the layou
 against the netlist that ``signoff run`` has just extracted (``make parasitics-check``), and fails
 when a value differs by more than 10% and by more than 5 fF, or when that netlist is missing.
 
-For the start design the estimate holds:
+For the start design the estimate held the values below. The committed file is now the sized
+design's (doc/sizing_loop.rst).
 
 ========  ==========
 Net       To VSS, fF
@@ -30,17 +31,19 @@ How close it comes
 ------------------
 
 ``make extracted`` (doc/extracted.rst) runs every bench at every corner through the sessions with
-the estimate, and on the extracted netlist itself. On the start design:
+the estimate, and on the extracted netlist itself:
 
-==================================  ========  =========  ==========
-Point                               Estimate  Extracted  Difference
-==================================  ========  =========  ==========
-phase margin, tt_m40, 200 uA        44.5 deg  51.5 deg   -7.0 deg
-undershoot, ss_125                  60.3 mV   62.3 mV    -2.0 mV
-==================================  ========  =========  ==========
+==============  ==================================  ========  =========  ==========
+Design          Point                               Estimate  Extracted  Difference
+==============  ==================================  ========  =========  ==========
+start           phase margin, tt_m40, 200 uA        44.5 deg  51.5 deg   -7.0 deg
+start           undershoot, ss_125                  60.3 mV   62.3 mV    -2.0 mV
+sized           phase margin, tt_m40, 200 uA        61.0 deg  68.1 deg   -7.1 deg
+sized           undershoot, ss_125                  56.4 mV   58.6 mV    -2.2 mV
+==============  ==================================  ========  =========  ==========
 
-The undershoot is just within the plan's 2 mV, and the phase margin is 7 deg low, well outside
-its 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
+The undershoot is at the edge of the plan's 2 mV (just within on the start design, 0.2 mV past
+it on the sized one), and the phase margin is 7 deg low, well outside its 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
 kept) shows why. Without its capacitors the extracted netlist gives 65.0 deg, 5.8 deg above the
 schematic's 59.2 deg, and with its wiring resistors shorted it gives 46.2 deg, within 1.7 deg of the
 estimate. So the capacitance is estimated well, and what the estimate can't see is the wiring
@@ -51,8 +54,15 @@ the margin back.
 
 The estimate is therefore pessimistic in phase margin by about 7 deg and optimistic in undershoot
 by about 2 mV on this layout. A design sized with it keeps more phase margin after extraction than
-the sessions report. The miss is listed in tests/test_parasitics.py and stands as
-study:estimate_phase_margin.
+the sessions report. Both misses are listed in tests/test_parasitics.py and stand as
+study:estimate_phase_margin and study:estimate_undershoot.
+
+A probe at tt_m40 and 200 uA with the pass device's sources joined and tied to VDD_1V8 through
+28 Ohm, the extraction's resistance from the pin to those sources, gave 47.6 deg on the start
+design's schematic with the estimate (44.5 deg without it) and 61.6 mV at ss_125 (60.3 mV), so
+about half of the gap comes from that one resistance. The VSS resistors' 2 deg did not come from
+the pair's bulk or C_ref's bottom plate (tried the same way). The estimate does not carry series
+resistances yet.
 
 MIM overlap
 -----------

@@ -1,10 +1,14 @@
 The sizer
 =========
 
-The sizer searches sizes of sib_ldo in two stages. The first stage (``make size``,
-sibrailsizer/size.py) runs scipy's differential evolution on the equation model. The second stage,
-a bounded local search in ngspice sessions at all seven corners with the parasitic estimate, is
-not built yet. The report of the last run is doc/sizing.rst.
+The sizer searches sizes of sib_ldo in two stages. The first stage (sibrailsizer/size.py) runs
+scipy's differential evolution on the equation model. The second stage (sibrailsizer/refine.py)
+runs Powell's method from the first stage's best candidate, with every bench at both loads in the
+ngspice sessions at all seven corners, for a fixed count of evaluations. Both stages add the
+parasitic estimate of the last extracted layout (doc/parasitics.rst) when they are given one, as
+``make size`` does. The second stage scores a candidate exactly as the first, from the benches'
+own figures, and writes the best to designs/sib_ldo.toml. The report of the last run is
+doc/sizing.rst.
 
 Search space
 ------------
@@ -73,8 +77,9 @@ flips with the refit and checks that the handed-on list follows it.
 Running
 -------
 
-    make size        # all seven corners, 40 candidates for 12 generations, doc/sizing.rst
-    make size-case   # the pinned short search that tests/test_size.py repeats exactly
+    make size          # both stages at all seven corners, doc/sizing.rst and designs/sib_ldo.toml
+    make size-case     # the pinned short search that tests/test_size.py repeats exactly
+    make refine-case   # the pinned short local search that tests/test_size.py repeats exactly
 
 Operating points come from worker processes that each hold the sessions of some corners for the
 whole run. The search's result depends on its seed, population, generations and corners, never on

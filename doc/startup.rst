@@ -6,7 +6,7 @@ last time the output is more than 30 mV away from its final value, the mean over
 a 100 us run. It is our own bench, not a row of the specification, so signoff does not run it in
 a whole run. The review did not reach start-up, so we run it at the two corners where the loop is
 slowest and fastest, with ``make startup`` (``signoff sim signoff/sib_ldo.toml startup --corner C
---at iload=0,200u``) on the extracted start design.
+--at iload=0,200u``) on the extracted sized design (designs/sib_ldo.toml).
 
 .. list-table::
    :header-rows: 1
@@ -17,20 +17,20 @@ slowest and fastest, with ``make startup`` (``signoff sim signoff/sib_ldo.toml s
      - Final output
    * - ss_m40
      - 0
-     - 9.91 us
-     - 1.2021 V
+     - 10.03 us
+     - 1.2030 V
    * - ss_m40
      - 200 uA
-     - 12.03 us
-     - 1.2000 V
+     - 10.83 us
+     - 1.2011 V
    * - ff_125
      - 0
-     - 9.86 us
-     - 1.2037 V
+     - 9.93 us
+     - 1.2057 V
    * - ff_125
      - 200 uA
-     - 9.86 us
-     - 1.2011 V
+     - 9.93 us
+     - 1.2030 V
 
-The output follows the ramp and settles within about 2 us of its end at every point, so no study
-row is needed. A bench that never comes within the band prints no figure and fails.
+The output follows the ramp and settles within about 1 us of its end at every point, so no study
+row is needed. The start design gave 9.9 to 12.0 us. A bench that never comes within the band prints no figure and fails.

@@ -83,7 +83,7 @@ def report(rows: list[tuple], command: str) -> str:
              "the other way: ss with low resistors and capacitors at -40 C, and ff with high ones at 125 C "
              "and a 1.7 V supply. At 1.7 V the output follows 2/3 of the supply by design, so it is judged "
              f"against {2 / 3 * 1.7:.4f} V within {VOUT_BAND * 1000:.0f} mV. The other limits are the "
-             "specification's. The netlist is signoff's RC extraction of the start design.", "",
+             "specification's. The netlist is signoff's RC extraction of the layout that make builds (designs/sib_ldo.toml).", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench", "     - Load",
              "     - Figure", "     - Value", "     - Verdict"]
     for crossing, bench, load, figure, value, verdict in rows:

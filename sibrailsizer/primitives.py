@@ -61,7 +61,9 @@ def row(count: int, size: float, pitch: float, length: float, margin: float) -> 
     fit = max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
     fit = min(fit, count) if count else fit
     span = size + (fit - 1) * pitch
-    first = (length - span) / 2
+
+    # one snapped start, so that a start half a grid step off can't round both ways along the row
+    first = snap((length - span) / 2)
     return [snap(first + index * pitch) for index in range(fit)]
 
 

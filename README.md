@@ -28,11 +28,24 @@ signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and eve
 
 ## Design and layout
 
-designs/start.toml is the start design, point C of the plan's starting-point table. C_out, a 68 um square in the plan, is drawn as nine equal MIM units of 22.57 um, whose total is within 0.1% of the square.
+designs/start.toml is the start design, point C of the plan's starting-point table. C_out, a 68 um square in the plan, is drawn as nine equal MIM units of 22.57 um, whose total is within 0.1% of the square. designs/sib_ldo.toml is the sized design, written by `make size` with the same counts, and it is the design that the Makefile builds and signoff judges:
+
+| Part | Start | Sized |
+|---|---|---|
+| Ladder unit, two stripes of 0.35 um | 20.4 um | 39.99 um |
+| Tail, three stripes | 8.5 um | 17.115 um |
+| Pair, two fingers each side | 7.8 / 2 um | 6.72 / 1.085 um |
+| Mirror, four fingers each side | 16.1 / 1.12 um | 9.28 / 1.12 um |
+| Pass device, eight fingers | 40 / 0.22 um | 33.12 / 0.155 um |
+| C_c, one unit | 29.6 um square | 23.485 um square |
+| R_z, one stripe | 19.3 um | 27.525 um |
+| C_out, nine units | 22.57 um square | 29.55 um square |
+| R_b, one stripe | 108.7 um | 77.105 um |
+| C_ref, two units | 20 um square | 18.05 um square |
 
 The layout has three bands. The MIM capacitors (C_c, C_out, C_ref, left to right) fill the bottom, R_b lies along the band above them, and a channel of met3 tracks, one for each net, runs across the block. The res_high_po array (ladder, tail and R_z, with a dummy stripe at each end), the pair in its p-tap guard ring, and the mirror with the pass device in one n-well sit on top. Devices reach the tracks with met2 columns from above, and the capacitors with met4 columns from below. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
 
-Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the ladder unit, 28.3 kOhm for the tail and 109.1 kOhm for R_b, and tests/test_kit.py finds the same values in ngspice operating points.
+Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the start design's ladder unit, 28.3 kOhm for its tail and 109.1 kOhm for its R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 
 ## Equation model
 
@@ -77,29 +90,38 @@ Every ngspice run that the package starts gets `set num_threads=1` from a .spice
 
 The sizer's first stage (sibrailsizer/size.py, doc/sizer.rst) reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches thirteen sizes within designs/bounds.toml with scipy's differential evolution. Each candidate gets its operating points at every corner and load from the sessions, its phase margins from the loop network, its undershoot from the load-step estimate and its noise from one session run. The score is the least margin over the binding rows and the plan's constraints (headroom, the C_ref settling bound and the trim budget), and the stretch rows rank only candidates past a 5% least margin.
 
-    make size        # doc/sizing.rst and build/size/candidates.toml
-    make size-case   # the pinned short search behind tests/cases/size_short.toml
+    make size          # both stages with the parasitic estimate, doc/sizing.rst and designs/sib_ldo.toml
+    make size-case     # the pinned short search behind tests/cases/size_short.toml
+    make refine-case   # the pinned short local search behind tests/cases/refine_short.toml
 
-SIZING_RESULT
+The first stage alone on the bare schematic (`python -m sibrailsizer size designs/start.toml`, 40 candidates for 12 generations at all seven corners on 7 workers) simulated 520 candidates in 46.8 minutes on 8 cores, 307 CPU minutes. Its best candidate has a least predicted margin of 5.2% (the trim budget), with 57.4 deg of phase margin at ss_m40 and 200 uA and 56.2 mV of undershoot at ss_125, against the start design's 4.0%. The load-step factor stayed between 1.019 and 1.023 through the twelve refits. That report is in the history of doc/sizing.rst; the present doc/sizing.rst is the run of `make size`.
+
+The second stage (sibrailsizer/refine.py) runs Powell's method from the first stage's best candidate for a fixed count of evaluations, each with every bench at both loads in the sessions at all seven corners with the parasitic estimate (doc/parasitics.rst). A candidate that fails in a session scores -1000 and the search goes on.
+
+## Parasitic estimate
+
+`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and CI fails when that file no longer matches the layout it has just extracted (doc/parasitics.rst). On the start design the sessions with the estimate give 60.3 mV of undershoot at ss_125 against 62.3 mV after extraction, and 44.5 deg of phase margin at tt_m40 and 200 uA against 51.5 deg (`make extracted`, doc/extracted.rst). The phase margin is outside the plan's 2 deg, because the extraction's wiring resistance, which a capacitance-only estimate can't carry, gives back about 5 deg (study:estimate_phase_margin). Magic's met3 to met4 capacitance across the MIM capacitors (615 fF on the start design) changes no verdict: without it the extracted start design gives 50.2 instead of 51.5 deg at tt_m40 and 200 uA, and 61.3 instead of 62.3 mV at ss_125.
 
 ## Results
 
-From `signoff run signoff/sib_ldo.toml` on the start design, extracted with RC parasitics, at all seven corners:
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| phase_margin | at least 50 deg | 51.5 deg (59.2 deg on the schematic) | tt_m40, 200 uA | met |
-| vout | 1.17 V to 1.23 V | 1.2037 V (all 14 from 1.2000 to 1.2037 V) | ff_125, 0 uA | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2129 V (least 1.1897 V) | tt_27, 0 uA | met |
-| load_step_undershoot | at most 60 mV | 62.3 mV (57.1 mV on the schematic) | ss_125 | missed at ss_125 only |
-| quiescent_current | at most 40 uA | 35.06 uA (least 27.32 uA) | ff_m40, 0 uA | met |
-| noise | at most 80 uV | 38.9 uV | ss_125, 0 uA | met |
-| line_step_change | 57 mV to 77 mV | 66.1 to 66.9 mV | | met |
-| line_step_settling | at most 5 us | 0.98 us | ss_125, 200 uA | met |
-| line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | met |
-| psrr_1mhz (stretch) | at most -20 dB | -5.9 dB | ff_m40, 0 uA | missed, as the plan expects |
-| area (stretch) | under 20000 um2 | 17498 um2 | | met |
+| Row | Limit | Worst | Where | Margin | Status |
+|---|---|---|---|---|---|
+| phase_margin | at least 50 deg | 55.3 deg (82.9 deg at best) | ff_125, 0 uA | 10.7% | met |
+| vout | 1.17 V to 1.23 V | 1.2057 V (all 14 from 1.2011 to 1.2057 V) | ff_125, 0 uA | 81% | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2134 V (least 1.1928 V) | tt_27, 0 uA | 55% | met |
+| load_step_undershoot | at most 60 mV | 58.6 mV | ss_125 | 2.3% | met |
+| quiescent_current | at most 40 uA | 30.5 uA (least 23.3 uA) | ff_m40, 0 uA | 24% | met |
+| noise | at most 80 uV | 54.1 uV | ss_125, 0 uA | 32% | met |
+| line_step_change | 57 mV to 77 mV | 66.07 to 66.69 mV | ff_m40, 0 uA | 91% | met |
+| line_step_settling | at most 5 us | 1.48 us | ss_125, 200 uA | 70% | met |
+| line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | 100% | met |
+| psrr_1mhz (stretch) | at most -20 dB | -8.1 dB | ff_m40, 0 uA | | missed |
+| area (stretch) | under 20000 um2 | 25217 um2 | | | missed |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. The schematic figures come from `signoff sim signoff/sib_ldo.toml lstb --schematic` and the same for load_step, on the schematic with its junction areas. Without them the schematic gave 60.3 deg and 56.9 mV. The phase margin at 200 uA and -40 C is the tightest row after extraction. Our first layout lost 14.5 deg there (45.8 deg at tt_m40). In a probe run by hand on the extracted netlist at tt_m40 and 200 uA (the lstb deck with one net's extracted capacitors removed at a time, not kept in the repository), about 26 fF from VGSO and 15 fF from VMIL to ground cost 6 and 4.5 deg, because VMIL forms a pole with R_z near 400 MHz and the loop crosses at about 55 MHz. C_c now has its bottom plate on VGSO, sits under R_z and the pair, and the inner tracks of the channel run only as far as their columns, which brought the margin back to 51.5 deg. The start design is resized in a later step, so the load-step row stays in signoff/pending with its figure.
+DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there. After extraction the undershoot keeps 2.3% (58.6 mV against the 57 mV that 5% would give), because the estimate reads the undershoot 2.2 mV low, and the phase margin keeps 10.7%. The sized design is larger than the start design (C_out units of 29.55 um against 22.57 um), so the area stretch row is now missed.
 
-The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI.
+The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
+
+The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design the only miss at the crossings is 65.6 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
