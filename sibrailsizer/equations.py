@@ -228,16 +228,10 @@ def add_parasitics(network: Network, nodes: dict, estimate) -> None:
             network.admittance(nodes.get(first), nodes.get(second), 0.0, farad)
 
 
-def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
-              parasitics=None) -> np.ndarray:
-    """Return ratio of the loop broken between VDD_1V2 and LPI, positive for negative feedback.
-
-    The break is solved with Tian's probe, placed as in the lstb bench, so the LPI gate loads the
-    output and the tail exactly as it does in the closed loop.
-    """
-    vs, vbp, vgso, vmil, vout, lpi, ref, probe = range(8)
-    network = Network(8)
-    devices = point.devices
+def _stamp(network: Network, design: Design, devices: dict, corner: kit.Corner, nodes: tuple, parasitics) -> None:
+    """The cell on the network: nodes vs, vbp, vgso, vmil (None without R_z and C_c), vout, lpi and ref."""
+    vs, vbp, vgso, vmil, vout, lpi, ref = nodes
+    miller = design.c_c is not None and design.r_z is not None
 
     # pair, mirror and pass device, with bulks and supply at ac ground
     network.transistor(devices["MPAIR_FB"], vbp, lpi, vs)
@@ -256,19 +250,30 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
     if design.c_gate:
         network.admittance(vgso, None, 0.0, _capacitance(design.c_gate, design.kit, corner))
     if design.c_c:
-        network.admittance(vgso, vmil if design.r_z else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
+        network.admittance(vgso, vmil if miller else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
     if design.r_z:
-        network.admittance(vmil if design.c_c else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
-    if not (design.c_c and design.r_z):
-        # a design without VMIL still needs a regular matrix
-        network.admittance(vmil, None, 1.0)
+        network.admittance(vmil if miller else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
     if design.c_out:
         network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
     if design.r_b:
         network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
-
     add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
                    parasitics)
+
+
+def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
+              parasitics=None) -> np.ndarray:
+    """Return ratio of the loop broken between VDD_1V2 and LPI, positive for negative feedback.
+
+    The break is solved with Tian's probe, placed as in the lstb bench, so the LPI gate loads the
+    output and the tail exactly as it does in the closed loop.
+    """
+    vs, vbp, vgso, vmil, vout, lpi, ref, probe = range(8)
+    network = Network(8)
+    _stamp(network, design, point.devices, corner, (vs, vbp, vgso, vmil, vout, lpi, ref), parasitics)
+    if not (design.c_c and design.r_z):
+        # a design without VMIL still needs a regular matrix
+        network.admittance(vmil, None, 1.0)
 
     # Tian's probe, a voltage source from LPI to VDD_1V2 driven first and a current into LPI second
     network.add((lpi, vout, probe), conductance=((0, 0, 1), (0, 0, -1), (1, -1, 0)))
@@ -365,31 +370,7 @@ def _closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=N
     miller = design.c_c is not None and design.r_z is not None
     vmil = 5 if miller else None
     network = Network(6 if miller else 5)
-
-    # pair, mirror and pass device
-    network.transistor(devices["MPAIR_FB"], vbp, vout, vs)
-    network.transistor(devices["MPAIR_REF"], vgso, ref, vs)
-    network.transistor(devices["MMIRROR_IN"], vbp, vbp, None)
-    network.transistor(devices["MMIRROR_OUT"], vgso, vbp, None)
-    network.transistor(devices["MPASS"], vout, vgso, None)
-    network.admittance(vs, None, 1.0 / _resistance(design.tail, design.kit, corner))
-
-    # reference, compensation and load
-    unit = _resistance(design.ladder_unit, design.kit, corner)
-    ladder = 1.0 / (unit * design.ladder_tap) + 1.0 / (unit * (design.ladder_units - design.ladder_tap))
-    network.admittance(ref, None, ladder, _capacitance(design.c_ref, design.kit, corner))
-    if design.c_gate:
-        network.admittance(vgso, None, 0.0, _capacitance(design.c_gate, design.kit, corner))
-    if design.c_c:
-        network.admittance(vgso, vmil if miller else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
-    if design.r_z:
-        network.admittance(vmil if miller else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
-    if design.c_out:
-        network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
-    if design.r_b:
-        network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
-    add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
-                   parasitics)
+    _stamp(network, design, devices, corner, (vs, vbp, vgso, vmil, vout, vout, ref), parasitics)
     return network
 
 
