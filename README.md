@@ -26,6 +26,8 @@ The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by s
 
 signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and every row of the specification on the extracted netlist at all seven corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of unmet figures and unbuilt parts. CI (`.ci/run`) runs the tests, builds the views, runs signoff whole and prints that list.
 
+CI also checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`). On a clean clone with an empty HOME on 2 cores, CI took 8 min 55 s: 4 min 42 s of tests, among them the pinned two-generation search and the pinned three-step local search (about 45 s and 60 s), and about 3 min of signoff.
+
 ## Design and layout
 
 designs/start.toml is the start design, point C of the plan's starting-point table. C_out, a 68 um square in the plan, is drawn as nine equal MIM units of 22.57 um, whose total is within 0.1% of the square. designs/sib_ldo.toml is the sized design, written by `make size` with the same counts, and it is the design that the Makefile builds and signoff judges:
