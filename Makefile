@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check extracted clean
+.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check extracted mc mc500 clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -51,6 +51,13 @@ parasitics-check: install
 
 extracted: install
 	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst
+
+# signoff's vout_mc figures go into the report when a signoff run has left them
+mc: all
+	$(BIN)/python -m sibrailsizer mc $(DESIGN) --samples 40
+
+mc500: all
+	$(BIN)/python -m sibrailsizer mc $(DESIGN) --samples 40 500
 
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst

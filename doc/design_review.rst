@@ -170,7 +170,10 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - low
      - The split runs the ladder, the pair and the mirror each alone, and the hand figure has all
        three.
-     - Not built yet (brief:study:mc40, brief:study:mc500).
+     - ``make mc`` and ``make mc500`` (doc/montecarlo.rst) run the ladder, the pair and the mirror
+       each alone on the sized design at tt_27 with offsets from the kit's own coefficients: 1.22,
+       2.49 and 1.95 mV sigma over 40 seeds, each within 30% of its hand figure (1.15, 1.95 and
+       1.79 mV). tests/test_mismatch.py checks each group's gain against its hand figure within 3%.
 
 Cases found on a second reading
 -------------------------------

@@ -100,6 +100,14 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("refine-case", help="the pinned short local search of tests/test_size.py")
     command.add_argument("--out", default="build/refine_case")
     command.add_argument("--result", default="tests/cases/refine_short.toml")
+    command = commands.add_parser("mc", help="Monte Carlo of the dc bench and where its spread comes from")
+    command.add_argument("design")
+    command.add_argument("--samples", type=int, nargs="+", default=[40])
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--signoff-values", default="build/signoff/sib_ldo/spec/values.csv")
+    command.add_argument("--out", default="build/mc")
+    command.add_argument("--report", default="doc/montecarlo.rst")
+    command.add_argument("--workers", type=int, default=0)
     command = commands.add_parser("size", help="first stage of the sizer: differential evolution on the model")
     command.add_argument("design")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
@@ -168,6 +176,17 @@ def main(argv: list[str] | None = None) -> int:
         elif arguments.command == "refine-case":
             from . import size
             Path(arguments.result).write_text(size.short_refine(Path(arguments.out), "make refine-case"))
+        elif arguments.command == "mc":
+            from . import montecarlo, sim
+            design = design_module.load(arguments.design)
+            found = montecarlo.study(design, Path(arguments.limits), arguments.samples, Path(arguments.out),
+                                     arguments.workers or sim.cores())
+            values = Path(arguments.signoff_values)
+            signoff = montecarlo.signoff_values(values) if values.is_file() else None
+            command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
+            text = montecarlo.report(arguments.design, found, command, Path(arguments.report).parent, signoff)
+            Path(arguments.report).write_text(text)
+            print(text)
         elif arguments.command == "size":
             size_design(arguments, argv)
         elif arguments.command == "bench":
