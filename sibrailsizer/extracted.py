@@ -5,7 +5,7 @@ from __future__ import annotations
 import multiprocessing
 from pathlib import Path
 
-from . import benches, kit, models, session, spec, spice
+from . import crossings, kit, session, spec, spice
 from . import parasitics as parasitic_estimate
 from .design import Design
 from .sim import simple_table, values
@@ -15,10 +15,7 @@ CHECKS = (("phase_margin", "tt_m40", "200u", 2.0), ("load_step_undershoot", "ss_
 
 
 def extracted_deck(netlist: Path, corner: kit.Corner, name: str, load: str, cell: str = "sib_ldo") -> str:
-    header = [*models.lines(corner.process, corner.res, corner.cap, corner.temp),
-              f".param vdd={corner.vdd:g}", f".param iload={session.LOADS[0] if load == session.STEP else load}",
-              f".include {Path(netlist).resolve()}"]
-    return benches.assemble(name, header, cell)
+    return crossings.deck(name, corner, session.LOADS[0] if load == session.STEP else load, Path(netlist), cell)
 
 
 def _job(job):

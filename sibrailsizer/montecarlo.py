@@ -20,24 +20,22 @@ class MonteCarloError(ValueError):
     """A list of samples that can't be judged."""
 
 
-def header(design: Design, corner: kit.Corner, switch: int, seed: int) -> list[str]:
+def header(design: Design, corner: kit.Corner, switch: int, seed: int, load: str) -> list[str]:
     # the kit's AGAUSS draws follow the simulator's seed option, not the control language's rndseed
     lines = [line if not line.startswith(".param MC_MM_SWITCH=") else f".param MC_MM_SWITCH={switch}"
              for line in models.lines(corner.process, corner.res, corner.cap, corner.temp, design.kit)]
-    return [f".options seed={seed}", *lines, f".param vdd={corner.vdd:g}", f".param iload={LOADS[0]}"]
+    return [f".options seed={seed}", *lines, f".param vdd={corner.vdd:g}", f".param iload={load}"]
 
 
 def dc_deck(design: Design, corner: kit.Corner, schematic: str, load: str, seed: int, switch: int = 1) -> str:
     """The dc bench at one load; with the same seed, the runs at both loads draw the same offsets."""
-    lines = header(design, corner, switch, seed)
-    lines[-1] = f".param iload={load}"
+    lines = header(design, corner, switch, seed, load)
     return benches.assemble("dc", [*lines, schematic], design.name).replace(
         benches.TITLES["dc"], f"{benches.TITLES['dc']}, MC_MM_SWITCH={switch}", 1)
 
 
 def lstb_deck(design: Design, corner: kit.Corner, schematic: str, load: str, seed: int) -> str:
-    lines = header(design, corner, 1, seed)
-    lines[-1] = f".param iload={load}"
+    lines = header(design, corner, 1, seed, load)
     return benches.assemble("lstb", lines + [schematic], design.name)
 
 

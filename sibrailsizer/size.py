@@ -12,7 +12,6 @@ from __future__ import annotations
 import dataclasses
 import math
 import multiprocessing
-import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,7 +28,8 @@ from .session import CandidateError, SessionError
 
 SEED = 7
 LOADS = (0.0, 200e-6)
-LOAD_NAMES = ("0", "200u")
+LOAD_NAMES = session.LOADS
+LOAD_CURRENTS = dict(zip(LOAD_NAMES, LOADS))
 
 # constraints of the plan, each judged like a row
 HEADROOM = 0.15
@@ -190,7 +190,7 @@ def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], li
     for (corner, load), point in prediction.points.items():
         add(rows["phase_margin"], corner, load, point["pm_deg"])
         add(rows["vout"], corner, load, point["vout"])
-        add(rows["quiescent_current"], corner, load, point["supply_ua"] - float(load.replace("u", "e-6")) * 1e6)
+        add(rows["quiescent_current"], corner, load, point["supply_ua"] - LOAD_CURRENTS[load] * 1e6)
         add(constraints["headroom_vbp"], corner, load, point["vbp"] - point["vs"])
         add(constraints["headroom_vgso"], corner, load, point["vgso"] - point["vs"])
     for corner, raw in prediction.undershoot_raw.items():
