@@ -91,25 +91,20 @@ def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path) -> s
     return "\n".join(lines)
 
 
-def operating_point_figures(text: str, design: Design, where: str) -> dict[str, float]:
+def answer(text: str, wanted: list[str], where: str, optional: tuple[str, ...] = ()) -> dict[str, float]:
+    """Figures from what ngspice printed for one candidate; an error line or a bad figure fails the candidate."""
     said = spice.error_line(text)
     if said:
         raise CandidateError(f"{where}: ngspice said '{said}'")
     try:
-        return spice.figures_in(text, equations.op_figures(design), where)
+        return spice.figures_in(text, wanted, where, optional)
     except spice.SpiceError as error:
         raise CandidateError(str(error)) from None
 
 
 def figures(text: str, name: str, where: str) -> dict[str, float]:
     """A bench's figures from what ngspice printed for one candidate."""
-    said = spice.error_line(text)
-    if said:
-        raise CandidateError(f"{where}: ngspice said '{said}'")
-    try:
-        return spice.figures_in(text, FIGURES[name], where, OPTIONAL.get(name, ()))
-    except spice.SpiceError as error:
-        raise CandidateError(str(error)) from None
+    return answer(text, list(FIGURES[name]), where, OPTIONAL.get(name, ()))
 
 
 class Process:
@@ -247,7 +242,7 @@ class Session:
         text = self.processes[name].command("\n".join(steps), f"running {name} at {load} for candidate {index}")
         try:
             if name == OPERATING_POINT:
-                return operating_point_figures(text, design, where)
+                return answer(text, equations.op_figures(design), where)
             return figures(text, name, where)
         except CandidateError:
             (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
