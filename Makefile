@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check extracted mc mc500 clean
+.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -49,6 +49,10 @@ parasitics: all
 parasitics-check: install
 	$(BIN)/python -m sibrailsizer parasitics --check --netlist build/signoff/$(CELL)/netlists/$(CELL).spice
 
+# on the GDS as it stands, never rebuilt first
+check-layout: install
+	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL).gds --cell $(CELL)
+
 extracted: install
 	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst
 
@@ -69,7 +73,7 @@ size: install
 
 # the pinned short search that tests/test_size.py repeats exactly
 size-case: install
-	$(BIN)/python -m sibrailsizer size $(DESIGN) --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
+	$(BIN)/python -m sibrailsizer size designs/start.toml --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
 		--out build/size_case --report build/size_case/sizing.rst --candidates tests/cases/size_short.toml
 
 refine-case: install

@@ -38,12 +38,16 @@ Design          Point                               Estimate  Extracted  Differe
 ==============  ==================================  ========  =========  ==========
 start           phase margin, tt_m40, 200 uA        44.5 deg  51.5 deg   -7.0 deg
 start           undershoot, ss_125                  60.3 mV   62.3 mV    -2.0 mV
-sized           phase margin, tt_m40, 200 uA        61.0 deg  68.1 deg   -7.1 deg
-sized           undershoot, ss_125                  56.4 mV   58.6 mV    -2.2 mV
+sized, first    phase margin, tt_m40, 200 uA        61.0 deg  68.1 deg   -7.1 deg
+sized, first    undershoot, ss_125                  56.4 mV   58.6 mV    -2.2 mV
+sized, matched  phase margin, tt_m40, 200 uA        63.5 deg  68.4 deg   -4.9 deg
+sized, matched  undershoot, ss_125                  57.0 mV   59.3 mV    -2.3 mV
 ==============  ==================================  ========  =========  ==========
 
-The undershoot is at the edge of the plan's 2 mV (just within on the start design, 0.2 mV past
-it on the sized one), and the phase margin is 7 deg low, well outside its 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
+"First" is the sized design on the earlier floorplan, "matched" the same design on the present one
+with the common-centroid ladder and the interdigitated pair and mirror (doc/layout.rst). The
+undershoot is at the edge of the plan's 2 mV (just within on the start design, 0.2 and 0.3 mV past
+it on the sized one), and the phase margin is 5 to 7 deg low, well outside its 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
 kept) shows why. Without its capacitors the extracted netlist gives 65.0 deg, 5.8 deg above the
 schematic's 59.2 deg, and with its wiring resistors shorted it gives 46.2 deg, within 1.7 deg of the
 estimate. So the capacitance is estimated well, and what the estimate can't see is the wiring

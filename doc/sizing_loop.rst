@@ -37,3 +37,40 @@ there, and meets every binding row at all seven corners. So the loop stopped aft
 Against the estimate, extraction took the undershoot 2.2 mV higher and the phase margin at
 tt_m40 and 200 uA 7.1 deg higher (61.0 against 68.1 deg), the same direction and size as on the
 start design (doc/parasitics.rst).
+
+Round 2: the matched layout
+---------------------------
+
+The sizes stayed as round 1 left them, and the layout changed around them (doc/layout.rst): the
+common-centroid resistor array, the interdigitated pair and mirror with their dummy fingers, and the
+new floorplan. The schematic gained the four dummy fingers, and the pair's and mirror's fingers now
+share every strip. ``make parasitics`` refreshed the estimate:
+
+=================  ========  ========
+Capacitance        Round 1   Round 2
+=================  ========  ========
+VGSO to VSS        33.3 fF   30.5 fF
+VMIL to VSS        17.6 fF   10.7 fF
+VBP to VSS         14.9 fF   23.4 fF
+VS to VSS          12.6 fF   9.8 fF
+VDD_1V2 to VSS     770 fF    766 fF
+VGSO to VMIL       50.0 fF   54.4 fF
+VGSO to VS         under 5   6.6 fF
+REF_1V2 to VS      under 5   6.8 fF
+=================  ========  ========
+
+The first channel order of the new floorplan put the VBP and VGSO tracks side by side, which gave
+5.1 fF between them and 59.48 mV of undershoot at ss_125 after extraction. Three orders of the
+tracks were tried with ``signoff sim signoff/sib_ldo.toml load_step --corner ss_125`` on the
+extracted layout: VGSO beside VDD_1V8 gave 60.18 mV (VGSO's capacitance to ground rose to 41 fF),
+VGSO beside VDD_1V2 gave 59.56 mV, and VGSO between VS and VMIL, with VBP at the top beside
+VDD_1V8, gave 59.31 mV. The last is the one drawn. R_b and R_z were then moved right until their
+columns cleared the resistor array's (a random draw over designs/bounds.toml found one design where
+they met), which moved R_z 1.5 um to the left and changed the estimate by at most 1 fF on any net.
+
+With the refreshed estimate the sessions give 57.0 mV of undershoot at ss_125 and 55.2 deg of
+phase margin at ff_125 and no load (``make extracted``). ``signoff run signoff/sib_ldo.toml``
+gives 59.33 mV and 54.95 deg there, and meets every binding row at all seven corners, so the loop
+stopped after this round without sizing again. The undershoot keeps only 0.67 mV (1.1%) after
+extraction. A new search with the same estimate would aim at the same 5% in the sessions, and the
+estimate still reads the undershoot about 2.3 mV low, so it would not be expected to keep more.

@@ -97,6 +97,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/extracted_check")
     command.add_argument("--report", default="doc/extracted.rst")
     command.add_argument("--workers", type=int, default=0)
+    command = commands.add_parser("check-layout", help="p-tap ring around the pair and dummies of the ladder array")
+    command.add_argument("gds")
+    command.add_argument("--cell", required=True)
     command = commands.add_parser("refine-case", help="the pinned short local search of tests/test_size.py")
     command.add_argument("--out", default="build/refine_case")
     command.add_argument("--result", default="tests/cases/refine_short.toml")
@@ -195,6 +198,12 @@ def main(argv: list[str] | None = None) -> int:
             corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
             print(benchmark.run(design, corners, arguments.candidates, Path(arguments.out),
                                 arguments.workers or None))
+        elif arguments.command == "check-layout":
+            from . import structure
+            problems, text = structure.check(arguments.gds, arguments.cell)
+            print(text)
+            if problems:
+                return 1
         else:
             from . import crossings
             rows = crossings.run(Path(arguments.netlist), Path(arguments.out))

@@ -1,8 +1,9 @@
 """Floorplan and wiring of sib_ldo, drawn with klayout.db.
 
-Capacitors sit in the bottom row, R_b above them, then a channel of met3 tracks, one for each
-net, and the resistor array, the pair and the PMOS devices on top. Devices reach the tracks with
-met2 columns from above, capacitors with met4 columns from below.
+C_out sits in the lower left, with C_ref and the resistor array in a column beside it. A channel of met3
+tracks, one for each net, runs across the block above them. R_b, R_z, the matched pair, the mirror, the
+pass device and C_c sit above the channel. Blocks below the channel reach its tracks by met2 (devices)
+or met4 (capacitors) columns running up, blocks above it by columns running down.
 """
 
 from __future__ import annotations
@@ -12,13 +13,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import matched
 from . import primitives as draw
 from .design import Capacitor, Design
 from .netlist import PORTS, ladder_nets
 
 TRACK_WIDTH = 0.8
 TRACK_PITCH = 1.6
-TRACK_NETS = ("VSS", "VDD_1V8", "VDD_1V2", "LPI", "REF_1V2", "VS", "VBP", "VGSO", "VMIL")
+TRACK_NETS = ("VSS", "VDD_1V2", "LPI", "REF_1V2", "VS", "VGSO", "VMIL", "VDD_1V8", "VBP")
 GAP = 3.0
 
 
@@ -58,7 +60,7 @@ class Channel:
         return self.bottom + TRACK_PITCH * len(TRACK_NETS)
 
     def met2(self, net: str, x: float, y: float) -> None:
-        """A met2 column from a via1 pad at (x, y) to the net's track."""
+        """A met2 column from a via1 pad at (x, y) to the net's track, from below or above."""
         track = self.tracks[net]
         low, high = sorted((y, track))
         low, high = low - 0.2, high + 0.2
@@ -77,13 +79,14 @@ class Channel:
             draw.via2(self.canvas, x, track)
 
     def met4(self, net: str, x: float, y: float) -> None:
-        """A met4 column from a capacitor's plate or bar at (x, y) up to the net's track."""
+        """A met4 column from a capacitor's plate or bar at (x, y) to the net's track, from below or above."""
         track = self.tracks[net]
+        low, high = (y, track + 0.3) if y < track else (track - 0.3, y)
         for other_net, other_x, other_low, other_high in self.plates:
-            if other_net != net and other_low <= track + 0.3 and y <= other_high and abs(other_x - x) < 0.9:
+            if other_net != net and other_low <= high and low <= other_high and abs(other_x - x) < 0.9:
                 raise LayoutError(f"met4 column of {net} at x = {x:.3f} runs into one of {other_net} at {other_x:.3f}")
-        self.plates.append((net, x, y, track + 0.3))
-        self.canvas.box("met4", x - 0.3, y, x + 0.3, track + 0.3)
+        self.plates.append((net, x, low, high))
+        self.canvas.box("met4", x - 0.3, low, x + 0.3, high)
         draw.via3(self.canvas, x, track)
         self.landings.setdefault(net, []).append(x)
 
@@ -96,32 +99,75 @@ def split(capacitor: Capacitor) -> tuple[int, int]:
     return columns, capacitor.units // columns
 
 
+# resistor array
+
+def ladder_order(design: Design) -> str:
+    """Kinds of the array's stripes from left to right: D dummy, L lower ladder, U upper ladder, T tail.
+
+    Each half holds half of the lower and half of the upper stripes, the upper ones spread evenly, and the
+    right half mirrors the left about the tail, so both parts of the ladder have their centroid at the
+    array's centre.
+    """
+    lower = design.ladder_tap * design.ladder_unit.stripes
+    upper = (design.ladder_units - design.ladder_tap) * design.ladder_unit.stripes
+    if lower % 2 or upper % 2:
+        raise LayoutError(f"{design.name}: {lower} lower and {upper} upper ladder stripes can't sit symmetrically, "
+                          "both counts must be even")
+    half, spread = (lower + upper) // 2, upper // 2
+    side = "".join("U" if (index + 1) * spread // half > index * spread // half else "L" for index in range(half))
+    return "D" + side + "T" * design.tail.stripes + side[::-1] + "D"
+
+
+def _chain(length: float, nets: list[str]) -> list[draw.Stripe]:
+    """Stripes in series through nets, each joined to the next at the other end from the last join."""
+    return [draw.Stripe(length, nets[index], nets[index + 1]) if index % 2 == 0
+            else draw.Stripe(length, nets[index + 1], nets[index]) for index in range(len(nets) - 1)]
+
+
 def resistor_stripes(design: Design) -> list[draw.Stripe]:
-    """Dummy, ladder, tail, R_z and dummy, left to right."""
-    unit = design.ladder_unit
-    stripes = [draw.Stripe(unit.length, "VSS", "VSS")]
+    """The ladder and the tail in ladder_order, each chain taken left to right."""
     nets = ladder_nets(design)
-    for index in range(len(nets) - 1):
-        low, high = nets[index], nets[index + 1]
-        stripes.append(draw.Stripe(unit.length, low, high) if index % 2 == 0 else draw.Stripe(unit.length, high, low))
-    tail = ["VSS"] + [f"TAIL_{index}" for index in range(1, design.tail.stripes)] + ["VS"]
-    for index in range(design.tail.stripes):
-        low, high = tail[index], tail[index + 1]
-        stripes.append(draw.Stripe(design.tail.length, low, high) if index % 2 == 0
-                       else draw.Stripe(design.tail.length, high, low))
-    if design.r_z:
-        top = "VMIL" if design.c_c else "VGSO"
-        nets = ["VDD_1V2"] + [f"RZ_{index}" for index in range(1, design.r_z.stripes)] + [top]
-        for index in range(design.r_z.stripes):
-            low, high = nets[index], nets[index + 1]
-            stripes.append(draw.Stripe(design.r_z.length, low, high) if index % 2 == 0
-                           else draw.Stripe(design.r_z.length, high, low))
-    stripes.append(draw.Stripe(unit.length, "VSS", "VSS"))
-    return stripes
+    lower = design.ladder_tap * design.ladder_unit.stripes
+    length = design.ladder_unit.length
+    chains = {"L": iter(_chain(length, nets[:lower + 1])), "U": iter(_chain(length, nets[lower:])),
+              "T": iter(_chain(design.tail.length,
+                               ["VSS"] + [f"TAIL_{index}" for index in range(1, design.tail.stripes)] + ["VS"]))}
+    return [draw.Stripe(length, "VSS", "VSS") if kind == "D" else next(chains[kind]) for kind in ladder_order(design)]
+
+
+def _series(prefix: str, length: float, stripes: int, low: str, high: str) -> list[draw.Stripe]:
+    return _chain(length, [low] + [f"{prefix}_{index}" for index in range(1, stripes)] + [high])
+
+
+# placement helpers
+
+def _extent(drawing) -> db.DBox:
+    """Outline of what drawing(canvas) draws, found on a scratch layout."""
+    canvas = _scratch()
+    drawing(canvas)
+    return canvas.cell.dbbox()
+
+
+def _turned(canvas: draw.Canvas, stripes: list[draw.Stripe], left: float, bottom: float):
+    """A row of stripes turned to lie along x with its outline's lower left at (left, bottom)."""
+    extent = _extent(lambda scratch: draw.stripe_array(
+        draw.Canvas(scratch.layout, scratch.cell, db.DCplxTrans(1.0, 270.0, False, 0.0, 0.0)), 0.0, 0.0, stripes,
+        exits=False))
+    trans = db.DCplxTrans(1.0, 270.0, False, left - extent.left, bottom - extent.bottom)
+    turned = draw.Canvas(canvas.layout, canvas.cell, trans)
+    array = draw.stripe_array(turned, 0.0, 0.0, stripes, exits=False)
+    exits = []
+    for net, head_x, head_y, _ in array.heads:
+        if net.startswith(draw.ROUTED):
+            continue
+        draw.via1(canvas, head_x, head_y)
+        exits.append((net, head_x, head_y))
+    exits.append(("VSS", *draw.ring_tie(turned, array.ring, array.ring.left - array.ring.width / 2)))
+    return exits, extent.moved(db.DVector(left - extent.left, bottom - extent.bottom))
 
 
 def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str):
-    """Devices side by side in one guard ring; returns the exits, the ring tie and the outline."""
+    """Devices side by side in one guard ring; returns the exits, the ring tie last, and the outline."""
     exits = []
     outlines = []
     cursor = x
@@ -139,95 +185,154 @@ def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str
     tie = draw.ring_tie(canvas, ring, ring.left - ring.width / 2)
     bound = db.DBox(ring.left - ring.width - 0.3, ring.bottom - ring.width - 0.3, ring.right + ring.width + 0.3,
                     ring.top + ring.width + 0.3)
-    return exits, tie, bound
+    return exits + [("VSS" if kind == "n" else "VDD_1V8", *tie)], bound
+
+
+def _matched(canvas, x, y, kind, transistor, drains, gates, source, ring_net):
+    block = matched.interdigitated(canvas, x, y, kind, transistor.finger_width, transistor.length,
+                                   matched.pattern(transistor.fingers), drains, gates, source, ring_net)
+    return block.exits + [(ring_net, *block.tie)], block.bound
+
+
+def _clear_of(channel: Channel, block, start: float, step: float = 0.5, tries: int = 400) -> float:
+    """The least x from start, in steps, at which the block's columns run into none already placed."""
+    exits, _ = block(_scratch(), start)
+    for index in range(tries):
+        shift = index * step
+        if all(_column_free(channel, net, x + shift, y) for net, x, y in exits):
+            return start + shift
+    raise LayoutError(f"no place within {tries * step:g} um of x = {start:g} clears the columns already placed")
+
+
+def _column_free(channel: Channel, net: str, x: float, y: float) -> bool:
+    low, high = sorted((y, channel.tracks[net]))
+    return not any((other_net != net or abs(other_x - x) >= 0.3) and abs(other_x - x) < 0.5
+                   and other_low <= high + 0.2 and low - 0.2 <= other_high
+                   for other_net, other_x, other_low, other_high in channel.columns)
+
+
+def _scratch() -> draw.Canvas:
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    return draw.Canvas(scratch, scratch.create_cell("scratch"))
+
+
+def _flipped_array(layout: db.Layout, top: db.Cell, capacitor: Capacitor, left: float, bottom: float):
+    """A capacitor's units upside down, so that its columns start from the bars at the bottom."""
+    columns, rows = split(capacitor)
+    extent = _extent(lambda canvas: draw.mim_array(canvas, 0.0, 0.0, capacitor.width, capacitor.length, columns, rows))
+    flipped = draw.Canvas(layout, top, db.DCplxTrans(1.0, 0.0, True, left - extent.left, bottom + extent.top))
+    array = draw.mim_array(flipped, 0.0, 0.0, capacitor.width, capacitor.length, columns, rows)
+    starts = [flipped.point(x, y) for x, y in array.top]
+    strip = flipped.point(*array.bottom)
+    return [(point.x, point.y) for point in starts], (strip.x, strip.y), flipped.trans * array.box
 
 
 def draw_layout(design: Design) -> db.Layout:
+    return floorplan(design)[0]
+
+
+def floorplan(design: Design) -> tuple[db.Layout, Channel]:
+    """The drawn cell and its routing channel, whose tracks say where each net runs."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(design.name)
     canvas = draw.Canvas(layout, top)
-
-    # capacitor row
-    caps = []
-    x = 1.2
     base = 3.4
-    # C_c first, under R_z and the pair, to keep VMIL and VGSO short
-    compensation = "VMIL" if design.r_z else "VDD_1V2"
-    for capacitor, top_net, bottom_net in ((design.c_c, compensation, "VGSO"), (design.c_out, "VDD_1V2", "VSS"),
-                                           (design.c_ref, "REF_1V2", "VSS"), (design.c_gate, "VGSO", "VDD_1V8")):
-        if capacitor is None:
-            continue
-        columns, rows = split(capacitor)
-        array = draw.mim_array(canvas, x, base, capacitor.width, capacitor.length, columns, rows)
-        caps.append((array, top_net, bottom_net))
-        x = array.box.right + GAP
-    caps_top = max(array.box.top for array, _, _ in caps)
-    right = x - GAP + 1.0
 
-    # R_b, lying along the row
-    y = caps_top + 2.5
-    rb_exits = []
-    if design.r_b:
-        length = design.r_b.length
-        turned = draw.Canvas(layout, top, db.DCplxTrans(1.0, 270.0, False, 1.2 + 1.0 + draw.HEAD, y + 1.5))
-        nets = ["VSS"] + [f"RB_{index}" for index in range(1, design.r_b.stripes)] + ["VDD_1V2"]
-        stripes = [draw.Stripe(length, nets[index], nets[index + 1]) if index % 2 == 0
-                   else draw.Stripe(length, nets[index + 1], nets[index]) for index in range(design.r_b.stripes)]
-        array = draw.stripe_array(turned, 0.0, 0.0, stripes, exits=False)
-        for net, head_x, head_y, _ in array.heads:
-            if net.startswith("RB_"):
-                continue
-            draw.via1(canvas, head_x, head_y)
-            rb_exits.append((net, head_x, head_y))
-        rb_exits.append(("VSS", *draw.ring_tie(turned, array.ring, array.ring.left - array.ring.width / 2)))
-        right = max(right, 1.2 + 1.0 + 2 * draw.HEAD + length + 2.0)
-        y += 3.5
+    # C_out in the lower left
+    below = []
+    x = 1.2
+    if design.c_out:
+        columns, rows = split(design.c_out)
+        array = draw.mim_array(canvas, x, base, design.c_out.width, design.c_out.length, columns, rows)
+        below.append((array, "VDD_1V2", "VSS"))
+        x = array.box.right + GAP
+
+    # C_ref with the resistor array above it, heads with exits turned up towards the channel
+    columns, rows = split(design.c_ref)
+    reference = draw.mim_array(canvas, x + 0.2, base, design.c_ref.width, design.c_ref.length, columns, rows)
+    below.append((reference, "REF_1V2", "VSS"))
+    stripes = resistor_stripes(design)
+    extent = _extent(lambda scratch: draw.stripe_array(scratch, 0.0, 0.0, stripes))
+    mirrored = draw.Canvas(layout, top, db.DCplxTrans(1.0, 0.0, True, x - extent.left,
+                                                      reference.box.top + 2.5 + extent.top))
+    resistors = draw.stripe_array(mirrored, 0.0, 0.0, stripes)
+    tops = [array.box.top for array, _, _ in below] + [reference.box.top + 2.5 + extent.height()]
+    right = max([array.box.right for array, _, _ in below] + [x + extent.width()])
 
     # routing channel
-    channel = Channel(canvas, 0.6, right - 0.6, y + 1.0)
-    for array, top_net, bottom_net in caps:
+    channel = Channel(canvas, 0.6, right, max(tops) + 1.0)
+    for array, top_net, bottom_net in below:
         for start_x, start_y in array.top:
             channel.met4(top_net, start_x, start_y)
         channel.met4(bottom_net, *array.bottom)
-    for net, head_x, head_y in rb_exits:
-        channel.met2(net, head_x, head_y)
-
-    # device row
-    row_y = channel.top + 2.0
-    stripes = resistor_stripes(design)
-    resistors = draw.stripe_array(canvas, 2.5, row_y + 1.5 + draw.HEAD, stripes)
     for net, exit_x, exit_y in resistors.exits:
         channel.met2(net, exit_x, exit_y)
-    channel.met2("VSS", *draw.ring_tie(canvas, resistors.ring, resistors.ring.left - resistors.ring.width / 2))
-    cursor = resistors.ring.right + resistors.ring.width + GAP
+    channel.met2("VSS", *draw.ring_tie(mirrored, resistors.ring, resistors.ring.left - resistors.ring.width / 2))
 
-    pair = [(design.pair, "VBP", "LPI", "VS"), (design.pair, "VGSO", "REF_1V2", "VS")]
-    exits, tie, bound = _mos_block(canvas, cursor, row_y + 1.6, pair, "n")
-    for net, exit_x, exit_y in exits:
-        channel.met2(net, exit_x, exit_y)
-    channel.met2("VSS", *tie)
-    cursor = bound.right + GAP
+    # R_b and R_z lying along x above the channel, each moved right until its columns clear those placed
+    row_y = channel.top + 2.0
+    cursor_y = row_y
+    band_right = 1.2
+    for part, prefix, low, high in (("r_b", "RB", "VSS", "VDD_1V2"),
+                                    ("r_z", "RZ", "VDD_1V2", "VMIL" if design.c_c else "VGSO")):
+        resistor = getattr(design, part)
+        if resistor is None:
+            continue
+        stripes = _series(prefix, resistor.length, resistor.stripes, low, high)
+        row = lambda canvas, x, stripes=stripes, y=cursor_y: _turned(canvas, stripes, x, y)
+        exits, outline = row(canvas, _clear_of(channel, row, 1.2))
+        for net, exit_x, exit_y in exits:
+            channel.met2(net, exit_x, exit_y)
+        cursor_y = outline.top + 1.0
+        band_right = max(band_right, outline.right)
 
-    pmos = [(design.mirror, "VBP", "VBP", "VDD_1V8"), (design.mirror, "VGSO", "VBP", "VDD_1V8"),
-            (design.pass_device, "VDD_1V2", "VGSO", "VDD_1V8")]
-    exits, tie, bound = _mos_block(canvas, cursor, row_y + 1.6, pmos, "p")
-    for net, exit_x, exit_y in exits:
-        channel.met2(net, exit_x, exit_y)
-    channel.met2("VDD_1V8", *tie)
+    # pair, mirror and pass device, each moved right until its columns clear those already placed
+    mos_y = cursor_y + 2.0
+    blocks = [
+        lambda canvas, x: _matched(canvas, x, mos_y, "n", design.pair, {"A": "VBP", "B": "VGSO"},
+                                   {"A": "LPI", "B": "REF_1V2"}, "VS", "VSS"),
+        lambda canvas, x: _matched(canvas, x, mos_y, "p", design.mirror, {"A": "VBP", "B": "VGSO"},
+                                   {"A": "VBP", "B": "VBP"}, "VDD_1V8", "VDD_1V8"),
+        lambda canvas, x: _mos_block(canvas, x, mos_y + 1.6, [(design.pass_device, "VDD_1V2", "VGSO", "VDD_1V8")],
+                                     "p"),
+    ]
+    cursor = 1.2
+    for block in blocks:
+        cursor = _clear_of(channel, block, cursor)
+        exits, bound = block(canvas, cursor)
+        for net, exit_x, exit_y in exits:
+            channel.met2(net, exit_x, exit_y)
+        cursor = bound.right + GAP
+        band_right = max(band_right, bound.right)
 
-    # ports, on their tracks
+    # C_c and the gate capacitor upside down at the right of the band
+    compensation = "VMIL" if design.r_z else "VDD_1V2"
+    cursor = band_right + GAP
+    for capacitor, top_net, bottom_net in ((design.c_c, compensation, "VGSO"), (design.c_gate, "VGSO", "VDD_1V8")):
+        if capacitor is None:
+            continue
+        starts, strip, outline = _flipped_array(layout, top, capacitor, cursor, row_y)
+        for start_x, start_y in starts:
+            channel.met4(top_net, start_x, start_y)
+        channel.met4(bottom_net, *strip)
+        cursor = outline.right + GAP
+
+    # ports, on their tracks across the block
+    region = db.Region()
+    for name in ("met4", "met2", "met1", "nwell", "tap", "poly"):
+        region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS[name])))
+    channel.right = max(channel.right, region.bbox().to_dtype(layout.dbu).right)
     channel.finish()
     for net in PORTS:
         canvas.pin("met3", net, channel.boxes[net])
 
-    region = db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS["met3"])))
-    for name in ("met4", "met2", "met1", "nwell", "tap", "poly"):
-        region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS[name])))
+    region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS["met3"])))
     extent = region.bbox().to_dtype(layout.dbu)
     boundary = db.DBox(0.0, 0.0, draw.snap(extent.right + 1.0), draw.snap(extent.top + 1.0))
     canvas.box("boundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
-    return layout
+    return layout, channel
 
 
 def write(design: Design, path: str) -> db.Layout:

@@ -48,24 +48,28 @@ def _array(group: str, part: str, capacitor: Capacitor, top: str, bottom: str) -
             for index in range(capacitor.units)]
 
 
-def junction_shares(index: int, fingers: int) -> tuple[float, float]:
+def junction_shares(index: int, fingers: int, matched: bool = False) -> tuple[float, float]:
     """Drain and source shares of finger index's two diffusion strips.
 
-    The layout puts sources at both ends and drains between, so every drain strip is shared by two fingers,
-    while a source strip is whole at an end finger and shared inside.
+    A plain device has sources at both ends and drains between, so every drain strip is shared by two
+    fingers, while a source strip is whole at an end finger and shared inside. In an interdigitated pair
+    with a dummy finger at each end every strip is shared by two fingers.
     """
+    if matched:
+        return 0.5, 0.5
     return 0.5, 1.0 if index in (0, fingers - 1) else 0.5
 
 
 def _fingers(group: str, part: str, transistor: Transistor, drain: str, gate: str, source: str,
-             bulk: str) -> list[Instance]:
+             bulk: str, matched: bool = False, count: int | None = None,
+             shares: tuple[float, float] | None = None) -> list[Instance]:
     found = []
     width = transistor.finger_width
-    for index in range(transistor.fingers):
-        shares = junction_shares(index, transistor.fingers)
+    for index in range(transistor.fingers if count is None else count):
+        finger_shares = shares or junction_shares(index, transistor.fingers, matched)
         sizes = [("w", width), ("l", transistor.length)]
         expressions = [("w", f"{part}_w"), ("l", f"{part}_l")]
-        for (area, perimeter), share in zip((("ad", "pd"), ("as", "ps")), shares):
+        for (area, perimeter), share in zip((("ad", "pd"), ("as", "ps")), finger_shares):
             sizes += [(area, share * DIFFUSION_STRIP * width), (perimeter, share * 2 * (DIFFUSION_STRIP + width))]
             expressions += [(area, f"{share:g}*{DIFFUSION_STRIP:g}*{part}_w"),
                             (perimeter, f"{share * 2:g}*({DIFFUSION_STRIP:g}+{part}_w)")]
@@ -96,10 +100,16 @@ def instances(design: Design) -> list[Instance]:
               for index in range(2)]
     found += _string("RTAIL", "tail", design.tail, tail_nets)
     found += _array("CREF", "c_ref", design.c_ref, "REF_1V2", "VSS")
-    found += _fingers("MPAIR_REF", "pair", design.pair, "VGSO", "REF_1V2", "VS", "VSS")
-    found += _fingers("MPAIR_FB", "pair", design.pair, "VBP", "LPI", "VS", "VSS")
-    found += _fingers("MMIRROR_IN", "mirror", design.mirror, "VBP", "VBP", "VDD_1V8", "VDD_1V8")
-    found += _fingers("MMIRROR_OUT", "mirror", design.mirror, "VGSO", "VBP", "VDD_1V8", "VDD_1V8")
+    found += _fingers("MPAIR_REF", "pair", design.pair, "VGSO", "REF_1V2", "VS", "VSS", matched=True)
+    found += _fingers("MPAIR_FB", "pair", design.pair, "VBP", "LPI", "VS", "VSS", matched=True)
+    found += _fingers("MMIRROR_IN", "mirror", design.mirror, "VBP", "VBP", "VDD_1V8", "VDD_1V8", matched=True)
+    found += _fingers("MMIRROR_OUT", "mirror", design.mirror, "VGSO", "VBP", "VDD_1V8", "VDD_1V8", matched=True)
+
+    # a dummy finger at each end of the pair and of the mirror, off, with both sides on the VBP drain strips:
+    # half the inner strip and the whole outer one
+    found += _fingers("MPAIR_DUMMY", "pair", design.pair, "VBP", "VSS", "VBP", "VSS", count=2, shares=(0.5, 1.0))
+    found += _fingers("MMIRROR_DUMMY", "mirror", design.mirror, "VBP", "VDD_1V8", "VBP", "VDD_1V8", count=2,
+                      shares=(0.5, 1.0))
     found += _fingers("MPASS", "pass_device", design.pass_device, "VDD_1V2", "VGSO", "VDD_1V8", "VDD_1V8")
     if design.c_gate:
         found += _array("CGATE", "c_gate", design.c_gate, "VGSO", "VDD_1V8")

@@ -179,9 +179,33 @@ def stripe(canvas: Canvas, x: float, y: float, length: float, width: float = 0.3
     return y - SLOT / 2, y + length + SLOT / 2
 
 
+ROUTED = ("LADDER_", "TAIL_", "RZ_", "RB_")
+JUMP_PITCH = 0.6
+
+
+def _jump_rows(jumps: list) -> list:
+    """Rows for the jumps (first, second, net), taken left to right, each in the lowest row still free."""
+    rows = []
+    placed = []
+    for first, second, net in sorted(jumps):
+        for index, last in enumerate(rows):
+            if first > last:
+                rows[index] = second
+                break
+        else:
+            index = len(rows)
+            rows.append(second)
+        placed.append((first, second, net, index))
+    return placed
+
+
 def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitch: float = 1.0,
                  exits: bool = True) -> StripeArray:
-    """Straight stripes side by side from x, bodies starting at y, joined where adjacent heads share a net."""
+    """Straight stripes side by side from x, bodies starting at y.
+
+    Heads that share a net are joined by met1 where they are neighbours. An inner net whose two heads lie
+    apart runs as a met1 jump in a row beyond the heads, reached by met2 from each head.
+    """
     centres = [x + index * pitch for index in range(len(stripes))]
     heads = []
     for centre, item in zip(centres, stripes):
@@ -189,20 +213,43 @@ def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitc
         heads.append(((item.bottom, centre, low, "bottom"), (item.top, centre, high, "top")))
 
     # jumpers between neighbours
-    joined = set()
     for index in range(len(stripes) - 1):
         for end in (0, 1):
             left, right = heads[index][end], heads[index + 1][end]
             if left[0] == right[0] and abs(left[2] - right[2]) < 1e-6:
                 canvas.box("met1", left[1] - 0.125, left[2] - SLOT / 2 - 0.055, right[1] + 0.125, left[2] + SLOT / 2 + 0.05)
-                joined.add((index, end))
-                joined.add((index + 1, end))
 
+    # inner nets whose heads lie apart
+    found = {}
+    for index, pair in enumerate(heads):
+        for end, head in enumerate(pair):
+            if head[0].startswith(ROUTED):
+                found.setdefault(head[0], []).append((index, end))
+    jumps = ([], [])
+    for net, places in found.items():
+        if len(places) != 2 or places[0][1] != places[1][1]:
+            raise ValueError(f"inner net {net} must join exactly two heads at the same end")
+        (first, end), (second, _) = sorted(places)
+        if second - first > 1 or abs(heads[first][end][2] - heads[second][end][2]) > 1e-6:
+            jumps[end].append((first, second, net))
     tallest = max(item.length for item in stripes)
+    rows = [_jump_rows(jumps[0]), _jump_rows(jumps[1])]
+    counts = [1 + max((row for *_, row in placed), default=-1) for placed in rows]
+    for end, placed in enumerate(rows):
+        for first, second, net, row_index in placed:
+            offset = HEAD + 0.45 + row_index * JUMP_PITCH
+            level = y - offset if end == 0 else y + tallest + offset
+            for index in (first, second):
+                centre, middle = heads[index][end][1], heads[index][end][2]
+                via1(canvas, centre, middle)
+                canvas.box("met2", centre - 0.15, middle, centre + 0.15, level)
+                via1(canvas, centre, level)
+            canvas.box("met1", centres[first] - 0.16, level - 0.15, centres[second] + 0.16, level + 0.15)
+
     poly_left, poly_right = centres[0] - 0.175, centres[-1] + 0.175
     canvas.box("rpm", poly_left - 0.46, y - HEAD - 0.2, poly_right + 0.46, y + tallest + HEAD + 0.2)
-    ring = guard_ring(canvas, poly_left - 0.48 - 0.2, y - HEAD - 0.65, poly_right + 0.48 + 0.2,
-                      y + tallest + HEAD + 0.65, well=False)
+    ring = guard_ring(canvas, poly_left - 0.48 - 0.2, y - HEAD - 0.65 - counts[0] * JUMP_PITCH, poly_right + 0.48 + 0.2,
+                      y + tallest + HEAD + 0.65 + counts[1] * JUMP_PITCH, well=False)
     canvas.box("psdm", ring.left, ring.bottom, ring.right, ring.top)
 
     result = StripeArray(ring)
@@ -210,7 +257,7 @@ def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitc
         for end, (net, centre, middle, side) in enumerate(pair):
             point = canvas.point(centre, middle)
             result.heads.append((net, point.x, point.y, side))
-            if not exits or net.startswith(("LADDER_", "TAIL_", "RZ_", "RB_")):
+            if not exits or net.startswith(ROUTED):
                 continue
             if side == "bottom":
                 via1(canvas, centre, middle)

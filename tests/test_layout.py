@@ -1,8 +1,15 @@
+from dataclasses import replace
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from sibrailsizer import primitives
-from sibrailsizer.layout import Channel, LayoutError
+from sibrailsizer import primitives, size
+from sibrailsizer.design import load
+from sibrailsizer.layout import Channel, LayoutError, _clear_of, draw_layout, ladder_order, resistor_stripes
+from sibrailsizer.netlist import ladder_nets
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture
@@ -50,3 +57,84 @@ def test_met4_columns_of_two_nets_just_too_close(channel, first, second):
 def test_unknown_net_has_no_track(channel):
     with pytest.raises(KeyError):
         channel.met2("NONET", 10.0, 30.0)
+
+
+# resistor array
+
+def _parts(design):
+    """Array positions of the lower and upper ladder stripes, read from the nets each stripe joins."""
+    nets = ladder_nets(design)
+    lower = design.ladder_tap * design.ladder_unit.stripes
+    lower_nets, upper_nets = set(nets[:lower + 1]), set(nets[lower:])
+    found = {"lower": [], "upper": []}
+    for index, stripe in enumerate(resistor_stripes(design)):
+        joined = {stripe.bottom, stripe.top}
+        if stripe.bottom == stripe.top or not joined <= lower_nets | upper_nets:
+            continue
+        found["lower" if joined <= lower_nets else "upper"].append(index)
+    return found
+
+
+@pytest.mark.parametrize("name", ["start", "sib_ldo"])
+def test_ladder_common_centroid(name):
+    design = load(ROOT / "designs" / f"{name}.toml")
+    order = ladder_order(design)
+    assert order == "DLLULLULLUTTTULLULLULLD"
+    found = _parts(design)
+    assert (len(found["lower"]), len(found["upper"])) == (12, 6)
+    centre = (len(order) - 1) / 2
+    for part in ("lower", "upper"):
+        assert abs(sum(found[part]) / len(found[part]) - centre) <= 1.0, part
+
+
+def test_ladder_dummies_at_both_ends_tied_to_vss(start):
+    stripes = resistor_stripes(start)
+    for stripe in (stripes[0], stripes[-1]):
+        assert (stripe.bottom, stripe.top) == ("VSS", "VSS")
+    assert all("VSS" != stripe.top or "VSS" != stripe.bottom for stripe in stripes[1:-1])
+
+
+def test_ladder_with_odd_upper_count_refused(start):
+    odd = replace(start, ladder_tap=5, ladder_unit=replace(start.ladder_unit, stripes=1))
+    with pytest.raises(LayoutError, match="symmetrically"):
+        ladder_order(odd)
+
+
+def test_jump_rows_share_a_row_only_when_apart():
+    placed = primitives._jump_rows([(2, 4, "A"), (5, 7, "B"), (6, 9, "C"), (4, 5, "D")])
+    rows = {net: row for _, _, net, row in placed}
+    assert rows == {"A": 0, "D": 1, "B": 0, "C": 1}
+
+
+def test_inner_net_split_between_ends_refused(channel):
+    stripes = [primitives.Stripe(10.0, "VSS", "LADDER_1"), primitives.Stripe(10.0, "LADDER_1", "VDD_1V8"),
+               primitives.Stripe(10.0, "VSS", "VSS")]
+    with pytest.raises(ValueError, match="LADDER_1"):
+        primitives.stripe_array(channel.canvas, 0.0, 0.0, stripes)
+
+
+# the sizer draws every candidate for its area, so the floorplan must hold over the whole search
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_floorplan_draws_at_the_bounds(start, end):
+    variables = size.bounds(ROOT / "designs" / "bounds.toml", start)
+    drawn = draw_layout(size.apply(start, variables, [getattr(variable, end) for variable in variables]))
+    assert drawn.top_cell().dbbox().area() > 0
+
+
+def test_met4_columns_from_above_and_below_meet_in_the_channel(channel):
+    channel.met4("VDD_1V2", 10.0, -20.0)
+    with pytest.raises(LayoutError, match="VSS"):
+        channel.met4("VSS", 10.0, 40.0)
+
+
+def test_met4_column_from_above_clears_one_from_below_that_stops_lower(channel):
+    channel.met4("VSS", 10.0, -20.0)
+    channel.met4("VMIL", 10.0, 40.0)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 10.4), (10.4, 10.0)])
+def test_block_moves_right_until_its_column_clears(channel, first, second):
+    channel.met2("VGSO", first, 30.0)
+    block = lambda canvas, x: ([("VBP", x, 30.0)], None)
+    placed = _clear_of(channel, block, second)
+    assert abs(placed - first) >= 0.5 and placed >= second and placed - second < 1.0 + 1e-9

@@ -41,13 +41,19 @@ def test_device_counts(devices):
     kinds = Counter(device for _, device, _ in devices.values())
     assert kinds["res_high_po_0p35"] == 25
     assert kinds["cap_mim_m3_1"] == 12
-    assert kinds["nfet_01v8"] + kinds["pfet_01v8"] == 20
-    assert len(devices) == 57
+    assert kinds["nfet_01v8"] + kinds["pfet_01v8"] == 24
+    assert len(devices) == 61
 
 
 def test_dummies_are_shorted_to_vss(devices):
     dummies = [nets for name, (nets, _, _) in devices.items() if group(name) == "RDUMMY"]
     assert dummies == [["VSS", "VSS", "VSS"]] * 2
+
+
+@pytest.mark.parametrize("name, nets", [("MPAIR_DUMMY", ["VBP", "VSS", "VBP", "VSS"]),
+                                        ("MMIRROR_DUMMY", ["VBP", "VDD_1V8", "VBP", "VDD_1V8"])])
+def test_mos_dummies_are_off_on_the_drain_strips(devices, name, nets):
+    assert [found for key, (found, _, _) in devices.items() if group(key) == name] == [nets] * 2
 
 
 @pytest.mark.parametrize("name, part, count", [
@@ -76,6 +82,8 @@ def test_capacitor_sizes(start, devices, name, part, count):
     ("MMIRROR_IN", "mirror", 4),
     ("MMIRROR_OUT", "mirror", 4),
     ("MPASS", "pass_device", 8),
+    ("MPAIR_DUMMY", "pair", 2),
+    ("MMIRROR_DUMMY", "mirror", 2),
 ])
 def test_finger_sizes(start, devices, name, part, count):
     transistor = getattr(start, part)
@@ -83,28 +91,33 @@ def test_finger_sizes(start, devices, name, part, count):
     assert sizes == [(transistor.device, transistor.finger_width, transistor.length)] * count
 
 
-# Hand figures from the drawn diffusion: every strip is 0.29 um wide and as tall as the finger, sources sit at
-# both ends, and a strip between two gates is split between them. The same numbers came out of the start
-# design's extraction (signoff extract signoff/sib_ldo.toml, build/extracted/sib_ldo.spice).
+# Hand figures from the drawn diffusion: every strip is 0.29 um wide and as tall as the finger, and a strip
+# between two gates is split between them. The pass device has sources at both ends. The pair and the mirror
+# have a dummy finger at each end, so every strip of theirs is shared, and a dummy has the whole outer strip.
+# Magic gives the same figures for the pass device and for every pair and mirror finger (signoff extract
+# signoff/sib_ldo.toml, build/extracted/sib_ldo.spice); it lumps a dummy's two sides, so the dummies have none
+# of its figures to match.
 @pytest.mark.parametrize("name, junctions", [
     ("MPASS_0", {"ad": 0.725, "pd": 5.29, "as": 1.45, "ps": 10.58}),
     ("MPASS_3", {"ad": 0.725, "pd": 5.29, "as": 0.725, "ps": 5.29}),
     ("MPASS_7", {"ad": 0.725, "pd": 5.29, "as": 1.45, "ps": 10.58}),
-    ("MPAIR_REF_0", {"ad": 0.5655, "pd": 4.19, "as": 1.131, "ps": 8.38}),
-    ("MPAIR_FB_1", {"ad": 0.5655, "pd": 4.19, "as": 1.131, "ps": 8.38}),
+    ("MPAIR_REF_0", {"ad": 0.5655, "pd": 4.19, "as": 0.5655, "ps": 4.19}),
+    ("MPAIR_FB_1", {"ad": 0.5655, "pd": 4.19, "as": 0.5655, "ps": 4.19}),
+    ("MPAIR_DUMMY_0", {"ad": 0.5655, "pd": 4.19, "as": 1.131, "ps": 8.38}),
 ])
 def test_junctions_by_hand(devices, name, junctions):
     found = devices[name][2]
     assert {key: found[key] for key in junctions} == pytest.approx(junctions, abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["MPAIR_REF", "MPAIR_FB", "MMIRROR_IN", "MMIRROR_OUT", "MPASS"])
-def test_junctions_add_up_to_the_drawn_strips(start, devices, name):
+@pytest.mark.parametrize("name, source_strips", [("MPAIR_REF", 0), ("MPAIR_FB", 0), ("MMIRROR_IN", 0),
+                                                 ("MMIRROR_OUT", 0), ("MPASS", 1)])
+def test_junctions_add_up_to_the_drawn_strips(start, devices, name, source_strips):
     sizes = [found for key, (_, _, found) in devices.items() if group(key) == name]
     fingers = len(sizes)
     width = sizes[0]["w"]
     assert sum(size["ad"] for size in sizes) == pytest.approx(fingers / 2 * 0.29 * width)
-    assert sum(size["as"] for size in sizes) == pytest.approx((fingers / 2 + 1) * 0.29 * width)
+    assert sum(size["as"] for size in sizes) == pytest.approx((fingers / 2 + source_strips) * 0.29 * width)
 
 
 def test_ladder_tap_after_twelve_stripes(devices):

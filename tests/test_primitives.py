@@ -77,4 +77,4 @@ def test_drawn_counts_match_netlist(drawn, start):
     kinds = Counter(instance.device for instance in netlist.instances(start))
     assert len(list(shapes(drawn, "capm").each())) == kinds["cap_mim_m3_1"] == 12
     assert len(list(shapes(drawn, "polyres").each())) == kinds["res_high_po_0p35"] == 25
-    assert len(gates(drawn)) == kinds["nfet_01v8"] + kinds["pfet_01v8"] == 20
+    assert len(gates(drawn)) == kinds["nfet_01v8"] + kinds["pfet_01v8"] == 24

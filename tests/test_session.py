@@ -156,7 +156,7 @@ def test_parametric_schematic_has_the_same_instances(start):
              else line.split()[:-1] for line in netlist.write(start, "test").splitlines() if line.startswith("X")]
     parametric = [line.split()[:len(words)] for line, words in zip(
         [line for line in netlist.write_parametric(start, "test").splitlines() if line.startswith("X")], plain)]
-    assert parametric == plain and len(plain) == 57
+    assert parametric == plain and len(plain) == 61
 
 
 def test_plan_runs_the_load_step_once():

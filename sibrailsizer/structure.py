@@ -1,0 +1,204 @@
+"""Layout structure check: the p-tap ring around the pair and the dummy stripes of the ladder array."""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from .primitives import LABELS, LAYERS, PINS
+
+RING_PHRASE = "guard ring around the pair is open or missing"
+DUMMY_PHRASE = "ladder array has no dummy stripe at its {end} end"
+
+# widest centre-to-centre step between neighbours of the ladder array, in um
+PITCH = 1.5
+
+# how far past a body edge the head is probed, in um
+PROBE = 0.01
+
+DRAWN = ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3",
+         "met4")
+STACK = (("heads", "licon"), ("diffusion", "licon"), ("taps", "licon"), ("licon", "li"), ("li", "mcon"),
+         ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"), ("met3", "via3"),
+         ("via3", "met4"))
+
+
+class StructureError(ValueError):
+    """A GDS that can't be checked: missing, unreadable or without the cell."""
+
+
+def load(path: Path, name: str) -> tuple[db.Layout, db.Cell]:
+    if not path.is_file():
+        raise StructureError(f"no GDS file at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise StructureError(f"{path} can't be read as a layout: {error}") from None
+    if not layout.has_cell(name):
+        raise StructureError(f"{path} has no cell {name}")
+    return layout, layout.cell(name)
+
+
+def region(layout: db.Layout, cell: db.Cell, name: str) -> db.Region:
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def box_text(box: db.DBox) -> str:
+    return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f}) um"
+
+
+# guard ring
+
+def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[str]:
+    substrate = region(layout, cell, "nwell")
+    gates = ((region(layout, cell, "poly") & region(layout, cell, "diff")) - substrate).merged()
+    if gates.is_empty():
+        return [f"no NMOS gate (poly over diff outside nwell) in {cell.name}, so there is no pair to ring"]
+    count = gates.count()
+
+    taps = (region(layout, cell, "tap") - substrate).merged()
+    for polygon in taps.each():
+        for hole in db.Region(polygon).holes().each():
+            if (gates - db.Region(hole)).is_empty():
+                inner = hole.bbox().to_dtype(layout.dbu)
+                lines.append(f"NMOS gates: {count}, all inside the p-tap ring with the hole {box_text(inner)}")
+                return []
+
+    lines.append(f"NMOS gates: {count}, spread over {box_text(gates.bbox().to_dtype(layout.dbu))}")
+    return [f"{RING_PHRASE} (no closed p-tap ring holds all {count} NMOS gates)"]
+
+
+# ladder array
+
+def stripe_bodies(layout: db.Layout, cell: db.Cell) -> list[db.DBox]:
+    bodies = (region(layout, cell, "poly") & region(layout, cell, "polyres")).merged()
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in bodies.each()]
+
+
+def ladder_array(bodies: list[db.DBox]) -> tuple[list[db.DBox], str]:
+    """The largest run of vertical bodies sharing one edge, neighbours at most PITCH apart, and that edge."""
+    upright = [body for body in bodies if body.height() > body.width()]
+
+    # an array drawn mirrored in y has its bodies starting at the top edge
+    runs = []
+    for edge in ("bottom", "top"):
+        rows = {}
+        for body in upright:
+            rows.setdefault(round(getattr(body, edge), 3), []).append(body)
+        for level in sorted(rows):
+            members = sorted(rows[level], key=lambda body: body.center().x)
+            run = [members[0]]
+            for body in members[1:]:
+                if body.center().x - run[-1].center().x <= PITCH + 1e-6:
+                    run.append(body)
+                else:
+                    runs.append((run, edge))
+                    run = [body]
+            runs.append((run, edge))
+    return max(runs, key=lambda item: len(item[0])) if runs else ([], "bottom")
+
+
+def connectivity(layout: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, dict]:
+    indexes = {name: layout.layer(*LAYERS[name]) for name in DRAWN}
+    network = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: network.make_polygon_layer(index, name) for name, index in indexes.items()}
+
+    # the body under polyres is left out, or every stripe would join its own heads
+    derived = {"heads": layers["poly"] - layers["polyres"], "diffusion": layers["diff"] - layers["poly"],
+               "taps": layers["tap"] - layers["poly"]}
+    for name, shapes in derived.items():
+        network.register(shapes, name)
+    layers.update(derived)
+
+    for name in dict.fromkeys(name for pair in STACK for name in pair):
+        network.connect(layers[name])
+    for lower, upper in STACK:
+        network.connect(layers[lower], layers[upper])
+    network.extract_netlist()
+    return network, layers
+
+
+def labels(layout: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DPoint]]:
+    """Texts on the label and pin layers of the top cell alone, with the conductor each one names."""
+    found = []
+    for table in (LABELS, PINS):
+        for name, key in table.items():
+            index = layout.find_layer(*key)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each(db.Shapes.STexts):
+                text = shape.dtext
+                found.append((shape.text_string, name, db.DPoint(text.x, text.y)))
+    return found
+
+
+def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[str]:
+    bodies = stripe_bodies(layout, cell)
+    if not bodies:
+        return [f"no res_high_po stripe (poly under polyres) in {cell.name}"]
+    array, edge = ladder_array(bodies)
+    if len(array) < 3:
+        return [f"ladder array has {len(array)} stripes, at least 3 are needed for a dummy at each end"]
+    lines.append(f"ladder array: {len(array)} stripes from x = {array[0].center().x:.3f} to "
+                 f"{array[-1].center().x:.3f} um, body {edge} edges at y = {getattr(array[0], edge):.3f} um")
+
+    # top cell labels, before flattening brings up any of the subcells
+    texts = labels(layout, cell)
+    cell.flatten(True)
+    network, layers = connectivity(layout, cell)
+
+    problems = []
+    names = {}
+    vss = set()
+    for text, name, point in texts:
+        net = network.probe_net(layers[name], point)
+        if net is None:
+            if text == "VSS":
+                problems.append(f"VSS label at ({point.x:.3f}, {point.y:.3f}) um is on no {name} shape")
+            continue
+        names.setdefault(net.cluster_id, set()).add(text)
+        if text == "VSS":
+            vss.add(net.cluster_id)
+    if not any(text == "VSS" for text, _, _ in texts):
+        problems.append(f"no VSS label in the top cell {cell.name}")
+
+    for end, body in (("left", array[0]), ("right", array[-1])):
+        centre = body.center().x
+        faults = []
+        for side, y in (("bottom", body.bottom - PROBE), ("top", body.top + PROBE)):
+            net = network.probe_net(layers["heads"], db.DPoint(centre, y))
+            if net is None:
+                faults.append(f"no {side} head")
+            elif net.cluster_id not in vss:
+                other = ", ".join(sorted(names.get(net.cluster_id, ()))) or "an unlabelled net"
+                faults.append(f"{side} head on {other}")
+        if faults:
+            problems.append(f"{DUMMY_PHRASE.format(end=end)} (stripe at x = {centre:.3f} um: {', '.join(faults)})")
+        else:
+            lines.append(f"{end} end: dummy stripe at x = {centre:.3f} um, both heads on VSS")
+    return problems
+
+
+def report(name: str, path: Path, lines: list[str], problems: list[str]) -> str:
+    count = len(problems)
+    verdict = "pass" if not count else f"FAIL ({count} problem{'s' if count > 1 else ''})"
+    return "\n".join([f"{name} in {path}", *lines, *problems, f"layout structure: {verdict}"])
+
+
+def check(path: str | Path, name: str) -> tuple[list[str], str]:
+    """Problems found in the cell of a GDS file, none when the structure is right, and the report text."""
+    path = Path(path)
+    lines = []
+    try:
+        layout, cell = load(path, name)
+    except StructureError as error:
+        problems = [str(error)]
+        return problems, report(name, path, lines, problems)
+    problems = ring_problems(layout, cell, lines)
+    problems += dummy_problems(layout, cell, lines)
+    return problems, report(name, path, lines, problems)

@@ -1,0 +1,126 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sibrailsizer import structure
+
+ROOT = Path(__file__).resolve().parents[1]
+RING = "guard ring around the pair is open or missing"
+LEFT = "ladder array has no dummy stripe at its left end"
+RIGHT = "ladder array has no dummy stripe at its right end"
+
+
+def load_cases():
+    spec = importlib.util.spec_from_file_location("make_cases", ROOT / "tests" / "cases" / "structure" / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+cases = load_cases()
+
+
+def problems(path, cell=cases.CELL):
+    found, _ = structure.check(path, cell)
+    return found
+
+
+def case(tmp_path, name):
+    return cases.write(tmp_path / f"{name}.gds", **cases.CASES[name])
+
+
+def matching(found, phrase):
+    return [line for line in found if phrase in line]
+
+
+# guard ring
+
+def test_ring_with_one_step_gap_fails(tmp_path):
+    found = problems(case(tmp_path, "ring_gap"))
+    assert len(found) == 1 and matching(found, RING)
+
+
+def test_ring_just_closed_passes(tmp_path):
+    assert problems(case(tmp_path, "ring_closed")) == []
+
+
+def test_missing_ring_fails(tmp_path):
+    assert matching(problems(case(tmp_path, "no_ring")), RING)
+
+
+# ladder dummies
+
+def test_both_dummies_pass(tmp_path):
+    assert problems(case(tmp_path, "good")) == []
+
+
+def test_missing_left_dummy_names_left_end(tmp_path):
+    found = problems(case(tmp_path, "no_left_dummy"))
+    assert len(found) == 1 and matching(found, LEFT)
+
+
+def test_missing_right_dummy_names_right_end(tmp_path):
+    found = problems(case(tmp_path, "no_right_dummy"))
+    assert len(found) == 1 and matching(found, RIGHT)
+
+
+def test_dummy_on_another_net_fails(tmp_path):
+    found = problems(case(tmp_path, "left_dummy_on_ref"))
+    assert len(found) == 1 and matching(found, LEFT)
+
+
+def test_mirrored_array_with_short_dummies_passes(tmp_path):
+    assert problems(case(tmp_path, "mirrored")) == []
+
+
+def test_array_at_the_widest_pitch_passes(tmp_path):
+    assert problems(case(tmp_path, "widest_pitch")) == []
+
+
+def test_array_one_step_past_the_pitch_falls_apart(tmp_path):
+    found = problems(case(tmp_path, "pitch_too_wide"))
+    assert len(found) == 1 and "at least 3 are needed" in found[0]
+
+
+def test_no_nmos_gate_fails(tmp_path):
+    found = problems(case(tmp_path, "no_pair"))
+    assert len(found) == 1 and "no NMOS gate" in found[0]
+
+
+def test_missing_vss_label_fails(tmp_path):
+    found = problems(case(tmp_path, "no_vss_label"))
+    assert matching(found, "no VSS label")
+    assert matching(found, LEFT) and matching(found, RIGHT)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path):
+    found = problems(tmp_path / "absent.gds")
+    assert len(found) == 1 and "no GDS file" in found[0]
+
+
+def test_missing_cell_fails(tmp_path):
+    found = problems(case(tmp_path, "good"), "nocell")
+    assert len(found) == 1 and "no cell nocell" in found[0]
+
+
+def test_garbled_file_fails(tmp_path):
+    found = problems(cases.garbled(tmp_path / "garbled.gds"))
+    assert len(found) == 1 and "can't be read" in found[0]
+
+
+# command line
+
+@pytest.mark.parametrize("name, code, phrase", [("ring_gap", 1, RING), ("good", 0, "layout structure: pass")])
+def test_cli(tmp_path, name, code, phrase):
+    path = case(tmp_path, name)
+    run = subprocess.run([sys.executable, "-m", "sibrailsizer", "check-layout", str(path), "--cell", cases.CELL],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == code
+    assert phrase in run.stdout
+    last = run.stdout.strip().splitlines()[-1]
+    assert last == ("layout structure: pass" if code == 0 else "layout structure: FAIL (1 problem)")

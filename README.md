@@ -45,7 +45,13 @@ designs/start.toml is the start design, point C of the plan's starting-point tab
 | R_b, one stripe | 108.7 um | 77.105 um |
 | C_ref, two units | 20 um square | 18.05 um square |
 
-The layout has three bands. The MIM capacitors (C_c, C_out, C_ref, left to right) fill the bottom, R_b lies along the band above them, and a channel of met3 tracks, one for each net, runs across the block. The res_high_po array (ladder, tail and R_z, with a dummy stripe at each end), the pair in its p-tap guard ring, and the mirror with the pass device in one n-well sit on top. Devices reach the tracks with met2 columns from above, and the capacitors with met4 columns from below. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
+C_out fills the lower left of the layout, and C_ref and the resistor array stand in a column to its right. A channel of met3 tracks, one for each net, runs across the block above them. Above the channel lie R_b and R_z, turned to run along x, the input pair, the mirror and the pass device, each in its own guard ring, and C_c. Blocks below the channel reach its tracks with columns running up, blocks above it with columns running down, met2 from devices and met4 from capacitors. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
+
+The ladder's 18 stripes and the tail's three form one common-centroid array with a dummy stripe at each end tied to VSS (D LLULLULLU TTT ULLULLULL D, L lower, U upper, T tail), so a gradient along the array leaves the 6/9 ratio unchanged. The pair is interdigitated ABBA with a dummy finger at each end inside a closed p-tap ring to VSS, and the mirror is interdigitated ABBAABBA with dummy fingers inside its own n-tap ring. doc/layout.rst describes the floorplan, the wiring of the array and the blocks, and the six planted faults.
+
+    make check-layout   # the guard ring around the pair and the ladder's dummies, on build/gds/sib_ldo.gds
+
+signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS, and CI runs it. It fails when the ring around the pair has a gap, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the start design's ladder unit, 28.3 kOhm for its tail and 109.1 kOhm for its R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 
@@ -115,24 +121,24 @@ The split holds mismatch to the ladder, the pair or the mirror alone, with offse
 
 ## Results
 
-designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners:
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that added the matched layout):
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| phase_margin | at least 50 deg | 55.3 deg (82.9 deg at best) | ff_125, 0 uA | 10.7% | met |
-| vout | 1.17 V to 1.23 V | 1.2057 V (all 14 from 1.2011 to 1.2057 V) | ff_125, 0 uA | 81% | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2134 V (least 1.1928 V) | tt_27, 0 uA | 55% | met |
-| load_step_undershoot | at most 60 mV | 58.6 mV | ss_125 | 2.3% | met |
+| phase_margin | at least 50 deg | 54.95 deg (82.9 deg at best) | ff_125, 0 uA | 9.9% | met |
+| vout | 1.17 V to 1.23 V | 1.2055 V (all 14 from 1.2010 to 1.2055 V) | ff_125, 0 uA | 82% | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2123 V (least 1.1929 V) | tt_27, 0 uA | 59% | met |
+| load_step_undershoot | at most 60 mV | 59.33 mV | ss_125 | 1.1% | met |
 | quiescent_current | at most 40 uA | 30.5 uA (least 23.3 uA) | ff_m40, 0 uA | 24% | met |
-| noise | at most 80 uV | 54.1 uV | ss_125, 0 uA | 32% | met |
-| line_step_change | 57 mV to 77 mV | 66.07 to 66.69 mV | ff_m40, 0 uA | 91% | met |
-| line_step_settling | at most 5 us | 1.48 us | ss_125, 200 uA | 70% | met |
+| noise | at most 80 uV | 54.2 uV | ss_125, 0 uA | 32% | met |
+| line_step_change | 57 mV to 77 mV | 66.07 to 66.68 mV | ff_m40, 0 uA | 91% | met |
+| line_step_settling | at most 5 us | 1.49 us | ss_125, 200 uA | 70% | met |
 | line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | 100% | met |
 | psrr_1mhz (stretch) | at most -20 dB | -8.1 dB | ff_m40, 0 uA | | missed |
-| area (stretch) | under 20000 um2 | 25217 um2 | | | missed |
+| area (stretch) | under 20000 um2 | 17832 um2 (126.2 by 141.3 um) | | 11% | met |
 
-DRC, LVS, extraction, the LEF and the rebuilt views pass in the same run. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there. After extraction the undershoot keeps 2.3% (58.6 mV against the 57 mV that 5% would give), because the estimate reads the undershoot 2.2 mV low, and the phase margin keeps 10.7%. The sized design is larger than the start design (C_out units of 29.55 um against 22.57 um), so the area stretch row is now missed.
+DRC, LVS, extraction, the LEF, the rebuilt views and the six planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 59.33 mV, a margin of only 0.67 mV (1.1%). The estimate reads the undershoot 2.3 mV low, and the earlier floorplan gave 58.6 mV. The row is met at every corner, so the design was not sized again (doc/sizing_loop.rst, round 2). The phase margin keeps 9.9%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
-The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design the only miss at the crossings is 65.6 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
+The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design with the present layout the only miss at the crossings is 66.4 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
