@@ -90,7 +90,7 @@ The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sess
     make sim      # every bench at every corner and load on the schematic, doc/corners.rst
     make bench    # the same evaluations through the sessions and through plain decks
 
-`make sim` takes about 14 s on 8 cores. In doc/corners.rst the start design meets every binding row on the schematic, with the least margins at load_step_undershoot (57.1 mV at ss_125) and vout (1.2037 V at ff_125), and it misses the psrr_1mhz stretch row. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
+`make sim` takes about 14 s on 8 cores. In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, with the least margins at load_step_undershoot (52.8 mV at ss_125, 11.9%) and phase_margin (57.4 deg at ff_125 and no load, 14.7%), and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance, which takes the undershoot to 59.3 mV after extraction. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
 
 Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
 
@@ -115,7 +115,7 @@ The second stage (sibrailsizer/refine.py) runs Powell's method from the first st
     make mc       # 40 samples of the dc bench at tt_27 with the kit's mismatch, and the split by group
     make mc500    # the same with 500 samples as well
 
-doc/montecarlo.rst gives, for the sized design on its schematic, a sigma of 2.68 mV over 40 samples and 2.85 mV over 500 at no load, with mean - 3 sigma to mean + 3 sigma of 1.1952 to 1.2123 V over 500 samples, well inside 1.17 to 1.23 V (`python -m sibrailsizer mc designs/sib_ldo.toml --samples 40 500 --workers 6`). signoff's vout_mc row on the extracted layout gives 1.1948 to 1.2134 V. Its sigma of 3.1 mV is 16% above our 40 samples' 2.68 mV. A 40-sample sigma carries about 11% of its own spread, and the two runs use different draws and netlists, so we have not treated the difference as a finding. The kit draws its offsets from the simulator's seed (`.options seed`), not from `set rndseed`, so the study writes the seed into each deck.
+doc/montecarlo.rst gives, for the sized design on its schematic, a sigma of 2.68 mV over 40 samples and 2.85 mV over 500 at no load, with mean - 3 sigma to mean + 3 sigma of 1.1952 to 1.2123 V over 500 samples, well inside 1.17 to 1.23 V (`make mc500`, on the schematic with the dummy fingers). signoff's vout_mc row on the extracted present layout gives 1.1949 to 1.2123 V. Its sigma of 2.9 mV is 8% above our 40 samples' 2.68 mV. A 40-sample sigma carries about 11% of its own spread, and the two runs use different draws and netlists, so we have not treated the difference as a finding. The kit draws its offsets from the simulator's seed (`.options seed`), not from `set rndseed`, so the study writes the seed into each deck.
 
 The split holds mismatch to the ladder, the pair or the mirror alone, with offsets drawn from the kit's own coefficients (sibrailsizer/mismatch.py reads them from the kit's model files) and written as a source in series with each gate or a controlled source in series with each stripe. Each group's sigma agrees with its hand figure within 30%. Over 40 seeds the three groups' variances add up to 160% of the full run's, more than the full run, which is within the spread of 40-sample estimates.
 
