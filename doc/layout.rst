@@ -17,8 +17,10 @@ Blocks below the channel reach its tracks with columns running up (met2 from dev
 capacitors), and blocks above it with columns running down. The resistor array is drawn mirrored in
 y, so that the heads that carry its exits face the channel. C_c is drawn upside down for the same
 reason. The ports are labelled on their tracks, which cross the whole block, while an inner net's
-track ends at its last column. Each block of devices is moved right in 0.5 um steps until none of
-its columns runs into one already placed.
+track ends at its last column. R_b, R_z, the pair, the mirror and the pass device are each moved
+right in 0.5 um steps until none of their columns runs into one already placed, so the floorplan
+holds over the sizer's whole search (tests/test_layout.py draws it at both ends of
+designs/bounds.toml).
 
 Resistor array
 --------------
@@ -38,9 +40,9 @@ the sized designs.
 Each chain (lower, upper and tail) is wired left to right, each stripe joined to the next at the
 end opposite its last join. Neighbours are joined by met1 at their heads. Stripes further apart are
 joined by a met1 jump in a row just beyond the heads, reached by met2 from each head, and jumps that
-overlap in x take separate rows (two below the array and one above it for sib_ldo). Both heads of
-each dummy go to the VSS track. R_z and R_b are separate stripes beside the array, each in its own
-p-tap ring.
+overlap in x take separate rows (for sib_ldo, two rows at the end that faces the channel and one at
+the other). Both heads of each dummy go to the VSS track. R_z and R_b are separate stripes beside
+the array, each in its own p-tap ring.
 
 Pair and mirror
 ---------------
