@@ -69,16 +69,19 @@ signoff does not judge these structures, so ``make check-layout`` does (sibrails
 on build/gds/sib_ldo.gds as it stands:
 
 - The NMOS gates (poly over diffusion outside the n-well) must all lie in a hole of one merged
-  p-tap polygon. A ring with a gap of one grid step has no hole and fails.
+  p-tap polygon. A ring with a gap of one grid step has no hole and fails. The ring's tap must be on
+  the net labelled VSS in the top cell.
 - The ladder array is the largest run of upright stripes that share an edge of their bodies at a
-  pitch of at most 1.5 um. Its first and last stripe must have both heads on the net labelled VSS in
-  the top cell, traced through licon, li and the metal stack with KLayout's own connectivity.
+  pitch of at most 1.5 um. Its first and last stripe must have both heads on the net labelled VSS.
+
+Nets are traced through licon, li and the metal stack with KLayout's own connectivity, leaving out
+the resistor bodies.
 
 A missing or unreadable file and a GDS without the cell fail. tests/test_structure.py runs the
 check on small cases that tests/cases/structure/make_cases.py draws (a ring with a gap of one grid
-step and one just closed, a missing dummy at either end, a dummy on another net, the widest pitch and
-one grid step past it, no NMOS gate, no VSS label, a missing file, a GDS without the cell and a
-garbled file).
+step and one just closed, a floating ring, a missing dummy at either end, a dummy on another net, the
+widest pitch and one grid step past it, no NMOS gate, no VSS label, a missing file, a GDS without the
+cell and a garbled file).
 
 Planted faults
 --------------

@@ -10,6 +10,7 @@ from .primitives import LABELS, LAYERS, PINS
 
 RING_PHRASE = "guard ring around the pair is open or missing"
 DUMMY_PHRASE = "ladder array has no dummy stripe at its {end} end"
+TIE_PHRASE = "guard ring around the pair is not tied to VSS"
 
 # widest centre-to-centre step between neighbours of the ladder array, in um
 PITCH = 1.5
@@ -54,11 +55,12 @@ def box_text(box: db.DBox) -> str:
 
 # guard ring
 
-def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[str]:
+def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> tuple[list[str], db.DPoint | None]:
+    """Problems of the ring around the pair, and a point on the ring's tap when there is one."""
     substrate = region(layout, cell, "nwell")
     gates = ((region(layout, cell, "poly") & region(layout, cell, "diff")) - substrate).merged()
     if gates.is_empty():
-        return [f"no NMOS gate (poly over diff outside nwell) in {cell.name}, so there is no pair to ring"]
+        return [f"no NMOS gate (poly over diff outside nwell) in {cell.name}, so there is no pair to ring"], None
     count = gates.count()
 
     taps = (region(layout, cell, "tap") - substrate).merged()
@@ -67,10 +69,11 @@ def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[st
             if (gates - db.Region(hole)).is_empty():
                 inner = hole.bbox().to_dtype(layout.dbu)
                 lines.append(f"NMOS gates: {count}, all inside the p-tap ring with the hole {box_text(inner)}")
-                return []
+                corner = polygon.bbox().to_dtype(layout.dbu)
+                return [], db.DPoint(corner.left + PROBE, corner.bottom + PROBE)
 
     lines.append(f"NMOS gates: {count}, spread over {box_text(gates.bbox().to_dtype(layout.dbu))}")
-    return [f"{RING_PHRASE} (no closed p-tap ring holds all {count} NMOS gates)"]
+    return [f"{RING_PHRASE} (no closed p-tap ring holds all {count} NMOS gates)"], None
 
 
 # ladder array
@@ -137,7 +140,8 @@ def labels(layout: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DPoint]]
     return found
 
 
-def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[str]:
+def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], ring: db.DPoint | None = None) -> list[str]:
+    """Problems of the dummies at the array's ends and, given a point on it, of the pair's ring tie."""
     bodies = stripe_bodies(layout, cell)
     if not bodies:
         return [f"no res_high_po stripe (poly under polyres) in {cell.name}"]
@@ -166,6 +170,14 @@ def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> list[s
             vss.add(net.cluster_id)
     if not any(text == "VSS" for text, _, _ in texts):
         problems.append(f"no VSS label in the top cell {cell.name}")
+
+    if ring is not None:
+        net = network.probe_net(layers["taps"], ring)
+        if net is None or net.cluster_id not in vss:
+            other = ", ".join(sorted(names.get(net.cluster_id, ()))) if net is not None else ""
+            problems.append(f"{TIE_PHRASE} (its tap is on {other or 'an unlabelled net'})")
+        else:
+            lines.append("the ring around the pair is tied to VSS")
 
     for end, body in (("left", array[0]), ("right", array[-1])):
         centre = body.center().x
@@ -199,6 +211,6 @@ def check(path: str | Path, name: str) -> tuple[list[str], str]:
     except StructureError as error:
         problems = [str(error)]
         return problems, report(name, path, lines, problems)
-    problems = ring_problems(layout, cell, lines)
-    problems += dummy_problems(layout, cell, lines)
+    problems, ring = ring_problems(layout, cell, lines)
+    problems += dummy_problems(layout, cell, lines, ring)
     return problems, report(name, path, lines, problems)

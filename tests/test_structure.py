@@ -47,6 +47,11 @@ def test_ring_just_closed_passes(tmp_path):
     assert problems(case(tmp_path, "ring_closed")) == []
 
 
+def test_floating_ring_fails(tmp_path):
+    found = problems(case(tmp_path, "floating_ring"))
+    assert len(found) == 1 and matching(found, "guard ring around the pair is not tied to VSS")
+
+
 def test_missing_ring_fails(tmp_path):
     assert matching(problems(case(tmp_path, "no_ring")), RING)
 

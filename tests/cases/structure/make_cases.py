@@ -29,6 +29,8 @@ def cut(canvas: draw.Canvas, layer: str, box: db.DBox) -> None:
 def pair(canvas: draw.Canvas, ring: str) -> None:
     """Four NMOS fingers, in a whole ring, a ring opened by one grid step, one closed by abutting pieces, or none.
 
+    Every ring is tied to the VSS track except a floating one.
+
     With ring "no_pair" there are no fingers either.
     """
     if ring == "no_pair":
@@ -37,9 +39,15 @@ def pair(canvas: draw.Canvas, ring: str) -> None:
     if ring == "none":
         return
     outline = device.box
-    draw.guard_ring(canvas, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3,
-                    well=False)
-    if ring == "whole":
+    guard = draw.guard_ring(canvas, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3,
+                            well=False)
+
+    # tied to the VSS track by a met2 column from the ring's lower side, unless left floating
+    if ring != "floating":
+        x, y = draw.ring_tie(canvas, guard, guard.left - guard.width / 2)
+        canvas.box("met2", x - 0.15, TRACKS["VSS"], x + 0.15, y)
+        draw.via2(canvas, x, TRACKS["VSS"])
+    if ring in ("whole", "floating"):
         return
 
     # a slot across the left side, between two of its contacts
@@ -104,6 +112,7 @@ CASES = {
     "ring_closed": {"ring": "closed"},
     "no_ring": {"ring": "none"},
     "no_pair": {"ring": "no_pair"},
+    "floating_ring": {"ring": "floating"},
     "no_left_dummy": {"left": None},
     "no_right_dummy": {"right": None},
     "left_dummy_on_ref": {"left": "REF_1V2"},

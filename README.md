@@ -51,7 +51,7 @@ The ladder's 18 stripes and the tail's three form one common-centroid array with
 
     make check-layout   # the guard ring around the pair and the ladder's dummies, on build/gds/sib_ldo.gds
 
-signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS, and CI runs it. It fails when the ring around the pair has a gap, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
+signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS, and CI runs it. It fails when the ring around the pair has a gap or is not tied to VSS, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the start design's ladder unit, 28.3 kOhm for its tail and 109.1 kOhm for its R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 
