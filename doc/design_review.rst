@@ -23,7 +23,7 @@ says so, and its open row stands in signoff/pending.
      - The tail resistor is sized on its own and the sizer carries a calibrated load-step
        estimate. The start design (point C) takes about 16 uA of tail current.
      - load_step in signoff at all seven corners on the extracted layout. The start design gave
-       62.3 mV at ss_125, over the limit. The sized design (designs/sib_ldo.toml) gives 59.3 mV
+       62.3 mV at ss_125, over the limit. The sized design (designs/sib_ldo.toml) gives 58.8 mV
        there on the present layout in ``signoff run signoff/sib_ldo.toml``, and the row is met. The equation model's undershoot estimate, fitted at ss_125, is checked against
        the load_step bench at tt_125 within 5% and on two other designs at ss_125 and ff_125
        within 10% in tests/test_equations.py. The sizer refits it after every generation
@@ -95,7 +95,7 @@ says so, and its open row stands in signoff/pending.
        load_step run at both crossings.
      - ``make crossings`` runs dc, lstb and load_step at both crossings on the extracted layout
        (doc/crossings.rst), with the 2/3 rule tested in tests/test_crossings.py. The output at
-       1.7 V is 1.136 V on the sized design, within the rule. The undershoot there is 66.4 mV
+       1.7 V is 1.136 V on the sized design, within the rule. The undershoot there is 65.9 mV
        (67.6 mV on the start design), over 60 mV, and stands as study:crossing_ff_high_125_1v7.
 
 Second round: sessions, parasitic estimate, search and Monte Carlo

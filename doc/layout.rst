@@ -56,7 +56,9 @@ of their own above the diffusion, and each side's drains join on a met2 bar of t
 
 The mirror is drawn the same way in its own n-well with its own closed n-tap ring to VDD_1V8
 (ABBAABBA, A the diode side on VBP, B the output side on VGSO), and its dummies have their gates on
-VDD_1V8. The pass device sits in a third ring.
+VDD_1V8. The pass device sits in a third ring. Its source current leaves through a met2 column from
+every source strip, because a single column left it 31 Ohm from the VDD_1V8 pin on average, which
+cost 0.5 mV of undershoot at ss_125 (doc/sizing_loop.rst).
 
 The schematic carries the four dummy fingers (MPAIR_DUMMY, MMIRROR_DUMMY) so that LVS matches them,
 and every finger of the pair and the mirror gets half of each of its two strips as junction area.

@@ -40,14 +40,15 @@ start           phase margin, tt_m40, 200 uA        44.5 deg  51.5 deg   -7.0 de
 start           undershoot, ss_125                  60.3 mV   62.3 mV    -2.0 mV
 sized, first    phase margin, tt_m40, 200 uA        61.0 deg  68.1 deg   -7.1 deg
 sized, first    undershoot, ss_125                  56.4 mV   58.6 mV    -2.2 mV
-sized, matched  phase margin, tt_m40, 200 uA        63.5 deg  68.4 deg   -4.9 deg
-sized, matched  undershoot, ss_125                  57.0 mV   59.3 mV    -2.3 mV
+sized, matched  phase margin, tt_m40, 200 uA        63.4 deg  67.5 deg   -4.0 deg
+sized, matched  undershoot, ss_125                  57.0 mV   58.8 mV    -1.8 mV
 ==============  ==================================  ========  =========  ==========
 
 "First" is the sized design on the earlier floorplan, "matched" the same design on the present one
 with the common-centroid ladder and the interdigitated pair and mirror (doc/layout.rst). The
-undershoot is at the edge of the plan's 2 mV (just within on the start design, 0.2 and 0.3 mV past
-it on the sized one), and the phase margin is 5 to 7 deg low, well outside its 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
+undershoot is at the edge of the plan's 2 mV (within it on the start design and on the present
+layout, 0.2 mV past it on the earlier one), and the phase margin is 4 to 7 deg low, well outside its
+2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
 kept) shows why. Without its capacitors the extracted netlist gives 65.0 deg, 5.8 deg above the
 schematic's 59.2 deg, and with its wiring resistors shorted it gives 46.2 deg, within 1.7 deg of the
 estimate. So the capacitance is estimated well, and what the estimate can't see is the wiring
@@ -56,10 +57,11 @@ VSS 2.0 deg. The pass device's fingers sit 64 to 211 Ohm from the VDD_1V8 pin an
 300 to 500 Ohm, by the extraction's resistor network. We have not found which of these paths gives
 the margin back.
 
-The estimate is therefore pessimistic in phase margin by about 7 deg and optimistic in undershoot
-by about 2 mV on this layout. A design sized with it keeps more phase margin after extraction than
-the sessions report. Both misses are listed in tests/test_parasitics.py and stand as
-study:estimate_phase_margin and study:estimate_undershoot.
+The estimate is therefore pessimistic in phase margin by 4 to 7 deg and optimistic in undershoot
+by about 2 mV. A design sized with it keeps more phase margin after extraction than
+the sessions report. The phase margin stays a listed miss in tests/test_parasitics.py and
+stands as study:estimate_phase_margin. The undershoot was a listed miss too until the present layout
+brought it within 2 mV, so its test is now an ordinary one.
 
 A probe at tt_m40 and 200 uA with the pass device's sources joined and tied to VDD_1V8 through
 28 Ohm, the extraction's resistance from the pin to those sources, gave 47.6 deg on the start

@@ -68,9 +68,19 @@ VDD_1V8, gave 59.31 mV. The last is the one drawn. R_b and R_z were then moved r
 columns cleared the resistor array's (a random draw over designs/bounds.toml found one design where
 they met), which moved R_z 1.5 um to the left and changed the estimate by at most 1 fF on any net.
 
-With the refreshed estimate the sessions give 57.0 mV of undershoot at ss_125 and 55.2 deg of
-phase margin at ff_125 and no load (``make extracted``). ``signoff run signoff/sib_ldo.toml``
-gives 59.33 mV and 54.95 deg there, and meets every binding row at all seven corners, so the loop
-stopped after this round without sizing again. The undershoot keeps only 0.67 mV (1.1%) after
-extraction. A new search with the same estimate would aim at the same 5% in the sessions, and the
-estimate still reads the undershoot about 2.3 mV low, so it would not be expected to keep more.
+Shorting every wiring resistor of VDD_1V8 in that extraction took the undershoot at ss_125 from
+59.33 to 57.79 mV, and shorting those of VDD_1V2 only to 59.27 mV. The pass device's sources were
+about 31 Ohm from the VDD_1V8 pin on average, through one via1 and one met2 column, so its source
+now leaves through a column from every source strip (five for eight fingers), which brings that to
+20 Ohm (the mean over the eight fingers of the effective resistance in the extracted network). The
+rest was not traced further. A second tie on the pass
+device's n-tap ring was tried as well and changed nothing (58.806 against 58.804 mV), so it was
+left out.
+
+With the estimate refreshed once more, the sessions give 57.0 mV of undershoot at ss_125 and
+55.2 deg of phase margin at ff_125 and no load (``make extracted``). ``signoff run
+signoff/sib_ldo.toml`` gives 58.80 mV and 55.01 deg there, and meets every binding row at all seven
+corners, so the loop stopped after this round without sizing again. The undershoot keeps 1.2 mV
+(2.0%) after extraction. A new search with the same estimate would aim at the same 5% in the
+sessions, and the estimate still reads the undershoot 1.8 mV low, so it would not be expected to
+keep much more.

@@ -174,7 +174,7 @@ def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str
     for transistor, drain, gate, source in devices:
         width = transistor.finger_width
         device = draw.mos(canvas, cursor + 0.96, y, kind, width, transistor.length, transistor.fingers)
-        exits += [(gate, *device.gate), (drain, *device.drain), (source, *device.source)]
+        exits += [(gate, *device.gate), (drain, *device.drain)] + [(source, *point) for point in device.sources]
         outlines.append(device.box)
         cursor = device.box.right + 2.3
     outline = outlines[0]

@@ -321,7 +321,7 @@ def mim_array(canvas: Canvas, x: float, y: float, width: float, length: float, c
 class Mos:
     gate: tuple  # (x, y) of via1 for each terminal's column
     drain: tuple
-    source: tuple
+    sources: list  # one (x, y) under each source strip, so the source current shares many columns
     box: db.DBox  # diffusion, poly, li and met1 of the device
 
 
@@ -376,9 +376,10 @@ def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: flo
             canvas.box("met1", centre - 0.145, y + offsets[0] - 0.06, centre + 0.145, upper)
             canvas.box("via1", centre - 0.075, drain_y - 0.075, centre + 0.075, drain_y + 0.075)
     canvas.box("met1", x, source_bar, right, source_bar + 0.3)
-    source_x = snap((x + right) / 2)
-    via1(canvas, source_x, source_bar + 0.15)
+    sources = [(snap(x + contact / 2 + index * pitch), source_bar + 0.15) for index in range(0, fingers + 1, 2)]
+    for source_x, source_y in sources:
+        via1(canvas, source_x, source_y)
     drain_x = right + 0.8
     canvas.box("met2", x + contact / 2 + pitch - 0.165, drain_y - 0.165, drain_x + 0.15, drain_y + 0.165)
     outline = db.DBox(gate_x - 0.16, source_bar, drain_x + 0.16, strap + 0.35)
-    return Mos((gate_x, strap + 0.165), (drain_x, drain_y), (source_x, source_bar + 0.15), outline)
+    return Mos((gate_x, strap + 0.165), (drain_x, drain_y), sources, outline)

@@ -93,7 +93,7 @@ def test_capacitor_lines(short):
 # Finding 9: the sessions with the committed estimate against signoff's figures on the extracted layout of the
 # same design, from signoff run signoff/sib_ldo.toml on the sized design (build/signoff/sib_ldo/spec/values.csv).
 ROOT = CASES.parents[2]
-EXTRACTED = {"design": ROOT / "designs" / "sib_ldo.toml", "pm_deg": 68.39, "undershoot_mv": 59.33}
+EXTRACTED = {"design": ROOT / "designs" / "sib_ldo.toml", "pm_deg": 67.46, "undershoot_mv": 58.8}
 
 
 def estimated(name, corner_name, load, figure):
@@ -108,15 +108,13 @@ def estimated(name, corner_name, load, figure):
             running.close()
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: the estimate gives 63.5 deg against 68.4 deg after "
+@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: the estimate gives 63.4 deg against 67.5 deg after "
                    "extraction, because the extraction's wiring resistance adds about 5 deg that a "
                    "capacitance-only estimate can't see (doc/parasitics.rst)")
 def test_estimate_phase_margin_against_extraction():
     assert estimated("lstb", "tt_m40", "200u", "pm_deg") == pytest.approx(EXTRACTED["pm_deg"], abs=2.0)
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: the estimate gives 57.0 mV against "
-                   "59.3 mV after extraction, 0.3 mV past the 2 mV allowed (doc/parasitics.rst)")
 def test_estimate_undershoot_against_extraction():
     assert estimated("load_step", "ss_125", "0 to 200u", "undershoot_mv") == pytest.approx(
         EXTRACTED["undershoot_mv"], abs=2.0)

@@ -78,3 +78,12 @@ def test_drawn_counts_match_netlist(drawn, start):
     assert len(list(shapes(drawn, "capm").each())) == kinds["cap_mim_m3_1"] == 12
     assert len(list(shapes(drawn, "polyres").each())) == kinds["res_high_po_0p35"] == 25
     assert len(gates(drawn)) == kinds["nfet_01v8"] + kinds["pfet_01v8"] == 24
+
+
+def test_mos_source_leaves_from_every_source_strip(canvas, start):
+    transistor = start.pass_device
+    device = primitives.mos(canvas, 0.0, 0.0, "p", transistor.finger_width, transistor.length, transistor.fingers)
+    xs = [x for x, _ in device.sources]
+    assert len(xs) == transistor.fingers // 2 + 1
+    assert min(second - first for first, second in zip(xs, xs[1:])) >= 0.5
+    assert device.box.left < xs[0] and xs[-1] < device.box.right

@@ -90,7 +90,7 @@ The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sess
     make sim      # every bench at every corner and load on the schematic, doc/corners.rst
     make bench    # the same evaluations through the sessions and through plain decks
 
-`make sim` takes about 14 s on 8 cores. In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, with the least margins at load_step_undershoot (52.8 mV at ss_125, 11.9%) and phase_margin (57.4 deg at ff_125 and no load, 14.7%), and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance, which takes the undershoot to 59.3 mV after extraction. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
+`make sim` takes about 14 s on 8 cores. In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, with the least margins at load_step_undershoot (52.8 mV at ss_125, 11.9%) and phase_margin (57.4 deg at ff_125 and no load, 14.7%), and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance, which take the undershoot to 58.8 mV after extraction. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
 
 Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
 
@@ -125,10 +125,10 @@ designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rs
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| phase_margin | at least 50 deg | 54.95 deg (82.9 deg at best) | ff_125, 0 uA | 9.9% | met |
-| vout | 1.17 V to 1.23 V | 1.2055 V (all 14 from 1.2010 to 1.2055 V) | ff_125, 0 uA | 82% | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2123 V (least 1.1929 V) | tt_27, 0 uA | 59% | met |
-| load_step_undershoot | at most 60 mV | 59.33 mV | ss_125 | 1.1% | met |
+| phase_margin | at least 50 deg | 55.01 deg (82.5 deg at best) | ff_125, 0 uA | 10.0% | met |
+| vout | 1.17 V to 1.23 V | 1.2055 V (all 14 from 1.2011 to 1.2055 V) | ff_125, 0 uA | 82% | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2123 V (least 1.1930 V) | tt_27, 0 uA | 59% | met |
+| load_step_undershoot | at most 60 mV | 58.80 mV | ss_125 | 2.0% | met |
 | quiescent_current | at most 40 uA | 30.5 uA (least 23.3 uA) | ff_m40, 0 uA | 24% | met |
 | noise | at most 80 uV | 54.2 uV | ss_125, 0 uA | 32% | met |
 | line_step_change | 57 mV to 77 mV | 66.07 to 66.68 mV | ff_m40, 0 uA | 91% | met |
@@ -137,8 +137,8 @@ designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rs
 | psrr_1mhz (stretch) | at most -20 dB | -8.1 dB | ff_m40, 0 uA | | missed |
 | area (stretch) | under 20000 um2 | 17832 um2 (126.2 by 141.3 um) | | 11% | met |
 
-DRC, LVS, extraction, the LEF, the rebuilt views and the six planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 59.33 mV, a margin of only 0.67 mV (1.1%). The estimate reads the undershoot 2.3 mV low, and the earlier floorplan gave 58.6 mV. The row is met at every corner, so the design was not sized again (doc/sizing_loop.rst, round 2). The phase margin keeps 9.9%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
+DRC, LVS, extraction, the LEF, the rebuilt views and the six planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 58.80 mV, a margin of 1.2 mV (2.0%). The estimate reads the undershoot 1.8 mV low, and the earlier floorplan gave 58.6 mV. Most of that gap is the wiring resistance from the VDD_1V8 pin to the pass device's sources, so the pass device's source now leaves through a column from every source strip, which took 0.5 mV off the undershoot (doc/sizing_loop.rst, round 2). The row is met at every corner, so the design was not sized again. The phase margin keeps 10.0%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
-The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design with the present layout the only miss at the crossings is 66.4 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
+The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design with the present layout the only miss at the crossings is 65.9 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
