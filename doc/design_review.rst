@@ -119,11 +119,11 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - The estimate keeps capacitance over 5 fF between two named nets as a capacitor between
        them, and lumps only the rest to VSS.
      - tests/test_parasitics.py sums a short hand-written extraction (a coupling kept, one under
-       5 fF lumped, a missing net and a garbled value failing), and runs the start design through a
+       5 fF lumped, a missing net and a garbled value failing), and runs the sized design through a
        session with the committed estimate against signoff's extracted figures:
-       test_estimate_undershoot_against_extraction (60.3 against 62.3 mV, within 2 mV) and
-       test_estimate_phase_margin_against_extraction, a listed miss (44.5 against 51.5 deg,
-       doc/parasitics.rst, study:estimate_phase_margin).
+       test_estimate_undershoot_against_extraction (57.0 against 58.8 mV on the present layout,
+       within 2 mV) and test_estimate_phase_margin_against_extraction, a listed miss (63.4 against
+       67.5 deg, doc/parasitics.rst, study:estimate_phase_margin).
    * - 10
      - Two passing candidates, one with 10% least margin and -11 dB of PSRR at 1 MHz, one with 1%
        and -12 dB: ranking by the stretch row picks the second, and its margin is gone after
