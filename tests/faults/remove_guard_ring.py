@@ -3,17 +3,22 @@ layout structure fault of signoff/sib_ldo.toml.
 """
 
 import sys
+from pathlib import Path
 
-import klayout.db as db
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)}
+import klayout.db as db  # noqa: E402
+
+from sibrailsizer.primitives import LAYERS  # noqa: E402
 
 
 def main(gds: str) -> None:
     drawn = db.Layout()
     drawn.read(gds)
     top = drawn.top_cell()
-    region = {name: db.Region(top.begin_shapes_rec(drawn.layer(*key))) for name, key in LAYERS.items()}
+    region = {name: db.Region(top.begin_shapes_rec(drawn.layer(*LAYERS[name])))
+              for name in ("nwell", "diff", "tap", "poly")}
     gates = (region["poly"] & region["diff"]) - region["nwell"]
     if gates.is_empty():
         sys.exit("remove_guard_ring: no NMOS gate")
@@ -24,6 +29,8 @@ def main(gds: str) -> None:
     ring = db.Region(rings[0])
     shapes = top.shapes(drawn.layer(*LAYERS["tap"]))
     doomed = [shape for shape in shapes.each() if not db.Region(shape.polygon).interacting(ring).is_empty()]
+    if not doomed:
+        sys.exit("remove_guard_ring: the ring has no tap shape in the top cell")
     for shape in doomed:
         shapes.erase(shape)
     drawn.write(gds)

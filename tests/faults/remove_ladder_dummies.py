@@ -6,11 +6,17 @@ rightmost upright stripe.
 """
 
 import sys
+from pathlib import Path
 
-import klayout.db as db
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-POLY = (66, 20)
-POLYRES = (66, 13)
+import klayout.db as db  # noqa: E402
+
+from sibrailsizer.primitives import LAYERS  # noqa: E402
+
+POLY = LAYERS["poly"]
+POLYRES = LAYERS["polyres"]
 
 
 def main(gds: str) -> None:
@@ -31,6 +37,8 @@ def main(gds: str) -> None:
             for shape in doomed:
                 shapes.erase(shape)
             removed += len(doomed)
+    if not removed:
+        sys.exit("remove_ladder_dummies: the end stripes have no shape in the top cell")
     drawn.write(gds)
     print(f"remove_ladder_dummies: {removed} shapes of the two end stripes removed")
 

@@ -3,11 +3,17 @@ signoff/sib_ldo.toml (met3 needs 0.3 um).
 """
 
 import sys
+from pathlib import Path
 
-import klayout.db as db
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-LABEL = (70, 5)
-MET3 = (70, 20)
+import klayout.db as db  # noqa: E402
+
+from sibrailsizer.primitives import LABELS, LAYERS  # noqa: E402
+
+LABEL = LABELS["met3"]
+MET3 = LAYERS["met3"]
 
 
 def main(gds: str) -> None:
