@@ -26,7 +26,7 @@ The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by s
 
 signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and every row of the specification on the extracted netlist at all seven corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of unmet figures and unbuilt parts. CI (`.ci/run`) runs the tests, builds the views, runs signoff whole and prints that list.
 
-CI also runs the layout structure check (`make check-layout`) and checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`). On a clean clone of commit dc6869f with an empty HOME on 2 cores, CI took 6 min 13 s: 3 min 3 s of tests (350 passed, 2 expected failures), among them the pinned two-generation search and the pinned three-step local search, and about 3 min of signoff, of which the spec rows took 133 s and the six planted faults 27 s. The earlier run of commit a53e340 took 11 min 21 s on the same 2 cores; the log does not say why it was slower.
+CI also runs the layout structure check (`make check-layout`) and checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`). On a clean clone of commit 73ff73e with an empty HOME on 2 cores, CI took 6 min 6 s: 3 min 4 s of tests (350 passed, 2 expected failures), among them the pinned two-generation search and the pinned three-step local search, and about 3 min of signoff, of which the spec rows took 135 s and the six planted faults 25 s. The earlier run of commit a53e340 took 11 min 21 s on the same 2 cores; the log does not say why it was slower.
 
 ## Design and layout
 
