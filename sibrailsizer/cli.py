@@ -10,6 +10,10 @@ from . import design as design_module
 from . import benches, layout, lef, netlist, session, spec, spice
 
 
+def command_line(arguments) -> str:
+    return "python -m sibrailsizer " + " ".join(arguments.argv)
+
+
 def build(source: str, out: Path) -> None:
     design = design_module.load(source)
     for folder in ("cells", "gds", "lef"):
@@ -21,8 +25,101 @@ def build(source: str, out: Path) -> None:
     benches.write(out / "benches", design.name)
 
 
-def size_design(arguments, argv) -> None:
-    from . import kit, size, sim
+def run_build(arguments) -> int:
+    build(arguments.design, Path(arguments.out))
+    return 0
+
+
+def run_predict(arguments) -> int:
+    from . import kit, predict
+    design = design_module.load(arguments.design)
+    corners = kit.corners(arguments.limits)
+    if arguments.corners:
+        corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
+    text = predict.report(design, arguments.design, corners, Path(arguments.out), command_line(arguments).strip(),
+                          arguments.original)
+    if arguments.report:
+        Path(arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+def run_sim(arguments) -> int:
+    from . import kit, sim
+    design = design_module.load(arguments.design)
+    rows = spec.rows(arguments.limits)
+    figures = sim.run(design, kit.corners(arguments.limits), Path(arguments.out), arguments.workers or None)
+    sim.save(figures, Path(arguments.out) / "figures.json")
+    text = sim.report(arguments.design, rows, figures, "make sim")
+    Path(arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+def run_bench(arguments) -> int:
+    from . import benchmark, kit
+    design = design_module.load(arguments.design)
+    corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
+    print(benchmark.run(design, corners, arguments.candidates, Path(arguments.out), arguments.workers or None))
+    return 0
+
+
+def run_parasitics(arguments) -> int:
+    from . import parasitics
+    fresh = parasitics.estimate(parasitics.couplings(arguments.netlist))
+    if not arguments.check:
+        text = parasitics.dumps(fresh, arguments.netlist, "make parasitics")
+        Path(arguments.estimate).write_text(text)
+        print(text)
+        return 0
+    stale = parasitics.differences(parasitics.load(arguments.estimate), fresh)
+    for line in stale:
+        print(f"sibrailsizer: stale estimate {arguments.estimate}: {line}", file=sys.stderr)
+    if stale:
+        return 1
+    print(f"{arguments.estimate} matches {arguments.netlist} within 10% or 5 fF")
+    return 0
+
+
+def run_extracted(arguments) -> int:
+    from . import extracted, kit, sim
+    design = design_module.load(arguments.design)
+    estimated, found = extracted.run(design, kit.corners(arguments.limits), Path(arguments.netlist),
+                                     Path(arguments.parasitics), Path(arguments.out), arguments.workers or sim.cores())
+    text = extracted.report(arguments.design, spec.rows(arguments.limits), estimated, found, "make extracted")
+    Path(arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+def run_check_layout(arguments) -> int:
+    from . import structure
+    problems, text = structure.check(arguments.gds, arguments.cell)
+    print(text)
+    return 1 if problems else 0
+
+
+def run_refine_case(arguments) -> int:
+    from . import refine
+    Path(arguments.result).write_text(refine.short_case(Path(arguments.out), "make refine-case"))
+    return 0
+
+
+def run_mc(arguments) -> int:
+    from . import montecarlo, sim
+    design = design_module.load(arguments.design)
+    found = montecarlo.study(design, Path(arguments.limits), arguments.samples, Path(arguments.out),
+                             arguments.workers or sim.cores())
+    values = Path(arguments.signoff_values)
+    signoff = montecarlo.signoff_values(values) if values.is_file() else None
+    text = montecarlo.report(arguments.design, found, command_line(arguments), Path(arguments.report).parent, signoff)
+    Path(arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+def run_size(arguments) -> int:
+    from . import kit, refine, sim, size
     design = design_module.load(arguments.design)
     corners = kit.corners(arguments.limits)
     if arguments.corners:
@@ -32,19 +129,21 @@ def size_design(arguments, argv) -> None:
     settings = size.Settings(Path(arguments.limits), Path(arguments.bounds), corners, arguments.generations,
                              arguments.population, min(arguments.workers or sim.cores(), len(corners)), out,
                              arguments.seed, Path(arguments.parasitics) if arguments.parasitics else None)
-    search, handed = size.run(design, settings, progress=lambda text: print(text, file=sys.stderr, flush=True))
+    progress = lambda line: print(line, file=sys.stderr, flush=True)
+    command = command_line(arguments)
+
+    # first stage
+    search, handed = size.run(design, settings, progress=progress)
     try:
-        command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
         Path(arguments.candidates or out / "candidates.toml").write_text(size.candidates_text(search, handed, command))
-        errors = size.model_errors(search, design)
-        text = size.report(search, handed, errors, command)
+        text = size.report(search, handed, size.model_errors(search, design), command)
+
+        # second stage, in the same sessions
         if arguments.refine:
-            from . import refine
-            progress = lambda line: print(line, file=sys.stderr, flush=True)
-            refiner, score, best = refine.refine(design, handed[0][1], search.variables, search.rows, corners,
-                                                 Path(arguments.limits), search.pool, arguments.refine, progress)
+            refiner, best_score, best = refine.refine(design, handed[0][1], search.variables, search.rows, corners,
+                                                      Path(arguments.limits), search.pool, arguments.refine, progress)
             first_score = refiner.value(refiner.evaluate(handed[0][1]))
-            text += "\n" + "\n".join(refine.report(refiner, score, best, first_score, command))
+            text += "\n" + "\n".join(refine.report(refiner, best_score, best, first_score, command))
             if arguments.sized:
                 Path(arguments.sized).write_text(
                     f"# The sized design: generated by sibrailsizer ({command}) from {arguments.design}, "
@@ -53,18 +152,33 @@ def size_design(arguments, argv) -> None:
         search.pool.close()
     Path(arguments.report).write_text(text)
     print(text)
+    return 0
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="sibrailsizer")
-    commands = parser.add_subparsers(dest="command", required=True)
+def run_crossings(arguments) -> int:
+    from . import crossings
+    rows = crossings.run(Path(arguments.netlist), Path(arguments.out))
+    text = crossings.report(rows, "make crossings")
+    Path(arguments.report).write_text(text)
+    print(text)
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="sibrailsizer")
+    commands = top.add_subparsers(dest="command", required=True)
+
     command = commands.add_parser("build", help="write netlist, GDS and LEF of a design")
     command.add_argument("design")
     command.add_argument("--out", default="build")
+    command.set_defaults(run=run_build)
+
     command = commands.add_parser("crossings", help="dc, lstb and load_step at the two crossings of the corners")
     command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--report", default="doc/crossings.rst")
+    command.set_defaults(run=run_crossings)
+
     command = commands.add_parser("predict", help="hand figures, loop margins and load-step estimate of a design")
     command.add_argument("design")
     command.add_argument("--corners", default="", help="comma-separated corner names, all seven by default")
@@ -72,12 +186,16 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/predict")
     command.add_argument("--report", default="")
     command.add_argument("--original", action="store_true", help="print the notes' measured margins beside")
+    command.set_defaults(run=run_predict)
+
     command = commands.add_parser("sim", help="every bench at every corner on the schematic, through the sessions")
     command.add_argument("design")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--out", default="build/sim")
     command.add_argument("--report", default="doc/corners.rst")
     command.add_argument("--workers", type=int, default=0, help="sessions at once, one for each core by default")
+    command.set_defaults(run=run_sim)
+
     command = commands.add_parser("bench", help="sessions against one ngspice process for each analysis")
     command.add_argument("design")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
@@ -85,10 +203,14 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--candidates", type=int, default=20)
     command.add_argument("--corners", default="tt_27,ss_125")
     command.add_argument("--workers", type=int, default=0, help="runs at once, one for each core by default")
+    command.set_defaults(run=run_bench)
+
     command = commands.add_parser("parasitics", help="sum the extracted capacitance of the inner nets")
     command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
     command.add_argument("--estimate", default="designs/sib_ldo.parasitics.toml")
     command.add_argument("--check", action="store_true", help="compare with the committed estimate, write nothing")
+    command.set_defaults(run=run_parasitics)
+
     command = commands.add_parser("extracted", help="every bench with the estimate and on the extracted netlist")
     command.add_argument("design")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
@@ -97,12 +219,18 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/extracted_check")
     command.add_argument("--report", default="doc/extracted.rst")
     command.add_argument("--workers", type=int, default=0)
+    command.set_defaults(run=run_extracted)
+
     command = commands.add_parser("check-layout", help="p-tap ring around the pair and dummies of the ladder array")
     command.add_argument("gds")
     command.add_argument("--cell", required=True)
+    command.set_defaults(run=run_check_layout)
+
     command = commands.add_parser("refine-case", help="the pinned short local search of tests/test_size.py")
     command.add_argument("--out", default="build/refine_case")
     command.add_argument("--result", default="tests/cases/refine_short.toml")
+    command.set_defaults(run=run_refine_case)
+
     command = commands.add_parser("mc", help="Monte Carlo of the dc bench and where its spread comes from")
     command.add_argument("design")
     command.add_argument("--samples", type=int, nargs="+", default=[40])
@@ -111,7 +239,9 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--out", default="build/mc")
     command.add_argument("--report", default="doc/montecarlo.rst")
     command.add_argument("--workers", type=int, default=0)
-    command = commands.add_parser("size", help="first stage of the sizer: differential evolution on the model")
+    command.set_defaults(run=run_mc)
+
+    command = commands.add_parser("size", help="differential evolution on the model, then the local search")
     command.add_argument("design")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--bounds", default="designs/bounds.toml")
@@ -126,92 +256,17 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--parasitics", default="", help="the parasitic estimate, none by default")
     command.add_argument("--refine", type=int, default=0, help="evaluations of the second stage, none by default")
     command.add_argument("--sized", default="", help="where the second stage writes the sized design")
-    arguments = parser.parse_args(argv)
+    command.set_defaults(run=run_size)
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(argv if argv is not None else sys.argv[1:])
+    arguments = parser().parse_args(argv)
+    arguments.argv = argv
     try:
-        if arguments.command == "build":
-            build(arguments.design, Path(arguments.out))
-        elif arguments.command == "predict":
-            from . import kit, predict
-            design = design_module.load(arguments.design)
-            corners = kit.corners(arguments.limits)
-            if arguments.corners:
-                names = arguments.corners.split(",")
-                corners = [kit.corner(arguments.limits, name) for name in names]
-            command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
-            text = predict.report(design, arguments.design, corners, Path(arguments.out), command.strip(),
-                                  arguments.original)
-            if arguments.report:
-                Path(arguments.report).write_text(text)
-            print(text)
-        elif arguments.command == "sim":
-            from . import kit, sim
-            design = design_module.load(arguments.design)
-            rows = spec.rows(arguments.limits)
-            figures = sim.run(design, kit.corners(arguments.limits), Path(arguments.out), arguments.workers or None)
-            sim.save(figures, Path(arguments.out) / "figures.json")
-            text = sim.report(arguments.design, rows, figures, "make sim")
-            Path(arguments.report).write_text(text)
-            print(text)
-        elif arguments.command == "parasitics":
-            from . import parasitics
-            fresh = parasitics.estimate(parasitics.couplings(arguments.netlist))
-            if arguments.check:
-                stale = parasitics.differences(parasitics.load(arguments.estimate), fresh)
-                for line in stale:
-                    print(f"sibrailsizer: stale estimate {arguments.estimate}: {line}", file=sys.stderr)
-                if stale:
-                    return 1
-                print(f"{arguments.estimate} matches {arguments.netlist} within 10% or 5 fF")
-            else:
-                text = parasitics.dumps(fresh, arguments.netlist, "make parasitics")
-                Path(arguments.estimate).write_text(text)
-                print(text)
-        elif arguments.command == "extracted":
-            from . import extracted, kit, sim
-            design = design_module.load(arguments.design)
-            estimated, found = extracted.run(design, kit.corners(arguments.limits), Path(arguments.netlist),
-                                             Path(arguments.parasitics), Path(arguments.out),
-                                             arguments.workers or sim.cores())
-            text = extracted.report(arguments.design, spec.rows(arguments.limits), estimated, found,
-                                    "make extracted")
-            Path(arguments.report).write_text(text)
-            print(text)
-        elif arguments.command == "refine-case":
-            from . import size
-            Path(arguments.result).write_text(size.short_refine(Path(arguments.out), "make refine-case"))
-        elif arguments.command == "mc":
-            from . import montecarlo, sim
-            design = design_module.load(arguments.design)
-            found = montecarlo.study(design, Path(arguments.limits), arguments.samples, Path(arguments.out),
-                                     arguments.workers or sim.cores())
-            values = Path(arguments.signoff_values)
-            signoff = montecarlo.signoff_values(values) if values.is_file() else None
-            command = "python -m sibrailsizer " + " ".join(argv if argv is not None else sys.argv[1:])
-            text = montecarlo.report(arguments.design, found, command, Path(arguments.report).parent, signoff)
-            Path(arguments.report).write_text(text)
-            print(text)
-        elif arguments.command == "size":
-            size_design(arguments, argv)
-        elif arguments.command == "bench":
-            from . import benchmark, kit
-            design = design_module.load(arguments.design)
-            corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
-            print(benchmark.run(design, corners, arguments.candidates, Path(arguments.out),
-                                arguments.workers or None))
-        elif arguments.command == "check-layout":
-            from . import structure
-            problems, text = structure.check(arguments.gds, arguments.cell)
-            print(text)
-            if problems:
-                return 1
-        else:
-            from . import crossings
-            rows = crossings.run(Path(arguments.netlist), Path(arguments.out))
-            text = crossings.report(rows, "make crossings")
-            Path(arguments.report).write_text(text)
-            print(text)
+        return arguments.run(arguments)
     except (design_module.DesignError, spice.SpiceError, session.SessionError, spec.SpecError,
             ValueError, OSError) as error:
         print(f"sibrailsizer: {error}", file=sys.stderr)
         return 1
-    return 0

@@ -4,14 +4,18 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
+from . import design as design_module
 from . import kit, session, size, spec
 from .design import Design
+from .margins import (FAILED, SETTLING_CORNER, TRIM_CORNER, Margin, SizingError, constraint_rows, score,
+                      settling_time, trim_budget, worst_by_row)
 from .session import CandidateError
-from .size import Margin
+from .sim import simple_table
 
 # rows that the second stage takes from the benches; vout_mc is signoff's Monte Carlo
 BENCH_ROWS = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
@@ -35,7 +39,7 @@ class Evaluation:
 def margins(evaluation: Evaluation, rows: dict[str, spec.Row], limits) -> tuple[list[Margin], list[Margin]]:
     """Binding margins (rows and the plan's constraints) and stretch margins of one evaluated design."""
     if evaluation.failure:
-        raise size.SizingError(f"a failed candidate has no margins: {evaluation.failure}")
+        raise SizingError(f"a failed candidate has no margins: {evaluation.failure}")
     design = evaluation.design
     binding, stretch = [], []
     for name in BENCH_ROWS + STRETCH_ROWS[:1]:
@@ -47,20 +51,19 @@ def margins(evaluation: Evaluation, rows: dict[str, spec.Row], limits) -> tuple[
     if evaluation.area_um2 is not None:
         stretch.append(Margin("area", "layout", "none", evaluation.area_um2, rows["area"].margin(evaluation.area_um2)))
 
-    constraints = size.constraint_rows()
+    constraints = constraint_rows()
     for corner, loads in evaluation.nodes.items():
         for load, nodes in loads.items():
             for name, node in (("headroom_vbp", "vbp"), ("headroom_vgso", "vgso")):
                 value = nodes[node] - nodes["vs"]
                 binding.append(Margin(name, corner, load, value, constraints[name].margin(value)))
-    settling = size.settling_time(design, limits) * 1e6
-    binding.append(Margin("settling_bound", size.SETTLING_CORNER, "none", settling,
+    settling = settling_time(design, limits) * 1e6
+    binding.append(Margin("settling_bound", SETTLING_CORNER, "none", settling,
                           constraints["settling_bound"].margin(settling)))
-    light = evaluation.figures.get(size.TRIM_CORNER, {}).get(("dc", "0"))
+    light = evaluation.figures.get(TRIM_CORNER, {}).get(("dc", "0"))
     if light is not None:
-        bleeder = light["vout"] / kit.resistance(design.r_b, design.kit, kit.corner(limits, size.TRIM_CORNER)) * 1e6
-        value = light["iq_ua"] + size.TRIM_SHARE * bleeder
-        binding.append(Margin("trim_budget", size.TRIM_CORNER, "0", value, constraints["trim_budget"].margin(value)))
+        value = trim_budget(design, limits, light["vout"], light["iq_ua"])
+        binding.append(Margin("trim_budget", TRIM_CORNER, "0", value, constraints["trim_budget"].margin(value)))
     return binding, stretch
 
 
@@ -98,8 +101,8 @@ class Refiner:
 
     def value(self, evaluation: Evaluation) -> float:
         if evaluation.failure:
-            return size.FAILED
-        return size.score(*margins(evaluation, self.rows, self.limits))
+            return FAILED
+        return score(*margins(evaluation, self.rows, self.limits))
 
     def cost(self, unit) -> float:
         values = [variable.low + float(np.clip(share, 0.0, 1.0)) * (variable.high - variable.low)
@@ -123,7 +126,7 @@ def refine(start: Design, first: Design, variables, rows, corners, limits, pool,
             raise _Spent()
         found = refiner.cost(unit)
         if progress:
-            best = max(score for score, _ in refiner.history)
+            best = max(value for value, _ in refiner.history)
             progress(f"refine: {len(refiner.history)} of {evaluations} evaluations, best score {best:.4f}")
         return found
 
@@ -132,18 +135,18 @@ def refine(start: Design, first: Design, variables, rows, corners, limits, pool,
                  options={"maxfev": evaluations, "xtol": 1e-3, "ftol": 1e-4})
     except _Spent:
         pass
-    score, best = max(refiner.history, key=lambda item: item[0])
-    if not math.isfinite(score):
-        raise size.SizingError("the local search found no design it could score")
-    return refiner, score, best
+    best_score, best = max(refiner.history, key=lambda item: item[0])
+    if not math.isfinite(best_score):
+        raise SizingError("the local search found no design it could score")
+    return refiner, best_score, best
 
 
 def report(refiner: Refiner, score: float, best: Design, first_score: float, command: str) -> list[str]:
     """Lines of the sizing report's second-stage section."""
     binding, stretch = margins(refiner.evaluate(best), refiner.rows, refiner.limits)
     start_binding, start_stretch = margins(refiner.evaluate(refiner.start), refiner.rows, refiner.limits)
-    worst = size.worst_by_row(binding + stretch)
-    before = size.worst_by_row(start_binding + start_stretch)
+    worst = worst_by_row(binding + stretch)
+    before = worst_by_row(start_binding + start_stretch)
     lines = ["Second stage", "------------", "",
              f"Powell's method from the first stage's best candidate, in the sessions at "
              f"{', '.join(corner.name for corner in refiner.corners)} with every bench at both loads and the "
@@ -153,9 +156,9 @@ def report(refiner: Refiner, score: float, best: Design, first_score: float, com
     for name, margin in worst.items():
         cells.append([name, f"{before[name].value:.4g}" if name in before else "not run", f"{margin.value:.4g}",
                       f"{margin.corner} {margin.load}", f"{margin.margin * 100:.1f}%"])
-    lines += size._table(cells)
+    lines += simple_table(cells)
     lines += ["", "The sized design's sizes:", ""]
-    lines += size._table([["Size", "Start", "Sized"]] + [
+    lines += simple_table([["Size", "Start", "Sized"]] + [
         [variable.name, f"{old:g}", f"{new:g}"] for variable, old, new in
         zip(refiner.variables, size.vector(refiner.start, refiner.variables), size.vector(best, refiner.variables))])
     return lines + [""]
@@ -169,3 +172,19 @@ def result_text(refiner: Refiner, score: float, best: Design, command: str) -> s
     lines += [f'"{variable.name}" = {float(value)!r}'
               for variable, value in zip(refiner.variables, size.vector(best, refiner.variables))]
     return "\n".join(lines) + "\n"
+
+
+def short_case(folder: Path, command: str, evaluations: int = 3) -> str:
+    """Three evaluations of the local search from the start design at ss_125 and ff_125, on two workers."""
+    root = Path(__file__).resolve().parents[1]
+    limits = root / "signoff" / "sib_ldo.limits.toml"
+    start = design_module.load(root / "designs" / "start.toml")
+    corners = [kit.corner(limits, name) for name in size.REFIT_CORNERS]
+    variables = size.bounds(root / "designs" / "bounds.toml", start)
+    rows = {row.name: row for row in spec.rows(limits)}
+    pool = size.Pool(start, corners, folder, 2)
+    try:
+        refiner, found, best = refine(start, start, variables, rows, corners, limits, pool, evaluations)
+    finally:
+        pool.close()
+    return result_text(refiner, found, best, command)

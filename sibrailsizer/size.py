@@ -22,27 +22,15 @@ from scipy.stats import qmc
 
 from . import equations, kit, layout, session, spec
 from . import parasitics as parasitic_estimate
-from . import design as design_module
 from .design import GRID, Capacitor, Design, DesignError, Resistor, Transistor
+from .margins import (FAILED, SETTLING_CORNER, STRETCH_GATE, TRIM_CORNER, Margin, SizingError, constraint_rows, least,
+                      score, settling_time, trim_budget, worst_by_row)
 from .session import CandidateError, SessionError
 
 SEED = 7
 LOADS = (0.0, 200e-6)
 LOAD_NAMES = session.LOADS
 LOAD_CURRENTS = dict(zip(LOAD_NAMES, LOADS))
-
-# constraints of the plan, each judged like a row
-HEADROOM = 0.15
-SETTLING_BOUND = 0.95e-6
-SETTLING_CORNER = "ss_125"
-TRIM_BUDGET_UA = 40.0
-TRIM_SHARE = 0.25
-TRIM_CORNER = "ff_m40"
-
-# stretch rows rank only candidates whose least binding margin reaches this
-STRETCH_GATE = 0.05
-STRETCH_OFFSET = 10.0
-FAILED = -1e3
 
 NOISE_AT = ("ss_125", "0")
 PSRR_AT = ("ff_m40", "0")
@@ -56,10 +44,6 @@ UNPREDICTED = {
     "line_step_ringing": "not in the model; the second stage runs the line_step bench",
 }
 PREDICTED = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change")
-
-
-class SizingError(ValueError):
-    """A bounds file or a search setting that can't be used."""
 
 
 # search space
@@ -150,32 +134,6 @@ class Prediction:
     failure: str | None = None
 
 
-@dataclass(frozen=True)
-class Margin:
-    row: str
-    corner: str
-    load: str
-    value: float
-    margin: float
-
-
-def constraint_rows() -> dict[str, spec.Row]:
-    def row(name, minimum, maximum, unit):
-        return spec.Row(name, "model", name, minimum, maximum, unit, False, "sib_ldo", (), 0)
-
-    return {"headroom_vbp": row("headroom_vbp", HEADROOM, None, "V"),
-            "headroom_vgso": row("headroom_vgso", HEADROOM, None, "V"),
-            "settling_bound": row("settling_bound", None, SETTLING_BOUND * 1e6, "us"),
-            "trim_budget": row("trim_budget", None, TRIM_BUDGET_UA, "uA")}
-
-
-def settling_time(design: Design, limits: Path) -> float:
-    """2 R_u C_ref of the candidate's own ladder unit and C_ref, at ss_125 with high passives."""
-    corner = kit.corner(limits, SETTLING_CORNER)
-    return 2 * kit.resistance(design.ladder_unit, design.kit, corner) * kit.capacitance(design.c_ref, design.kit,
-                                                                                        corner)
-
-
 def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], limits: Path) -> list[Margin]:
     """Every predicted binding row and constraint at every corner and load it holds at."""
     if prediction.failure:
@@ -204,19 +162,8 @@ def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], li
 
     light = prediction.points.get((TRIM_CORNER, "0"))
     if light is not None:
-        bleeder = light["vout"] / kit.resistance(design.r_b, design.kit, kit.corner(limits, TRIM_CORNER)) * 1e6
-        add(constraints["trim_budget"], TRIM_CORNER, "0", light["supply_ua"] + TRIM_SHARE * bleeder)
-    return found
-
-
-def least(margins: list[Margin]) -> Margin:
-    """The margin nearest to failing; the first of equals."""
-    if not margins:
-        raise SizingError("no margins to judge")
-    found = margins[0]
-    for margin in margins[1:]:
-        if margin.margin < found.margin:
-            found = margin
+        add(constraints["trim_budget"], TRIM_CORNER, "0", trim_budget(design, limits, light["vout"],
+                                                                       light["supply_ua"]))
     return found
 
 
@@ -227,14 +174,6 @@ def stretch(prediction: Prediction, rows: dict[str, spec.Row]) -> list[Margin]:
     if prediction.area_um2 is not None:
         found.append(Margin("area", "layout", "none", prediction.area_um2, rows["area"].margin(prediction.area_um2)))
     return found
-
-
-def score(binding_margins: list[Margin], stretch_margins: list[Margin]) -> float:
-    """Least binding margin, or above every such score the least stretch margin once it reaches the gate."""
-    worst = least(binding_margins).margin
-    if worst < STRETCH_GATE or not stretch_margins:
-        return worst
-    return STRETCH_OFFSET + least(stretch_margins).margin
 
 
 # sessions in worker processes, each holding some of the corners
@@ -542,14 +481,6 @@ def run(start: Design, settings: Settings, progress=None) -> tuple[Search, list[
 
 # report
 
-def worst_by_row(margins: list[Margin]) -> dict[str, Margin]:
-    found = {}
-    for margin in margins:
-        if margin.row not in found or margin.margin < found[margin.row].margin:
-            found[margin.row] = margin
-    return found
-
-
 def model_errors(search: Search, design: Design) -> list[tuple[str, str, float, float]]:
     """The loop model's phase margin against the session's lstb bench at every corner and load."""
     prediction = search.predict([design])[0]
@@ -639,20 +570,3 @@ def candidates_text(search: Search, handed: list[tuple[float, Design]], command:
             lines.append(f'"{margin.row} {margin.corner} {margin.load}" = {float(margin.value)!r}')
         lines.append("")
     return "\n".join(lines)
-
-
-def short_refine(folder: Path, command: str, evaluations: int = 3) -> str:
-    """Three evaluations of the local search from the start design at ss_125 and ff_125, on two workers."""
-    from . import refine
-    root = Path(__file__).resolve().parents[1]
-    limits = root / "signoff" / "sib_ldo.limits.toml"
-    start = design_module.load(root / "designs" / "start.toml")
-    corners = [kit.corner(limits, name) for name in REFIT_CORNERS]
-    variables = bounds(root / "designs" / "bounds.toml", start)
-    rows = {row.name: row for row in spec.rows(limits)}
-    pool = Pool(start, corners, folder, 2)
-    try:
-        refiner, score, best = refine.refine(start, start, variables, rows, corners, limits, pool, evaluations)
-    finally:
-        pool.close()
-    return refine.result_text(refiner, score, best, command)

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from sibrailsizer import benchmark, equations, kit, session, size, spec, spice
-from sibrailsizer.size import Margin, Prediction, SizingError
+from sibrailsizer import benchmark, equations, kit, margins, refine, session, size, spec, spice
+from sibrailsizer.margins import Margin, SizingError
+from sibrailsizer.size import Prediction
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
@@ -37,23 +38,23 @@ def judged(found, rows, factor=0.1):
 
 
 def value(found, rows, factor=0.1):
-    return size.score(judged(found, rows, factor), size.stretch(found, rows))
+    return margins.score(judged(found, rows, factor), size.stretch(found, rows))
 
 
 # least margin
 
 def test_least_picks_the_smaller_in_both_orders():
     first, second = Margin("a", "tt_27", "0", 1.0, 0.2), Margin("b", "ss_125", "0", 1.0, 0.1)
-    assert size.least([first, second]) == second
-    assert size.least([second, first]) == second
+    assert margins.least([first, second]) == second
+    assert margins.least([second, first]) == second
     with pytest.raises(SizingError):
-        size.least([])
+        margins.least([])
 
 
 @pytest.mark.parametrize("headroom, met", [(0.15, True), (0.1499, False)])
 def test_headroom_just_past_is_a_miss(start, rows, headroom, met):
     found = prediction(start, at={("tt_m40", "200u", "vbp"): 0.4 + headroom})
-    worst = size.least(judged(found, rows))
+    worst = margins.least(judged(found, rows))
     assert (worst.margin >= 0) == met
     if not met:
         assert (worst.row, worst.corner, worst.load) == ("headroom_vbp", "tt_m40", "200u")
@@ -61,7 +62,7 @@ def test_headroom_just_past_is_a_miss(start, rows, headroom, met):
 
 def test_every_predicted_row_is_judged(start, rows):
     names = {margin.row for margin in judged(prediction(start), rows)}
-    assert names == set(size.PREDICTED) | set(size.constraint_rows())
+    assert names == set(size.PREDICTED) | set(margins.constraint_rows())
 
 
 def test_failed_candidate_has_no_margins(start, rows):
@@ -82,11 +83,11 @@ def test_trim_budget(start, rows, step, kept):
     supply = 40.0 - 0.25 * bleeder_ua(start) + step
     found = prediction(start, supply=25.0, at={("ff_m40", "0", "supply_ua"): supply})
     assert supply < 40.0
-    margins = judged(found, rows)
-    assert all(margin.margin >= 0 for margin in margins if margin.row == "quiescent_current")
+    found_margins = judged(found, rows)
+    assert all(margin.margin >= 0 for margin in found_margins if margin.row == "quiescent_current")
     assert (value(found, rows) >= 0) == kept
     if not kept:
-        assert size.least(margins).row == "trim_budget"
+        assert margins.least(found_margins).row == "trim_budget"
 
 
 # finding 4: a better stretch figure never outranks a binding miss
@@ -105,8 +106,8 @@ def test_stretch_ranks_only_past_the_gate(start, rows):
     # least margins of 10% and 1%, set by the phase margin at one point
     wide = prediction(start, psrr=-11.0, at={("tt_m40", "200u", "pm_deg"): 55.0})
     narrow = prediction(start, psrr=-12.0, at={("tt_m40", "200u", "pm_deg"): 50.5})
-    assert size.least(judged(wide, rows)).margin == pytest.approx(0.10)
-    assert size.least(judged(narrow, rows)).margin == pytest.approx(0.01)
+    assert margins.least(judged(wide, rows)).margin == pytest.approx(0.10)
+    assert margins.least(judged(narrow, rows)).margin == pytest.approx(0.01)
     for order in ((wide, narrow), (narrow, wide)):
         assert size.ranked([(value(item, rows), item) for item in order])[0][1] is wide
 
@@ -119,7 +120,7 @@ def side_at_bound(design):
     for _ in range(60):
         middle = (low + high) / 2
         trial = dataclasses.replace(design, c_ref=dataclasses.replace(design.c_ref, width=middle, length=middle))
-        low, high = (middle, high) if size.settling_time(trial, LIMITS) < size.SETTLING_BOUND else (low, middle)
+        low, high = (middle, high) if margins.settling_time(trial, LIMITS) < margins.SETTLING_BOUND else (low, middle)
     return low
 
 
@@ -242,7 +243,7 @@ def test_best_short_candidate_undershoot_against_load_step(short_best, tmp_path)
 # the second stage
 
 def test_short_local_search_repeats_its_committed_result(tmp_path):
-    text = size.short_refine(tmp_path, "make refine-case")
+    text = refine.short_case(tmp_path, "make refine-case")
     committed = (CASES / "refine_short.toml").read_text()
     assert text.split("\n", 1)[1] == committed.split("\n", 1)[1]
 
@@ -264,8 +265,7 @@ class FailingPool:
 
 
 def test_failed_evaluation_is_counted_and_the_search_goes_on(start, rows):
-    from sibrailsizer import refine
     variables = size.bounds(BOUNDS, start)
     corners = [kit.corner(LIMITS, "ss_125")]
     refiner, score, best = refine.refine(start, start, variables, rows, corners, LIMITS, FailingPool(), 1)
-    assert refiner.failures == 1 and score == size.FAILED and best == start
+    assert refiner.failures == 1 and score == margins.FAILED and best == start

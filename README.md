@@ -104,7 +104,7 @@ The sizer's first stage (sibrailsizer/size.py, doc/sizer.rst) reads the corners 
 
 The first stage alone on the bare schematic (`python -m sibrailsizer size designs/start.toml`, 40 candidates for 12 generations at all seven corners on 7 workers) simulated 520 candidates in 46.8 minutes on 8 cores, 307 CPU minutes. Its best candidate has a least predicted margin of 5.2% (the trim budget), with 57.4 deg of phase margin at ss_m40 and 200 uA and 56.2 mV of undershoot at ss_125, against the start design's 4.0%. The load-step factor stayed between 1.019 and 1.023 through the twelve refits. That report is in the history of doc/sizing.rst; the present doc/sizing.rst is the run of `make size`.
 
-The second stage (sibrailsizer/refine.py) runs Powell's method from the first stage's best candidate for a fixed count of evaluations, each with every bench at both loads in the sessions at all seven corners with the parasitic estimate (doc/parasitics.rst). A candidate that fails in a session scores -1000 and the search goes on.
+The second stage (sibrailsizer/refine.py) runs Powell's method from the first stage's best candidate for a fixed count of evaluations, each with every bench at both loads in the sessions at all seven corners with the parasitic estimate (doc/parasitics.rst). A candidate that fails in a session scores -1000 and the search goes on. Both stages judge their candidates with the same margins, constraints and score, which live in sibrailsizer/margins.py, and `python -m sibrailsizer size` runs the first stage and then, with `--refine N`, the second in the same sessions.
 
 ## Parasitic estimate
 
