@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 clean
+.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -65,6 +65,10 @@ mc500: all
 
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
+
+# the trim benches on the committed schematic of sib_ldo_trim at every corner, code and load
+sim-trim: all
+	signoff sim signoff/$(CELL).toml trim_dc trim_lstb trim_noise trim_linearity --schematic --out build/trim_sim
 
 # both stages from the start design, with the estimate of the last extracted layout
 size: install

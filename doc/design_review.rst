@@ -3,7 +3,7 @@ Design review findings
 
 The plan of sib_ldo was reviewed once before design work began, and the review found eight
 failing cases (the design review of the sib_ldo plan). A second round on the sizer's sections
-found six more. This table is the project's own record of them: what fails, how badly, what the
+found six more, and a third, on sib_ldo_trim, the joint sizing and the views, found four. This table is the project's own record of them: what fails, how badly, what the
 plan changed, and which test or run now covers the change. A finding that nothing covers yet
 says so, and its open row stands in signoff/pending.
 
@@ -175,6 +175,60 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
        2.49 and 1.95 mV sigma over 40 seeds, each within 30% of its hand figure (1.15, 1.95 and
        1.79 mV). tests/test_mismatch.py checks each group's gain against its hand figure within 3%.
 
+Third round: sib_ldo_trim, both cells sized together, views and datasheet
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - Code 0 at ss_m40 and 200 uA. A pfet_01v8 switch of 2 um by 0.15 um has 8.9 kOhm there,
+       and 68 kOhm at 0.35 um. Four switches of 4 um by 0.15 um and 60 fF more at LPI, around the
+       extracted core with R_b removed, give 52.9 deg where sib_ldo has 67.5 deg, because at code 0
+       the loop crosses near 30 MHz with its full gain.
+     - high
+     - The switches are pfet_01v8_lvt of 4 um by 0.35 um, 2.1 kOhm each at ss_m40 and under
+       2.5 kOhm at every corner. C_ff of 0.52 pF from SENSE to LPI bypasses the string and the
+       tree (doc/sib_ldo_trim.rst).
+     - trim_phase_margin in signoff at both codes, both loads and seven corners, so far on the
+       schematic: 79.9 deg at code 0, ss_m40 and 200 uA, and 56.37 deg at worst (ff_125, no load,
+       code 0), from ``make sim-trim``. After extraction: the issue that draws the layout. The
+       loop network against trim_lstb at 28 points: the issue that sizes both cells together.
+   * - 16
+     - LPI sits behind about 30 kOhm of string and switches at code 15, so every 10 fF of
+       wiring there costs about 3 deg near 33 MHz, and an estimate without the trim cell's nets
+       reads its margin high.
+     - medium
+     - The estimate and its CI check gain LPI, SENSE, the taps and the tree's inner nodes.
+     - Not covered yet. It needs the layout of sib_ldo_trim, which the next issue draws.
+   * - 17
+     - The Verilog-A check compared ugf_hz and the trim output at every code with signoff's
+       spec/values.csv, which holds only the specification's rows, so those figures had no
+       transistor side. A model fitted to the figures it is checked against passes by
+       construction.
+     - medium
+     - trim_linearity prints the output at every code. Figures with no row are read from the
+       logs of signoff's runs, a figure missing on either side fails, and the model is compared
+       on figures its fit did not use.
+     - trim_linearity prints vout_code0 to vout_code15 (tests/test_measure.py,
+       test_trim_linearity_code_lines_pick_each_code). The comparison itself: the issue that
+       delivers the Verilog-A models.
+   * - 18
+     - Fourteen equal steps s and one of 1.51 s give an end-point LSB of 1.034 s and a DNL of
+       0.46 LSB, inside 0.5, so a case meant to fall just past the limit would pass.
+     - medium
+     - The linearity cases are written in end-point terms.
+     - tests/test_measure.py (test_trim_linearity_dnl): one step of 1.544 s reads 0.490 LSB and
+       passes, one of 1.567 s reads 0.510 LSB and fails, a wide and a narrow step in both orders
+       read the larger |DNL|, codes 5 and 6 exchanged read not monotonic, and a sweep one code
+       short prints nothing.
+
 Cases found on a second reading
 -------------------------------
 
@@ -194,7 +248,9 @@ sib_ldo_trim exists, and the second is now covered by a test.
        extracted instance.
      - The top of the DAC string is a port of its own (SENSE), tied to VDD_1V2 outside the cell,
        and trim_lstb places its probe there (doc/sib_ldo_trim.rst).
-     - study:trim_sense_port, until sib_ldo_trim is built.
+     - sib_ldo_trim's schematic has SENSE as a port and trim_lstb breaks the loop there
+       (tests/test_trim.py checks that no instance joins SENSE to VDD_1V2). study:trim_sense_port
+       stays until the layout is drawn and extracted with the port.
    * - differential evolution keeps each member's score, so after the load-step factor is refitted
        the population holds scores made under different factors, and a design scored under an
        early, optimistic factor can win.

@@ -1,10 +1,15 @@
 sib_ldo_trim
 ============
 
-sib_ldo_trim is sib_ldo with the 4-bit trim DAC at LPI. The DAC is a res_high_po string from
-VDD_1V2 to VSS with a switch tree that picks one of its taps for LPI, so the string also carries
-the bleeder current and the cell is drawn without R_b. The cell is not built yet. Its ports are
-fixed now because the loop-stability bench needs a break outside the cell.
+sib_ldo_trim is sib_ldo with a 4-bit trim DAC in place of the unity feedback at LPI, so that the
+output can be set from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. The core (ladder, tail,
+pair, mirror, pass device, C_c, R_z, C_out and C_ref) has the sizes of designs/sib_ldo.toml and
+the same netlist as sib_ldo. R_b is left out, because the DAC string from SENSE to VSS carries
+the bleeder current. The DAC's sizes are the ``[trim]`` tables of the same design file, and the
+generator writes cells/sib_ldo_trim.spice and its parametric copy beside sib_ldo's.
+
+The cell exists as a schematic. Its layout is not drawn yet, so signoff judges its rows on the
+schematic only and they stay in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +26,329 @@ fixed now because the loop-stability bench needs a break outside the cell.
    * - SENSE
      - input
      - Top of the DAC string. Users tie it to VDD_1V2 outside the cell
-   * - CODE[3:0]
+   * - CODE3, CODE2, CODE1, CODE0
      - input
-     - Trim code, 0 for 1.2 V and 15 for 1.5 V
+     - Trim code CODE[3:0] at 0 V or VDD_1V8, 0 for 1.2 V and 15 for 1.5 V
    * - VSS
      - ground
      - Ground, substrate and every p-tap
 
+The subcircuit's ports come in the order of the table. The code bus is written CODE3 to CODE0
+rather than CODE[3] to CODE[0], because ngspice reads ``v(code[3])`` as an index into a vector
+in its control language.
+
 SENSE and VDD_1V2 are never joined inside the cell, in the schematic, the layout or the LEF. An
 extracted instance can't take a series source, so trim_lstb places Tian's probe between VDD_1V2
 and SENSE, the same break that lstb uses between VDD_1V2 and LPI on sib_ldo.
+
+The string
+----------
+
+The string's total R_S is the sized R_b's resistance at tt_27 by the kit's formula, 77678 Ohm, so
+the no-load output pole stays where the sizer put it. Tap c sits at the fraction
+f(c) = 1.2 / (1.2 + 0.02 c) of R_S above VSS, which makes the output steps equal: with LPI held
+at the reference, the output at code c is the output at code 0 divided by f(c). Code 0 is SENSE
+itself, and code 15 sits at 0.8 R_S.
+
+The fifteen segments between the taps are 1.25 kOhm to 0.84 kOhm. A 0.35 um res_high_po stripe
+of that value would be mostly head (0.72 kOhm), so each segment is one res_high_po_1p41 stripe,
+whose head is about 0.28 kOhm. The bottom 0.8 R_S is four 0.35 um stripes of 14.645 um. Every
+length is solved from the kit's formula (sibrailsizer/kit.py) at tt_27 and snapped to the 5 nm
+grid, so the lengths follow from R_S and are not sizes of their own (sibrailsizer/trim.py). The
+snapping moves no tap by more than 0.02% of its fraction.
+
+The switch tree
+---------------
+
+Thirty PMOS switches in four levels (16, 8, 4 and 2) connect one tap to LPI. CODE0 picks between
+neighbouring taps, and CODE3 picks between the two halves next to LPI, so LPI sees only the two
+switches of the last level, the gate of the pair's LPI device and C_ff. Each level takes its bit
+for the switches on the even side and the bit's complement for the odd side, from an inverter on
+VDD_1V8 (nfet_01v8 of 1 um and pfet_01v8 of 2 um, both 0.15 um long). Each switch's n-well is at
+VDD_1V8.
+
+LPI sits near 1.2 V, so a switch with its gate at 0 V has little overdrive. We measured a single
+switch of W = 2 um with its source at 1.2 V and 10 mV across it, with the kit's models:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - tt_27
+     - ss_m40
+     - ss_125
+     - ff_m40
+   * - pfet_01v8, L = 0.15 um
+     - 4.6 kOhm
+     - 9.2 kOhm
+     - 4.3 kOhm
+     - 4.9 kOhm
+   * - pfet_01v8, L = 0.35 um
+     - 20.4 kOhm
+     - 73.4 kOhm
+     - 13.5 kOhm
+     - 38.7 kOhm
+   * - pfet_01v8_lvt, L = 0.35 um
+     - 3.9 kOhm
+     - 4.4 kOhm
+     - 5.0 kOhm
+     - 3.0 kOhm
+
+We picked pfet_01v8_lvt at its shortest length, 0.35 um, and W = 4 um in two fingers. Its
+threshold is low enough that the overdrive hardly moves over the corners, so one switch is
+2.1 kOhm at ss_m40 and at most 2.4 kOhm (ss_125), and the four in series stay under 10 kOhm at
+every corner. The pfet_01v8 at 0.15 um would need twice the width for the same resistance at
+ss_m40, with twice the capacitance on every inner node, and its resistance doubles from ff to ss
+at -40 C.
+
+C_ff
+----
+
+C_ff is one cap_mim_m3_1 unit of 16 um square (0.52 pF) from SENSE to LPI, with its bottom plate
+on SENSE, which the output drives, and its top plate on LPI. It is several times the capacitance
+at LPI and bypasses the string and the tree above the loop's crossover. On the schematic at
+ss_m40 and 200 uA, removing it takes code 0 from 79.9 to 72.3 deg and code 15 from 96.8 to
+68.9 deg, and the gain margin at code 15 from 26.2 to 8.7 dB (``signoff sim ... trim_lstb
+--schematic --corner ss_m40,ff_125`` on a copy of the netlist without C_ff, not kept). The
+extraction's capacitance at LPI will weigh more than it does here.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - trim_dc
+     - op at code {code}, SENSE tied to VDD_1V2
+     - vout, iq_ua
+   * - trim_lstb
+     - Tian's probe between VDD_1V2 and SENSE, two ac runs
+     - pm_deg, ugf_hz, gain_db, gm_db
+   * - trim_noise
+     - output noise from 100 Hz to 100 kHz at code {code}
+     - vn_uv
+   * - trim_linearity
+     - dc sweep of a select source over the 16 codes, no load
+     - monotonic, dnl_lsb, vout_code0 to vout_code15
+
+trim_dc, trim_lstb and trim_noise drive the four code inputs from {code} with sources at 0 V or
+{vdd}. They reuse the measurement lines of dc, lstb and noise. trim_linearity sweeps one select
+voltage from 0 to 15 V in 1 V steps and derives each code input from it with a behavioural
+source at 0 V or {vdd}, so one dc run gives all sixteen outputs. The LSB is the end-point step
+(V15 - V0) / 15, the DNL of step c is (V(c+1) - V(c)) / LSB - 1, dnl_lsb is the largest |DNL|,
+and monotonic is 1 only when every step is positive. A sweep short of sixteen codes prints
+nothing, so the rows fail.
+
+tests/test_measure.py proves the measurements on stand-in cells whose output at each code is
+given (tests/cases/trim_linearity, written by its make_cases.py): equal steps, fourteen equal
+steps with one of 1.544 steps (DNL 0.49) and one of 1.567 steps (DNL 0.51), a wide step and a
+narrow step in both orders, codes 5 and 6 exchanged (not monotonic), and a sweep one code short,
+which must fail. trim_lstb gets the two-pole loops of lstb with the break moved to SENSE, and the
+lstb case broken at LPI, which must fail.
+
+Checks on the schematic
+-----------------------
+
+tests/test_trim.py compares the kit formula's fraction of every tap with an operating point of
+the bare string at tt_27 within 0.1%. It runs sixteen copies of sib_ldo_trim, one at each code,
+in one operating point at tt_27 and checks that the output at code c is the output at code 0
+divided by f(c) within 3 mV. At ff_m40 and code 15 it compares the supply current with a hand
+figure, sib_ldo's supply current less its bleeder current plus the string's current at 1.5 V,
+within 3%. It also checks the loader's refusals (a negative, NaN, missing or unknown entry, an
+NMOS switch, and a pfet_01v8_lvt shorter than 0.35 um), that the tree has 16, 8, 4 and 2
+switches, that code 15 reaches the tap of code 15 through the switches whose gates are low, and
+that no instance joins SENSE to VDD_1V2.
+
+The sixteen codes
+-----------------
+
+Fractions and lengths are from the kit's formula at tt_27. The expected output is the measured
+output at code 0 (1.2038 V) divided by f(c), and the measured one is trim_linearity at tt_27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f(c)
+     - Segment below the tap
+     - Expected
+     - Measured
+   * - 0
+     - 1.00000
+     - 4.325 um, 1274 Ohm
+     - 1.2038 V
+     - 1.2038 V
+   * - 1
+     - 0.98361
+     - 4.145 um, 1233 Ohm
+     - 1.2239 V
+     - 1.2239 V
+   * - 2
+     - 0.96774
+     - 3.975 um, 1193 Ohm
+     - 1.2439 V
+     - 1.2439 V
+   * - 3
+     - 0.95238
+     - 3.810 um, 1155 Ohm
+     - 1.2640 V
+     - 1.2640 V
+   * - 4
+     - 0.93750
+     - 3.660 um, 1121 Ohm
+     - 1.2841 V
+     - 1.2840 V
+   * - 5
+     - 0.92308
+     - 3.510 um, 1086 Ohm
+     - 1.3041 V
+     - 1.3040 V
+   * - 6
+     - 0.90909
+     - 3.370 um, 1054 Ohm
+     - 1.3242 V
+     - 1.3241 V
+   * - 7
+     - 0.89552
+     - 3.235 um, 1023 Ohm
+     - 1.3443 V
+     - 1.3441 V
+   * - 8
+     - 0.88235
+     - 3.105 um, 993 Ohm
+     - 1.3643 V
+     - 1.3641 V
+   * - 9
+     - 0.86957
+     - 2.985 um, 965 Ohm
+     - 1.3844 V
+     - 1.3842 V
+   * - 10
+     - 0.85714
+     - 2.865 um, 938 Ohm
+     - 1.4044 V
+     - 1.4042 V
+   * - 11
+     - 0.84507
+     - 2.750 um, 911 Ohm
+     - 1.4245 V
+     - 1.4242 V
+   * - 12
+     - 0.83333
+     - 2.645 um, 887 Ohm
+     - 1.4446 V
+     - 1.4443 V
+   * - 13
+     - 0.82192
+     - 2.540 um, 863 Ohm
+     - 1.4646 V
+     - 1.4643 V
+   * - 14
+     - 0.81081
+     - 2.440 um, 840 Ohm
+     - 1.4847 V
+     - 1.4843 V
+   * - 15
+     - 0.80000
+     - four bottom stripes, 62137 Ohm
+     - 1.5048 V
+     - 1.5044 V
+
+The measured outputs fall up to 0.4 mV short of the expected ones at the high codes. The tap
+fractions are within 0.02%, so the shortfall is the amplifier's: at code 15 VGSO must sit 47 mV
+lower (1.0447 V against 1.0916 V at code 0), and with the loop's finite gain LPI settles 0.39 mV
+lower (1.20345 V against 1.20385 V, one operating point at tt_27 of both codes, not kept).
+
+Results on the schematic
+------------------------
+
+From ``make sim-trim`` (``signoff sim signoff/sib_ldo.toml trim_dc trim_lstb trim_noise
+trim_linearity --schematic``, signoff 1.6c) on the design committed with this page. Each cell is
+the worst value at that corner over both loads and, where the row asks, codes 0 and 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27
+     - tt_m40
+     - tt_125
+     - ss_m40
+     - ss_125
+     - ff_m40
+     - ff_125
+   * - trim_phase_margin
+     - at least 50 deg
+     - 63.52
+     - 69.61
+     - 56.60
+     - 69.99
+     - 56.95
+     - 69.20
+     - 56.37
+   * - trim_vout_low
+     - 1.17 to 1.23 V
+     - 1.2038
+     - 1.2035
+     - 1.2048
+     - 1.2030
+     - 1.2041
+     - 1.2041
+     - 1.2057
+   * - trim_vout_high
+     - 1.45 to 1.55 V
+     - 1.5044
+     - 1.5054
+     - 1.5025
+     - 1.5119
+     - 1.5087
+     - 1.4995
+     - 1.4940
+   * - trim_quiescent_current
+     - at most 40 uA
+     - 30.52
+     - 30.73
+     - 29.80
+     - 27.72
+     - 26.75
+     - 35.02
+     - 34.86
+   * - trim_noise
+     - at most 80 uV
+     - 61.78
+     - 58.59
+     - 67.10
+     - 59.53
+     - 68.37
+     - 57.61
+     - 65.74
+   * - trim_monotonic (stretch)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - trim_dnl (stretch)
+     - at most 0.5 LSB
+     - 0.0007
+     - 0.0021
+     - 0.0050
+     - 0.0060
+     - 0.0011
+     - 0.0016
+     - 0.0080
+
+Every row is met on the schematic at all seven corners. The least margins are the phase margin
+at no load and code 0 (56.37 deg at ff_125, 12.7%), the noise at code 15 (68.37 uV at ss_125,
+14.5%) and the supply current at code 15 (35.02 uA at ff_m40, 12.4%). These are the plan's
+figures for the sized design (about 68 uV and 35.1 uA). The phase margin at no load is the same
+as sib_ldo's, because at no load the loop crosses near 5 MHz, far below the LPI pole. Code 0 at
+200 uA, the case of finding 15, keeps 79.9 deg at ss_m40 on the schematic. The layout's
+capacitance at LPI and on the tree is not in these figures.

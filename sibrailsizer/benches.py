@@ -1,4 +1,4 @@
-"""Testbenches of sib_ldo, rendered from jinja2 templates as a harness and its measurement lines."""
+"""Testbenches of sib_ldo and sib_ldo_trim, rendered from jinja2 templates as a harness and its measurement lines."""
 
 from __future__ import annotations
 
@@ -14,11 +14,20 @@ TITLES = {
     "noise": "sib_ldo output noise from 100 Hz to 100 kHz",
     "psrr": "sib_ldo supply rejection with 1 V ac on VDD_1V8",
     "startup": "sib_ldo start-up with the supply ramped from 0 V in 10 us",
+    "trim_dc": "sib_ldo_trim dc operating point at one code, output voltage and quiescent current",
+    "trim_lstb": "sib_ldo_trim loop stability with Tian's probe between VDD_1V2 and SENSE",
+    "trim_noise": "sib_ldo_trim output noise from 100 Hz to 100 kHz at one code",
+    "trim_linearity": "sib_ldo_trim output at all 16 codes, monotonicity and DNL",
 }
+
+# trim benches that reuse another bench's measurement lines
+MEASURES = {"trim_dc": "dc", "trim_lstb": "lstb", "trim_noise": "noise"}
 
 # measurement settings shared by the benches and their cases
 SETTINGS = {
-    "lstb": {"points": 40, "start": 1, "stop": "1e9"},
+    "lstb": {"points": 40, "start": 1, "stop": "1e9", "node": "lpi"},
+    "trim_lstb": {"points": 40, "start": 1, "stop": "1e9", "node": "sense"},
+    "trim_linearity": {"codes": 16},
     "load_step": {"edge": 100e-9, "load": 200e-6, "rise_at": 20e-6, "fall_at": 70e-6, "stop": 120e-6, "step": 10e-9},
     "line_step": {"edge": 100e-9, "drop": 0.1, "edge_at": 2e-6, "window": 20e-6, "step": "5n", "ring_from": 15e-6},
     "noise": {"points": 50, "start": 100, "stop": "100e3"},
@@ -36,13 +45,21 @@ def harness(name: str, cell: str = "sib_ldo") -> str:
 
 
 def measure(name: str) -> str:
-    return ENVIRONMENT.get_template(f"measure/{name}.sp.j2").render(**SETTINGS.get(name, {})).rstrip()
+    template = MEASURES.get(name, name)
+    settings = SETTINGS.get(name, SETTINGS.get(template, {}))
+    return ENVIRONMENT.get_template(f"measure/{template}.sp.j2").render(**settings).rstrip()
+
+
+def cell_of(name: str, cell: str = "sib_ldo") -> str:
+    """The cell a bench holds: the trim benches hold the trim cell."""
+    return f"{cell}_trim" if name.startswith("trim_") else cell
 
 
 def render(name: str, cell: str = "sib_ldo", circuit: str | None = None, title: str | None = None) -> str:
     """A whole deck: the bench's own harness around the cell, or the given circuit in its place."""
     return ENVIRONMENT.get_template("bench.sp.j2").render(
-        title=title or TITLES[name], harness=circuit.rstrip() if circuit is not None else harness(name, cell),
+        title=title or TITLES[name],
+        harness=circuit.rstrip() if circuit is not None else harness(name, cell_of(name, cell)),
         measure=measure(name))
 
 
@@ -52,10 +69,12 @@ def assemble(name: str, header: list[str], cell: str = "sib_ldo") -> str:
     return "\n".join([title, *header, rest])
 
 
-def write(folder: Path, cell: str = "sib_ldo") -> list[Path]:
+def write(folder: Path, cell: str = "sib_ldo", trim: bool = True) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in TITLES:
+        if name.startswith("trim_") and not trim:
+            continue
         path = folder / f"{name}.sp"
         path.write_text(render(name, cell))
         written.append(path)

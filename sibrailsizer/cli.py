@@ -18,11 +18,12 @@ def build(source: str, out: Path) -> None:
     design = design_module.load(source)
     for folder in ("cells", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    (out / "cells" / f"{design.name}.spice").write_text(netlist.write(design, source))
-    (out / "cells" / f"{design.name}.param.spice").write_text(netlist.write_parametric(design, source))
+    for cell in netlist.cells(design):
+        (out / "cells" / f"{cell}.spice").write_text(netlist.write(design, source, cell))
+        (out / "cells" / f"{cell}.param.spice").write_text(netlist.write_parametric(design, source, cell))
     drawn = layout.write(design, str(out / "gds" / f"{design.name}.gds"))
     (out / "lef" / f"{design.name}.lef").write_text(lef.write(design, drawn, source))
-    benches.write(out / "benches", design.name)
+    benches.write(out / "benches", design.name, trim=design.trim is not None)
 
 
 def run_build(arguments) -> int:

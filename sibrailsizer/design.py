@@ -6,7 +6,7 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, is_dataclass
 from pathlib import Path
 
 
@@ -17,8 +17,16 @@ class DesignError(ValueError):
 TRANSISTORS = ("nfet_01v8", "pfet_01v8")
 RESISTORS = ("res_high_po_0p35",)
 CAPACITORS = ("cap_mim_m3_1",)
-RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35}
+RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35, "res_high_po_1p41": 1.41}
 GRID = 0.005
+
+# the trim DAC's devices: its segments are wide stripes, because a 0.35 um stripe of 1 kOhm would be mostly head
+SEGMENT_DEVICE = "res_high_po_1p41"
+BOTTOM_DEVICE = "res_high_po_0p35"
+SWITCHES = ("pfet_01v8", "pfet_01v8_lvt")
+
+# the kit has no model for a shorter pfet_01v8_lvt
+SHORTEST = {"pfet_01v8_lvt": 0.35}
 
 
 @dataclass(frozen=True)
@@ -56,6 +64,26 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class Trim:
+    """The 4-bit DAC of sib_ldo_trim: the string with its total R_S at tt_27, switch tree, inverters and C_ff."""
+
+    resistance: float
+    bottom_stripes: int
+    switch: Transistor
+    inverter_n: Transistor
+    inverter_p: Transistor
+    c_ff: Capacitor
+
+
+TRIM_PARTS = {
+    "switch": (Transistor, SWITCHES),
+    "inverter_n": (Transistor, ("nfet_01v8",)),
+    "inverter_p": (Transistor, ("pfet_01v8",)),
+    "c_ff": (Capacitor, CAPACITORS),
+}
+
+
+@dataclass(frozen=True)
 class Design:
     name: str
     kit: str
@@ -72,6 +100,7 @@ class Design:
     r_z: Resistor | None = None
     c_out: Capacitor | None = None
     r_b: Resistor | None = None
+    trim: Trim | None = None
 
 
 PARTS = {
@@ -109,7 +138,7 @@ def _number(value, where: str, integer: bool = False) -> float | int:
     return value
 
 
-def _part(kind: type, table, where: str):
+def _part(kind: type, table, where: str, devices: tuple[str, ...] | None = None):
     if not isinstance(table, dict):
         raise DesignError(f"{where}: expected a table, got {table!r}")
     names = [field.name for field in fields(kind)]
@@ -122,8 +151,9 @@ def _part(kind: type, table, where: str):
             raise DesignError(f"{where}.{name}: missing")
         value = table[name]
         if name == "device":
-            if value not in DEVICES[kind]:
-                raise DesignError(f"{where}.device: unknown device {value!r}, expected one of {', '.join(DEVICES[kind])}")
+            allowed = devices or DEVICES[kind]
+            if value not in allowed:
+                raise DesignError(f"{where}.device: unknown device {value!r}, expected one of {', '.join(allowed)}")
         else:
             value = _number(value, f"{where}.{name}", integer=name in ("stripes", "units", "fingers"))
         values[name] = value
@@ -133,6 +163,10 @@ def _part(kind: type, table, where: str):
     if kind is Transistor:
         if values["fingers"] % 2:
             raise DesignError(f"{where}.fingers: must be even so that a source sits at both ends, got {values['fingers']}")
+        shortest = SHORTEST.get(values["device"], 0.0)
+        if values["length"] < shortest - 1e-9:
+            raise DesignError(f"{where}.length: {values['device']} has no model under {shortest} um, "
+                              f"got {values['length']}")
         finger = values["width"] / values["fingers"]
         if abs(finger / GRID - round(finger / GRID)) > 1e-6:
             raise DesignError(f"{where}.width: a finger of {finger:g} um is off the {GRID} um grid")
@@ -143,8 +177,25 @@ def _part(kind: type, table, where: str):
     return kind(**values)
 
 
+def _trim(table, where: str) -> Trim:
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table, got {table!r}")
+    names = [field.name for field in fields(Trim)]
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise DesignError(f"{where}.{unknown[0]}: unknown field")
+    for name in names:
+        if name not in table:
+            raise DesignError(f"{where}.{name}: missing")
+    values = {"resistance": float(_number(table["resistance"], f"{where}.resistance")),
+              "bottom_stripes": _number(table["bottom_stripes"], f"{where}.bottom_stripes", integer=True)}
+    for name, (kind, devices) in TRIM_PARTS.items():
+        values[name] = _part(kind, table[name], f"{where}.{name}", devices)
+    return Trim(**values)
+
+
 def from_dict(data: dict, source: str = "<design>") -> Design:
-    known = {"name", "kit", "ladder"} | set(PARTS)
+    known = {"name", "kit", "ladder", "trim"} | set(PARTS)
     unknown = sorted(set(data) - known)
     if unknown:
         raise DesignError(f"{source}: {unknown[0]}: unknown field")
@@ -182,7 +233,8 @@ def from_dict(data: dict, source: str = "<design>") -> Design:
                 continue
             raise DesignError(f"{source}: {name}: missing")
         parts[name] = _part(kind, data[name], f"{source}: {name}")
-    return Design(name=data["name"], kit=data["kit"], ladder_units=units, ladder_tap=tap, **parts)
+    trim = _trim(data["trim"], f"{source}: trim") if "trim" in data else None
+    return Design(name=data["name"], kit=data["kit"], ladder_units=units, ladder_tap=tap, trim=trim, **parts)
 
 
 def _field_at(text: str, message: str) -> str:
@@ -213,15 +265,25 @@ def load(path: str | Path) -> Design:
     return from_dict(data, str(path))
 
 
+def _table(name: str, part) -> list[str]:
+    lines = ["", f"[{name}]"]
+    for field in fields(part):
+        value = getattr(part, field.name)
+        if is_dataclass(value):
+            continue
+        lines.append(f'{field.name} = "{value}"' if isinstance(value, str) else f"{field.name} = {value!r}")
+    return lines
+
+
 def dumps(design: Design) -> str:
     lines = [f'name = "{design.name}"', f'kit = "{design.kit}"', "",
              "[ladder]", f"units = {design.ladder_units}", f"tap = {design.ladder_tap}"]
     for name in PARTS:
         part = getattr(design, name)
-        if part is None:
-            continue
-        lines += ["", f"[{name}]"]
-        for field in fields(part):
-            value = getattr(part, field.name)
-            lines.append(f'{field.name} = "{value}"' if isinstance(value, str) else f"{field.name} = {value!r}")
+        if part is not None:
+            lines += _table(name, part)
+    if design.trim is not None:
+        lines += _table("trim", design.trim)
+        for name in TRIM_PARTS:
+            lines += _table(f"trim.{name}", getattr(design.trim, name))
     return "\n".join(lines) + "\n"

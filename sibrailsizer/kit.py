@@ -92,6 +92,19 @@ def stripe_resistance(width: float, length: float, temp: float, terms: dict[str,
     return head + body
 
 
+def stripe_length(device: str, wanted: float, kit: str, corner: Corner) -> float:
+    """Length of one stripe of the device that has the wanted resistance at a corner."""
+    width = RESISTOR_WIDTHS[device]
+    terms = sheet_terms(kit, corner.process, corner.res)
+    # the formula is a straight line in the drawn length
+    at_zero = stripe_resistance(width, 0.0, corner.temp, terms)
+    slope = stripe_resistance(width, 1.0, corner.temp, terms) - at_zero
+    length = (wanted - at_zero) / slope
+    if length <= 0:
+        raise DesignError(f"{device}: {wanted:.0f} Ohm is less than its head alone at {corner.name}")
+    return length
+
+
 def resistance(resistor: Resistor, kit: str, corner: Corner) -> float:
     """Resistance in ohms of a stripe string at a corner."""
     width = RESISTOR_WIDTHS[resistor.device]

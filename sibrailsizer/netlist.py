@@ -1,13 +1,15 @@
-"""Schematic netlist of sib_ldo, one kit instance for each stripe, unit and finger."""
+"""Schematic netlists of sib_ldo and sib_ldo_trim, one kit instance for each stripe, unit and finger."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
+from . import trim
 from .design import Capacitor, Design, Resistor, Transistor
 from .primitives import DIFFUSION_STRIP
 
 PORTS = ("VDD_1V8", "VDD_1V2", "LPI", "VSS")
+TRIM_PORTS = ("VDD_1V8", "VDD_1V2", "SENSE", "CODE3", "CODE2", "CODE1", "CODE0", "VSS")
 PREFIX = "sky130_fd_pr__"
 
 
@@ -87,7 +89,8 @@ def ladder_nets(design: Design) -> list[str]:
     return nets
 
 
-def instances(design: Design) -> list[Instance]:
+def core(design: Design) -> list[Instance]:
+    """Every instance that sib_ldo and sib_ldo_trim share: all of sib_ldo but its bleeder."""
     ladder = Resistor(design.ladder_unit.device, design.ladder_units * design.ladder_unit.stripes,
                       design.ladder_unit.width, design.ladder_unit.length)
     tail_nets = ["VSS"] + [f"TAIL_{index}" for index in range(1, design.tail.stripes)] + ["VS"]
@@ -123,17 +126,73 @@ def instances(design: Design) -> list[Instance]:
         found += _string("RZ", "r_z", design.r_z, ["VDD_1V2"] + [f"RZ_{index}" for index in range(1, design.r_z.stripes)] + [top])
     if design.c_out:
         found += _array("COUT", "c_out", design.c_out, "VDD_1V2", "VSS")
+    return found
+
+
+def instances(design: Design) -> list[Instance]:
+    found = core(design)
     if design.r_b:
         found += _string("RB", "r_b", design.r_b, ["VSS"] + [f"RB_{index}" for index in range(1, design.r_b.stripes)] + ["VDD_1V2"])
     return found
 
 
-def parameters(design: Design) -> dict[str, float]:
-    """Every continuous size of the design by its parameter name in the parametric netlist."""
+def tap(code: int) -> str:
+    return "SENSE" if code == 0 else f"TAP_{code}"
+
+
+def tree_node(level: int, index: int) -> str:
+    """Net that level's switches drive: level 0 is the taps, the last level LPI."""
+    if level == 0:
+        return tap(index)
+    if level == trim.BITS:
+        return "LPI"
+    return f"TREE_{level}_{index}"
+
+
+def trim_instances(design: Design) -> list[Instance]:
+    """sib_ldo's core with the string from SENSE to VSS, the switch tree to LPI, its inverters and C_ff."""
+    dac = design.trim
+    if dac is None:
+        raise ValueError(f"{design.name} has no trim DAC")
+    found = core(design)
+
+    # string: the bottom stripes from VSS to the tap of code 15, then one segment for each step up to SENSE
+    drawn = trim.string(design)
+    bottom_nets = ["VSS"] + [f"DAC_BOTTOM_{index}" for index in range(1, drawn.bottom.stripes)] + [tap(trim.CODES - 1)]
+    found += _string("RDAC_BOTTOM", "trim_bottom", drawn.bottom, bottom_nets)
+    for code, segment in enumerate(drawn.segments):
+        found.append(Instance(f"RDAC_SEGMENT_{code}", segment.device, (tap(code), tap(code + 1), "VSS"),
+                              (("l", segment.length),), "RDAC_SEGMENT", (("l", f"trim_segment_{code}_l"),)))
+
+    # the tree: bit b picks between node pairs of level b, the even one when the bit is low
+    for bit in range(trim.BITS):
+        for index in range(trim.CODES >> (bit + 1)):
+            output = tree_node(bit + 1, index)
+            for side, gate in ((0, f"CODE{bit}"), (1, f"CODE{bit}_B")):
+                found += _fingers(f"MSWITCH_{bit}_{2 * index + side}", "trim_switch", dac.switch, output, gate,
+                                  tree_node(bit, 2 * index + side), "VDD_1V8")
+
+    # the complements of the code bits
+    for bit in range(trim.BITS):
+        found += _fingers(f"MINV_N_{bit}", "trim_inverter_n", dac.inverter_n, f"CODE{bit}_B", f"CODE{bit}", "VSS",
+                          "VSS")
+        found += _fingers(f"MINV_P_{bit}", "trim_inverter_p", dac.inverter_p, f"CODE{bit}_B", f"CODE{bit}",
+                          "VDD_1V8", "VDD_1V8")
+
+    # bottom plate on SENSE, which the output drives, and top plate on LPI
+    found += _array("CFF", "trim_c_ff", dac.c_ff, "LPI", "SENSE")
+    return found
+
+
+def parameters(design: Design, cell: str = "") -> dict[str, float]:
+    """Every continuous size of a cell by its parameter name in the parametric netlist."""
     found = {}
+    trimmed = cell == trim_cell(design)
     for part in ("ladder_unit", "tail", "c_ref", "pair", "mirror", "pass_device", "c_gate", "c_c", "r_z", "c_out",
                  "r_b"):
         value = getattr(design, part)
+        if trimmed and part == "r_b":
+            continue
         if isinstance(value, Transistor):
             found[f"{part}_w"] = value.finger_width
             found[f"{part}_l"] = value.length
@@ -142,23 +201,47 @@ def parameters(design: Design) -> dict[str, float]:
             found[f"{part}_l"] = value.length
         elif isinstance(value, Resistor):
             found[f"{part}_l"] = value.length
+    if trimmed:
+        drawn = trim.string(design)
+        found["trim_bottom_l"] = drawn.bottom.length
+        found.update((f"trim_segment_{code}_l", segment.length) for code, segment in enumerate(drawn.segments))
+        for part in ("switch", "inverter_n", "inverter_p", "c_ff"):
+            value = getattr(design.trim, part)
+            found[f"trim_{part}_w"] = value.finger_width if isinstance(value, Transistor) else value.width
+            found[f"trim_{part}_l"] = value.length
     return found
 
 
-def write_parametric(design: Design, source: str) -> str:
+def trim_cell(design: Design) -> str:
+    return f"{design.name}_trim"
+
+
+def cells(design: Design) -> dict[str, tuple[tuple[str, ...], list[Instance]]]:
+    """Each cell the design makes, with its ports and instances."""
+    found = {design.name: (PORTS, instances(design))}
+    if design.trim is not None:
+        found[trim_cell(design)] = (TRIM_PORTS, trim_instances(design))
+    return found
+
+
+def write_parametric(design: Design, source: str, cell: str = "") -> str:
     """The schematic with every continuous size a parameter of the subcircuit, for alterparam."""
-    defaults = " ".join(f"{name}={number(value)}" for name, value in parameters(design).items())
-    lines = [f"* {design.name} with its sizes as parameters: generated by sibrailsizer (python -m sibrailsizer build) "
+    cell = cell or design.name
+    ports, found = cells(design)[cell]
+    defaults = " ".join(f"{name}={number(value)}" for name, value in parameters(design, cell).items())
+    lines = [f"* {cell} with its sizes as parameters: generated by sibrailsizer (python -m sibrailsizer build) "
              f"from {source}, do not edit",
-             f".subckt {design.name} {' '.join(PORTS)} {defaults}"]
-    lines += [instance.parametric_line() for instance in instances(design)]
-    lines += [f".ends {design.name}", ""]
+             f".subckt {cell} {' '.join(ports)} {defaults}"]
+    lines += [instance.parametric_line() for instance in found]
+    lines += [f".ends {cell}", ""]
     return "\n".join(lines)
 
 
-def write(design: Design, source: str) -> str:
-    lines = [f"* {design.name}: generated by sibrailsizer (python -m sibrailsizer build) from {source}, do not edit",
-             f".subckt {design.name} {' '.join(PORTS)}"]
-    lines += [instance.line() for instance in instances(design)]
-    lines += [f".ends {design.name}", ""]
+def write(design: Design, source: str, cell: str = "") -> str:
+    cell = cell or design.name
+    ports, found = cells(design)[cell]
+    lines = [f"* {cell}: generated by sibrailsizer (python -m sibrailsizer build) from {source}, do not edit",
+             f".subckt {cell} {' '.join(ports)}"]
+    lines += [instance.line() for instance in found]
+    lines += [f".ends {cell}", ""]
     return "\n".join(lines)

@@ -311,3 +311,75 @@ def test_dc_without_its_sense_source_raises(tmp_path):
     circuit = (CASES / "dc_resistors.sp").read_text().replace("vsense vout load 0", "rsense vout load 1m")
     with pytest.raises(SpiceError):
         spice.run(benches.render("dc", circuit=circuit), tmp_path, ["vout", "iq_ua"])
+
+
+# trim_lstb: the same probe, broken at SENSE
+
+@pytest.mark.parametrize("case, above", [("trim_lstb_two_pole_51", True), ("trim_lstb_two_pole_49", False)])
+def test_trim_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above):
+    values = parameters(case)
+    found = spice.run(benches.render("trim_lstb", circuit=(CASES / f"{case}.sp").read_text()), tmp_path,
+                      LOOP_FIGURES, name=case)
+    check_loop(found, two_pole, values, tmp_path / f"{case}.log")
+    assert (found["pm_deg"] > 50) == above
+
+
+def test_trim_lstb_with_the_break_at_lpi_prints_no_margin(tmp_path):
+    circuit = (CASES / "lstb_two_pole_51.sp").read_text()
+    with pytest.raises(SpiceError, match="pm_deg"):
+        spice.run(benches.render("trim_lstb", circuit=circuit), tmp_path, ["pm_deg"])
+
+
+# trim_linearity, around a stand-in cell whose output at each code is given
+
+LINEARITY = CASES / "trim_linearity"
+CODE_OUTPUTS = [f"vout_code{code}" for code in range(16)]
+
+
+def linearity_deck(case):
+    title, rest = benches.render("trim_linearity").split("\n", 1)
+    return "\n".join([title, ".param vdd=1.8", (LINEARITY / f"{case}.sp").read_text(), rest])
+
+
+def end_point(outputs):
+    """Monotonicity and the largest |DNL| in end-point LSBs, by hand."""
+    lsb = (outputs[-1] - outputs[0]) / (len(outputs) - 1)
+    steps = [after - before for before, after in zip(outputs, outputs[1:])]
+    return all(step > 0 for step in steps), max(abs(step / lsb - 1) for step in steps)
+
+
+@pytest.mark.parametrize("case, dnl, inside", [
+    ("equal", 0.0, True),
+    ("dnl_049", 0.49, True),
+    ("dnl_051", 0.51, False),
+    ("wide_then_narrow", 0.6939, False),
+    ("narrow_then_wide", 0.6939, False),
+])
+def test_trim_linearity_dnl(tmp_path, case, dnl, inside):
+    found = spice.run(linearity_deck(case), tmp_path, ["monotonic", "dnl_lsb"] + CODE_OUTPUTS, name=case)
+    outputs = [found[name] for name in CODE_OUTPUTS]
+    monotonic, hand = end_point(outputs)
+    assert hand == pytest.approx(dnl, abs=1e-3)
+    assert found["dnl_lsb"] == pytest.approx(hand, abs=1e-4)
+    assert (found["dnl_lsb"] <= 0.5) == inside
+    assert monotonic and found["monotonic"] == 1
+    assert outputs[0] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_trim_linearity_code_lines_pick_each_code(tmp_path):
+    found = spice.run(linearity_deck("equal"), tmp_path, CODE_OUTPUTS)
+    assert [found[name] for name in CODE_OUTPUTS] == pytest.approx([1.2 + 0.02 * code for code in range(16)],
+                                                                   abs=1e-6)
+
+
+def test_trim_linearity_swapped_codes_are_not_monotonic(tmp_path):
+    found = spice.run(linearity_deck("swapped"), tmp_path, ["monotonic", "dnl_lsb"])
+    assert found["monotonic"] == 0
+    assert found["dnl_lsb"] == pytest.approx(2.0, abs=1e-4)
+
+
+def test_trim_linearity_missing_code_prints_nothing(tmp_path):
+    text = linearity_deck("equal").replace("dc vselect 0 15 1", "dc vselect 0 14 1")
+    assert "dc vselect 0 14 1" in text
+    with pytest.raises(SpiceError, match="monotonic"):
+        spice.run(text, tmp_path, ["monotonic", "dnl_lsb"])

@@ -4,7 +4,7 @@ alterparam vac=0
 alterparam iac=1
 reset
 ac dec {{ points }} {{ start }} {{ stop }}
-let loop = (ac2.i(vprobe) - ac1.v(lpi)) / (1 + ac1.v(lpi) - ac2.i(vprobe))
+let loop = (ac2.i(vprobe) - ac1.v({{ node }})) / (1 + ac1.v({{ node }}) - ac2.i(vprobe))
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
 let hertz = real(ac2.frequency)

@@ -9,6 +9,16 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. It is built as a schematic with its four benches and meets every trim row there at all seven corners. Its layout is not drawn yet (doc/sib_ldo_trim.rst).
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD_1V8 | supply | 1.8 V input supply |
+| VDD_1V2 | output | Regulated output |
+| SENSE | input | Top of the DAC string, tied to VDD_1V2 outside the cell |
+| CODE3 to CODE0 | input | Trim code at 0 V or VDD_1V8 |
+| VSS | ground | Ground, substrate and every p-tap |
+
 ## Setting up
 
     make          # installs the package into .venv and builds every view into build/
@@ -78,6 +88,10 @@ Every testbench is a jinja2 template in sibrailsizer/templates, split into a har
 | noise | output noise from 100 Hz to 100 kHz | vn_uv |
 | psrr | 1 V ac on VDD_1V8 | psrr_1mhz_db, psrr_dc_db |
 | startup | supply ramped from 0 V in 10 us | start_us (within 30 mV of the final output) |
+| trim_dc | op of sib_ldo_trim at code {code} | vout, iq_ua |
+| trim_lstb | Tian's probe between VDD_1V2 and SENSE | pm_deg, ugf_hz, gain_db, gm_db |
+| trim_noise | output noise of sib_ldo_trim at code {code} | vn_uv |
+| trim_linearity | dc sweep over the 16 codes | monotonic, dnl_lsb, vout_code0 to vout_code15 |
 
 A measurement that can't find its answer (no 0 dB crossing, positive feedback, a run that stops short of its window) prints no figure, so signoff fails the row.
 
@@ -88,6 +102,7 @@ The schematic netlist gives every MOS finger the junction areas and perimeters o
 The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sessions.rst): for each corner, one ngspice in pipe mode for each bench, with the kit read once and the sizes changed by alterparam and reset on the parametric schematic, cells/sib_ldo.param.spice. A candidate that makes ngspice print an error or leaves a figure unprinted fails alone, and a session that dies or stops answering ends the run.
 
     make sim      # every bench at every corner and load on the schematic, doc/corners.rst
+    make sim-trim # the trim benches on the schematic of sib_ldo_trim, through signoff sim
     make bench    # the same evaluations through the sessions and through plain decks
 
 `make sim` takes about 14 s on 8 cores. In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, with the least margins at load_step_undershoot (52.8 mV at ss_125, 11.9%) and phase_margin (57.4 deg at ff_125 and no load, 14.7%), and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance, which take the undershoot to 58.8 mV after extraction. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
