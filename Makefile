@@ -20,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 
 views: all
 	cp build/cells/*.spice cells/
-	cp build/lef/$(CELL).lef lef/
+	cp build/lef/*.lef lef/
 	cp build/benches/*.sp benches/
 
 test: install
@@ -44,14 +44,19 @@ startup: all
 parasitics: all
 	signoff extract signoff/$(CELL).toml
 	$(BIN)/python -m sibrailsizer parasitics --netlist build/extracted/$(CELL).spice
+	$(BIN)/python -m sibrailsizer parasitics --cell $(CELL)_trim --netlist build/extracted/$(CELL)_trim.spice \
+		--estimate designs/$(CELL)_trim.parasitics.toml
 
-# after signoff run, against the netlist it extracted
+# after signoff run, against the netlists it extracted
 parasitics-check: install
 	$(BIN)/python -m sibrailsizer parasitics --check --netlist build/signoff/$(CELL)/netlists/$(CELL).spice
+	$(BIN)/python -m sibrailsizer parasitics --check --cell $(CELL)_trim \
+		--netlist build/signoff/$(CELL)/netlists/$(CELL)_trim.spice --estimate designs/$(CELL)_trim.parasitics.toml
 
 # on the GDS as it stands, never rebuilt first
 check-layout: install
 	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL).gds --cell $(CELL)
+	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL)_trim.gds --cell $(CELL)_trim
 
 extracted: install
 	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst

@@ -196,17 +196,23 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
      - The switches are pfet_01v8_lvt of 4 um by 0.35 um, 2.1 kOhm each at ss_m40 and under
        2.5 kOhm at every corner. C_ff of 0.52 pF from SENSE to LPI bypasses the string and the
        tree (doc/sib_ldo_trim.rst).
-     - trim_phase_margin in signoff at both codes, both loads and seven corners, so far on the
-       schematic: 79.9 deg at code 0, ss_m40 and 200 uA, and 56.37 deg at worst (ff_125, no load,
-       code 0), from ``make sim-trim``. After extraction: the issue that draws the layout. The
-       loop network against trim_lstb at 28 points: the issue that sizes both cells together.
+     - trim_phase_margin in signoff at both codes, both loads and seven corners after extraction:
+       74.4 deg at code 0, ss_m40 and 200 uA, and 53.21 deg at worst (ff_125, no load, code 0), in
+       ``signoff run signoff/sib_ldo.toml`` (doc/sib_ldo_trim.rst). On the schematic (``make
+       sim-trim``) the same points give 79.9 and 56.37 deg. The loop network against trim_lstb at
+       28 points: the issue that sizes both cells together.
    * - 16
      - LPI sits behind about 30 kOhm of string and switches at code 15, so every 10 fF of
        wiring there costs about 3 deg near 33 MHz, and an estimate without the trim cell's nets
        reads its margin high.
      - medium
      - The estimate and its CI check gain LPI, SENSE, the taps and the tree's inner nodes.
-     - Not covered yet. It needs the layout of sib_ldo_trim, which the next issue draws.
+     - designs/sib_ldo_trim.parasitics.toml holds those nets, summed from signoff's extraction,
+       and ``make parasitics-check`` in CI fails when it is stale against the layout just
+       extracted (tests/test_parasitics.py checks that the trim estimate keeps its own nets and that
+       an extraction without them fails). On the first layout LPI has 58.3 fF of wiring capacitance,
+       and trim_phase_margin keeps 53.21 deg at worst after extraction. The sessions with this
+       estimate against signoff's trim figures: the issue that sizes both cells together.
    * - 17
      - The Verilog-A check compared ugf_hz and the trim output at every code with signoff's
        spec/values.csv, which holds only the specification's rows, so those figures had no
@@ -233,8 +239,7 @@ Cases found on a second reading
 -------------------------------
 
 A second reading of the plan and the specification, with nothing simulated, found two more cases.
-Each rule is written into the part's description. The first case stands in signoff/pending until
-sib_ldo_trim exists, and the second is now covered by a test.
+Each rule is written into the part's description, and both are now covered.
 
 .. list-table::
    :header-rows: 1
@@ -248,9 +253,9 @@ sib_ldo_trim exists, and the second is now covered by a test.
        extracted instance.
      - The top of the DAC string is a port of its own (SENSE), tied to VDD_1V2 outside the cell,
        and trim_lstb places its probe there (doc/sib_ldo_trim.rst).
-     - sib_ldo_trim's schematic has SENSE as a port and trim_lstb breaks the loop there
-       (tests/test_trim.py checks that no instance joins SENSE to VDD_1V2). study:trim_sense_port
-       stays until the layout is drawn and extracted with the port.
+     - sib_ldo_trim has SENSE as a port in its schematic, layout and LEF, and trim_lstb breaks the
+       loop there on the extracted cell in ``signoff run`` (tests/test_trim.py checks that no
+       instance joins SENSE to VDD_1V2, and LVS matches the port).
    * - differential evolution keeps each member's score, so after the load-step factor is refitted
        the population holds scores made under different factors, and a design scored under an
        early, optimistic factor can win.

@@ -1,7 +1,7 @@
 Layout
 ======
 
-sibrailsizer/layout.py draws sib_ldo flat with klayout.db from our own primitives
+sibrailsizer/layout.py draws sib_ldo and sib_ldo_trim flat with klayout.db from our own primitives
 (sibrailsizer/primitives.py and sibrailsizer/matched.py). The sized design comes out at
 126.2 um by 141.3 um, 17832 um2, against 25217 um2 for the previous floorplan of the same design.
 
@@ -64,15 +64,56 @@ The schematic carries the four dummy fingers (MPAIR_DUMMY, MMIRROR_DUMMY) so tha
 and every finger of the pair and the mirror gets half of each of its two strips as junction area.
 Magic extracts the same figures for those fingers.
 
+sib_ldo_trim
+------------
+
+sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_ldo_trim.gds and
+lef/sib_ldo_trim.lef). Its core is placed exactly as in sib_ldo, with R_b left out of the row above
+the channel. The DAC follows C_c above the channel, left to right: C_ff, the switch tree, the DAC
+array and the inverters. The sized design comes out at 327.7 um by 202.1 um, 66231 um2. The area
+row of the specification is sib_ldo's, and this cell's size was not worked on.
+
+The channel holds the DAC's nets (SENSE, the code lines and their complements, the fifteen taps and
+the fourteen inner nodes of the tree) on 38 tracks below the core's nine. The core's columns from
+above the channel then stay as short as in sib_ldo, and the DAC's columns, whose nets are not in the
+loop's fast path, cross the core's tracks instead. SENSE and CODE3 to CODE0 are ports labelled on
+tracks across the whole block. LPI is an inner net here, so its track runs only from the pair to the
+tree.
+
+The thirty switches stand in one row, from the two next to LPI to the sixteen at the taps, in one
+n-well with one closed n-tap ring to VDD_1V8. Each switch is a pfet_01v8_lvt of two fingers with
+lvtn 0.18 um around its gates, as Magic's generator draws it, and the switches sit 0.6 um apart. The
+row is moved right until its columns clear the resistor array's, which puts it right of the array
+column. The four inverters' NMOS share a p-tap ring to VSS and their PMOS an n-tap ring to VDD_1V8.
+
+The DAC array holds, left to right, a 0.35 um dummy, the four bottom stripes, the fifteen
+res_high_po_1p41 segments from TAP_15 up to SENSE and a 1.41 um dummy, in one p-tap ring, with both
+heads of each dummy on VSS. The gap between poly edges is 0.65 um whatever the width, and each
+1.41 um head has two licon slots and four mcon columns as in Magic's generator. The segments differ
+in length, so their heads at one end lie up to 0.2 um apart in height. Neighbours that share a tap
+are joined by met1 over the part of the heads' height they share, so that the string's current
+stays inside the array. In the first drawing only heads at equal heights were joined, and the
+current of the taps between them ran out through the columns and a met3 track. That added about
+70 Ohm to each of those segments and took code 15 to 1.516 V at tt_27 after extraction, against
+1.5044 V on the schematic. With the joins it reads 1.5075 V (``signoff sim signoff/sib_ldo.toml
+trim_dc --corner tt_27``). The remaining 3 mV is the contact and wiring resistance of the segments'
+heads.
+
+The extraction gives LPI 58.3 fF of wiring capacitance: 18.2 fF to VSS, 24.2 fF to SENSE, 8.1 fF
+to VDD_1V2 and 7.8 fF to REF_1V2 (designs/sib_ldo_trim.parasitics.toml). Most of it is the track
+from the pair to C_ff and the tree. C_ff is 0.52 pF, so at the crossover this capacitance costs
+about a tenth of the feedback's amplitude rather than a pole (doc/sib_ldo_trim.rst).
+
 Structure check
 ---------------
 
 signoff does not judge these structures, so ``make check-layout`` does (sibrailsizer/structure.py),
-on build/gds/sib_ldo.gds as it stands:
+on build/gds/sib_ldo.gds and build/gds/sib_ldo_trim.gds as they stand:
 
-- The NMOS gates (poly over diffusion outside the n-well) must all lie in a hole of one merged
-  p-tap polygon. A ring with a gap of one grid step has no hole and fails. The ring's tap must be on
-  the net labelled VSS in the top cell.
+- Every NMOS gate (poly over diffusion outside the n-well) must lie in the hole of a merged p-tap
+  polygon, and the tap of each such ring must be on the net labelled VSS in the top cell. In sib_ldo
+  that is the pair's ring. In sib_ldo_trim the inverters' NMOS have a ring of their own, which must
+  hold too. A ring with a gap of one grid step has no hole and fails.
 - The ladder array is the largest run of upright stripes that share an edge of their bodies at a
   pitch of at most 1.5 um. Its first and last stripe must have both heads on the net labelled VSS.
 
@@ -82,13 +123,14 @@ the resistor bodies.
 A missing or unreadable file and a GDS without the cell fail. tests/test_structure.py runs the
 check on small cases that tests/cases/structure/make_cases.py draws (a ring with a gap of one grid
 step and one just closed, a floating ring, a missing dummy at either end, a dummy on another net, the
-widest pitch and one grid step past it, no NMOS gate, no VSS label, a missing file, a GDS without the
-cell and a garbled file).
+widest pitch and one grid step past it, no NMOS gate, no VSS label, a second NMOS device in a ring
+tied to VSS, in a floating ring and in none, a missing file, a GDS without the cell and a garbled
+file).
 
 Planted faults
 --------------
 
-signoff/sib_ldo.toml lists six faults. signoff plants each in a copy of the project and its build,
+signoff/sib_ldo.toml lists seven faults. signoff plants each in a copy of the project and its build,
 and each must turn a passing item into a failing one.
 
 =====================  ==================================================================  ==================
@@ -100,14 +142,19 @@ output_gate_short      a met2 strap from the VDD_1V2 track to the VGSO track    
 spacing_cut            a met3 box 0.2 um from the VSS track                                drc
 guard_ring_missing     the tap of the pair's ring removed                                  make check-layout
 dummies_missing        the poly of both dummy stripes removed                              make check-layout
+code3_swapped          CODE3's select lines swapped in the tree (tests/faults/             spec:trim_vout_high
+                       code3_swapped.patch)
 =====================  ==================================================================  ==================
 
-The two patches are written by tests/faults/make_patches.sh from the sized design, and must be
-written again after ``make size``. The four GDS faults are scripts in tests/faults that damage
+The first two patches are written by tests/faults/make_patches.sh from the sized design, and must be
+written again after ``make size``. code3_swapped patches the one function from which both the
+netlist and the layout take the tree's switches, so LVS still matches and only the output at the
+high codes moves. The four GDS faults are scripts in tests/faults that damage
 build/gds/sib_ldo.gds.
 
 In ``signoff run signoff/sib_ldo.toml`` every fault was caught. With C_c at a quarter the extracted
 sized design keeps 24.5 deg of phase margin at ff_125 and no load (7 of the 14 points under the
 50 deg limit), and with the tap at 5/9 the output sits at 1.0006 to 1.005 V. The short fails LVS on
 VGSO, the spacing cut fails met3 spacing (m3.2) in KLayout's deck, and ``make check-layout``
-prints the ring and the dummy phrases for the last two.
+prints the ring and the dummy phrases for the next two. With CODE3's lines swapped, code 15 takes the
+tap of code 7 and the output sits at 1.3407 to 1.3481 V.

@@ -11,6 +11,14 @@ VSS. The file is generated and must be refreshed after every change of the layou
 against the netlist that ``signoff run`` has just extracted (``make parasitics-check``), and fails
 when a value differs by more than 10% and by more than 5 fF, or when that netlist is missing.
 
+sib_ldo_trim has its own estimate, designs/sib_ldo_trim.parasitics.toml, written and checked the
+same way by the parasitics command with ``--cell sib_ldo_trim``, which both Makefile targets run.
+It holds the same six nets, LPI, SENSE, the fifteen taps and the fourteen inner nodes of the tree,
+because LPI sits behind the string and the tree, where every 10 fF matters (finding 16 of the design
+review). On the first layout of sib_ldo_trim LPI has 18.2 fF to VSS, 24.2 fF to SENSE, 8.1 fF to
+VDD_1V2 and 7.8 fF to REF_1V2, the taps about 18 to 25 fF each and the tree's nodes 15 to 34 fF. The
+sessions and the loop model do not use this file yet.
+
 For the start design the estimate held the values below. The committed file is now the sized
 design's (doc/sizing_loop.rst).
 

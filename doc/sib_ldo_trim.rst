@@ -8,8 +8,8 @@ the same netlist as sib_ldo. R_b is left out, because the DAC string from SENSE 
 the bleeder current. The DAC's sizes are the ``[trim]`` tables of the same design file, and the
 generator writes cells/sib_ldo_trim.spice and its parametric copy beside sib_ldo's.
 
-The cell exists as a schematic. Its layout is not drawn yet, so signoff judges its rows on the
-schematic only and they stay in signoff/pending.
+The layout is drawn by the same generator (doc/layout.rst), and signoff judges every trim row on
+its RC extraction at all seven corners, both loads and codes 0 and 15, as it does sib_ldo's.
 
 .. list-table::
    :header-rows: 1
@@ -262,6 +262,97 @@ fractions are within 0.02%, so the shortfall is the amplifier's: at code 15 VGSO
 lower (1.0447 V against 1.0916 V at code 0), and with the loop's finite gain LPI settles 0.39 mV
 lower (1.20345 V against 1.20385 V, one operating point at tt_27 of both codes, not kept).
 
+Results after extraction
+------------------------
+
+From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on the commit that added the layout, on
+Magic's RC extraction of sib_ldo_trim. Each cell is the worst value at that corner over both loads
+and, where the row asks, codes 0 and 15. The run ended in SIGNOFF PASS, with DRC, LVS, the LEF, the
+rebuilt views and seven planted faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_27
+     - tt_m40
+     - tt_125
+     - ss_m40
+     - ss_125
+     - ff_m40
+     - ff_125
+   * - trim_phase_margin
+     - at least 50 deg
+     - 60.09
+     - 65.74
+     - 53.67
+     - 66.38
+     - 54.23
+     - 65.03
+     - 53.21
+   * - trim_vout_low
+     - 1.17 to 1.23 V
+     - 1.2037
+     - 1.2033
+     - 1.2046
+     - 1.2029
+     - 1.2040
+     - 1.2039
+     - 1.2055
+   * - trim_vout_high
+     - 1.45 to 1.55 V
+     - 1.5075
+     - 1.5086
+     - 1.5054
+     - 1.5148
+     - 1.5114
+     - 1.5032
+     - 1.4969
+   * - trim_quiescent_current
+     - at most 40 uA
+     - 30.43
+     - 30.64
+     - 29.72
+     - 27.65
+     - 26.69
+     - 34.90
+     - 34.76
+   * - trim_noise
+     - at most 80 uV
+     - 61.97
+     - 58.77
+     - 67.31
+     - 59.70
+     - 68.57
+     - 57.80
+     - 65.96
+   * - trim_monotonic (stretch)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - trim_dnl (stretch)
+     - at most 0.5 LSB
+     - 0.0226
+     - 0.0210
+     - 0.0258
+     - 0.0154
+     - 0.0194
+     - 0.0277
+     - 0.0323
+
+Every row is met after extraction. The least margins are the phase margin at no load and code 0
+(53.21 deg at ff_125, 6.4%, where sib_ldo's own extracted figure is 55.01 deg), the supply current
+at code 15 (34.90 uA at ff_m40, 12.7%) and the noise at code 15 (68.57 uV at ss_125, 14.3%). Code 0
+at ss_m40 and 200 uA, finding 15's case, keeps 74.4 deg. Both stretch rows are met. The DNL grows
+from under 0.01 LSB on the schematic to 0.0323 LSB, from the wiring and contact resistance of the
+segments, and code 15 reads up to 3 mV higher than on the schematic for the same reason.
+
 Results on the schematic
 ------------------------
 
@@ -306,7 +397,7 @@ the worst value at that corner over both loads and, where the row asks, codes 0 
      - 1.5025
      - 1.5119
      - 1.5087
-     - 1.4995
+     - 1.4976
      - 1.4940
    * - trim_quiescent_current
      - at most 40 uA

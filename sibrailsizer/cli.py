@@ -21,8 +21,8 @@ def build(source: str, out: Path) -> None:
     for cell in netlist.cells(design):
         (out / "cells" / f"{cell}.spice").write_text(netlist.write(design, source, cell))
         (out / "cells" / f"{cell}.param.spice").write_text(netlist.write_parametric(design, source, cell))
-    drawn = layout.write(design, str(out / "gds" / f"{design.name}.gds"))
-    (out / "lef" / f"{design.name}.lef").write_text(lef.write(design, drawn, source))
+        drawn = layout.write(design, str(out / "gds" / f"{cell}.gds"), cell)
+        (out / "lef" / f"{cell}.lef").write_text(lef.write(design, drawn, source, cell))
     benches.write(out / "benches", design.name, trim=design.trim is not None)
 
 
@@ -67,13 +67,14 @@ def run_bench(arguments) -> int:
 
 def run_parasitics(arguments) -> int:
     from . import parasitics
-    fresh = parasitics.estimate(parasitics.couplings(arguments.netlist))
+    nets = parasitics.nets_of(arguments.cell)
+    fresh = parasitics.estimate(parasitics.couplings(arguments.netlist), nets)
     if not arguments.check:
         text = parasitics.dumps(fresh, arguments.netlist, "make parasitics")
         Path(arguments.estimate).write_text(text)
         print(text)
         return 0
-    stale = parasitics.differences(parasitics.load(arguments.estimate), fresh)
+    stale = parasitics.differences(parasitics.load(arguments.estimate, nets), fresh)
     for line in stale:
         print(f"sibrailsizer: stale estimate {arguments.estimate}: {line}", file=sys.stderr)
     if stale:
@@ -206,9 +207,10 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--workers", type=int, default=0, help="runs at once, one for each core by default")
     command.set_defaults(run=run_bench)
 
-    command = commands.add_parser("parasitics", help="sum the extracted capacitance of the inner nets")
+    command = commands.add_parser("parasitics", help="sum the extracted capacitance of a cell's inner nets")
     command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
     command.add_argument("--estimate", default="designs/sib_ldo.parasitics.toml")
+    command.add_argument("--cell", default="sib_ldo", help="the cell whose nets the estimate holds")
     command.add_argument("--check", action="store_true", help="compare with the committed estimate, write nothing")
     command.set_defaults(run=run_parasitics)
 

@@ -1,9 +1,11 @@
-"""Floorplan and wiring of sib_ldo, drawn with klayout.db.
+"""Floorplan and wiring of sib_ldo and sib_ldo_trim, drawn with klayout.db.
 
 C_out sits in the lower left, with C_ref and the resistor array in a column beside it. A channel of met3
 tracks, one for each net, runs across the block above them. R_b, R_z, the matched pair, the mirror, the
 pass device and C_c sit above the channel. Blocks below the channel reach its tracks by met2 (devices)
-or met4 (capacitors) columns running up, blocks above it by columns running down.
+or met4 (capacitors) columns running up, blocks above it by columns running down. sib_ldo_trim has the
+same core without R_b, and its C_ff, switch tree, DAC array and inverters follow C_c above the channel,
+with their own tracks below the core's.
 """
 
 from __future__ import annotations
@@ -13,15 +15,26 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import matched
+from . import matched, trim
 from . import primitives as draw
 from .design import Capacitor, Design
-from .netlist import PORTS, ladder_nets
+from .netlist import PORTS, TRIM_PORTS, dac_dummies, ladder_nets, tap, tree_node, tree_switches, trim_cell
 
 TRACK_WIDTH = 0.8
 TRACK_PITCH = 1.6
 TRACK_NETS = ("VSS", "VDD_1V2", "LPI", "REF_1V2", "VS", "VGSO", "VMIL", "VDD_1V8", "VBP")
 GAP = 3.0
+
+# switches and inverters of the trim DAC sit closer than other devices in one ring
+DAC_GAP = 0.6
+
+
+def dac_tracks() -> tuple[str, ...]:
+    """The trim DAC's nets, whose tracks lie below the core's."""
+    codes = tuple(f"CODE{bit}" for bit in reversed(range(trim.BITS)))
+    tree = tuple(tree_node(level, index) for level in range(1, trim.BITS) for index in range(trim.CODES >> level))
+    return (("SENSE",) + codes + tuple(f"{code}_B" for code in codes)
+            + tuple(tap(code) for code in range(1, trim.CODES)) + tree)
 
 
 class LayoutError(RuntimeError):
@@ -34,6 +47,8 @@ class Channel:
     left: float
     right: float
     bottom: float
+    nets: tuple = TRACK_NETS
+    ports: tuple = PORTS
     tracks: dict = field(default_factory=dict)
     boxes: dict = field(default_factory=dict)
     columns: list = field(default_factory=list)
@@ -41,13 +56,13 @@ class Channel:
     plates: list = field(default_factory=list)
 
     def __post_init__(self):
-        for index, net in enumerate(TRACK_NETS):
+        for index, net in enumerate(self.nets):
             self.tracks[net] = self.bottom + TRACK_PITCH / 2 + index * TRACK_PITCH
 
     def finish(self) -> None:
         """Draw each track, the ports across the block and the inner nets only as far as their columns."""
         for net, centre in self.tracks.items():
-            if net in PORTS:
+            if net in self.ports:
                 left, right = self.left, self.right
             elif net in self.landings:
                 left, right = min(self.landings[net]) - 0.5, max(self.landings[net]) + 0.5
@@ -57,7 +72,7 @@ class Channel:
 
     @property
     def top(self) -> float:
-        return self.bottom + TRACK_PITCH * len(TRACK_NETS)
+        return self.bottom + TRACK_PITCH * len(self.nets)
 
     def met2(self, net: str, x: float, y: float) -> None:
         """A met2 column from a via1 pad at (x, y) to the net's track, from below or above."""
@@ -166,17 +181,18 @@ def _turned(canvas: draw.Canvas, stripes: list[draw.Stripe], left: float, bottom
     return exits, extent.moved(db.DVector(left - extent.left, bottom - extent.bottom))
 
 
-def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str):
+def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str, gap: float = 2.3):
     """Devices side by side in one guard ring; returns the exits, the ring tie last, and the outline."""
     exits = []
     outlines = []
     cursor = x
     for transistor, drain, gate, source in devices:
         width = transistor.finger_width
-        device = draw.mos(canvas, cursor + 0.96, y, kind, width, transistor.length, transistor.fingers)
+        device = draw.mos(canvas, cursor + 0.96, y, kind, width, transistor.length, transistor.fingers,
+                          lvt=transistor.device.endswith("_lvt"))
         exits += [(gate, *device.gate), (drain, *device.drain)] + [(source, *point) for point in device.sources]
         outlines.append(device.box)
-        cursor = device.box.right + 2.3
+        cursor = device.box.right + gap
     outline = outlines[0]
     for item in outlines[1:]:
         outline = outline + item
@@ -211,6 +227,13 @@ def _column_free(channel: Channel, net: str, x: float, y: float) -> bool:
                    for other_net, other_x, other_low, other_high in channel.columns)
 
 
+def _plate_free(channel: Channel, net: str, x: float, y: float) -> bool:
+    track = channel.tracks[net]
+    low, high = (y, track + 0.3) if y < track else (track - 0.3, y)
+    return not any(other_net != net and other_low <= high and low <= other_high and abs(other_x - x) < 0.9
+                   for other_net, other_x, other_low, other_high in channel.plates)
+
+
 def _scratch() -> draw.Canvas:
     scratch = db.Layout()
     scratch.dbu = 0.001
@@ -228,15 +251,92 @@ def _flipped_array(layout: db.Layout, top: db.Cell, capacitor: Capacitor, left: 
     return [(point.x, point.y) for point in starts], (strip.x, strip.y), flipped.trans * array.box
 
 
-def draw_layout(design: Design) -> db.Layout:
-    return floorplan(design)[0]
+# the trim DAC
+
+def switches(design: Design) -> list:
+    """The tree's switches as (transistor, drain, gate, source), from the level next to LPI to the taps."""
+    return [(design.trim.switch, drain, gate, source) for _, drain, gate, source in reversed(tree_switches())]
 
 
-def floorplan(design: Design) -> tuple[db.Layout, Channel]:
+def dac_stripes(design: Design) -> list[draw.Stripe]:
+    """The DAC array from left to right: a dummy, the bottom stripes up to TAP_15, the segments up to SENSE and
+    a dummy, each chain joined to the next stripe at the other end from its last join."""
+    drawn = trim.string(design)
+    bottom = [(drawn.bottom.length, drawn.bottom.width)] * drawn.bottom.stripes
+    segments = [(segment.length, segment.width) for segment in reversed(drawn.segments)]
+    nets = (["VSS"] + [f"DAC_BOTTOM_{index}" for index in range(1, drawn.bottom.stripes)]
+            + [tap(code) for code in reversed(range(trim.CODES))])
+    chain = []
+    for index, (length, width) in enumerate(bottom + segments):
+        low, high = nets[index], nets[index + 1]
+        chain.append(draw.Stripe(length, low, high, width) if index % 2 == 0 else draw.Stripe(length, high, low, width))
+    (left, _), (right, _) = dac_dummies(design)
+    return ([draw.Stripe(left.length, "VSS", "VSS", left.width)] + chain
+            + [draw.Stripe(right.length, "VSS", "VSS", right.width)])
+
+
+def _dac_array(canvas: draw.Canvas, stripes: list[draw.Stripe], left: float, bottom: float):
+    """The DAC array upright with its exits facing down, its outline's lower left at (left, bottom)."""
+    extent = _extent(lambda scratch: draw.stripe_array(scratch, 0.0, 0.0, stripes))
+    placed = draw.Canvas(canvas.layout, canvas.cell,
+                         db.DCplxTrans(1.0, 0.0, False, left - extent.left, bottom - extent.bottom))
+    array = draw.stripe_array(placed, 0.0, 0.0, stripes)
+    tie = draw.ring_tie(placed, array.ring, array.ring.left - array.ring.width / 2)
+    return array.exits + [("VSS", *tie)], extent.moved(db.DVector(left - extent.left, bottom - extent.bottom))
+
+
+def _trim_blocks(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, channel: Channel, design: Design,
+                 cursor: float, row_y: float) -> float:
+    """C_ff, the switch tree in one n-well, the DAC array and the inverters, left to right from cursor."""
+    dac = design.trim
+
+    # C_ff upside down like C_c, top plate on LPI and bottom plate on SENSE, moved right until its met4 columns
+    # clear those of the capacitors below the channel
+    scratch = _scratch()
+    for index in range(400):
+        starts, strip, _ = _flipped_array(scratch.layout, scratch.cell, dac.c_ff, cursor + index * 0.5, row_y)
+        if all(_plate_free(channel, net, x, y) for net, (x, y) in [("LPI", start) for start in starts]
+               + [("SENSE", strip)]):
+            cursor += index * 0.5
+            break
+    else:
+        raise LayoutError("no place clears the met4 columns for C_ff")
+    starts, strip, outline = _flipped_array(layout, top, dac.c_ff, cursor, row_y)
+    for start_x, start_y in starts:
+        channel.met4("LPI", start_x, start_y)
+    channel.met4("SENSE", *strip)
+    cursor = outline.right + GAP
+
+    inverters_n = [(dac.inverter_n, f"CODE{bit}_B", f"CODE{bit}", "VSS") for bit in reversed(range(trim.BITS))]
+    inverters_p = [(dac.inverter_p, f"CODE{bit}_B", f"CODE{bit}", "VDD_1V8") for bit in reversed(range(trim.BITS))]
+    stripes = dac_stripes(design)
+    blocks = [
+        lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, switches(design), "p", gap=DAC_GAP),
+        lambda canvas, x: _dac_array(canvas, stripes, x, row_y),
+        lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, inverters_n, "n", gap=DAC_GAP),
+        lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, inverters_p, "p", gap=DAC_GAP),
+    ]
+    for block in blocks:
+        cursor = _clear_of(channel, block, cursor)
+        exits, bound = block(canvas, cursor)
+        for net, exit_x, exit_y in exits:
+            channel.met2(net, exit_x, exit_y)
+        cursor = bound.right + GAP
+    return cursor
+
+
+def draw_layout(design: Design, cell: str = "") -> db.Layout:
+    return floorplan(design, cell)[0]
+
+
+def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
     """The drawn cell and its routing channel, whose tracks say where each net runs."""
+    cell = cell or design.name
+    trimmed = cell == trim_cell(design)
+    ports = TRIM_PORTS if trimmed else PORTS
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(design.name)
+    top = layout.create_cell(cell)
     canvas = draw.Canvas(layout, top)
     base = 3.4
 
@@ -262,7 +362,8 @@ def floorplan(design: Design) -> tuple[db.Layout, Channel]:
     right = max([array.box.right for array, _, _ in below] + [x + extent.width()])
 
     # routing channel
-    channel = Channel(canvas, 0.6, right, max(tops) + 1.0)
+    channel = Channel(canvas, 0.6, right, max(tops) + 1.0, dac_tracks() + TRACK_NETS if trimmed else TRACK_NETS,
+                      ports)
     for array, top_net, bottom_net in below:
         for start_x, start_y in array.top:
             channel.met4(top_net, start_x, start_y)
@@ -278,7 +379,7 @@ def floorplan(design: Design) -> tuple[db.Layout, Channel]:
     for part, prefix, low, high in (("r_b", "RB", "VSS", "VDD_1V2"),
                                     ("r_z", "RZ", "VDD_1V2", "VMIL" if design.c_c else "VGSO")):
         resistor = getattr(design, part)
-        if resistor is None:
+        if resistor is None or (trimmed and part == "r_b"):
             continue
         stripes = _series(prefix, resistor.length, resistor.stripes, low, high)
         row = lambda canvas, x, stripes=stripes, y=cursor_y: _turned(canvas, stripes, x, y)
@@ -318,6 +419,8 @@ def floorplan(design: Design) -> tuple[db.Layout, Channel]:
             channel.met4(top_net, start_x, start_y)
         channel.met4(bottom_net, *strip)
         cursor = outline.right + GAP
+    if trimmed:
+        _trim_blocks(layout, top, canvas, channel, design, cursor, row_y)
 
     # ports, on their tracks across the block
     region = db.Region()
@@ -325,7 +428,7 @@ def floorplan(design: Design) -> tuple[db.Layout, Channel]:
         region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS[name])))
     channel.right = max(channel.right, region.bbox().to_dtype(layout.dbu).right)
     channel.finish()
-    for net in PORTS:
+    for net in ports:
         canvas.pin("met3", net, channel.boxes[net])
 
     region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS["met3"])))
@@ -335,8 +438,8 @@ def floorplan(design: Design) -> tuple[db.Layout, Channel]:
     return layout, channel
 
 
-def write(design: Design, path: str) -> db.Layout:
-    layout = draw_layout(design)
+def write(design: Design, path: str, cell: str = "") -> db.Layout:
+    layout = draw_layout(design, cell)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout.write(path, options)

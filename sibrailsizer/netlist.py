@@ -149,6 +149,28 @@ def tree_node(level: int, index: int) -> str:
     return f"TREE_{level}_{index}"
 
 
+def tree_switches() -> list[tuple[str, str, str, str]]:
+    """Name, drain, gate and source of each switch, from the taps to LPI.
+
+    Bit b picks between the node pairs of level b, the even one when the bit is low, since a PMOS switch is
+    on with its gate low.
+    """
+    found = []
+    for bit in range(trim.BITS):
+        for index in range(trim.CODES >> (bit + 1)):
+            for side, gate in ((0, f"CODE{bit}"), (1, f"CODE{bit}_B")):
+                found.append((f"MSWITCH_{bit}_{2 * index + side}", tree_node(bit + 1, index), gate,
+                              tree_node(bit, 2 * index + side)))
+    return found
+
+
+def dac_dummies(design: Design) -> list[tuple[Resistor, str]]:
+    """The DAC array's end stripes and the parameters of their lengths."""
+    drawn = trim.string(design)
+    bottom = Resistor(drawn.bottom.device, 1, drawn.bottom.width, drawn.bottom.length)
+    return [(bottom, "trim_bottom_l"), (drawn.segments[0], "trim_segment_0_l")]
+
+
 def trim_instances(design: Design) -> list[Instance]:
     """sib_ldo's core with the string from SENSE to VSS, the switch tree to LPI, its inverters and C_ff."""
     dac = design.trim
@@ -164,13 +186,13 @@ def trim_instances(design: Design) -> list[Instance]:
         found.append(Instance(f"RDAC_SEGMENT_{code}", segment.device, (tap(code), tap(code + 1), "VSS"),
                               (("l", segment.length),), "RDAC_SEGMENT", (("l", f"trim_segment_{code}_l"),)))
 
-    # the tree: bit b picks between node pairs of level b, the even one when the bit is low
-    for bit in range(trim.BITS):
-        for index in range(trim.CODES >> (bit + 1)):
-            output = tree_node(bit + 1, index)
-            for side, gate in ((0, f"CODE{bit}"), (1, f"CODE{bit}_B")):
-                found += _fingers(f"MSWITCH_{bit}_{2 * index + side}", "trim_switch", dac.switch, output, gate,
-                                  tree_node(bit, 2 * index + side), "VDD_1V8")
+    # a dummy at each end of the array: a bottom stripe beside the bottom stripes, a segment beside SENSE
+    for index, (stripe, parameter) in enumerate(dac_dummies(design)):
+        found.append(Instance(f"RDAC_DUMMY_{index}", stripe.device, ("VSS", "VSS", "VSS"), (("l", stripe.length),),
+                              "RDAC_DUMMY", (("l", parameter),)))
+
+    for name, drain, gate, source in tree_switches():
+        found += _fingers(name, "trim_switch", dac.switch, drain, gate, source, "VDD_1V8")
 
     # the complements of the code bits
     for bit in range(trim.BITS):

@@ -10,6 +10,18 @@ from pathlib import Path
 
 NETS = ("VGSO", "VMIL", "VBP", "VS", "REF_1V2", "VDD_1V2")
 
+# sib_ldo_trim adds LPI, which sits behind the string and the tree, and the nets of the DAC around it
+TRIM_NETS = NETS + ("LPI", "SENSE") + tuple(f"TAP_{code}" for code in range(1, 16)) + tuple(
+    f"TREE_{level}_{index}" for level in range(1, 4) for index in range(16 >> level))
+
+
+def nets_of(cell: str) -> tuple[str, ...]:
+    if cell == "sib_ldo":
+        return NETS
+    if cell == "sib_ldo_trim":
+        return TRIM_NETS
+    raise ParasiticError(f"no parasitic estimate is kept for a cell named {cell!r}")
+
 # a coupling between two of the nets above this stays a capacitor between them
 COUPLING = 5e-15
 
@@ -70,20 +82,20 @@ def couplings(path: str | Path) -> dict[tuple[str, str], float]:
     return found
 
 
-def estimate(pairs: dict[tuple[str, str], float]) -> Estimate:
+def estimate(pairs: dict[tuple[str, str], float], nets: tuple[str, ...] = NETS) -> Estimate:
     """Couplings over COUPLING between two named nets kept, everything else on a named net lumped to VSS."""
-    found = Estimate({net: 0.0 for net in NETS})
+    found = Estimate({net: 0.0 for net in nets})
     touched = set()
     for (first, second), farad in sorted(pairs.items()):
-        if first in NETS and second in NETS and farad > COUPLING:
+        if first in nets and second in nets and farad > COUPLING:
             found.between[(first, second)] = farad
             touched |= {first, second}
             continue
         for net in (first, second):
-            if net in NETS:
+            if net in nets:
                 found.to_vss[net] += farad
                 touched.add(net)
-    missing = [net for net in NETS if net not in touched]
+    missing = [net for net in nets if net not in touched]
     if missing:
         raise ParasiticError(f"net {missing[0]} has no extracted capacitance, so the extraction does not match "
                              f"the cell")
@@ -100,7 +112,7 @@ def dumps(found: Estimate, source: str, command: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def load(path: str | Path) -> Estimate:
+def load(path: str | Path, nets: tuple[str, ...] = NETS) -> Estimate:
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -110,24 +122,28 @@ def load(path: str | Path) -> Estimate:
     if not isinstance(table, dict):
         raise ParasiticError(f"{path}: no [to_vss] table")
     found = Estimate()
-    for net in NETS:
+    unknown = sorted(set(table) - set(nets))
+    if unknown:
+        raise ParasiticError(f"{path}: to_vss.{unknown[0]} is not a net of the estimate")
+    for net in nets:
         value = table.get(net)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ParasiticError(f"{path}: to_vss.{net} is missing or not a capacitance ({value!r})")
         found.to_vss[net] = value * 1e-15
     for entry in data.get("between", []):
-        nets, value = entry.get("nets"), entry.get("ff")
-        if (not isinstance(nets, list) or len(nets) != 2 or not set(nets) <= set(NETS) or nets[0] == nets[1]
+        pair, value = entry.get("nets"), entry.get("ff")
+        if (not isinstance(pair, list) or len(pair) != 2 or not set(pair) <= set(nets) or pair[0] == pair[1]
                 or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
             raise ParasiticError(f"{path}: a [[between]] entry is garbled: {entry!r}")
-        found.between[tuple(sorted(nets))] = value * 1e-15
+        found.between[tuple(sorted(pair))] = value * 1e-15
     return found
 
 
 def differences(committed: Estimate, fresh: Estimate) -> list[str]:
     """Each value of the committed estimate that is stale against a fresh one."""
     found = []
-    items = [(f"to_vss.{net}", committed.to_vss.get(net, 0.0), fresh.to_vss.get(net, 0.0)) for net in NETS]
+    nets = list(dict.fromkeys([*committed.to_vss, *fresh.to_vss]))
+    items = [(f"to_vss.{net}", committed.to_vss.get(net, 0.0), fresh.to_vss.get(net, 0.0)) for net in nets]
     for pair in sorted(set(committed.between) | set(fresh.between)):
         items.append((f"between {pair[0]} {pair[1]}", committed.between.get(pair, 0.0),
                       fresh.between.get(pair, 0.0)))

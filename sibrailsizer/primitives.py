@@ -15,7 +15,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-    "boundary": (235, 4),
+    "lvtn": (125, 44), "boundary": (235, 4),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -155,6 +155,12 @@ class Stripe:
     length: float
     bottom: str
     top: str
+    width: float = 0.35
+
+
+# centres of the head's licon slots and mcon columns across a stripe, as Magic's generator draws them
+SLOTS = {0.35: (0.0,), 1.41: (-0.355, 0.355)}
+MCON_COLUMNS = {0.35: (0.0,), 1.41: (-0.54, -0.18, 0.18, 0.54)}
 
 
 @dataclass
@@ -166,20 +172,26 @@ class StripeArray:
 
 def stripe(canvas: Canvas, x: float, y: float, length: float, width: float = 0.35) -> tuple[float, float]:
     """One res_high_po stripe centred on x with its body from y to y + length; returns the two head centres."""
+    if width not in SLOTS:
+        raise ValueError(f"no head contacts are drawn for a {width} um stripe")
     half = width / 2
+    metal = half - 0.05
     canvas.box("poly", x - half, y - HEAD, x + half, y + length + HEAD)
     canvas.box("polyres", x - half, y, x + half, y + length)
-    canvas.box("npc", x - 0.27, y - HEAD - 0.095, x + 0.27, y + length + HEAD + 0.095)
+    canvas.box("npc", x - max(0.27, half + 0.095), y - HEAD - 0.095, x + max(0.27, half + 0.095),
+               y + length + HEAD + 0.095)
     for start in (y - SLOT, y + length):
-        canvas.box("licon", x - 0.095, start, x + 0.095, start + SLOT)
+        for slot in SLOTS[width]:
+            canvas.box("licon", x + slot - 0.095, start, x + slot + 0.095, start + SLOT)
         canvas.box("li", x - half, start - 0.08, x + half, start + SLOT + 0.08)
-        canvas.box("met1", x - 0.125, start - 0.055, x + 0.125, start + SLOT + 0.05)
+        canvas.box("met1", x - metal, start - 0.055, x + metal, start + SLOT + 0.05)
         for offset in row(0, 0.17, 0.36, SLOT, 0.0):
-            canvas.box("mcon", x - 0.085, start + offset, x + 0.085, start + offset + 0.17)
+            for column in MCON_COLUMNS[width]:
+                canvas.box("mcon", x + column - 0.085, start + offset, x + column + 0.085, start + offset + 0.17)
     return y - SLOT / 2, y + length + SLOT / 2
 
 
-ROUTED = ("LADDER_", "TAIL_", "RZ_", "RB_")
+ROUTED = ("LADDER_", "TAIL_", "RZ_", "RB_", "DAC_BOTTOM_")
 JUMP_PITCH = 0.6
 
 
@@ -204,20 +216,26 @@ def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitc
     """Straight stripes side by side from x, bodies starting at y.
 
     Heads that share a net are joined by met1 where they are neighbours. An inner net whose two heads lie
-    apart runs as a met1 jump in a row beyond the heads, reached by met2 from each head.
+    apart runs as a met1 jump in a row beyond the heads, reached by met2 from each head. The gap between
+    neighbouring stripes is pitch less 0.35 um, whatever their widths.
     """
-    centres = [x + index * pitch for index in range(len(stripes))]
+    gap = pitch - 0.35
+    centres = [x]
+    for before, after in zip(stripes, stripes[1:]):
+        centres.append(centres[-1] + before.width / 2 + gap + after.width / 2)
     heads = []
     for centre, item in zip(centres, stripes):
-        low, high = stripe(canvas, centre, y, item.length)
+        low, high = stripe(canvas, centre, y, item.length, item.width)
         heads.append(((item.bottom, centre, low, "bottom"), (item.top, centre, high, "top")))
 
-    # jumpers between neighbours
+    # jumpers between neighbours, over the part of their heads' height that both share, so that the string's
+    # current never leaves the array even where stripes of unequal length put their heads at unequal heights
     for index in range(len(stripes) - 1):
         for end in (0, 1):
             left, right = heads[index][end], heads[index + 1][end]
-            if left[0] == right[0] and abs(left[2] - right[2]) < 1e-6:
-                canvas.box("met1", left[1] - 0.125, left[2] - SLOT / 2 - 0.055, right[1] + 0.125, left[2] + SLOT / 2 + 0.05)
+            if left[0] == right[0] and abs(left[2] - right[2]) < SLOT / 2:
+                low, high = sorted((left[2], right[2]))
+                canvas.box("met1", left[1] - 0.125, high - SLOT / 2 - 0.055, right[1] + 0.125, low + SLOT / 2 + 0.05)
 
     # inner nets whose heads lie apart
     found = {}
@@ -246,7 +264,7 @@ def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitc
                 via1(canvas, centre, level)
             canvas.box("met1", centres[first] - 0.16, level - 0.15, centres[second] + 0.16, level + 0.15)
 
-    poly_left, poly_right = centres[0] - 0.175, centres[-1] + 0.175
+    poly_left, poly_right = centres[0] - stripes[0].width / 2, centres[-1] + stripes[-1].width / 2
     canvas.box("rpm", poly_left - 0.46, y - HEAD - 0.2, poly_right + 0.46, y + tallest + HEAD + 0.2)
     ring = guard_ring(canvas, poly_left - 0.48 - 0.2, y - HEAD - 0.65 - counts[0] * JUMP_PITCH, poly_right + 0.48 + 0.2,
                       y + tallest + HEAD + 0.65 + counts[1] * JUMP_PITCH, well=False)
@@ -264,8 +282,8 @@ def stripe_array(canvas: Canvas, x: float, y: float, stripes: list[Stripe], pitc
                 point = canvas.point(centre, middle)
                 result.exits.append((net, point.x, point.y))
             else:
-                # top heads leave half a pitch aside so that the column clears the bottom head
-                aside = centre + pitch / 2
+                # top heads leave into the gap beside them, so that the column clears the bottom head
+                aside = centre + stripes[index].width / 2 + gap / 2
                 canvas.box("met1", centre - 0.125, middle - 0.16, aside + 0.16, middle + 0.16)
                 via1(canvas, aside, middle)
                 point = canvas.point(aside, middle)
@@ -329,8 +347,12 @@ class Mos:
 DIFFUSION_STRIP = 0.29
 
 
-def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: float, fingers: int) -> Mos:
-    """Fingers side by side on one diffusion from (x, y), sources at both ends, gates joined by a poly strap above."""
+def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: float, fingers: int,
+        lvt: bool = False) -> Mos:
+    """Fingers side by side on one diffusion from (x, y), sources at both ends, gates joined by a poly strap above.
+
+    A low-threshold device gets lvtn 0.18 um around its gates, as Magic's generator draws it.
+    """
     if fingers % 2:
         raise ValueError("an even finger count keeps a source at both ends")
     contact = DIFFUSION_STRIP
@@ -339,6 +361,8 @@ def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: flo
     top = y + width
     canvas.box("diff", x, y, right, top)
     canvas.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    if lvt:
+        canvas.box("lvtn", x + contact - 0.18, y - 0.18, right - contact + 0.18, top + 0.18)
 
     # gates and their strap
     strap = top + 0.3
@@ -373,7 +397,9 @@ def mos(canvas: Canvas, x: float, y: float, kind: str, width: float, length: flo
         if index % 2 == 0:
             canvas.box("met1", centre - 0.145, source_bar, centre + 0.145, upper)
         else:
-            canvas.box("met1", centre - 0.145, y + offsets[0] - 0.06, centre + 0.145, upper)
+            # a narrow finger's strip is stretched to enclose the drain's via1
+            canvas.box("met1", centre - 0.145, min(y + offsets[0] - 0.06, drain_y - 0.16), centre + 0.145,
+                       max(upper, drain_y + 0.16))
             canvas.box("via1", centre - 0.075, drain_y - 0.075, centre + 0.075, drain_y + 0.075)
     canvas.box("met1", x, source_bar, right, source_bar + 0.3)
     sources = [(snap(x + contact / 2 + index * pitch), source_bar + 0.15) for index in range(0, fingers + 1, 2)]

@@ -55,25 +55,38 @@ def box_text(box: db.DBox) -> str:
 
 # guard ring
 
-def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> tuple[list[str], db.DPoint | None]:
-    """Problems of the ring around the pair, and a point on the ring's tap when there is one."""
+def ring_problems(layout: db.Layout, cell: db.Cell, lines: list[str]) -> tuple[list[str], list[db.DPoint]]:
+    """Problems of the rings around the NMOS gates, and a point on the tap of each ring that holds any.
+
+    Every NMOS gate must lie in the hole of a closed p-tap ring: the pair's, or in sib_ldo_trim also the
+    inverters' own.
+    """
     substrate = region(layout, cell, "nwell")
     gates = ((region(layout, cell, "poly") & region(layout, cell, "diff")) - substrate).merged()
     if gates.is_empty():
-        return [f"no NMOS gate (poly over diff outside nwell) in {cell.name}, so there is no pair to ring"], None
+        return [f"no NMOS gate (poly over diff outside nwell) in {cell.name}, so there is no pair to ring"], []
     count = gates.count()
 
     taps = (region(layout, cell, "tap") - substrate).merged()
+    left = gates.dup()
+    points = []
     for polygon in taps.each():
         for hole in db.Region(polygon).holes().each():
-            if (gates - db.Region(hole)).is_empty():
-                inner = hole.bbox().to_dtype(layout.dbu)
-                lines.append(f"NMOS gates: {count}, all inside the p-tap ring with the hole {box_text(inner)}")
-                corner = polygon.bbox().to_dtype(layout.dbu)
-                return [], db.DPoint(corner.left + PROBE, corner.bottom + PROBE)
+            opening = db.Region(hole)
+            held = gates.interacting(opening)
+            if held.is_empty() or not (held - opening).is_empty():
+                continue
+            left -= opening
+            inner = hole.bbox().to_dtype(layout.dbu)
+            lines.append(f"NMOS gates: {held.count()} inside the p-tap ring with the hole {box_text(inner)}")
+            corner = polygon.bbox().to_dtype(layout.dbu)
+            points.append(db.DPoint(corner.left + PROBE, corner.bottom + PROBE))
 
-    lines.append(f"NMOS gates: {count}, spread over {box_text(gates.bbox().to_dtype(layout.dbu))}")
-    return [f"{RING_PHRASE} (no closed p-tap ring holds all {count} NMOS gates)"], None
+    if not left.is_empty():
+        lines.append(f"NMOS gates: {left.count()} of {count} in no closed p-tap ring, spread over "
+                     f"{box_text(left.bbox().to_dtype(layout.dbu))}")
+        return [f"{RING_PHRASE} (no closed p-tap ring holds {left.count()} of the {count} NMOS gates)"], points
+    return [], points
 
 
 # ladder array
@@ -140,8 +153,8 @@ def labels(layout: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DPoint]]
     return found
 
 
-def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], ring: db.DPoint | None = None) -> list[str]:
-    """Problems of the dummies at the array's ends and, given a point on it, of the pair's ring tie."""
+def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], rings: list[db.DPoint] = ()) -> list[str]:
+    """Problems of the dummies at the array's ends and, given a point on each, of the rings' ties."""
     bodies = stripe_bodies(layout, cell)
     if not bodies:
         return [f"no res_high_po stripe (poly under polyres) in {cell.name}"]
@@ -171,13 +184,14 @@ def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], ring: db.
     if not any(text == "VSS" for text, _, _ in texts):
         problems.append(f"no VSS label in the top cell {cell.name}")
 
-    if ring is not None:
+    for ring in rings:
         net = network.probe_net(layers["taps"], ring)
         if net is None or net.cluster_id not in vss:
             other = ", ".join(sorted(names.get(net.cluster_id, ()))) if net is not None else ""
-            problems.append(f"{TIE_PHRASE} (its tap is on {other or 'an unlabelled net'})")
+            problems.append(f"{TIE_PHRASE} (the tap at ({ring.x:.3f}, {ring.y:.3f}) um is on "
+                            f"{other or 'an unlabelled net'})")
         else:
-            lines.append("the ring around the pair is tied to VSS")
+            lines.append(f"the ring with its tap at ({ring.x:.3f}, {ring.y:.3f}) um is tied to VSS")
 
     for end, body in (("left", array[0]), ("right", array[-1])):
         centre = body.center().x
@@ -211,6 +225,6 @@ def check(path: str | Path, name: str) -> tuple[list[str], str]:
     except StructureError as error:
         problems = [str(error)]
         return problems, report(name, path, lines, problems)
-    problems, ring = ring_problems(layout, cell, lines)
-    problems += dummy_problems(layout, cell, lines, ring)
+    problems, rings = ring_problems(layout, cell, lines)
+    problems += dummy_problems(layout, cell, lines, rings)
     return problems, report(name, path, lines, problems)

@@ -6,7 +6,8 @@ import pytest
 
 from sibrailsizer import primitives, size
 from sibrailsizer.design import load
-from sibrailsizer.layout import Channel, LayoutError, _clear_of, draw_layout, ladder_order, resistor_stripes
+from sibrailsizer.layout import (Channel, LayoutError, _clear_of, dac_stripes, draw_layout, ladder_order,
+                                 resistor_stripes, switches)
 from sibrailsizer.netlist import ladder_nets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,8 +118,30 @@ def test_inner_net_split_between_ends_refused(channel):
 @pytest.mark.parametrize("end", ["low", "high"])
 def test_floorplan_draws_at_the_bounds(start, end):
     variables = size.bounds(ROOT / "designs" / "bounds.toml", start)
-    drawn = draw_layout(size.apply(start, variables, [getattr(variable, end) for variable in variables]))
-    assert drawn.top_cell().dbbox().area() > 0
+    candidate = size.apply(start, variables, [getattr(variable, end) for variable in variables])
+    for cell in ("sib_ldo", "sib_ldo_trim"):
+        drawn = draw_layout(candidate, cell)
+        assert drawn.top_cell().name == cell and drawn.top_cell().dbbox().area() > 0
+
+
+def test_dac_array_order_and_dummies(start):
+    stripes = dac_stripes(start)
+    assert len(stripes) == 2 + start.trim.bottom_stripes + 15
+    assert [(item.bottom, item.top) for item in (stripes[0], stripes[-1])] == [("VSS", "VSS")] * 2
+    assert stripes[0].width == 0.35 and stripes[-1].width == 1.41
+
+    # each tap joins two neighbours at the same end, so the string's current stays inside the array
+    for code in range(1, 15):
+        ends = [(index, end) for index, item in enumerate(stripes) for end, net in (("bottom", item.bottom),
+                                                                                     ("top", item.top))
+                if net == f"TAP_{code}"]
+        assert len(ends) == 2 and ends[1][0] - ends[0][0] == 1 and ends[0][1] == ends[1][1]
+
+
+def test_switch_row_runs_from_lpi_to_the_taps(start):
+    row = switches(start)
+    assert len(row) == 30 and {drain for _, drain, _, _ in row[:2]} == {"LPI"}
+    assert {source for _, _, _, source in row[-16:]} == {"SENSE"} | {f"TAP_{code}" for code in range(1, 16)}
 
 
 def test_met4_columns_from_above_and_below_meet_in_the_channel(channel):

@@ -85,6 +85,32 @@ def test_check_sees_a_new_coupling(short):
     assert parasitics.differences(short, fresh) == ["between VBP VGSO: committed 0.000 fF, extracted 6.000 fF"]
 
 
+# sib_ldo_trim's estimate holds its own nets
+
+TRIM_ESTIMATE = CASES.parents[2] / "designs" / "sib_ldo_trim.parasitics.toml"
+
+
+def test_trim_estimate_has_lpi_and_the_dac_nets():
+    found = parasitics.load(TRIM_ESTIMATE, parasitics.TRIM_NETS)
+    assert set(found.to_vss) == set(parasitics.TRIM_NETS)
+    assert {"LPI", "SENSE", "TAP_15", "TREE_3_1"} <= set(found.to_vss)
+
+
+def test_trim_estimate_is_refused_as_sib_ldo_estimate():
+    with pytest.raises(ParasiticError, match="LPI"):
+        parasitics.load(TRIM_ESTIMATE, parasitics.NETS)
+
+
+def test_trim_nets_missing_from_an_extraction_fail():
+    with pytest.raises(ParasiticError, match="SENSE has no extracted capacitance"):
+        parasitics.estimate(parasitics.couplings(CASES / "short.spice"), parasitics.TRIM_NETS)
+
+
+def test_estimate_of_an_unknown_cell_is_refused():
+    with pytest.raises(ParasiticError, match="sib_ldo_x"):
+        parasitics.nets_of("sib_ldo_x")
+
+
 def test_capacitor_lines(short):
     text = parasitics.lines(short)
     assert "CPAR_VGSO_VMIL VGSO VMIL 7e-14" in text and "CPAR_VS VS VSS 1.5e-15" in text

@@ -56,6 +56,22 @@ def test_missing_ring_fails(tmp_path):
     assert matching(problems(case(tmp_path, "no_ring")), RING)
 
 
+# a second group of NMOS gates, as the inverters of sib_ldo_trim
+
+def test_second_ring_tied_to_vss_passes(tmp_path):
+    assert problems(case(tmp_path, "second_ring")) == []
+
+
+def test_second_ring_floating_fails(tmp_path):
+    found = problems(case(tmp_path, "second_ring_floating"))
+    assert len(found) == 1 and matching(found, "guard ring around the pair is not tied to VSS")
+
+
+def test_second_device_outside_any_ring_fails(tmp_path):
+    found = problems(case(tmp_path, "second_device_bare"))
+    assert len(found) == 1 and matching(found, RING)
+
+
 # ladder dummies
 
 def test_both_dummies_pass(tmp_path):

@@ -61,6 +61,22 @@ def pair(canvas: draw.Canvas, ring: str) -> None:
             canvas.box(layer, left - 0.29, y, left, y + GAP)
 
 
+def second(canvas: draw.Canvas, ring: str | None) -> None:
+    """Another NMOS device, as sib_ldo_trim's inverters are: in a ring tied to VSS, a floating ring or none."""
+    if ring is None:
+        return
+    device = draw.mos(canvas, 28.0, 6.0, "n", 1.0, 0.5, 2)
+    if ring == "bare":
+        return
+    outline = device.box
+    guard = draw.guard_ring(canvas, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3,
+                            well=False)
+    if ring == "tied":
+        x, y = draw.ring_tie(canvas, guard, guard.left - guard.width / 2)
+        canvas.box("met2", x - 0.15, TRACKS["VSS"], x + 0.15, y)
+        draw.via2(canvas, x, TRACKS["VSS"])
+
+
 def ladder(canvas: draw.Canvas, left: str | None, right: str | None, label: bool, mirrored: bool,
            pitch: float) -> None:
     """Ladder stripes with an optional dummy at each end whose heads are tied to the given net.
@@ -88,11 +104,12 @@ def ladder(canvas: draw.Canvas, left: str | None, right: str | None, label: bool
 
 
 def write(path: Path, ring: str = "whole", left: str | None = "VSS", right: str | None = "VSS",
-          label: bool = True, mirrored: bool = False, pitch: float = 1.0) -> Path:
+          label: bool = True, mirrored: bool = False, pitch: float = 1.0, other: str | None = None) -> Path:
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = draw.Canvas(layout, layout.create_cell(CELL))
     pair(canvas, ring)
+    second(canvas, other)
     ladder(canvas, left, right, label, mirrored, pitch)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
@@ -120,6 +137,9 @@ CASES = {
     "mirrored": {"mirrored": True},
     "widest_pitch": {"pitch": 1.5},
     "pitch_too_wide": {"pitch": 1.505},
+    "second_ring": {"other": "tied"},
+    "second_ring_floating": {"other": "floating"},
+    "second_device_bare": {"other": "bare"},
 }
 
 

@@ -9,7 +9,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
-sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. It is built as a schematic with its four benches and meets every trim row there at all seven corners. Its layout is not drawn yet (doc/sib_ldo_trim.rst).
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, and it meets every trim row after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -24,7 +24,7 @@ sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity f
     make          # installs the package into .venv and builds every view into build/
     make test     # installs and runs pytest
 
-`make views` copies the built netlists (the schematic and its parametric copy) and LEF over the committed ones in cells/ and lef/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
+`make views` copies the built netlists (the schematic and its parametric copy of each cell), LEFs and benches over the committed ones in cells/, lef/ and benches/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
 
 The package needs numpy, scipy, jinja2, klayout and matplotlib (for the Monte Carlo histograms), all from PyPI. scipy and matplotlib are not part of the machine's Python, so `make` installs them into .venv, which otherwise reuses the installed packages. Every named package is served, so none is replaced.
 
@@ -59,9 +59,9 @@ C_out fills the lower left of the layout, and C_ref and the resistor array stand
 
 The ladder's 18 stripes and the tail's three form one common-centroid array with a dummy stripe at each end tied to VSS (D LLULLULLU TTT ULLULLULL D, L lower, U upper, T tail), so a gradient along the array leaves the 6/9 ratio unchanged. The pair is interdigitated ABBA with a dummy finger at each end inside a closed p-tap ring to VSS, and the mirror is interdigitated ABBAABBA with dummy fingers inside its own n-tap ring. doc/layout.rst describes the floorplan, the wiring of the array and the blocks, and the six planted faults.
 
-    make check-layout   # the guard ring around the pair and the ladder's dummies, on build/gds/sib_ldo.gds
+    make check-layout   # the guard rings around the NMOS and the ladder's dummies, on both cells' GDS
 
-signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS, and CI runs it. It fails when the ring around the pair has a gap or is not tied to VSS, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
+signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS of both cells, and CI runs it. It fails when an NMOS gate lies in no closed p-tap ring (the pair's, or in sib_ldo_trim also the inverters'), when such a ring is not tied to VSS, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the start design's ladder unit, 28.3 kOhm for its tail and 109.1 kOhm for its R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 
@@ -123,7 +123,7 @@ The second stage (sibrailsizer/refine.py) runs Powell's method from the first st
 
 ## Parasitic estimate
 
-`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and CI fails when that file no longer matches the layout it has just extracted (doc/parasitics.rst). On the start design the sessions with the estimate give 60.3 mV of undershoot at ss_125 against 62.3 mV after extraction, and 44.5 deg of phase margin at tt_m40 and 200 uA against 51.5 deg (`make extracted`, doc/extracted.rst). The phase margin is outside the plan's 2 deg, because the extraction's wiring resistance, which a capacitance-only estimate can't carry, gives back about 5 deg (study:estimate_phase_margin). Magic's met3 to met4 capacitance across the MIM capacitors (615 fF on the start design) changes no verdict: without it the extracted start design gives 50.2 instead of 51.5 deg at tt_m40 and 200 uA, and 61.3 instead of 62.3 mV at ss_125.
+`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). The sessions use only sib_ldo's so far. On the start design the sessions with the estimate give 60.3 mV of undershoot at ss_125 against 62.3 mV after extraction, and 44.5 deg of phase margin at tt_m40 and 200 uA against 51.5 deg (`make extracted`, doc/extracted.rst). The phase margin is outside the plan's 2 deg, because the extraction's wiring resistance, which a capacitance-only estimate can't carry, gives back about 5 deg (study:estimate_phase_margin). Magic's met3 to met4 capacitance across the MIM capacitors (615 fF on the start design) changes no verdict: without it the extracted start design gives 50.2 instead of 51.5 deg at tt_m40 and 200 uA, and 61.3 instead of 62.3 mV at ss_125.
 
 ## Monte Carlo
 
@@ -136,7 +136,7 @@ The split holds mismatch to the ladder, the pair or the mirror alone, with offse
 
 ## Results
 
-designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that added the matched layout):
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that added the layout of sib_ldo_trim, whose sib_ldo figures equal those of the commit that added the matched layout):
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -152,7 +152,9 @@ designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rs
 | psrr_1mhz (stretch) | at most -20 dB | -8.1 dB | ff_m40, 0 uA | | missed |
 | area (stretch) | under 20000 um2 | 17832 um2 (126.2 by 141.3 um) | | 11% | met |
 
-DRC, LVS, extraction, the LEF, the rebuilt views and the six planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 58.80 mV, a margin of 1.2 mV (2.0%). The estimate reads the undershoot 1.8 mV low, and the earlier floorplan gave 58.6 mV. Most of that gap is the wiring resistance from the VDD_1V8 pin to the pass device's sources, so the pass device's source now leaves through a column from every source strip, which took 0.5 mV off the undershoot (doc/sizing_loop.rst, round 2). The row is met at every corner, so the design was not sized again. The phase margin keeps 10.0%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
+DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 58.80 mV, a margin of 1.2 mV (2.0%). The estimate reads the undershoot 1.8 mV low, and the earlier floorplan gave 58.6 mV. Most of that gap is the wiring resistance from the VDD_1V8 pin to the pass device's sources, so the pass device's source now leaves through a column from every source strip, which took 0.5 mV off the undershoot (doc/sizing_loop.rst, round 2). The row is met at every corner, so the design was not sized again. The phase margin keeps 10.0%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
+
+In the same run sib_ldo_trim meets every trim row after extraction at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at no load and code 0 (53.21 deg at ff_125, 6.4%), and signoff ends in SIGNOFF PASS (doc/sib_ldo_trim.rst).
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
