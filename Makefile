@@ -35,7 +35,8 @@ predict: install
 
 crossings: all
 	signoff extract signoff/$(CELL).toml
-	$(BIN)/python -m sibrailsizer crossings --netlist build/extracted/$(CELL).spice --report doc/crossings.rst
+	$(BIN)/python -m sibrailsizer crossings --netlist build/extracted/$(CELL).spice \
+		--trim-netlist build/extracted/$(CELL)_trim.spice --report doc/crossings.rst
 
 startup: all
 	signoff sim signoff/$(CELL).toml startup --corner ss_m40 --at iload=0,200u
@@ -75,18 +76,19 @@ sim: install
 sim-trim: all
 	signoff sim signoff/$(CELL).toml trim_dc trim_lstb trim_noise trim_linearity --schematic --out build/trim_sim
 
-# both stages from the start design, with the estimate of the last extracted layout
+# both stages from the start design and the last sized one, with the estimates of the last extracted layout
 size: install
-	$(BIN)/python -m sibrailsizer size designs/start.toml --population 40 --generations 8 \
-		--parasitics designs/sib_ldo.parasitics.toml --refine 30 --sized designs/sib_ldo.toml
+	$(BIN)/python -m sibrailsizer size designs/start.toml --also $(DESIGN) --population 40 --generations 10 \
+		--parasitics designs/sib_ldo.parasitics.toml --trim-parasitics designs/sib_ldo_trim.parasitics.toml \
+		--refine 30 --sized $(DESIGN)
 
-# the pinned short search that tests/test_size.py repeats exactly
+# the pinned short search that tests/test_size.py repeats exactly, on one BLAS thread as the tests run it
 size-case: install
-	$(BIN)/python -m sibrailsizer size designs/start.toml --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(BIN)/python -m sibrailsizer size designs/start.toml --corners ss_125,ff_125 --population 6 --generations 2 --workers 2 \
 		--out build/size_case --report build/size_case/sizing.rst --candidates tests/cases/size_short.toml
 
 refine-case: install
-	$(BIN)/python -m sibrailsizer refine-case
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(BIN)/python -m sibrailsizer refine-case
 
 bench: install
 	$(BIN)/python -m sibrailsizer bench $(DESIGN)

@@ -121,9 +121,10 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - tests/test_parasitics.py sums a short hand-written extraction (a coupling kept, one under
        5 fF lumped, a missing net and a garbled value failing), and runs the sized design through a
        session with the committed estimate against signoff's extracted figures:
-       test_estimate_undershoot_against_extraction (57.0 against 58.8 mV on the present layout,
-       within 2 mV) and test_estimate_phase_margin_against_extraction, a listed miss (63.4 against
-       67.5 deg, doc/parasitics.rst, study:estimate_phase_margin).
+       test_estimate_undershoot_against_extraction (55.7 against 56.4 mV on the sized design,
+       within 2 mV) and test_estimate_phase_margin_against_extraction (53.6 against 53.2 deg at
+       tt_m40 and 200 uA), which passes since the estimate carries the series resistances of the pass
+       device and of C_out's plates (doc/parasitics.rst).
    * - 10
      - Two passing candidates, one with 10% least margin and -11 dB of PSRR at 1 MHz, one with 1%
        and -12 dB: ranking by the stretch row picks the second, and its margin is gone after
@@ -193,14 +194,17 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
        extracted core with R_b removed, give 52.9 deg where sib_ldo has 67.5 deg, because at code 0
        the loop crosses near 30 MHz with its full gain.
      - high
-     - The switches are pfet_01v8_lvt of 4 um by 0.35 um, 2.1 kOhm each at ss_m40 and under
-       2.5 kOhm at every corner. C_ff of 0.52 pF from SENSE to LPI bypasses the string and the
-       tree (doc/sib_ldo_trim.rst).
+     - The switches are pfet_01v8_lvt, whose resistance hardly moves over the corners, and C_ff
+       from SENSE to LPI bypasses the string and the tree. The sizer sets the switches' width and
+       length and C_ff's side with the core (3.32 um by 0.545 um, 3.0 to 5.0 kOhm a switch, and
+       0.135 pF in the sized design, doc/sib_ldo_trim.rst).
      - trim_phase_margin in signoff at both codes, both loads and seven corners after extraction:
-       74.4 deg at code 0, ss_m40 and 200 uA, and 53.21 deg at worst (ff_125, no load, code 0), in
-       ``signoff run signoff/sib_ldo.toml`` (doc/sib_ldo_trim.rst). On the schematic (``make
-       sim-trim``) the same points give 79.9 and 56.37 deg. The loop network against trim_lstb at
-       28 points: the issue that sizes both cells together.
+       58.84 deg at code 0, ss_m40 and 200 uA, and 56.27 deg at worst (tt_m40, 200 uA, code 0), in
+       ``signoff run signoff/sib_ldo.toml`` on the sized design (doc/sib_ldo_trim.rst). The sizer's loop network of
+       sib_ldo_trim, broken at SENSE, agrees with trim_lstb within 1 deg at all 28 points of the
+       seven corners, both codes and both loads (tests/test_trim.py,
+       test_trim_loop_network_against_trim_lstb_at_28_points, and the table in doc/sizing.rst), and
+       the sizer judges trim_phase_margin at both codes.
    * - 16
      - LPI sits behind about 30 kOhm of string and switches at code 15, so every 10 fF of
        wiring there costs about 3 deg near 33 MHz, and an estimate without the trim cell's nets
@@ -210,9 +214,10 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
      - designs/sib_ldo_trim.parasitics.toml holds those nets, summed from signoff's extraction,
        and ``make parasitics-check`` in CI fails when it is stale against the layout just
        extracted (tests/test_parasitics.py checks that the trim estimate keeps its own nets and that
-       an extraction without them fails). On the first layout LPI has 58.3 fF of wiring capacitance,
-       and trim_phase_margin keeps 53.21 deg at worst after extraction. The sessions with this
-       estimate against signoff's trim figures: the issue that sizes both cells together.
+       an extraction without them fails). On the first layout LPI had 58.3 fF of wiring capacitance,
+       and trim_phase_margin kept 53.21 deg at worst after extraction. The sizer's sessions and loop
+       network of sib_ldo_trim carry this estimate, series resistances included (doc/sizer.rst,
+       doc/sizing_loop.rst).
    * - 17
      - The Verilog-A check compared ugf_hz and the trim output at every code with signoff's
        spec/values.csv, which holds only the specification's rows, so those figures had no

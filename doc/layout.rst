@@ -3,7 +3,10 @@ Layout
 
 sibrailsizer/layout.py draws sib_ldo and sib_ldo_trim flat with klayout.db from our own primitives
 (sibrailsizer/primitives.py and sibrailsizer/matched.py). The sized design comes out at
-126.2 um by 141.3 um, 17832 um2, against 25217 um2 for the previous floorplan of the same design.
+124.1 um by 171.4 um, 21278 um2. The design before the joint sizing of both cells came out at
+17832 um2 on this floorplan, against 25217 um2 on the previous one. The joint sizing lengthened
+the ladder unit from 40 to 60 um, which makes the resistor array and the column beside C_out taller
+(doc/sizing_loop.rst).
 
 Floorplan
 ---------
@@ -64,13 +67,29 @@ The schematic carries the four dummy fingers (MPAIR_DUMMY, MMIRROR_DUMMY) so tha
 and every finger of the pair and the mirror gets half of each of its two strips as junction area.
 Magic extracts the same figures for those fingers.
 
+Stacked C_out
+-------------
+
+A design can ask for C_out's units to stack a cap_mim_m3_2 over each cap_mim_m3_1 (``stacked = true``
+in [c_out]), which about doubles C_out for the same area. The met4 top plate of each lower unit is
+the bottom plate of the upper one and stays on VDD_1V2. cap2m lies exactly over capm, with met4 0.2 um
+around it, and 0.8 um via4 cuts on a 1.6 um pitch join it to one met5 sheet over the whole array,
+which reaches VSS through via4 on the bottom-plate strips. Those strips are 1.2 um wide and keep
+1.4 um from cap2m, because Magic's full rules ask 1.34 um from cap2m to unrelated met4. The rules
+come from Magic's own generator. The netlist gets one cap_mim_m3_2 for each unit, cap2m plate
+first. On the sized design both cells pass DRC, LVS and extraction stacked, in a copy of the
+project, and the extraction's C_out matches the kit's formula (31.76 pF against 15.88 pF
+unstacked, with 0.6 pF more wiring capacitance). The sized design does not use it
+(doc/sizer.rst).
+
 sib_ldo_trim
 ------------
 
 sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_ldo_trim.gds and
 lef/sib_ldo_trim.lef). Its core is placed exactly as in sib_ldo, with R_b left out of the row above
 the channel. The DAC follows C_c above the channel, left to right: C_ff, the switch tree, the DAC
-array and the inverters. The sized design comes out at 327.7 um by 202.1 um, 66231 um2. The area
+array and the inverters. The sized design comes out at 337.3 um by 232.2 um, 78324 um2 (66231 um2 when
+the cell was first drawn). The area
 row of the specification is sib_ldo's, and this cell's size was not worked on.
 
 The channel holds the DAC's nets (SENSE, the code lines and their complements, the fifteen taps and
@@ -99,10 +118,11 @@ current of the taps between them ran out through the columns and a met3 track. T
 trim_dc --corner tt_27``). The remaining 3 mV is the contact and wiring resistance of the segments'
 heads.
 
-The extraction gives LPI 58.3 fF of wiring capacitance: 18.2 fF to VSS, 24.2 fF to SENSE, 8.1 fF
-to VDD_1V2 and 7.8 fF to REF_1V2 (designs/sib_ldo_trim.parasitics.toml). Most of it is the track
-from the pair to C_ff and the tree. C_ff is 0.52 pF, so at the crossover this capacitance costs
-about a tenth of the feedback's amplitude rather than a pole (doc/sib_ldo_trim.rst).
+The extraction of the sized design gives LPI 40.0 fF of wiring capacitance: 17.2 fF to VSS, 7.7 fF
+to REF_1V2, 7.1 fF to SENSE and 8.0 fF to VDD_1V2 (designs/sib_ldo_trim.parasitics.toml). Most of
+it is the track from the pair to C_ff and the tree. On the first drawing, with a C_ff of 16 um, it
+was 58.3 fF, 24.2 fF of it to SENSE. The sizer carries this estimate, and trim_phase_margin keeps
+56.27 deg at worst after extraction (doc/sib_ldo_trim.rst).
 
 Structure check
 ---------------

@@ -50,10 +50,15 @@ sized, first    phase margin, tt_m40, 200 uA        61.0 deg  68.1 deg   -7.1 de
 sized, first    undershoot, ss_125                  56.4 mV   58.6 mV    -2.2 mV
 sized, matched  phase margin, tt_m40, 200 uA        63.4 deg  67.5 deg   -4.0 deg
 sized, matched  undershoot, ss_125                  57.0 mV   58.8 mV    -1.8 mV
+sized, joint    phase margin, tt_m40, 200 uA        53.6 deg  53.2 deg   +0.3 deg
+sized, joint    undershoot, ss_125                  55.7 mV   56.4 mV    -0.6 mV
 ==============  ==================================  ========  =========  ==========
 
-"First" is the sized design on the earlier floorplan, "matched" the same design on the present one
-with the common-centroid ladder and the interdigitated pair and mirror (doc/layout.rst). The
+"First" is the sized design on the earlier floorplan, "matched" the same design with the
+common-centroid ladder and the interdigitated pair and mirror (doc/layout.rst), and "joint" the
+design that the joint sizing of both cells left, with the series resistances in the estimate. Up to
+"matched" the estimate carried capacitance alone, and the rest of this section is about those rows.
+The
 undershoot is at the edge of the plan's 2 mV (within it on the start design and on the present
 layout, 0.2 mV past it on the earlier one), and the phase margin is 4 to 7 deg low, well outside its
 2 deg. A probe on the extracted netlist at tt_m40 and 200 uA (lstb decks edited by hand, not
@@ -65,18 +70,63 @@ VSS 2.0 deg. The pass device's fingers sit 64 to 211 Ohm from the VDD_1V8 pin an
 300 to 500 Ohm, by the extraction's resistor network. We have not found which of these paths gives
 the margin back.
 
-The estimate is therefore pessimistic in phase margin by 4 to 7 deg and optimistic in undershoot
-by about 2 mV. A design sized with it keeps more phase margin after extraction than
-the sessions report. The phase margin stays a listed miss in tests/test_parasitics.py and
-stands as study:estimate_phase_margin. The undershoot was a listed miss too until the present layout
-brought it within 2 mV, so its test is now an ordinary one.
+The capacitance-only estimate was therefore pessimistic in phase margin by 4 to 7 deg and
+optimistic in undershoot by about 2 mV. With the series resistances of the pass device and of
+C_out's plates (below) the sized design's estimate is within 0.4 deg and 0.7 mV, so
+test_estimate_phase_margin_against_extraction in tests/test_parasitics.py is an ordinary test again
+and study:estimate_phase_margin is closed.
 
 A probe at tt_m40 and 200 uA with the pass device's sources joined and tied to VDD_1V8 through
 28 Ohm, the extraction's resistance from the pin to those sources, gave 47.6 deg on the start
 design's schematic with the estimate (44.5 deg without it) and 61.6 mV at ss_125 (60.3 mV), so
 about half of the gap comes from that one resistance. The VSS resistors' 2 deg did not come from
-the pair's bulk or C_ref's bottom plate (tried the same way). The estimate does not carry series
-resistances yet.
+the pair's bulk or C_ref's bottom plate (tried the same way). The estimate now carries that
+resistance and its counterpart on the output side (see below).
+
+Series resistance
+-----------------
+
+Besides capacitance, the estimate holds the wiring resistance in series with the pass device, in
+Ohm, in its ``[series]`` table. ``VDD_1V8`` is the resistance from the VDD_1V8 port node to the
+sources of every pass finger tied together, and ``VDD_1V2`` the resistance from their drains tied
+together to the VDD_1V2 port node. The extraction renumbers its devices, so we find the fingers by
+what they connect: every pfet_01v8 whose gate is on VGSO (the mirror's output device has its drain
+on VGSO but its gate on VBP). Each value comes from a nodal solve of the net's own resistors, with
+the port grounded and 1 A driven into the tied fingers. An extraction is refused when it has no
+such finger, when a finger has no diffusion on VDD_1V8 or VDD_1V2, when a finger is not connected
+to the port through its net's resistors, or when a resistor line can't be read. The check flags a
+value that is more than 10% and more than 1 Ohm away from the fresh extraction, and a file without
+the table is refused.
+
+The table also holds C_out's plates: ``C_OUT_TOP`` from the VDD_1V2 port to the plates of every
+MIM unit between VDD_1V2 and VSS tied together, and ``C_OUT_BOTTOM`` from the VSS port to their
+other plates. Together they are C_out's equivalent series resistance, whose zero the loop sees at
+full load, where it crosses near 60 MHz. The sessions put the pass device and C_out behind these
+resistances in the cell's netlist (sibrailsizer/session.py), and the loop model and the load-step
+estimate add them as nodes of their own (sibrailsizer/equations.py). On the layout of the first
+round of the joint sizing, the sessions with the pass device's resistances alone gave 63.2 deg of
+phase margin at tt_m40 and 200 uA against 65.8 deg after extraction, and with C_out's plates as well
+66.3 deg. At ss_m40 and 200 uA they gave 67.2 deg against 66.8 deg, and the undershoot at ss_125
+moved from 57.17 to 57.15 mV against 57.84 mV.
+
+The values of the sized design's layout (``make parasitics``):
+
+============  ============  ============  ==============  ================
+Cell          VDD_1V8, Ohm  VDD_1V2, Ohm  C_OUT_TOP, Ohm  C_OUT_BOTTOM, Ohm
+============  ============  ============  ==============  ================
+sib_ldo       10.3          25.6          2.6             8.2
+sib_ldo_trim  16.3          30.3          9.6             15.3
+============  ============  ============  ==============  ================
+
+On the sized design before the joint sizing, an ngspice operating point of the same resistor networks,
+with the fingers tied by 0 V sources and 1 A into them, gave the pass device's four values to five
+digits.
+
+The output side is the larger one. On sib_ldo each finger alone sits about 78 Ohm from the VDD_1V2
+port node, and the eight of them tied together still see 30.7 Ohm, so most of that path is shared
+by all the drains. On the supply side each finger alone sits 62 to 200 Ohm from the port node.
+tests/test_parasitics.py checks the solve on hand-written networks, against sums worked out by hand
+and against ngspice.
 
 MIM overlap
 -----------

@@ -44,15 +44,17 @@ and SENSE, the same break that lstb uses between VDD_1V2 and LPI on sib_ldo.
 The string
 ----------
 
-The string's total R_S is the sized R_b's resistance at tt_27 by the kit's formula, 77678 Ohm, so
-the no-load output pole stays where the sizer put it. Tap c sits at the fraction
+The string's total R_S is a size of its own, which the sizer sets with the core's sizes
+(doc/sizer.rst): 81840 Ohm at tt_27 in the sized design. When the cell was first built, R_S was the
+sized R_b's resistance at tt_27 (77678 Ohm), so that the no-load output pole stayed where the
+sizer had put it. Tap c sits at the fraction
 f(c) = 1.2 / (1.2 + 0.02 c) of R_S above VSS, which makes the output steps equal: with LPI held
 at the reference, the output at code c is the output at code 0 divided by f(c). Code 0 is SENSE
 itself, and code 15 sits at 0.8 R_S.
 
-The fifteen segments between the taps are 1.25 kOhm to 0.84 kOhm. A 0.35 um res_high_po stripe
+The fifteen segments between the taps are 1.34 kOhm to 0.88 kOhm. A 0.35 um res_high_po stripe
 of that value would be mostly head (0.72 kOhm), so each segment is one res_high_po_1p41 stripe,
-whose head is about 0.28 kOhm. The bottom 0.8 R_S is four 0.35 um stripes of 14.645 um. Every
+whose head is about 0.28 kOhm. The bottom 0.8 R_S is four 0.35 um stripes of 15.485 um. Every
 length is solved from the kit's formula (sibrailsizer/kit.py) at tt_27 and snapped to the 5 nm
 grid, so the lengths follow from R_S and are not sizes of their own (sibrailsizer/trim.py). The
 snapping moves no tap by more than 0.02% of its fraction.
@@ -94,23 +96,26 @@ switch of W = 2 um with its source at 1.2 V and 10 mV across it, with the kit's 
      - 5.0 kOhm
      - 3.0 kOhm
 
-We picked pfet_01v8_lvt at its shortest length, 0.35 um, and W = 4 um in two fingers. Its
-threshold is low enough that the overdrive hardly moves over the corners, so one switch is
-2.1 kOhm at ss_m40 and at most 2.4 kOhm (ss_125), and the four in series stay under 10 kOhm at
-every corner. The pfet_01v8 at 0.15 um would need twice the width for the same resistance at
-ss_m40, with twice the capacitance on every inner node, and its resistance doubles from ff to ss
-at -40 C.
+We picked pfet_01v8_lvt. Its threshold is low enough that the overdrive hardly moves over the
+corners, while the pfet_01v8 at 0.15 um doubles its resistance from ff to ss at -40 C and would
+need twice the width for the same resistance at ss_m40, with twice the capacitance on every inner
+node. The cell was first built with W = 4 um and L = 0.35 um in two fingers, 2.1 kOhm at ss_m40. The
+sizer has since set the width and length with the core (3.32 um by 0.545 um in the sized design),
+which gives 3.0 kOhm (ff_m40) to 5.0 kOhm (ss_125) for one switch, so the four in series stay under
+20 kOhm at every corner. The sizer keeps the device, because a session can't change it.
 
 C_ff
 ----
 
-C_ff is one cap_mim_m3_1 unit of 16 um square (0.52 pF) from SENSE to LPI, with its bottom plate
-on SENSE, which the output drives, and its top plate on LPI. It is several times the capacitance
-at LPI and bypasses the string and the tree above the loop's crossover. On the schematic at
-ss_m40 and 200 uA, removing it takes code 0 from 79.9 to 72.3 deg and code 15 from 96.8 to
-68.9 deg, and the gain margin at code 15 from 26.2 to 8.7 dB (``signoff sim ... trim_lstb
---schematic --corner ss_m40,ff_125`` on a copy of the netlist without C_ff, not kept). The
-extraction's capacitance at LPI will weigh more than it does here.
+C_ff is one cap_mim_m3_1 unit from SENSE to LPI, with its bottom plate on SENSE, which the output
+drives, and its top plate on LPI. It bypasses the string and the tree above the loop's crossover.
+The cell was first built with a 16 um square (0.52 pF), several times the capacitance at LPI. On
+that design's schematic at ss_m40 and 200 uA, removing it took code 0 from 79.9 to 72.3 deg and code
+15 from 96.8 to 68.9 deg, and the gain margin at code 15 from 26.2 to 8.7 dB (``signoff sim ...
+trim_lstb --schematic --corner ss_m40,ff_125`` on a copy of the netlist without C_ff, not kept).
+The sizer now sets its side with the other sizes, and in the sized design it is 8.055 um (0.135
+pF), close to its lower bound of 8 um, against 40 fF of wiring capacitance and the LPI device's
+gate at LPI. The joint sizing's last allowed round reached that bound, so it was not widened.
 
 Benches
 -------
@@ -165,8 +170,9 @@ that no instance joins SENSE to VDD_1V2.
 The sixteen codes
 -----------------
 
-Fractions and lengths are from the kit's formula at tt_27. The expected output is the measured
-output at code 0 (1.2038 V) divided by f(c), and the measured one is trim_linearity at tt_27.
+Fractions and lengths are from the kit's formula at tt_27 for the sized design. The expected output
+is the measured output at code 0 (1.2033 V) divided by f(c), and the measured one is trim_linearity
+at tt_27 on the schematic (``make sim-trim``).
 
 .. list-table::
    :header-rows: 1
@@ -178,95 +184,96 @@ output at code 0 (1.2038 V) divided by f(c), and the measured one is trim_linear
      - Measured
    * - 0
      - 1.00000
-     - 4.325 um, 1274 Ohm
-     - 1.2038 V
-     - 1.2038 V
+     - 4.620 um, 1342 Ohm
+     - 1.2033 V
+     - 1.2033 V
    * - 1
      - 0.98361
-     - 4.145 um, 1233 Ohm
-     - 1.2239 V
-     - 1.2239 V
+     - 4.430 um, 1298 Ohm
+     - 1.2234 V
+     - 1.2233 V
    * - 2
      - 0.96774
-     - 3.975 um, 1193 Ohm
-     - 1.2439 V
-     - 1.2439 V
+     - 4.250 um, 1257 Ohm
+     - 1.2434 V
+     - 1.2434 V
    * - 3
      - 0.95238
-     - 3.810 um, 1155 Ohm
-     - 1.2640 V
-     - 1.2640 V
+     - 4.080 um, 1218 Ohm
+     - 1.2635 V
+     - 1.2634 V
    * - 4
      - 0.93750
-     - 3.660 um, 1121 Ohm
-     - 1.2841 V
-     - 1.2840 V
+     - 3.920 um, 1181 Ohm
+     - 1.2835 V
+     - 1.2834 V
    * - 5
      - 0.92308
-     - 3.510 um, 1086 Ohm
-     - 1.3041 V
-     - 1.3040 V
+     - 3.765 um, 1145 Ohm
+     - 1.3036 V
+     - 1.3034 V
    * - 6
      - 0.90909
-     - 3.370 um, 1054 Ohm
-     - 1.3242 V
-     - 1.3241 V
+     - 3.615 um, 1110 Ohm
+     - 1.3236 V
+     - 1.3235 V
    * - 7
      - 0.89552
-     - 3.235 um, 1023 Ohm
-     - 1.3443 V
-     - 1.3441 V
+     - 3.475 um, 1078 Ohm
+     - 1.3437 V
+     - 1.3435 V
    * - 8
      - 0.88235
-     - 3.105 um, 993 Ohm
-     - 1.3643 V
-     - 1.3641 V
+     - 3.340 um, 1047 Ohm
+     - 1.3637 V
+     - 1.3635 V
    * - 9
      - 0.86957
-     - 2.985 um, 965 Ohm
-     - 1.3844 V
-     - 1.3842 V
+     - 3.210 um, 1017 Ohm
+     - 1.3838 V
+     - 1.3836 V
    * - 10
      - 0.85714
-     - 2.865 um, 938 Ohm
-     - 1.4044 V
-     - 1.4042 V
+     - 3.085 um, 988 Ohm
+     - 1.4039 V
+     - 1.4036 V
    * - 11
      - 0.84507
-     - 2.750 um, 911 Ohm
-     - 1.4245 V
-     - 1.4242 V
+     - 2.965 um, 961 Ohm
+     - 1.4239 V
+     - 1.4236 V
    * - 12
      - 0.83333
-     - 2.645 um, 887 Ohm
-     - 1.4446 V
-     - 1.4443 V
+     - 2.850 um, 934 Ohm
+     - 1.4440 V
+     - 1.4436 V
    * - 13
      - 0.82192
-     - 2.540 um, 863 Ohm
-     - 1.4646 V
-     - 1.4643 V
+     - 2.740 um, 909 Ohm
+     - 1.4640 V
+     - 1.4637 V
    * - 14
      - 0.81081
-     - 2.440 um, 840 Ohm
-     - 1.4847 V
-     - 1.4843 V
+     - 2.635 um, 885 Ohm
+     - 1.4841 V
+     - 1.4837 V
    * - 15
      - 0.80000
-     - four bottom stripes, 62137 Ohm
-     - 1.5048 V
-     - 1.5044 V
+     - four bottom stripes, 65480 Ohm
+     - 1.5041 V
+     - 1.5037 V
 
 The measured outputs fall up to 0.4 mV short of the expected ones at the high codes. The tap
-fractions are within 0.02%, so the shortfall is the amplifier's: at code 15 VGSO must sit 47 mV
-lower (1.0447 V against 1.0916 V at code 0), and with the loop's finite gain LPI settles 0.39 mV
-lower (1.20345 V against 1.20385 V, one operating point at tt_27 of both codes, not kept).
+fractions are within 0.02%, so the shortfall is the amplifier's: at code 15 VGSO must sit 39 mV
+lower (1.0486 V against 1.0878 V at code 0), and with the loop's finite gain LPI settles 0.33 mV
+lower (1.20296 V against 1.20330 V, one operating point at tt_27 of both codes, not kept).
 
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on the commit that added the layout, on
-Magic's RC extraction of sib_ldo_trim. Each cell is the worst value at that corner over both loads
+From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on the design that the joint sizing of both
+cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3), on Magic's RC extraction of
+sib_ldo_trim. Each cell is the worst value at that corner over both loads
 and, where the row asks, codes 0 and 15. The run ended in SIGNOFF PASS, with DRC, LVS, the LEF, the
 rebuilt views and seven planted faults.
 
@@ -284,49 +291,49 @@ rebuilt views and seven planted faults.
      - ff_125
    * - trim_phase_margin
      - at least 50 deg
-     - 60.09
-     - 65.74
-     - 53.67
-     - 66.38
-     - 54.23
-     - 65.03
-     - 53.21
+     - 63.54
+     - 56.27
+     - 59.70
+     - 58.84
+     - 60.52
+     - 56.73
+     - 59.00
    * - trim_vout_low
      - 1.17 to 1.23 V
+     - 1.2032
+     - 1.2028
+     - 1.2042
+     - 1.2025
      - 1.2037
-     - 1.2033
-     - 1.2046
-     - 1.2029
-     - 1.2040
-     - 1.2039
-     - 1.2055
+     - 1.2032
+     - 1.2050
    * - trim_vout_high
      - 1.45 to 1.55 V
-     - 1.5075
-     - 1.5086
-     - 1.5054
-     - 1.5148
-     - 1.5114
-     - 1.5032
-     - 1.4969
+     - 1.5067
+     - 1.5077
+     - 1.5050
+     - 1.5141
+     - 1.5111
+     - 1.5021
+     - 1.4964
    * - trim_quiescent_current
      - at most 40 uA
-     - 30.43
-     - 30.64
-     - 29.72
-     - 27.65
-     - 26.69
-     - 34.90
-     - 34.76
+     - 29.23
+     - 29.33
+     - 28.70
+     - 26.46
+     - 25.76
+     - 33.43
+     - 33.60
    * - trim_noise
      - at most 80 uV
-     - 61.97
-     - 58.77
-     - 67.31
-     - 59.70
-     - 68.57
-     - 57.80
-     - 65.96
+     - 54.28
+     - 50.72
+     - 60.45
+     - 51.64
+     - 61.80
+     - 49.72
+     - 58.92
    * - trim_monotonic (stretch)
      - 1
      - 1
@@ -338,26 +345,26 @@ rebuilt views and seven planted faults.
      - 1
    * - trim_dnl (stretch)
      - at most 0.5 LSB
-     - 0.0226
-     - 0.0210
-     - 0.0258
+     - 0.0212
+     - 0.0197
+     - 0.0243
      - 0.0154
-     - 0.0194
-     - 0.0277
-     - 0.0323
+     - 0.0180
+     - 0.0263
+     - 0.0307
 
-Every row is met after extraction. The least margins are the phase margin at no load and code 0
-(53.21 deg at ff_125, 6.4%, where sib_ldo's own extracted figure is 55.01 deg), the supply current
-at code 15 (34.90 uA at ff_m40, 12.7%) and the noise at code 15 (68.57 uV at ss_125, 14.3%). Code 0
-at ss_m40 and 200 uA, finding 15's case, keeps 74.4 deg. Both stretch rows are met. The DNL grows
-from under 0.01 LSB on the schematic to 0.0323 LSB, from the wiring and contact resistance of the
-segments, and code 15 reads up to 3 mV higher than on the schematic for the same reason.
+Every row is met after extraction. The least margins are the phase margin at code 0, tt_m40 and
+200 uA (56.27 deg, 12.5%), the supply current at code 15 (33.60 uA at ff_125, 16.0%) and the noise at
+code 15 (61.80 uV at ss_125, 22.7%). Code 0 at ss_m40 and 200 uA, finding 15's case, keeps 58.84 deg.
+Both stretch rows are met. The DNL grows from under 0.01 LSB on the schematic to 0.031 LSB, from
+the wiring and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the
+schematic for the same reason.
 
 Results on the schematic
 ------------------------
 
 From ``make sim-trim`` (``signoff sim signoff/sib_ldo.toml trim_dc trim_lstb trim_noise
-trim_linearity --schematic``, signoff 1.6c) on the design committed with this page. Each cell is
+trim_linearity --schematic``, signoff 1.6c) on the sized design committed with this page. Each cell is
 the worst value at that corner over both loads and, where the row asks, codes 0 and 15.
 
 .. list-table::
@@ -374,49 +381,49 @@ the worst value at that corner over both loads and, where the row asks, codes 0 
      - ff_125
    * - trim_phase_margin
      - at least 50 deg
-     - 63.52
-     - 69.61
-     - 56.60
-     - 69.99
-     - 56.95
-     - 69.20
-     - 56.37
+     - 68.10
+     - 59.51
+     - 62.70
+     - 62.09
+     - 63.32
+     - 59.54
+     - 62.24
    * - trim_vout_low
      - 1.17 to 1.23 V
-     - 1.2038
-     - 1.2035
-     - 1.2048
-     - 1.2030
-     - 1.2041
-     - 1.2041
-     - 1.2057
+     - 1.2033
+     - 1.2029
+     - 1.2043
+     - 1.2025
+     - 1.2037
+     - 1.2033
+     - 1.2050
    * - trim_vout_high
      - 1.45 to 1.55 V
-     - 1.5044
-     - 1.5054
-     - 1.5025
-     - 1.5119
-     - 1.5087
-     - 1.4976
-     - 1.4940
+     - 1.5037
+     - 1.5046
+     - 1.5021
+     - 1.5113
+     - 1.5085
+     - 1.4969
+     - 1.4936
    * - trim_quiescent_current
      - at most 40 uA
-     - 30.52
-     - 30.73
-     - 29.80
-     - 27.72
-     - 26.75
-     - 35.02
-     - 34.86
+     - 29.31
+     - 29.42
+     - 28.78
+     - 26.53
+     - 25.82
+     - 33.54
+     - 33.70
    * - trim_noise
      - at most 80 uV
-     - 61.78
-     - 58.59
-     - 67.10
-     - 59.53
-     - 68.37
-     - 57.61
-     - 65.74
+     - 54.12
+     - 50.57
+     - 60.28
+     - 51.50
+     - 61.65
+     - 49.56
+     - 58.72
    * - trim_monotonic (stretch)
      - 1
      - 1
@@ -428,18 +435,15 @@ the worst value at that corner over both loads and, where the row asks, codes 0 
      - 1
    * - trim_dnl (stretch)
      - at most 0.5 LSB
-     - 0.0007
-     - 0.0021
-     - 0.0050
-     - 0.0060
-     - 0.0011
-     - 0.0016
-     - 0.0080
+     - 0.0009
+     - 0.0019
+     - 0.0049
+     - 0.0058
+     - 0.0010
+     - 0.0015
+     - 0.0078
 
-Every row is met on the schematic at all seven corners. The least margins are the phase margin
-at no load and code 0 (56.37 deg at ff_125, 12.7%), the noise at code 15 (68.37 uV at ss_125,
-14.5%) and the supply current at code 15 (35.02 uA at ff_m40, 12.4%). These are the plan's
-figures for the sized design (about 68 uV and 35.1 uA). The phase margin at no load is the same
-as sib_ldo's, because at no load the loop crosses near 5 MHz, far below the LPI pole. Code 0 at
-200 uA, the case of finding 15, keeps 79.9 deg at ss_m40 on the schematic. The layout's
-capacitance at LPI and on the tree is not in these figures.
+Every row is met on the schematic at all seven corners. The least margins are the phase margin at
+code 0, tt_m40 and 200 uA (59.51 deg, 19.0%), the supply current at code 15 (33.70 uA at ff_125,
+15.8%) and the noise at code 15 (61.65 uV at ss_125, 22.9%). The layout's capacitance at LPI and on
+the tree is not in these figures.

@@ -84,3 +84,73 @@ corners, so the loop stopped after this round without sizing again. The undersho
 (2.0%) after extraction. A new search with the same estimate would aim at the same 5% in the
 sessions, and the estimate still reads the undershoot 1.8 mV low, so it would not be expected to
 keep much more.
+
+Joint sizing of sib_ldo and sib_ldo_trim
+----------------------------------------
+
+From here the sizer sizes both cells together (doc/sizer.rst): the trim rows at codes 0 and 15 join
+the score, the trim budget gives way to them, the string's R_S, the switches and C_ff are sizes of
+their own, and each cell has its own estimate, which now also holds the series resistance of the
+pass device's supply and output paths and of C_out's plates (doc/parasitics.rst).
+
+**Round 1.** The first ``make size`` searched from designs/start.toml alone, with an estimate of the
+pass device's resistances but not yet C_out's plates. In ten generations differential evolution
+found nothing better than the earlier sized design, because the first population was drawn over
+the whole space and nothing in it came near. The second stage then shortened the ladder unit from
+39.99 to 17.17 um for 0.1 mV of undershoot at the cost of 3.6 uA of supply current and 3.3 dB of
+PSRR, and ended at 3.4%. We kept none of it. ``make size`` now puts the last sized design into
+the first population with half of the rest drawn within 15% of each span around it
+(``--also``). The next run ended at 5.1% in the sessions, on the undershoot (56.94 mV at ss_125),
+with the ladder unit at its new bound of 60 um. After extraction (``signoff run
+signoff/sib_ldo.toml``) every binding row of both cells was met, with 57.84 mV of undershoot at
+ss_125 (3.6%) as sib_ldo's least margin and 33.24 uA of supply current at code 15 and ff_m40 (16.9%)
+as sib_ldo_trim's. The phase margin kept 65.8 deg at worst and PSRR at 1 MHz improved to -13.0 dB,
+but the area stretch row was missed (20330 um2).
+
+The estimate of that layout read the phase margin at tt_m40 and 200 uA at 63.2 deg against 65.8
+deg after extraction. C_out's plates sat 2.5 Ohm from the VDD_1V2 port and 7.8 Ohm from the VSS port,
+which gives C_out a zero near 1 GHz and about 3 deg near the 60 MHz crossover. With those
+resistances in the estimate the sessions gave 66.3 deg there, so the estimate now carries them.
+
+**Round 2.** ``make size`` from that design with the refreshed estimates of both cells ended at
+5.0% in the sessions (57.0 mV of undershoot at ss_125, and 53.97 deg of phase margin at tt_m40 and
+200 uA). After extraction every binding row was met, with 57.79 mV of undershoot at ss_125 (3.7%)
+and 52.97 deg at tt_m40 and 200 uA (5.9%) for sib_ldo, and 37.24 uA at code 15 and ff_m40 (6.9%) for
+sib_ldo_trim. The area was back under the stretch row (19480 um2) and PSRR read -11.4 dB. Against
+the sessions, extraction again added about 0.8 mV of undershoot and took 1.0 deg of phase margin,
+so a design at the sizer's 5% gate keeps about 3.7% after extraction. The gate is therefore 7%
+(doc/sizer.rst).
+
+**Round 3.** ``make size`` from the round 2 design with its refreshed estimates and the 7% gate ended
+at 7.0% in the sessions (55.8 mV of undershoot at ss_125, 54.25 deg of phase margin at ss_m40 and
+200 uA). Its first layout failed DRC: a pair gate of 1.205 um put the middle of each gate half a
+grid step off, so a gate contact centred there rounded to 0.165 um. The generator now snaps the
+middle first (tests/test_matched.py, test_gate_contacts_keep_their_width_off_the_grid), and no size
+changed. After extraction ``signoff run signoff/sib_ldo.toml`` ends in SIGNOFF PASS. sib_ldo's least
+margins are 53.04 deg of phase margin at ss_m40 and 200 uA and 56.36 mV of undershoot at ss_125,
+both 6.1%, and sib_ldo_trim's is 56.27 deg at tt_m40, 200 uA and code 0 (12.5%). So both cells keep
+at least 5% after extraction, and this is the sized design.
+
+The sessions with the estimate of this layout give 53.56 deg at tt_m40 and 200 uA against 53.25 deg
+after extraction, 53.38 against 53.04 deg at ss_m40 and 200 uA, 66.31 against 66.16 deg at ff_125 and
+no load, and 55.72 against 56.36 mV of undershoot at ss_125. For sib_ldo_trim they give 57.76
+against 56.27 deg at tt_m40, 200 uA and code 0, but 56.38 against 59.46 deg at ff_125, no load and
+code 15, a gap we have not traced (study:trim_estimate_code_15).
+
+The search ended with the ladder unit at 59.98 of its 60 um and C_c at 29.345 of its 30 um, which
+is the largest MIM unit Magic's generator draws, and C_ff at 8.055 um against its lower bound of 8
+um. The ladder unit would take more area, and the cell is already 21278 um2 against the area
+stretch row's 20000 um2 (study:area), because past the gate the sizer ranks by PSRR, which the
+longer unit improves (-15.35 dB at ff_m40 against -8.07 dB before the joint sizing). C_ff's bound
+was reached in the last of the three rounds that the plan allows, so it was not widened.
+
+=========================  ===============  ==============  ==============
+Figure after extraction    Before joint     Round 2         Round 3
+=========================  ===============  ==============  ==============
+Least phase margin         55.01 deg        52.97 deg       53.04 deg
+Undershoot at ss_125       58.80 mV         57.79 mV        56.36 mV
+sib_ldo least margin       2.0%             3.7%            6.1%
+sib_ldo_trim least margin  6.4%             6.9%            12.5%
+PSRR at 1 MHz (stretch)    -8.07 dB         -11.44 dB       -15.35 dB
+Area (stretch)             17832 um2        19480 um2       21278 um2
+=========================  ===============  ==============  ==============

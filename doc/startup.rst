@@ -17,20 +17,21 @@ slowest and fastest, with ``make startup`` (``signoff sim signoff/sib_ldo.toml s
      - Final output
    * - ss_m40
      - 0
-     - 10.03 us
-     - 1.2030 V
+     - 10.57 us
+     - 1.2024 V
    * - ss_m40
      - 200 uA
-     - 10.83 us
-     - 1.2011 V
+     - 12.54 us
+     - 1.2010 V
    * - ff_125
      - 0
-     - 9.93 us
-     - 1.2057 V
+     - 10.25 us
+     - 1.2049 V
    * - ff_125
      - 200 uA
-     - 9.93 us
-     - 1.2030 V
+     - 10.25 us
+     - 1.2026 V
 
-The output follows the ramp and settles within about 1 us of its end at every point, so no study
-row is needed. The start design gave 9.9 to 12.0 us. A bench that never comes within the band prints no figure and fails.
+These are the design of the joint sizing of both cells (doc/sizing_loop.rst, round 3). The output
+follows the ramp and settles within about 2.5 us of its end at every point, so no study row is
+needed. The start design gave 9.9 to 12.0 us, and the design before the joint sizing 9.9 to 10.8 us. A bench that never comes within the band prints no figure and fails.

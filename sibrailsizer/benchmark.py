@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 import multiprocessing
+import os
 import resource
 import time
 from pathlib import Path
@@ -80,6 +81,110 @@ def _measured(work, jobs, workers):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return results, wall, cpu
+
+
+# the first stage's work on one candidate, before and after the sweeps and the trim cell
+
+def _cpu(sessions) -> float:
+    """CPU seconds of this process and of every ngspice that the sessions hold."""
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    total = used.ru_utime + used.ru_stime
+    tick = os.sysconf("SC_CLK_TCK")
+    for item in sessions:
+        for process in item.processes.values():
+            fields = Path(f"/proc/{process.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            total += (int(fields[11]) + int(fields[12])) / tick
+    return total
+
+
+def _timed(designs, sessions, evaluate) -> float:
+    """CPU seconds for each candidate after the first, which starts every session and is not counted."""
+    evaluate(designs[0])
+    began = _cpu(sessions)
+    for design in designs[1:]:
+        evaluate(design)
+    return (_cpu(sessions) - began) / (len(designs) - 1)
+
+
+def _before(job):
+    """Today's first stage on sib_ldo alone: an op at each load, every finger its own instance."""
+    from . import equations
+    designs, corners, folder = job
+    hertz = equations.frequencies()
+    sessions = {corner.name: session.Session(designs[0], corner, folder / corner.name, names=(), merged=False)
+                for corner in corners}
+    noise = [session.Session(designs[0], corner, folder / "noise", names=("noise",), merged=False)
+             for corner in corners if corner.name == "ss_125"]
+
+    def evaluate(design):
+        for corner in corners:
+            light = sessions[corner.name].operating_point(design, 0.0)
+            heavy = sessions[corner.name].operating_point(design, 200e-6)
+            for point in (light, heavy):
+                equations.margins(hertz, equations.loop_gain(design, point, corner, hertz))
+            equations.undershoot_estimate(design, light, heavy, corner)
+        for item in noise:
+            item.run(design, "noise", "0")
+
+    try:
+        return _timed(designs, [*sessions.values(), *noise], evaluate)
+    finally:
+        for item in [*sessions.values(), *noise]:
+            item.close()
+
+
+def _after(job):
+    """Both cells: one sweep of each after one reset, the trim loop at both codes, and both noise runs."""
+    from . import equations
+    designs, corners, folder = job
+    hertz = equations.frequencies()
+    cells = [designs[0].name, netlist.trim_cell(designs[0])]
+    sessions = {(corner.name, cell): session.Session(designs[0], corner, folder / corner.name / cell, names=(),
+                                                     cell=cell)
+                for corner in corners for cell in cells}
+    noise = [session.Session(designs[0], corner, folder / "noise" / cell, names=(name,), cell=cell)
+             for corner in corners if corner.name == "ss_125" for cell, name in zip(cells, ("noise", "trim_noise"))]
+
+    def evaluate(design):
+        for corner in corners:
+            light, heavy = sessions[(corner.name, cells[0])].sweep(design)
+            for point in (light, heavy):
+                equations.margins(hertz, equations.loop_gain(design, point, corner, hertz))
+            equations.undershoot_estimate(design, light, heavy, corner)
+            for point in sessions[(corner.name, cells[1])].sweep(design):
+                equations.margins(hertz, equations.trim_loop_gain(design, point, corner, hertz))
+        if noise:
+            noise[0].run(design, "noise", "0")
+            noise[1].run(design, "trim_noise", "0", 15)
+
+    try:
+        return _timed(designs, [*sessions.values(), *noise], evaluate)
+    finally:
+        for item in [*sessions.values(), *noise]:
+            item.close()
+
+
+def first_stage(design: Design, corners: list[kit.Corner], count: int, folder: Path) -> str:
+    """CPU seconds for each first-stage candidate at the given corners, before and after, one process each.
+
+    The first candidate starts every session and is left out, so the figure is the cost of one more candidate:
+    this process's CPU time and that of the ngspice processes its sessions hold.
+    """
+    if count < 2:
+        raise ValueError("the first-stage benchmark needs at least two candidates, one of them to start the sessions")
+    designs = candidates(design, count)
+    lines = [f"make bench, first stage: {count - 1} candidates counted (one more starts the sessions) at "
+             f"{len(corners)} corners ({', '.join(corner.name for corner in corners)})"]
+    found = []
+    context = multiprocessing.get_context("fork")
+    for name, work in (("before (sib_ldo alone, an op at each load, every finger an instance)", _before),
+                       ("after (sib_ldo and sib_ldo_trim, one sweep of each, merged fingers)", _after)):
+        with context.Pool(1) as pool:
+            cpu = pool.apply(work, ((designs, corners, Path(folder) / name.split()[0]),))
+        found.append(cpu)
+        lines.append(f"  {name}: {cpu:.2f} s of CPU for each candidate")
+    lines.append(f"  after / before: {found[1] / found[0]:.2f}")
+    return "\n".join(lines)
 
 
 def run(design: Design, corners: list[kit.Corner], count: int, folder: Path, workers: int | None = None) -> str:

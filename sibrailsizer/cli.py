@@ -62,6 +62,8 @@ def run_bench(arguments) -> int:
     design = design_module.load(arguments.design)
     corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
     print(benchmark.run(design, corners, arguments.candidates, Path(arguments.out), arguments.workers or None))
+    print(benchmark.first_stage(design, kit.corners(arguments.limits), arguments.first_stage,
+                                Path(arguments.out) / "first_stage"))
     return 0
 
 
@@ -79,7 +81,7 @@ def run_parasitics(arguments) -> int:
         print(f"sibrailsizer: stale estimate {arguments.estimate}: {line}", file=sys.stderr)
     if stale:
         return 1
-    print(f"{arguments.estimate} matches {arguments.netlist} within 10% or 5 fF")
+    print(f"{arguments.estimate} matches {arguments.netlist} within 10% or 5 fF, and 10% or 1 Ohm in series")
     return 0
 
 
@@ -130,7 +132,9 @@ def run_size(arguments) -> int:
     out.mkdir(parents=True, exist_ok=True)
     settings = size.Settings(Path(arguments.limits), Path(arguments.bounds), corners, arguments.generations,
                              arguments.population, min(arguments.workers or sim.cores(), len(corners)), out,
-                             arguments.seed, Path(arguments.parasitics) if arguments.parasitics else None)
+                             arguments.seed, Path(arguments.parasitics) if arguments.parasitics else None,
+                             Path(arguments.trim_parasitics) if arguments.trim_parasitics else None,
+                             tuple(design_module.load(path) for path in arguments.also))
     progress = lambda line: print(line, file=sys.stderr, flush=True)
     command = command_line(arguments)
 
@@ -159,8 +163,9 @@ def run_size(arguments) -> int:
 
 def run_crossings(arguments) -> int:
     from . import crossings
-    rows = crossings.run(Path(arguments.netlist), Path(arguments.out))
-    text = crossings.report(rows, "make crossings")
+    results = crossings.run(Path(arguments.netlist), Path(arguments.trim_netlist), Path(arguments.out),
+                            Path(arguments.limits))
+    text = crossings.report(results, "make crossings")
     Path(arguments.report).write_text(text)
     print(text)
     return 0
@@ -175,8 +180,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="build")
     command.set_defaults(run=run_build)
 
-    command = commands.add_parser("crossings", help="dc, lstb and load_step at the two crossings of the corners")
+    command = commands.add_parser("crossings", help="dc, lstb and load_step of sib_ldo and sib_ldo_trim at "
+                                  "the two crossings of the corners")
     command.add_argument("--netlist", default="build/extracted/sib_ldo.spice")
+    command.add_argument("--trim-netlist", default="build/extracted/sib_ldo_trim.spice")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--report", default="doc/crossings.rst")
     command.set_defaults(run=run_crossings)
@@ -205,6 +213,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--candidates", type=int, default=20)
     command.add_argument("--corners", default="tt_27,ss_125")
     command.add_argument("--workers", type=int, default=0, help="runs at once, one for each core by default")
+    command.add_argument("--first-stage", type=int, default=6,
+                         help="candidates of the first stage's cost at all seven corners, the first not counted")
     command.set_defaults(run=run_bench)
 
     command = commands.add_parser("parasitics", help="sum the extracted capacitance of a cell's inner nets")
@@ -257,6 +267,9 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--report", default="doc/sizing.rst")
     command.add_argument("--candidates", default="", help="where the best candidates go, OUT/candidates.toml by default")
     command.add_argument("--parasitics", default="", help="the parasitic estimate, none by default")
+    command.add_argument("--trim-parasitics", default="", help="sib_ldo_trim's parasitic estimate, none by default")
+    command.add_argument("--also", nargs="*", default=[], help="designs of earlier rounds to put in the first "
+                         "population beside the start design")
     command.add_argument("--refine", type=int, default=0, help="evaluations of the second stage, none by default")
     command.add_argument("--sized", default="", help="where the second stage writes the sized design")
     command.set_defaults(run=run_size)

@@ -2,10 +2,14 @@
 
 from __future__ import annotations
 
+import math
+import re
+import tomllib
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
-from . import benches, models, spice
+from . import benches, models, spec, spice, trim
 
 
 @dataclass(frozen=True)
@@ -24,72 +28,191 @@ CROSSINGS = (
 )
 LOADS = ("0", "200u")
 NOMINAL_VDD = 1.8
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sib_ldo.limits.toml"
 
-# limits of the specification, and the 2/3 rule off the nominal supply
-VOUT_RANGE = (1.17, 1.23)
+CELL = "sib_ldo"
+TRIM_CELL = benches.cell_of("trim_dc", CELL)
+TRIM_CODE = trim.CODES - 1
+
+# off the nominal supply the output follows the ladder's share of the supply, within this band
+REFERENCE_SHARE = Fraction(2, 3)
 VOUT_BAND = 0.03
-PM_MIN = 50.0
-UNDERSHOOT_MAX = 60.0
-IQ_MAX = 40.0
+
+# specification rows that judge each cell's figures
+ROWS = {
+    CELL: {"vout": "vout", "iq_ua": "quiescent_current", "pm_deg": "phase_margin",
+           "undershoot_mv": "load_step_undershoot"},
+    TRIM_CELL: {"vout": "trim_vout_high", "iq_ua": "trim_quiescent_current", "pm_deg": "trim_phase_margin"},
+}
+
+# benches of each cell, with the loads and figures of each
+PLANS = {
+    CELL: [("dc", LOADS, ("vout", "iq_ua")), ("lstb", LOADS, ("pm_deg",)), ("load_step", ("0",), ("undershoot_mv",))],
+    TRIM_CELL: [("trim_dc", LOADS, ("vout", "iq_ua")), ("trim_lstb", LOADS, ("pm_deg",))],
+}
+CODES = {CELL: None, TRIM_CELL: TRIM_CODE}
 
 
-def deck(bench: str, crossing: Crossing, iload: str, netlist: Path, cell: str) -> str:
-    header = models.lines(crossing.process, crossing.res, crossing.cap, crossing.temp)
-    header += [f".param vdd={crossing.vdd:g}", f".param iload={iload}", f".include {netlist.resolve()}"]
-    return benches.assemble(bench, header, cell)
+class CrossingError(ValueError):
+    """A limit, code or figure that the crossings can't judge."""
 
 
-def vout_window(vdd: float) -> tuple[float, float]:
-    if abs(vdd - NOMINAL_VDD) < 1e-9:
-        return VOUT_RANGE
-    centre = vdd * 2.0 / 3.0
+@dataclass(frozen=True)
+class Result:
+    crossing: Crossing
+    cell: str
+    netlist: str
+    bench: str
+    code: int | None
+    load: str
+    figure: str
+    value: float
+    low: float | None
+    high: float | None
+    unit: str
+    verdict: str
+
+    def limit(self) -> str:
+        if self.low is not None and self.high is not None:
+            return f"{self.low:.5g} to {self.high:.5g} {self.unit}".rstrip()
+        if self.low is not None:
+            return f"at least {self.low:g} {self.unit}".rstrip()
+        return f"at most {self.high:g} {self.unit}".rstrip()
+
+    def past(self) -> float:
+        """How far the value lies outside its limits, zero when it is met."""
+        if self.low is not None and self.value < self.low:
+            return self.low - self.value
+        if self.high is not None and self.value > self.high:
+            return self.value - self.high
+        return 0.0
+
+
+def load_limits(path: Path = LIMITS) -> dict[str, spec.Row]:
+    """The specification rows that the crossings use, checked to be at the trim code we run."""
+    found = {row.name: row for row in spec.rows(path)}
+    wanted = {name for names in ROWS.values() for name in names.values()}
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise CrossingError(f"{path}: no row {', '.join(missing)}")
+
+    # the trim rows name their codes, which spec.Row does not keep
+    for entry in tomllib.loads(Path(path).read_text())["spec"]:
+        if entry.get("name") in ROWS[TRIM_CELL].values():
+            codes = entry.get("at", {}).get("code")
+            codes = codes if isinstance(codes, list) else [codes]
+            if TRIM_CODE not in codes:
+                raise CrossingError(f"{path}: row {entry['name']} is not judged at code {TRIM_CODE}")
+    return {name: found[name] for name in wanted}
+
+
+def window(figure: str, vdd: float, cell: str, limits: dict[str, spec.Row]) -> tuple[float | None, float | None]:
+    names = ROWS.get(cell)
+    if names is None or figure not in names:
+        raise CrossingError(f"no limit for {figure} of {cell}")
+    row = limits[names[figure]]
+    if figure != "vout" or math.isclose(vdd, NOMINAL_VDD):
+        return row.minimum, row.maximum
+
+    centre = vdd * float(REFERENCE_SHARE)
+    if CODES[cell] is not None:
+        centre /= trim.fraction(CODES[cell])
     return centre - VOUT_BAND, centre + VOUT_BAND
 
 
-def judge(figure: str, value: float, vdd: float) -> str:
-    if figure == "vout":
-        low, high = vout_window(vdd)
-        return "met" if low <= value <= high else "missed"
-    if figure == "pm_deg":
-        return "met" if value >= PM_MIN else "missed"
-    if figure == "undershoot_mv":
-        return "met" if value <= UNDERSHOOT_MAX else "missed"
-    if figure == "iq_ua":
-        return "met" if value <= IQ_MAX else "missed"
-    raise ValueError(f"no limit for {figure}")
+def judge(figure: str, value: float, vdd: float, cell: str = CELL, limits: dict[str, spec.Row] | None = None) -> str:
+    low, high = window(figure, vdd, cell, limits if limits is not None else load_limits())
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CrossingError(f"{figure} of {cell} at {vdd:g} V has no finite value ({value!r})")
+    met = (low is None or value >= low) and (high is None or value <= high)
+    return "met" if met else "missed"
 
 
-def run(netlist: Path, folder: Path, cell: str = "sib_ldo") -> list[tuple]:
-    """Rows of (crossing, bench, load, figure, value, verdict)."""
-    rows = []
+def deck(bench: str, crossing: Crossing, iload: str, netlist: Path, code: int | None = None) -> str:
+    header = models.lines(crossing.process, crossing.res, crossing.cap, crossing.temp)
+    header += [f".param vdd={crossing.vdd:g}", f".param iload={iload}"]
+    if bench.startswith("trim_"):
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise CrossingError(f"{bench} needs an integer code, not {code!r}")
+        trim.fraction(code)
+        header.append(f".param code={code}")
+    elif code is not None:
+        raise CrossingError(f"{bench} takes no code")
+    header.append(f".include {Path(netlist).resolve()}")
+    return benches.assemble(bench, header, CELL)
+
+
+def check_netlist(netlist: Path, cell: str) -> None:
+    """Refuse a netlist that is missing or does not define the cell, before any simulation starts."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path}: the netlist of {cell} is missing")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", path.read_text(), re.I | re.M):
+        raise spice.SpiceError(f"{path}: no .subckt {cell}")
+
+
+def run(netlist: Path, trim_netlist: Path, folder: Path, limits: Path = LIMITS) -> list[Result]:
+    netlists = {CELL: Path(netlist), TRIM_CELL: Path(trim_netlist)}
+    for cell, path in netlists.items():
+        check_netlist(path, cell)
+    rows = load_limits(limits)
+
+    results = []
     for crossing in CROSSINGS:
-        plan = [("dc", load, ("vout", "iq_ua")) for load in LOADS]
-        plan += [("lstb", load, ("pm_deg",)) for load in LOADS]
-        plan += [("load_step", "0", ("undershoot_mv",))]
-        for bench, load, figures in plan:
-            where = folder / crossing.name / f"{bench}_{load}"
-            where.mkdir(parents=True, exist_ok=True)
-            values = spice.run(deck(bench, crossing, load, netlist, cell), where, list(figures))
-            for figure in figures:
-                value = values[figure]
-                rows.append((crossing, bench, load if bench != "load_step" else "0 to 200u", figure, value,
-                             judge(figure, value, crossing.vdd)))
-    return rows
+        for cell, path in netlists.items():
+            code = CODES[cell]
+            for bench, loads, figures in PLANS[cell]:
+                for load in loads:
+                    where = Path(folder) / crossing.name / f"{bench}_{load}"
+                    values = spice.run(deck(bench, crossing, load, path, code), where, list(figures))
+                    for figure in figures:
+                        if figure not in values:
+                            raise spice.SpiceError(f"{where}: {figure} was not printed")
+                        low, high = window(figure, crossing.vdd, cell, rows)
+                        shown = "0 to 200u" if bench == "load_step" else load
+                        results.append(Result(crossing, cell, str(path), bench, code, shown, figure, values[figure],
+                                              low, high, rows[ROWS[cell][figure]].unit,
+                                              judge(figure, values[figure], crossing.vdd, cell, rows)))
+    return results
 
 
-def report(rows: list[tuple], command: str) -> str:
+def report(results: list[Result], command: str) -> str:
+    off_vdd = next(crossing.vdd for crossing in CROSSINGS if not math.isclose(crossing.vdd, NOMINAL_VDD))
+    reference = off_vdd * float(REFERENCE_SHARE)
+    fraction = trim.fraction(TRIM_CODE)
+
     lines = [f".. generated by sibrailsizer ({command}), do not edit", "", "Crossings", "=========", "",
              "The specification's corners move the passives with the transistors. The two crossings move them "
              "the other way: ss with low resistors and capacitors at -40 C, and ff with high ones at 125 C "
-             "and a 1.7 V supply. At 1.7 V the output follows 2/3 of the supply by design, so it is judged "
-             f"against {2 / 3 * 1.7:.4f} V within {VOUT_BAND * 1000:.0f} mV. The other limits are the "
-             "specification's. The netlist is signoff's RC extraction of the layout that make builds (designs/sib_ldo.toml).", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench", "     - Load",
-             "     - Figure", "     - Value", "     - Verdict"]
-    for crossing, bench, load, figure, value, verdict in rows:
-        lines += [f"   * - {crossing.name}", f"     - {bench}", f"     - {load}", f"     - {figure}",
-                  f"     - {value:.4g}", f"     - {verdict}"]
-    misses = [row for row in rows if row[5] != "met"]
-    lines += ["", f"{len(misses)} of {len(rows)} figures missed. Each miss stands as a study row in signoff/pending."
-              if misses else f"All {len(rows)} figures met.", ""]
+             f"and a {off_vdd:g} V supply. sib_ldo and sib_ldo_trim at code {TRIM_CODE} run dc and lstb at both "
+             "crossings and both loads, and sib_ldo also runs load_step. At "
+             f"{off_vdd:g} V the reference follows {REFERENCE_SHARE} of the supply by design, so sib_ldo's output "
+             f"is judged against {reference:.4f} V and that of sib_ldo_trim against {reference:.4f} / "
+             f"{fraction:g} = {reference / fraction:.4f} V, both within {VOUT_BAND * 1000:.0f} mV. Every other "
+             "limit is a row of signoff/sib_ldo.limits.toml, and sib_ldo_trim is judged against its own rows "
+             f"(trim_vout_high, trim_quiescent_current and trim_phase_margin, all of which include code {TRIM_CODE}).",
+             "",
+             "Each netlist is signoff's RC extraction of the layout that make builds (designs/sib_ldo.toml), and the "
+             "table names the one that each figure came from.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Netlist", "     - Bench",
+             "     - Load", "     - Figure", "     - Value", "     - Limit", "     - Verdict"]
+    for result in results:
+        bench = result.bench if result.code is None else f"{result.bench}, code {result.code}"
+        lines += [f"   * - {result.crossing.name}", f"     - {result.netlist}", f"     - {bench}",
+                  f"     - {result.load}", f"     - {result.figure}", f"     - {result.value:.4g}",
+                  f"     - {result.limit()}", f"     - {result.verdict}"]
+
+    misses = [result for result in results if result.verdict != "met"]
+    lines.append("")
+    if not misses:
+        lines += [f"All {len(results)} figures met.", ""]
+        return "\n".join(lines)
+    lines += [f"{len(misses)} of {len(results)} figures missed:", ""]
+    for result in misses:
+        code = "" if result.code is None else f" at code {result.code}"
+        past = f"{result.past() * 1000:.3g} mV" if result.unit == "V" else f"{result.past():.3g} {result.unit}"
+        lines.append(f"- {result.figure} of {result.cell}{code} ({result.bench}) at {result.crossing.name} with "
+                     f"iload {result.load} is {result.value:.4g} {result.unit} against {result.limit()}, "
+                     f"{past.rstrip()} past the limit")
+    lines.append("")
     return "\n".join(lines)

@@ -17,6 +17,7 @@ class DesignError(ValueError):
 TRANSISTORS = ("nfet_01v8", "pfet_01v8")
 RESISTORS = ("res_high_po_0p35",)
 CAPACITORS = ("cap_mim_m3_1",)
+STACKED_DEVICE = "cap_mim_m3_2"
 RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35, "res_high_po_1p41": 1.41}
 GRID = 0.005
 
@@ -41,12 +42,13 @@ class Resistor:
 
 @dataclass(frozen=True)
 class Capacitor:
-    """Equal MIM units in parallel."""
+    """Equal MIM units in parallel, each with a cap_mim_m3_2 of the same size over it when stacked."""
 
     device: str
     units: int
     width: float
     length: float
+    stacked: bool = False
 
 
 @dataclass(frozen=True)
@@ -119,6 +121,12 @@ PARTS = {
 OPTIONAL = ("c_gate", "c_c", "r_z", "c_out", "r_b")
 DEVICES = {Resistor: RESISTORS, Capacitor: CAPACITORS, Transistor: TRANSISTORS}
 
+# fields that a table may leave out, with their values when it does
+DEFAULTS = {"stacked": False}
+
+# only C_out has the floorplan and the wiring for a second MIM over its units
+STACKABLE = ("c_out",)
+
 
 def kit_root(kit: str) -> Path:
     """The kit's folder under PDK_ROOT; a kit that is not installed is an error."""
@@ -138,7 +146,7 @@ def _number(value, where: str, integer: bool = False) -> float | int:
     return value
 
 
-def _part(kind: type, table, where: str, devices: tuple[str, ...] | None = None):
+def _part(kind: type, table, where: str, devices: tuple[str, ...] | None = None, stackable: bool = False):
     if not isinstance(table, dict):
         raise DesignError(f"{where}: expected a table, got {table!r}")
     names = [field.name for field in fields(kind)]
@@ -148,12 +156,21 @@ def _part(kind: type, table, where: str, devices: tuple[str, ...] | None = None)
     values = {}
     for name in names:
         if name not in table:
+            if name in DEFAULTS:
+                values[name] = DEFAULTS[name]
+                continue
             raise DesignError(f"{where}.{name}: missing")
         value = table[name]
         if name == "device":
             allowed = devices or DEVICES[kind]
             if value not in allowed:
                 raise DesignError(f"{where}.device: unknown device {value!r}, expected one of {', '.join(allowed)}")
+        elif name == "stacked":
+            if not stackable:
+                raise DesignError(f"{where}.stacked: only {', '.join(STACKABLE)} can stack cap_mim_m3_2 over its "
+                                  "units")
+            if not isinstance(value, bool):
+                raise DesignError(f"{where}.stacked: expected true or false, got {value!r}")
         else:
             value = _number(value, f"{where}.{name}", integer=name in ("stripes", "units", "fingers"))
         values[name] = value
@@ -232,7 +249,7 @@ def from_dict(data: dict, source: str = "<design>") -> Design:
                 parts[name] = None
                 continue
             raise DesignError(f"{source}: {name}: missing")
-        parts[name] = _part(kind, data[name], f"{source}: {name}")
+        parts[name] = _part(kind, data[name], f"{source}: {name}", stackable=name in STACKABLE)
     trim = _trim(data["trim"], f"{source}: trim") if "trim" in data else None
     return Design(name=data["name"], kit=data["kit"], ladder_units=units, ladder_tap=tap, trim=trim, **parts)
 
@@ -270,6 +287,11 @@ def _table(name: str, part) -> list[str]:
     for field in fields(part):
         value = getattr(part, field.name)
         if is_dataclass(value):
+            continue
+        if field.name in DEFAULTS and value == DEFAULTS[field.name]:
+            continue
+        if isinstance(value, bool):
+            lines.append(f"{field.name} = {str(value).lower()}")
             continue
         lines.append(f'{field.name} = "{value}"' if isinstance(value, str) else f"{field.name} = {value!r}")
     return lines

@@ -77,42 +77,114 @@ class OperatingPoint:
     nodes: dict
     devices: dict  # group -> parameter -> sum over its fingers
     supply_ua: float
+    code: int | None = None
 
 
-def op_commands(design: Design) -> list[str]:
-    """Control lines after an op that print every device parameter, node and the supply current."""
+# the trim cell's switches, one group each
+SWITCH = "MSWITCH_"
+TRIM_NODES = ("xdut.lpi",)
+
+
+def _grouped(instance) -> bool:
+    return instance.group in GROUPS or instance.group.startswith(SWITCH)
+
+
+def op_instances(design: Design, cell: str = "", merged: bool = False) -> list:
+    """The instances whose parameters the loop model reads, one for each merged group of fingers if merged."""
+    cell = cell or design.name
+    found = [instance for instance in netlist.cells(design)[cell][1] if _grouped(instance)]
+    return [instance for instance, _ in netlist.grouped(found)] if merged else found
+
+
+def op_nodes(design: Design, cell: str = "") -> tuple[str, ...]:
+    return NODES + (TRIM_NODES if (cell or design.name) == netlist.trim_cell(design) else ())
+
+
+def _model(instance) -> str:
+    return f"@m.xdut.x{instance.name.lower()}.m{netlist.PREFIX}{instance.device}"
+
+
+def op_commands(design: Design, cell: str = "", merged: bool = False, points: int = 0) -> list[str]:
+    """Control lines that print every device parameter, node and the supply current.
+
+    After an op (points 0) the values are scalars. After a dc sweep of points points they are vectors, and
+    point k of each is printed with the suffix _k.
+    """
     lines = []
-    for instance in netlist.instances(design):
-        if instance.group not in GROUPS:
-            continue
-        model = f"m.xdut.x{instance.name.lower()}.m{netlist.PREFIX}{instance.device}"
-        for parameter in PARAMETERS:
-            lines.append(f"let op_{instance.name.lower()}_{parameter} = @{model}[{parameter}]")
-        lines.append("print " + " ".join(f"op_{instance.name.lower()}_{parameter}" for parameter in PARAMETERS))
-    for index, node in enumerate(NODES):
-        lines.append(f"let node_{index} = v({node})")
-    lines.append("print " + " ".join(f"node_{index}" for index in range(len(NODES))))
-    lines += ["let supply_ua = -i(vsupply) * 1e6", "print supply_ua"]
+    indexes = [(f"_{index}", f"[{index}]") for index in range(points)] if points else [("", "")]
+    nodes = op_nodes(design, cell)
+    for suffix, index in indexes:
+        for instance in op_instances(design, cell, merged):
+            name = f"op_{instance.name.lower()}"
+            for parameter in PARAMETERS:
+                lines.append(f"let {name}_{parameter}{suffix} = {_model(instance)}[{parameter}]{index}")
+            lines.append("print " + " ".join(f"{name}_{parameter}{suffix}" for parameter in PARAMETERS))
+        for number, node in enumerate(nodes):
+            lines.append(f"let node_{number}{suffix} = v({node}){index}")
+        lines.append("print " + " ".join(f"node_{number}{suffix}" for number in range(len(nodes))))
+        lines += [f"let supply_ua{suffix} = -i(vsupply){index} * 1e6", f"print supply_ua{suffix}"]
     return lines
 
 
-def op_figures(design: Design) -> list[str]:
+def save_lines(design: Design, cell: str = "", merged: bool = True) -> list[str]:
+    """.save lines for a dc sweep, which keeps device parameters only when they are saved by name.
+
+    In the deck they are read once and outlast every reset, where a save command costs a lookup of each
+    name for every candidate.
+    """
+    lines = [".save all"]
+    for instance in op_instances(design, cell, merged):
+        lines.append(".save " + " ".join(f"{_model(instance)}[{parameter}]" for parameter in PARAMETERS))
+    return lines
+
+
+def swept_points(design: Design, cell: str, corner_name: str, vectors: dict[str, list[float]],
+                 points: list[tuple[float, int | None]], merged: bool = True) -> list[OperatingPoint]:
+    """The operating points of a dc sweep from its vectors, as written to a raw file, in the sweep's order."""
+    found = []
+    chosen = op_instances(design, cell, merged)
+    for index, (iload, code) in enumerate(points):
+        values = {}
+        try:
+            for instance in chosen:
+                for parameter in PARAMETERS:
+                    # ngspice writes a device's current as i(@...[id])
+                    name = f"{_model(instance)}[{parameter}]"
+                    values[f"op_{instance.name.lower()}_{parameter}"] = vectors[
+                        f"i({name})" if parameter == "id" else name][index]
+            for number, node in enumerate(op_nodes(design, cell)):
+                values[f"node_{number}"] = vectors[f"v({node})"][index]
+            values["supply_ua"] = -vectors["i(vsupply)"][index] * 1e6
+        except KeyError as error:
+            raise OperatingPointError(f"{cell or design.name} at {corner_name}: the sweep has no vector {error}") from None
+        except IndexError:
+            raise OperatingPointError(f"{cell or design.name} at {corner_name}: the sweep has fewer than "
+                                      f"{len(points)} points") from None
+        found.append(op_point(design, corner_name, iload, values, cell, merged, code=code))
+    return found
+
+
+def op_figures(design: Design, cell: str = "", merged: bool = False, points: int = 0) -> list[str]:
     names = []
-    for instance in netlist.instances(design):
-        if instance.group in GROUPS:
-            names += [f"op_{instance.name.lower()}_{parameter}" for parameter in PARAMETERS]
-    return names + [f"node_{index}" for index in range(len(NODES))] + ["supply_ua"]
+    for suffix in ([f"_{index}" for index in range(points)] if points else [""]):
+        for instance in op_instances(design, cell, merged):
+            names += [f"op_{instance.name.lower()}_{parameter}{suffix}" for parameter in PARAMETERS]
+        names += [f"node_{number}{suffix}" for number in range(len(op_nodes(design, cell)))]
+        names.append(f"supply_ua{suffix}")
+    return names
 
 
-def op_point(design: Design, corner_name: str, iload: float, values: dict[str, float]) -> OperatingPoint:
+def op_point(design: Design, corner_name: str, iload: float, values: dict[str, float], cell: str = "",
+             merged: bool = False, suffix: str = "", code: int | None = None) -> OperatingPoint:
     """The operating point from the figures that op_commands printed, each group summed over its fingers."""
-    devices = {group: dict.fromkeys(PARAMETERS, 0.0) for group in GROUPS}
-    for instance in netlist.instances(design):
-        if instance.group in GROUPS:
-            for parameter in PARAMETERS:
-                devices[instance.group][parameter] += values[f"op_{instance.name.lower()}_{parameter}"]
-    nodes = {node: values[f"node_{index}"] for index, node in enumerate(NODES)}
-    return OperatingPoint(corner_name, iload, nodes, devices, values["supply_ua"])
+    chosen = op_instances(design, cell, merged)
+    devices = {instance.group: dict.fromkeys(PARAMETERS, 0.0) for instance in chosen}
+    devices.update({group: dict.fromkeys(PARAMETERS, 0.0) for group in GROUPS})
+    for instance in chosen:
+        for parameter in PARAMETERS:
+            devices[instance.group][parameter] += values[f"op_{instance.name.lower()}_{parameter}{suffix}"]
+    nodes = {node: values[f"node_{number}{suffix}"] for number, node in enumerate(op_nodes(design, cell))}
+    return OperatingPoint(corner_name, iload, nodes, devices, values[f"supply_ua{suffix}"], code)
 
 
 def op_deck(design: Design, corner: kit.Corner, iload: float) -> str:
@@ -127,6 +199,25 @@ def operating_point(design: Design, corner: kit.Corner, iload: float, folder: Pa
     folder.mkdir(parents=True, exist_ok=True)
     values = spice.run(op_deck(design, corner, iload), folder, op_figures(design), name=f"op_{corner.name}_{iload:g}")
     return op_point(design, corner.name, iload, values)
+
+
+def trim_op_deck(design: Design, corner: kit.Corner, iload: float, code: int) -> str:
+    cell = netlist.trim_cell(design)
+    lines = [f"* {cell} operating point at code {code} for the loop model",
+             *models.lines(corner.process, corner.res, corner.cap, corner.temp, design.kit)]
+    lines += [f".param vdd={corner.vdd:g}", f".param iload={iload:g}", f".param code={code}",
+              netlist.write(design, "the design", cell), benches.harness("trim_dc", cell), ".control", "op",
+              *op_commands(design, cell), ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def trim_operating_point(design: Design, corner: kit.Corner, iload: float, code: int, folder: Path) -> OperatingPoint:
+    """sib_ldo_trim at one load and code, every finger its own instance as in the signed-off netlist."""
+    cell = netlist.trim_cell(design)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = spice.run(trim_op_deck(design, corner, iload, code), folder, op_figures(design, cell),
+                       name=f"trim_op_{corner.name}_{iload:g}_{code}")
+    return op_point(design, corner.name, iload, values, cell, code=code)
 
 
 def save(point: OperatingPoint, path: Path) -> None:
@@ -228,8 +319,14 @@ def add_parasitics(network: Network, nodes: dict, estimate) -> None:
             network.admittance(nodes.get(first), nodes.get(second), 0.0, farad)
 
 
-def _stamp(network: Network, design: Design, devices: dict, corner: kit.Corner, nodes: tuple, parasitics) -> None:
-    """The cell on the network: nodes vs, vbp, vgso, vmil (None without R_z and C_c), vout, lpi and ref."""
+def _stamp(network: Network, design: Design, devices: dict, corner: kit.Corner, nodes: tuple, parasitics,
+           pass_nodes: tuple = (None, None), trimmed: bool = False) -> None:
+    """The cell on the network: nodes vs, vbp, vgso, vmil (None without R_z and C_c), vout, lpi and ref.
+
+    With pass_nodes the pass device's drain and source sit on nodes of their own behind the estimate's series
+    resistances, from the drain to VDD_1V2 and from the source to VDD_1V8, and a third node holds C_out behind
+    the resistance of its plates' wiring.
+    """
     vs, vbp, vgso, vmil, vout, lpi, ref = nodes
     miller = design.c_c is not None and design.r_z is not None
 
@@ -238,7 +335,14 @@ def _stamp(network: Network, design: Design, devices: dict, corner: kit.Corner, 
     network.transistor(devices["MPAIR_REF"], vgso, ref, vs)
     network.transistor(devices["MMIRROR_IN"], vbp, vbp, None)
     network.transistor(devices["MMIRROR_OUT"], vgso, vbp, None)
-    network.transistor(devices["MPASS"], vout, vgso, None)
+    drain, source = pass_nodes[:2]
+    plate = pass_nodes[2] if len(pass_nodes) > 2 else None
+    if drain is None:
+        network.transistor(devices["MPASS"], vout, vgso, None)
+    else:
+        network.transistor(devices["MPASS"], drain, vgso, source)
+        network.admittance(drain, vout, 1.0 / parasitics.series["VDD_1V2"])
+        network.admittance(source, None, 1.0 / parasitics.series["VDD_1V8"])
     network.admittance(vs, None, 1.0 / _resistance(design.tail, design.kit, corner))
 
     # reference tap, both halves of the ladder and C_ref
@@ -253,12 +357,17 @@ def _stamp(network: Network, design: Design, devices: dict, corner: kit.Corner, 
         network.admittance(vgso, vmil if miller else vout, 0.0, _capacitance(design.c_c, design.kit, corner))
     if design.r_z:
         network.admittance(vmil if miller else vgso, vout, 1.0 / _resistance(design.r_z, design.kit, corner))
-    if design.c_out:
+    if design.c_out and plate is not None:
+        series = parasitics.series["C_OUT_TOP"] + parasitics.series["C_OUT_BOTTOM"]
+        network.admittance(vout, plate, 1.0 / series)
+        network.admittance(plate, None, 0.0, _capacitance(design.c_out, design.kit, corner))
+    elif design.c_out:
         network.admittance(vout, None, 0.0, _capacitance(design.c_out, design.kit, corner))
-    if design.r_b:
+    if design.r_b and not trimmed:
         network.admittance(vout, None, 1.0 / _resistance(design.r_b, design.kit, corner))
-    add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
-                   parasitics)
+    if not trimmed:
+        add_parasitics(network, {"VS": vs, "VBP": vbp, "VGSO": vgso, "VMIL": vmil, "VDD_1V2": vout, "REF_1V2": ref},
+                       parasitics)
 
 
 def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
@@ -269,20 +378,109 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
     output and the tail exactly as it does in the closed loop.
     """
     vs, vbp, vgso, vmil, vout, lpi, ref, probe = range(8)
-    network = Network(8)
-    _stamp(network, design, point.devices, corner, (vs, vbp, vgso, vmil, vout, lpi, ref), parasitics)
+    pass_nodes = _extra_nodes(parasitics, 8)
+    size = 8 + sum(node is not None for node in pass_nodes)
+    network = Network(size)
+    _stamp(network, design, point.devices, corner, (vs, vbp, vgso, vmil, vout, lpi, ref), parasitics, pass_nodes)
     if not (design.c_c and design.r_z):
         # a design without VMIL still needs a regular matrix
         network.admittance(vmil, None, 1.0)
 
     # Tian's probe, a voltage source from LPI to VDD_1V2 driven first and a current into LPI second
     network.add((lpi, vout, probe), conductance=((0, 0, 1), (0, 0, -1), (1, -1, 0)))
-    sources = np.zeros((8, 2))
+    sources = np.zeros((size, 2))
     sources[probe, 0] = 1.0
     sources[lpi, 1] = 1.0
     found = network.solve(hertz, sources)
     voltage, current = found[:, lpi, 0], found[:, probe, 1]
     return (current - voltage) / (1.0 + voltage - current)
+
+
+def trim_loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
+                   parasitics=None) -> np.ndarray:
+    """Return ratio of sib_ldo_trim's loop broken between VDD_1V2 and SENSE, as the trim_lstb bench breaks it.
+
+    The string enters from the kit's formula at the corner, and every switch of the tree with its conductance
+    and capacitances from the operating point, so the code of the point sets which path is on. The gates of
+    the switches and the wells sit at ac ground.
+    """
+    from .trim import CODES, string
+    names = ["VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2", "SENSE"]
+    names += [netlist.tap(code) for code in range(1, CODES)]
+    names += [netlist.tree_node(level, index) for level in range(1, 4) for index in range(CODES >> level)]
+    extra = _extra_nodes(parasitics, len(names))
+    node = {name: index for index, name in enumerate(names)}
+    probe = len(names) + sum(index is not None for index in extra)
+    network = Network(probe + 1)
+    core = tuple(node[name] for name in ("VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"))
+    _stamp(network, design, point.devices, corner, core, parasitics, extra, trimmed=True)
+    if not (design.c_c and design.r_z):
+        network.admittance(node["VMIL"], None, 1.0)
+
+    # the string from SENSE down, its bottom stripes as one resistor to VSS
+    segments, bottom = string(design).resistances(design.kit, corner)
+    for code, resistance in enumerate(segments):
+        network.admittance(node[netlist.tap(code)], node[netlist.tap(code + 1)], 1.0 / resistance)
+    network.admittance(node[netlist.tap(CODES - 1)], None, 1.0 / bottom)
+
+    # the tree, C_ff and the estimate
+    for name, drain, _, source in netlist.tree_switches():
+        network.transistor(point.devices[name], node[drain], None, node[source], None)
+    network.admittance(node["LPI"], node["SENSE"], 0.0, _capacitance(design.trim.c_ff, design.kit, corner))
+    add_parasitics(network, node, parasitics)
+
+    # Tian's probe, a voltage source from SENSE to VDD_1V2 driven first and a current into SENSE second
+    sense, vout = node["SENSE"], node["VDD_1V2"]
+    network.add((sense, vout, probe), conductance=((0, 0, 1), (0, 0, -1), (1, -1, 0)))
+    sources = np.zeros((probe + 1, 2))
+    sources[probe, 0] = 1.0
+    sources[sense, 1] = 1.0
+    found = network.solve(hertz, sources)
+    voltage, current = found[:, sense, 0], found[:, probe, 1]
+    return (current - voltage) / (1.0 + voltage - current)
+
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def tree_path(code: int) -> list[str]:
+    """The switches that are on at a code, from LPI down to its tap."""
+    from .trim import BITS
+    found = []
+    net = "LPI"
+    for bit in reversed(range(BITS)):
+        gate = f"CODE{bit}_B" if code >> bit & 1 else f"CODE{bit}"
+        chosen = [switch for switch in netlist.tree_switches() if switch[1] == net and switch[2] == gate]
+        if len(chosen) != 1:
+            raise DesignError(f"the tree has {len(chosen)} switches from {net} on {gate}")
+        found.append(chosen[0][0])
+        net = chosen[0][3]
+    return found
+
+
+def lpi_resistance(design: Design, point: OperatingPoint, corner: kit.Corner, code: int) -> float:
+    """Resistance seen at LPI at a code: the string's Thevenin resistance at its tap and the switches that are on."""
+    from .trim import string
+    segments, bottom = string(design).resistances(design.kit, corner)
+    above = sum(segments[:code])
+    below = sum(segments[code:]) + bottom
+    switches = sum(1.0 / point.devices[name]["gds"] for name in tree_path(code))
+    return above * below / (above + below) + switches
+
+
+def trim_noise(design: Design, point: OperatingPoint, corner: kit.Corner, code: int, noise_uv: float,
+               band: tuple[float, float] = (100.0, 100e3)) -> float:
+    """Output noise in uVrms of sib_ldo_trim at a code, from sib_ldo's output noise at the same corner.
+
+    The loop holds LPI at the reference, so the amplifier's noise and the thermal noise of the resistance at
+    LPI both reach the output divided by the tap's fraction. The string and the switches are white within the
+    band, because the pole they form with C_ff lies far above it.
+    """
+    from .trim import fraction
+    resistance = lpi_resistance(design, point, corner, code)
+    thermal = 4.0 * BOLTZMANN * (corner.temp + KELVIN) * resistance * (band[1] - band[0])
+    return math.sqrt((noise_uv * 1e-6) ** 2 + thermal) / fraction(code) * 1e6
 
 
 @dataclass(frozen=True)
@@ -364,14 +562,35 @@ class _PassCurve:
         return current, current * slope / self.swing
 
 
-def _closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=None) -> Network:
-    """The loop network of loop_gain with LPI on VDD_1V2, nodes vs, vbp, vgso, vout, ref and vmil if present."""
-    vs, vbp, vgso, vout, ref = range(5)
-    miller = design.c_c is not None and design.r_z is not None
-    vmil = 5 if miller else None
-    network = Network(6 if miller else 5)
-    _stamp(network, design, devices, corner, (vs, vbp, vgso, vmil, vout, vout, ref), parasitics)
-    return network
+def has_series(parasitics) -> bool:
+    return parasitics is not None and bool(getattr(parasitics, "series", None))
+
+
+def _extra_nodes(parasitics, first: int) -> tuple:
+    """Indices from first for the pass device's drain and source and C_out's plate, None where the estimate
+    puts no resistance before them."""
+    if not has_series(parasitics):
+        return (None, None, None)
+    plate = first + 2 if "C_OUT_TOP" in parasitics.series else None
+    return (first, first + 1, plate)
+
+
+def _closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=None) -> tuple[Network, dict]:
+    """The loop network of loop_gain with LPI on VDD_1V2, and its nodes by name.
+
+    The nodes are vs, vbp, vgso, vout and ref, then vmil where R_z and C_c make one, then the pass device's
+    drain and source where the estimate puts series resistances before them.
+    """
+    names = ["vs", "vbp", "vgso", "vout", "ref"]
+    if design.c_c is not None and design.r_z is not None:
+        names.append("vmil")
+    extra = _extra_nodes(parasitics, len(names))
+    names += [name for name, index in zip(("drain", "source", "plate"), extra) if index is not None]
+    node = {name: index for index, name in enumerate(names)}
+    network = Network(len(names))
+    _stamp(network, design, devices, corner, (node["vs"], node["vbp"], node["vgso"], node.get("vmil"), node["vout"],
+                                              node["vout"], node["ref"]), parasitics, extra)
+    return network, node
 
 
 def _hold(matrix: np.ndarray, inputs: np.ndarray, step: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -395,11 +614,18 @@ def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, 
     """
     if light.nodes["xdut.vgso"] <= heavy.nodes["xdut.vgso"]:
         raise DesignError(f"VGSO does not fall from no load to full load at {corner.name}")
-    vgso, vout, ref = 2, 3, 4
-    network = _closed_loop(design, light.devices, corner, parasitics)
+    network, node = _closed_loop(design, light.devices, corner, parasitics)
+    vgso, vout, ref = node["vgso"], node["vout"], node["ref"]
+    unit = np.eye(len(node))
+
+    # the load leaves VDD_1V2, the pass device's surplus runs from its source to its drain, and the pair's
+    # excess enters VGSO; the pass device's gate voltage is VGSO less its source
+    drain, source = node.get("drain", vout), node.get("source")
+    passing = unit[:, drain] - (unit[:, source] if source is not None else 0.0)
+    gate_weight = unit[vgso] - (unit[source] if source is not None else 0.0)
     try:
         matrix = -np.linalg.solve(network.capacitance, network.conductance)
-        inputs = np.linalg.solve(network.capacitance, np.eye(len(matrix))[:, [vout, vgso]])
+        inputs = np.linalg.solve(network.capacitance, np.column_stack([unit[:, vout], passing, unit[:, vgso]]))
     except np.linalg.LinAlgError:
         raise DesignError(f"the load-step network has a node without capacitance at {corner.name}") from None
 
@@ -422,15 +648,16 @@ def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, 
     for step, until in ((STEP_FINE, FINE_UNTIL), (STEP_COARSE, SETTLED_AT)):
         step_matrix, held, ramped = _hold(matrix, inputs, step)
         load_held, load_ramped = held[:, 0], ramped[:, 0]
-        gate_pass, gate_pair = (float(value) for value in held[vgso])
+        held = held[:, 1:]
+        gate_pass, gate_pair = (float(value) for value in gate_weight @ held)
         error_pass, error_pair = (float(value) for value in held[ref] - held[vout])
         for _ in range(int(round((until - elapsed) / step))):
             elapsed += step
             before, drawn = drawn, load * min(elapsed / edge, 1.0)
             known = step_matrix @ state - load_held * before - load_ramped * (drawn - before)
 
-            # Newton on VGSO and the pair's input together, from the last step's values
-            known_gate, known_error = float(known[vgso]), float(known[ref] - known[vout])
+            # Newton on the pass device's gate voltage and the pair's input together, from the last step's values
+            known_gate, known_error = float(gate_weight @ known), float(known[ref] - known[vout])
             for _ in range(50):
                 current, slope = curve(start + gate)
                 surplus = current - bleeder + pass_gm * gate

@@ -14,8 +14,8 @@ from .sim import simple_table, values
 CHECKS = (("phase_margin", "tt_m40", "200u", 2.0), ("load_step_undershoot", "ss_125", session.STEP, 2.0))
 
 
-def extracted_deck(netlist: Path, corner: kit.Corner, name: str, load: str, cell: str = "sib_ldo") -> str:
-    return crossings.deck(name, corner, session.LOADS[0] if load == session.STEP else load, Path(netlist), cell)
+def extracted_deck(netlist: Path, corner: kit.Corner, name: str, load: str) -> str:
+    return crossings.deck(name, corner, session.LOADS[0] if load == session.STEP else load, Path(netlist))
 
 
 def _job(job):

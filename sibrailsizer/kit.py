@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import functools
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import RESISTOR_WIDTHS, Capacitor, DesignError, Resistor, kit_root
+from .design import RESISTOR_WIDTHS, STACKED_DEVICE, Capacitor, DesignError, Resistor, kit_root
 
 # Terms of sky130_fd_pr__res_high_po in the combined library's models_resistors.spice
 HEAD_SHEET = 345.8312
@@ -114,10 +115,34 @@ def resistance(resistor: Resistor, kit: str, corner: Corner) -> float:
     return resistor.stripes * stripe_resistance(resistor.width, resistor.length, corner.temp, terms)
 
 
+def read_mim_terms(text: str, device: str, where: str) -> tuple[str, str]:
+    """Names of the area and edge parameters that a MIM device's subcircuit reads, from the text of a model file."""
+    found = re.search(r"^\.subckt\s+sky130_fd_pr__" + re.escape(device) + r"\s(.*?)^\.ends", text, re.M | re.S)
+    if not found:
+        raise DesignError(f"{where}: no subcircuit sky130_fd_pr__{device}")
+    body = found.group(1)
+    width = re.search(r"\bwc\s*=\s*\{\s*w\s*\+\s*(\w+)\s*\*\s*1e6\s*\}", body)
+    length = re.search(r"\blc\s*=\s*\{\s*l\s*\+\s*(\w+)\s*\*\s*1e6\s*\}", body)
+    area = re.search(r"\bcarea\s*=\s*\{\s*(\w+)\s*\*\s*wc\s*\*\s*lc\b", body)
+    if not (width and length and area) or width.group(1) != length.group(1):
+        raise DesignError(f"{where}: can't read the area and edge terms of sky130_fd_pr__{device}")
+    return area.group(1), width.group(1)
+
+
+@functools.lru_cache(maxsize=16)
+def mim_terms(kit: str, device: str) -> tuple[str, str]:
+    path = _continuous(kit) / "models_capacitors.spice"
+    return read_mim_terms(path.read_text(), device, str(path))
+
+
 def capacitance(capacitor: Capacitor, kit: str, corner: Corner | None = None) -> float:
-    """Capacitance in farads of a MIM array at a corner (typical with none)."""
+    """Capacitance in farads of a MIM array at a corner (typical with none), both MIMs of a stacked unit."""
     level = corner.cap if corner else "typical"
     path = _continuous(kit) / f"parameters_cap_{PASSIVE_FILES[level]}.spice"
-    area = _parameter(path, "sw_cap_mim_ca")
-    grow = _parameter(path, "sw_cap_mim_dw") * 1e6
-    return capacitor.units * area * (capacitor.width + grow) * (capacitor.length + grow)
+    total = 0.0
+    for device in (capacitor.device, STACKED_DEVICE) if capacitor.stacked else (capacitor.device,):
+        area_term, edge_term = mim_terms(kit, device)
+        area = _parameter(path, area_term)
+        grow = _parameter(path, edge_term) * 1e6
+        total += capacitor.units * area * (capacitor.width + grow) * (capacitor.length + grow)
+    return total

@@ -345,7 +345,8 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
     x = 1.2
     if design.c_out:
         columns, rows = split(design.c_out)
-        array = draw.mim_array(canvas, x, base, design.c_out.width, design.c_out.length, columns, rows)
+        drawing = draw.stacked_array if design.c_out.stacked else draw.mim_array
+        array = drawing(canvas, x, base, design.c_out.width, design.c_out.length, columns, rows)
         below.append((array, "VDD_1V2", "VSS"))
         x = array.box.right + GAP
 

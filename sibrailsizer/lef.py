@@ -10,7 +10,7 @@ from .netlist import cells
 DIRECTIONS = {"VDD_1V8": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VDD_1V2": ("OUTPUT", "SIGNAL"),
               "LPI": ("INPUT", "SIGNAL"), "SENSE": ("INPUT", "SIGNAL"), "CODE3": ("INPUT", "SIGNAL"),
               "CODE2": ("INPUT", "SIGNAL"), "CODE1": ("INPUT", "SIGNAL"), "CODE0": ("INPUT", "SIGNAL")}
-METALS = (("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4"))
+METALS = (("li", "li1"), ("met1", "met1"), ("met2", "met2"), ("met3", "met3"), ("met4", "met4"), ("met5", "met5"))
 
 
 def _rect(box: db.Box, dbu: float) -> str:

@@ -8,16 +8,14 @@ from pathlib import Path
 from . import kit, spec
 from .design import Design
 
-# constraints of the plan, each judged like a row
+# constraints of the plan, each judged like a row; sib_ldo_trim's own rows replaced the trim budget
 HEADROOM = 0.15
 SETTLING_BOUND = 0.95e-6
 SETTLING_CORNER = "ss_125"
-TRIM_BUDGET_UA = 40.0
-TRIM_SHARE = 0.25
-TRIM_CORNER = "ff_m40"
 
-# stretch rows rank only candidates whose least binding margin reaches this
-STRETCH_GATE = 0.05
+# Stretch rows rank only candidates whose least binding margin reaches this. The plan asks at least 5% after
+# extraction, and extraction takes about 0.8 mV (1.3%) more undershoot than the sessions with the estimate.
+STRETCH_GATE = 0.07
 STRETCH_OFFSET = 10.0
 FAILED = -1e3
 
@@ -41,8 +39,7 @@ def constraint_rows() -> dict[str, spec.Row]:
 
     return {"headroom_vbp": row("headroom_vbp", HEADROOM, None, "V"),
             "headroom_vgso": row("headroom_vgso", HEADROOM, None, "V"),
-            "settling_bound": row("settling_bound", None, SETTLING_BOUND * 1e6, "us"),
-            "trim_budget": row("trim_budget", None, TRIM_BUDGET_UA, "uA")}
+            "settling_bound": row("settling_bound", None, SETTLING_BOUND * 1e6, "us")}
 
 
 def settling_time(design: Design, limits: Path) -> float:
@@ -50,12 +47,6 @@ def settling_time(design: Design, limits: Path) -> float:
     corner = kit.corner(limits, SETTLING_CORNER)
     return 2 * kit.resistance(design.ladder_unit, design.kit, corner) * kit.capacitance(design.c_ref, design.kit,
                                                                                         corner)
-
-
-def trim_budget(design: Design, limits: Path, vout: float, supply_ua: float) -> float:
-    """Supply current at the trim corner with no load, plus the trim cell's extra share of the bleeder."""
-    bleeder = vout / kit.resistance(design.r_b, design.kit, kit.corner(limits, TRIM_CORNER)) * 1e6
-    return supply_ua + TRIM_SHARE * bleeder
 
 
 def least(margins: list[Margin]) -> Margin:

@@ -116,7 +116,10 @@ def interdigitated(canvas: Canvas, x: float, y: float, kind: str, width: float, 
     rows = {first: LOWER_ROW, second: UPPER_ROW}
     for gate in range(count):
         left = gate_left(gate)
-        middle = left + length / 2
+
+        # a gate of odd length in grid steps has its middle half a step off the grid, and a contact centred there
+        # would round to 0.165 or 0.175 um, so the middle is snapped first
+        middle = snap(left + length / 2)
         if gate in (0, count - 1):
             box("poly", left, DUMMY_HEAD - 0.08, left + length, top + 0.13)
             found["D"].append(canvas.trans * db.DBox(x0 + left, y0, x0 + left + length, y0 + top))
@@ -132,7 +135,7 @@ def interdigitated(canvas: Canvas, x: float, y: float, kind: str, width: float, 
     # gate bars on li, out to the exits beside the diffusion
     exit_x = {first: -GATE_EXIT, second: right + GATE_EXIT}
     for letter in (first, second):
-        middles = [gate_left(gate) + length / 2 for gate in range(1, count - 1) if letters[gate - 1] == letter]
+        middles = [snap(gate_left(gate) + length / 2) for gate in range(1, count - 1) if letters[gate - 1] == letter]
         head = top + rows[letter]
         box("li", min(exit_x[letter] - 0.16, middles[0] - 0.165), head,
             max(exit_x[letter] + 0.16, middles[-1] + 0.165), head + ROW_HEIGHT)
@@ -179,7 +182,7 @@ def interdigitated(canvas: Canvas, x: float, y: float, kind: str, width: float, 
 
     # dummy heads below the diffusion, tied by li to the ring
     for gate in (0, count - 1):
-        middle = gate_left(gate) + length / 2
+        middle = snap(gate_left(gate) + length / 2)
         box("licon", middle - 0.085, DUMMY_HEAD, middle + 0.085, DUMMY_HEAD + 0.17)
         box("npc", middle - 0.185, DUMMY_HEAD - 0.1, middle + 0.185, DUMMY_HEAD + 0.27)
         box("li", middle - 0.085, -BELOW - 0.1, middle + 0.085, DUMMY_HEAD + 0.25)

@@ -1,4 +1,4 @@
-"""Mismatch of the ladder, pair and mirror, drawn from the kit's own terms, by hand and in the dc bench."""
+"""Mismatch of the ladder, pair and mirror: the kit's own draws placed on one group at a time, and the hand figures."""
 
 from __future__ import annotations
 
@@ -9,14 +9,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import equations, kit, netlist
 from .design import Design, kit_root
 
 GROUPS = {"ladder": ("RLADDER",), "pair": ("MPAIR_REF", "MPAIR_FB"), "mirror": ("MMIRROR_IN", "MMIRROR_OUT")}
 DEVICES = ("nfet_01v8", "pfet_01v8", "res_high_po_0p35")
-TYPICAL = kit.Corner("tt_27", "tt", 27.0, 1.8)
 
 # simulated sigma of a group against its hand figure, and the share of the full run's variance
 # that the three groups must explain
@@ -47,6 +44,7 @@ class Term:
     value: float
     expression: str
     source: str
+    element: str  # path of the kit's element below the instance, as ngspice names it
     width: float | None = None  # fixed drawn width of a resistor device
 
     def sigma(self, width: float, length: float) -> float:
@@ -129,14 +127,15 @@ def _global_value(path: Path, name: str) -> float:
     return value
 
 
-def _term(root: Path, device: str, quantity: str, expression: str, source: Path, width: float | None = None) -> Term:
+def _term(root: Path, device: str, quantity: str, expression: str, source: Path, element: str,
+          width: float | None = None) -> Term:
     if len(DRAW.findall(expression)) != 1:
         raise MismatchError(f"{source}: {device} {quantity} has no single AGAUSS draw in {expression!r}")
     names = sorted(set(re.findall(r"\bsw_mm_\w+", expression)))
     if len(names) != 1:
         raise MismatchError(f"{source}: {device} {quantity} has no single sw_mm_ term in {expression!r}")
     value = _global_value(root / GLOBAL_FILE, names[0])
-    return Term(device, quantity, names[0], value, expression, str(source), width)
+    return Term(device, quantity, names[0], value, expression, str(source), element.lower(), width)
 
 
 def coefficients(kit_name: str = "sky130A", root: Path | None = None) -> dict[str, list[Term]]:
@@ -155,7 +154,10 @@ def coefficients(kit_name: str = "sky130A", root: Path | None = None) -> dict[st
         delvto = _assignment(path, block, "delvto", name)
         if re.search(r"\bswx_vth\b", delvto):
             delvto = re.sub(r"\bswx_vth\b", "(" + _assignment(path, block, "swx_vth", name) + ")", delvto)
-        found[device] = [_term(root, device, "delvto", delvto, path)]
+        transistors = [line.split()[0] for line in block if line[0] in "mM"]
+        if len(transistors) != 1:
+            raise MismatchError(f"{path}: {name} holds {len(transistors)} MOSFETs, not one")
+        found[device] = [_term(root, device, "delvto", delvto, path, transistors[0])]
 
     # res_high_po_0p35 is res_high_po at its fixed width, with a draw in each of its two models
     wrapper = root / WRAPPER_FILE
@@ -171,8 +173,12 @@ def coefficients(kit_name: str = "sky130A", root: Path | None = None) -> dict[st
         cards = [line for line in block if re.match(r"\.model\s+" + model + r"\b", line, re.I)]
         if not cards:
             raise MismatchError(f"{path}: {netlist.PREFIX}res_high_po has no model {model}")
+        resistors = [line.split()[0] for line in block if line[0] in "rR" and len(line.split()) > 3
+                     and line.split()[3].lower() == model.lower()]
+        if len(resistors) != 1:
+            raise MismatchError(f"{path}: {netlist.PREFIX}res_high_po has {len(resistors)} resistors of {model}")
         terms.append(_term(root, "res_high_po_0p35", quantity, _assignment(path, cards, "rsh", model), path,
-                           float(width.group(1))))
+                           f"{calls[0].split()[0]}.{resistors[0]}", float(width.group(1))))
     found["res_high_po_0p35"] = terms
     return found
 
@@ -195,29 +201,49 @@ def head_and_body(design: Design, corner: kit.Corner) -> tuple[float, float]:
     return whole - body, body
 
 
-def offsets(design: Design, group: str, seed: int, corner: kit.Corner = TYPICAL,
-            terms: dict | None = None) -> dict[str, float]:
-    """A fixed draw for every instance of the group, in netlist order.
+def probes(design: Design, dut: str, terms: dict | None = None) -> dict[str, str]:
+    """ngspice vectors of every group instance's drawn quantities, by a name of our own.
 
-    A MOSFET finger gets one draw, its threshold offset in V (added to the kit's delvto). A ladder stripe
-    gets two, head first, and its offset is the relative change of the whole stripe, with the head and body
-    weighted by their resistance at the corner.
+    A MOSFET finger's draw is read as its delvto, a stripe's as the resistance of its head and of its body.
+    dut is the instance name of the cell in the bench.
     """
     terms = terms or coefficients(design.kit)
-    generator = np.random.default_rng(seed)
-    head, body = head_and_body(design, corner) if group == "ladder" else (0.0, 0.0)
+    found = {}
+    for group in GROUPS:
+        for instance in members(design, group):
+            for term in terms[instance.device]:
+                parameter = "delvto" if term.quantity == "delvto" else "resistance"
+                letter = term.element.split(".")[-1][0]
+                found[f"draw_{instance.name.lower()}_{term.quantity}"] = (
+                    f"@{letter}.{dut.lower()}.x{instance.name.lower()}.{term.element}[{parameter}]")
+    return found
+
+
+def drawn(design: Design, group: str, printed: dict, nominal: dict, terms: dict | None = None) -> dict[str, float]:
+    """The kit's own draw for every instance of the group, from the probes printed with and without mismatch.
+
+    A MOSFET finger's offset is its change of delvto in V. A stripe's is the relative change of its head and
+    body together, so that apply() scales the whole stripe.
+    """
+    terms = terms or coefficients(design.kit)
     found = {}
     for instance in members(design, group):
-        size = dict(instance.sizes)
-        if instance.device in ("nfet_01v8", "pfet_01v8"):
-            (term,) = terms[instance.device]
-            found[instance.name] = float(generator.standard_normal() * term.sigma(size["w"], size["l"]))
-        else:
-            head_term, body_term = terms[instance.device]
-            head_draw, body_draw = generator.standard_normal(2)
-            change = (head * head_draw * head_term.sigma(head_term.width, size["l"])
-                      + body * body_draw * body_term.sigma(body_term.width, size["l"])) / (head + body)
-            found[instance.name] = float(change)
+        values = {}
+        for term in terms[instance.device]:
+            name = f"draw_{instance.name.lower()}_{term.quantity}"
+            for where, table in (("sample", printed), ("nominal run", nominal)):
+                value = table.get(name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise MismatchError(f"{instance.name}: the {where} gives {name} as {value!r}")
+            values[term.quantity] = (float(printed[name]), float(nominal[name]))
+        if "delvto" in values:
+            found[instance.name] = values["delvto"][0] - values["delvto"][1]
+            continue
+        drawn_total = sum(sample for sample, _ in values.values())
+        nominal_total = sum(reference for _, reference in values.values())
+        if not (drawn_total > 0.0 and nominal_total > 0.0):
+            raise MismatchError(f"{instance.name}: stripe of {drawn_total} Ohm against {nominal_total} Ohm")
+        found[instance.name] = drawn_total / nominal_total - 1.0
     return found
 
 
@@ -262,6 +288,40 @@ def apply(netlist_text: str, offsets: dict[str, float]) -> str:
 
 # hand figures
 
+def gm_ratio(point) -> float:
+    """gm of the mirror over gm of the pair, each the mean of its two sides, from an operating point."""
+    pair = (point.devices["MPAIR_REF"]["gm"] + point.devices["MPAIR_FB"]["gm"]) / 2.0
+    mirror = (point.devices["MMIRROR_IN"]["gm"] + point.devices["MMIRROR_OUT"]["gm"]) / 2.0
+    if not (pair > 0.0 and mirror > 0.0):
+        raise MismatchError(f"operating point at {point.corner}: gm of pair {pair} and mirror {mirror}")
+    return mirror / pair
+
+
+def hand_shift(design: Design, group: str, offsets: dict[str, float], corner: kit.Corner, ratio: float) -> float:
+    """Shift of the output in V by hand for one set of the group's offsets, with the loop at unity gain.
+
+    ratio is gm_ratio() at the corner.
+    """
+    found = members(design, group)
+    if sorted(offsets) != sorted(instance.name for instance in found):
+        raise MismatchError(f"offsets for {', '.join(sorted(offsets))} do not match the {group}'s instances")
+    if group == "ladder":
+        lower = design.ladder_tap * design.ladder_unit.stripes
+        scaled = [1.0 + offsets[instance.name] for instance in found]
+        return corner.vdd * (sum(scaled[:lower]) / sum(scaled) - lower / len(scaled))
+
+    # a threshold raised on the reference side of the pair lowers the output, on the diode side of the mirror
+    # it raises it by the mirror's gm over the pair's
+    (first, second), gain = {"pair": (("MPAIR_REF", "MPAIR_FB"), -1.0),
+                             "mirror": (("MMIRROR_IN", "MMIRROR_OUT"), ratio)}[group]
+
+    def mean(side: str) -> float:
+        values = [offsets[instance.name] for instance in found if instance.group == side]
+        return sum(values) / len(values)
+
+    return gain * (mean(first) - mean(second))
+
+
 def hand_sigma(design: Design, corner: kit.Corner, folder: Path | None = None, terms: dict | None = None,
                point=None) -> dict[str, float]:
     """1-sigma of the output voltage in V from each group, with the loop at unity gain.
@@ -287,17 +347,11 @@ def hand_sigma(design: Design, corner: kit.Corner, folder: Path | None = None, t
     slope_upper = corner.vdd * lower * (head + body) / total ** 2
     found = {"ladder": stripe * math.sqrt(lower * slope_lower ** 2 + upper * slope_upper ** 2)}
 
-    # pair and mirror, the mean of each side's fingers
+    # pair and mirror: every finger draws alone, as the kit does, so a side of n fingers has 1/sqrt(n) of one
     def side(transistor) -> float:
         (term,) = terms[transistor.device]
         return term.sigma(transistor.finger_width, transistor.length) / math.sqrt(transistor.fingers)
 
-    pair = math.sqrt(2.0) * side(design.pair)
-    mirror = math.sqrt(2.0) * side(design.mirror)
-    gm_pair = (point.devices["MPAIR_REF"]["gm"] + point.devices["MPAIR_FB"]["gm"]) / 2.0
-    gm_mirror = (point.devices["MMIRROR_IN"]["gm"] + point.devices["MMIRROR_OUT"]["gm"]) / 2.0
-    if not (gm_pair > 0.0 and gm_mirror > 0.0):
-        raise MismatchError(f"operating point at {corner.name}: gm of pair {gm_pair} and mirror {gm_mirror}")
-    found["pair"] = pair
-    found["mirror"] = mirror * gm_mirror / gm_pair
+    found["pair"] = math.sqrt(2.0) * side(design.pair)
+    found["mirror"] = math.sqrt(2.0) * side(design.mirror) * gm_ratio(point)
     return found

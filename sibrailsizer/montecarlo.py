@@ -34,6 +34,16 @@ def dc_deck(design: Design, corner: kit.Corner, schematic: str, load: str, seed:
         benches.TITLES["dc"], f"{benches.TITLES['dc']}, MC_MM_SWITCH={switch}", 1)
 
 
+def probed(deck: str, probes: dict[str, str]) -> str:
+    """The deck with each probe printed after its measurements, under its own name."""
+    lines = deck.split("\n")
+    if lines.count(".endc") != 1:
+        raise MonteCarloError("the deck has no single .endc to print the probes before")
+    end = lines.index(".endc")
+    added = [f"let {name} = {vector}" for name, vector in probes.items()] + [f"print {name}" for name in probes]
+    return "\n".join(lines[:end] + added + lines[end:])
+
+
 def lstb_deck(design: Design, corner: kit.Corner, schematic: str, load: str, seed: int) -> str:
     lines = header(design, corner, 1, seed, load)
     return benches.assemble("lstb", lines + [schematic], design.name)
@@ -118,15 +128,20 @@ def read_samples(path: Path) -> list:
 GROUPS = ("ladder", "pair", "mirror")
 PM_CORNER = "tt_m40"
 PM_LOAD = "200u"
-SPLIT_SAMPLES = 40
+PM_SAMPLES = 40
+
+# instance name of the cell in the dc bench's harness
+DUT = "xdut"
 
 
 @dataclass
 class Study:
     vout: dict        # samples -> load -> list of vout or error text
     pm: list          # phase margin at PM_CORNER and PM_LOAD, or error text
-    groups: dict      # group -> list of vout at no load, or error text
+    groups: dict      # samples -> group -> list of vout at no load, or error text
     hand: dict        # group -> hand sigma in V
+    hand_drawn: dict  # samples -> group -> list of the hand shift of each sample's drawn offsets in V, or error text
+    nominal: float    # vout at no load without mismatch
 
 
 def _values(results: list, figure: str) -> list:
@@ -134,30 +149,98 @@ def _values(results: list, figure: str) -> list:
 
 
 def study(design: Design, limits: Path, counts: list[int], folder: Path, workers: int) -> Study:
-    from . import mismatch
+    """Every figure at each count of samples, each from the first seeds of one run over the largest count.
+
+    The split places the kit's own draws of each sample, read from the full run at no load, on one group at a
+    time, so each group's run is the full run's sample with every other device at its nominal.
+    """
+    from . import equations, mismatch
+    if not counts or any(count < 2 for count in counts):
+        raise MonteCarloError(f"sample counts {counts}: each must be at least 2")
+    folder = Path(folder)
     typical = kit.corner(limits, "tt_27")
     cold = kit.corner(limits, PM_CORNER)
     schematic = netlist.write(design, "the Monte Carlo study")
-    vout = {}
-    for count in counts:
-        vout[count] = {}
-        for load in LOADS:
-            decks = [(dc_deck(design, typical, schematic, load, seed), f"seed_{seed}")
-                     for seed in range(FIRST_SEED, FIRST_SEED + count)]
-            found = run(decks, Path(folder) / f"dc_{load}", ["vout"], workers, f"{count} samples at {load}")
-            vout[count][load] = _values(found, "vout")
+    seeds = range(FIRST_SEED, FIRST_SEED + max(counts))
+    terms = mismatch.coefficients(design.kit)
+    probes = mismatch.probes(design, DUT, terms)
 
-    seeds = range(FIRST_SEED, FIRST_SEED + SPLIT_SAMPLES)
-    decks = [(lstb_deck(design, cold, schematic, PM_LOAD, seed), f"seed_{seed}") for seed in seeds]
-    pm = _values(run(decks, Path(folder) / "lstb", ["pm_deg"], workers, f"lstb at {PM_CORNER}"), "pm_deg")
+    # nominal, and the full run with the draws printed at no load
+    deck = probed(dc_deck(design, typical, schematic, LOADS[0], FIRST_SEED, switch=0), probes)
+    nominal = spice.run(deck, folder / "nominal", ["vout", *probes], "nominal")
+    vout = {count: {} for count in counts}
+    draws = []
+    for load in LOADS:
+        decks = [(dc_deck(design, typical, schematic, load, seed), f"seed_{seed}") for seed in seeds]
+        figures = ["vout"]
+        if load == LOADS[0]:
+            decks = [(probed(deck, probes), name) for deck, name in decks]
+            figures += list(probes)
+        found = run(decks, folder / f"dc_{load}", figures, workers, f"{len(seeds)} samples at {load}")
+        if load == LOADS[0]:
+            draws = found
+        for count in counts:
+            vout[count][load] = _values(found, "vout")[:count]
 
-    groups = {}
+    decks = [(lstb_deck(design, cold, schematic, PM_LOAD, seed), f"seed_{seed}")
+             for seed in range(FIRST_SEED, FIRST_SEED + PM_SAMPLES)]
+    pm = _values(run(decks, folder / "lstb", ["pm_deg"], workers, f"lstb at {PM_CORNER}"), "pm_deg")
+
+    # each group alone with the kit's own draws of the same seed
+    point = equations.operating_point(design, typical, 0.0, folder / "op")
+    ratio = mismatch.gm_ratio(point)
+    groups = {count: {} for count in counts}
+    hand_drawn = {count: {} for count in counts}
     for group in GROUPS:
-        decks = [(dc_deck(design, typical, mismatch.apply(schematic, mismatch.offsets(design, group, seed)),
-                          LOADS[0], seed, switch=0), f"seed_{seed}") for seed in seeds]
-        groups[group] = _values(run(decks, Path(folder) / f"group_{group}", ["vout"], workers, f"{group} alone"),
-                                "vout")
-    return Study(vout, pm, groups, mismatch.hand_sigma(design, typical))
+        offsets = []
+        for seed, sample in zip(seeds, draws):
+            if isinstance(sample, str):
+                offsets.append(f"failed: the full run of seed {seed} failed, so its draws are unknown")
+            else:
+                offsets.append(mismatch.drawn(design, group, sample, nominal, terms))
+        decks = [(dc_deck(design, typical, mismatch.apply(schematic, drawn_offsets), LOADS[0], seed, switch=0),
+                  f"seed_{seed}") for seed, drawn_offsets in zip(seeds, offsets) if not isinstance(drawn_offsets, str)]
+        ran = iter(_values(run(decks, folder / f"group_{group}", ["vout"], workers, f"{group} alone"), "vout"))
+        found = [drawn_offsets if isinstance(drawn_offsets, str) else next(ran) for drawn_offsets in offsets]
+        shifts = [drawn_offsets if isinstance(drawn_offsets, str)
+                  else mismatch.hand_shift(design, group, drawn_offsets, typical, ratio) for drawn_offsets in offsets]
+        for count in counts:
+            groups[count][group] = found[:count]
+            hand_drawn[count][group] = shifts[:count]
+    return Study(vout, pm, groups, mismatch.hand_sigma(design, typical, terms=terms, point=point), hand_drawn,
+                 nominal["vout"])
+
+
+def against_hand(simulated: float, hand: float) -> str:
+    from .mismatch import RATIO
+    if not (hand > 0.0 and math.isfinite(hand) and math.isfinite(simulated)):
+        raise MonteCarloError(f"sigma {simulated} against a hand figure of {hand}")
+    return f"within {RATIO:.0%}" if abs(simulated / hand - 1) <= RATIO else f"outside {RATIO:.0%}"
+
+
+def covered(share: float) -> str:
+    from .mismatch import COVERED
+    if not math.isfinite(share):
+        raise MonteCarloError(f"share of the full run's variance {share} is not a number")
+    return "at least" if share >= COVERED else "less than"
+
+
+def residual(result: Study, count: int) -> tuple[float, int]:
+    """Sigma in V of the full run's shift less the sum of the groups' shifts, sample by sample, and the count.
+
+    A sample in which any of the four runs failed is left out here; the tables count it as failed.
+    """
+    full = result.vout[count][LOADS[0]]
+    found = []
+    for index, value in enumerate(full):
+        parts = [result.groups[count][group][index] for group in GROUPS]
+        if isinstance(value, str) or any(isinstance(part, str) for part in parts):
+            continue
+        found.append(value - result.nominal - sum(part - result.nominal for part in parts))
+    if len(found) < 2:
+        raise MonteCarloError(f"{len(found)} of {len(full)} samples ran in the full run and every group")
+    mean = sum(found) / len(found)
+    return math.sqrt(sum((value - mean) ** 2 for value in found) / (len(found) - 1)), len(found)
 
 
 def histogram(values: list, path: Path, title: str) -> None:
@@ -199,7 +282,8 @@ def report(design_source: str, result: Study, command: str, images: Path, signof
              f"The dc bench of {design_source} on its schematic at tt_27 with the kit's own mismatch "
              f"(MC_MM_SWITCH=1), one ngspice run a sample and load, the seeds counting up from {FIRST_SEED}. The "
              "kit draws its offsets when the deck is read, following the simulator's seed option, so a sample's "
-             "runs at 0 and 200 uA draw the same offsets. A failed run is counted, never dropped.", ""]
+             "runs at 0 and 200 uA draw the same offsets. Every count of samples takes the first seeds of the same "
+             "runs. A failed run is counted, never dropped.", ""]
     cells = [["Samples", "Load", "Failed", "Mean (V)", "Sigma (mV)", "Mean - 3 sigma", "Mean + 3 sigma", "Worst",
               "Verdict"]]
     for count, loads in result.vout.items():
@@ -230,28 +314,44 @@ def report(design_source: str, result: Study, command: str, images: Path, signof
                   f"{FIRST_SEED + len(result.pm) - 1}: mean {pm.mean:.2f} deg, sigma {pm.sigma:.2f} deg, least "
                   f"{least:.2f} deg, {pm.failed} failed."]
     lines += ["", "Where the spread comes from", "---------------------------", "",
-              "The same seeds with mismatch held to one group at a time: each group's offsets are drawn from the "
-              "kit's own mismatch coefficients and written onto that group's instances as fixed values "
-              "(sibrailsizer/mismatch.py), with the kit's own draw switched off, at no load. The hand figure uses "
-              "the same coefficients.", ""]
-    from .mismatch import COVERED, RATIO
-    cells = [["Group", "Simulated sigma (mV)", "Hand sigma (mV)", "Simulated over hand", "Verdict", "Failed"]]
-    total = 0.0
-    for group in GROUPS:
-        found = statistics(result.groups[group])
-        total += found.sigma ** 2
-        hand = result.hand[group]
-        verdict = f"within {RATIO:.0%}" if abs(found.sigma / hand - 1) <= RATIO else f"outside {RATIO:.0%}"
-        cells.append([group, f"{found.sigma * 1000:.3f}", f"{hand * 1000:.3f}", f"{found.sigma / hand:.2f}",
-                      verdict, str(found.failed)])
-    full = statistics(result.vout[min(result.vout)][LOADS[0]])
+              "The full run at no load also prints the kit's own draw of every finger and ladder stripe (the "
+              "finger's delvto, the stripe's head and body), against a run without mismatch. Each group's run puts "
+              "those draws of the same seed on that group's instances as fixed offsets, with the kit's own draw "
+              "switched off (sibrailsizer/mismatch.py). So a group's sample is the full run's sample with only "
+              "that group mismatched. The hand figure uses the kit's mismatch coefficients with the loop at unity "
+              "gain, and the mirror's offset reaches the output through its gm over the pair's. The hand sigma of "
+              "the draws applies the same gains to the offsets actually drawn, so that it differs from the hand "
+              "figure by sampling alone. A sigma from n samples carries a spread of about 1/sqrt(2(n - 1)).", ""]
+    from .mismatch import COVERED
+    cells = [["Samples", "Group", "Simulated sigma (mV)", "Hand sigma (mV)", "Simulated over hand",
+              "Hand sigma of the draws (mV)", "Verdict", "Failed"]]
+    sentences = []
     hand_total = math.sqrt(sum(value ** 2 for value in result.hand.values()))
-    cells.append(["the three", f"{math.sqrt(total) * 1000:.3f}", f"{hand_total * 1000:.3f}",
-                  f"{math.sqrt(total) / hand_total:.2f}", "", ""])
-    cells.append(["full run", f"{full.sigma * 1000:.3f}", "", "", "", str(full.failed)])
-    lines += simple_table(cells)
-    share = total / full.sigma ** 2
-    lines += ["", f"The three groups' variances add up to {share:.0%} of the full run's ({min(result.vout)} samples), "
-                  f"{'at least' if share >= COVERED else 'less than'} the {COVERED:.0%} that the study asks of them.",
-              ""]
-    return "\n".join(lines)
+    for count, groups in result.groups.items():
+        total = 0.0
+        for group in GROUPS:
+            found = statistics(groups[group])
+            total += found.sigma ** 2
+            hand = result.hand[group]
+            drawn = statistics(result.hand_drawn[count][group])
+            cells.append([str(count), group, f"{found.sigma * 1000:.3f}", f"{hand * 1000:.3f}",
+                          f"{found.sigma / hand:.2f}", f"{drawn.sigma * 1000:.3f}", against_hand(found.sigma, hand),
+                          str(found.failed)])
+        full = statistics(result.vout[count][LOADS[0]])
+        cells.append([str(count), "the three", f"{math.sqrt(total) * 1000:.3f}", f"{hand_total * 1000:.3f}",
+                      f"{math.sqrt(total) / hand_total:.2f}", "", "", ""])
+        cells.append([str(count), "full run", f"{full.sigma * 1000:.3f}", f"{hand_total * 1000:.3f}",
+                      f"{full.sigma / hand_total:.2f}", "", "", str(full.failed)])
+        share = total / full.sigma ** 2
+        left, paired = residual(result, count)
+        explained = 1 - (left / full.sigma) ** 2
+        sentences += ["", f"Over {count} samples the three groups' variances add up to {share:.0%} of the full "
+                          f"run's, {covered(share)} the {COVERED:.0%} that the "
+                          f"study asks of them. Sample by sample, the full run's shift from the nominal "
+                          f"{result.nominal:.5f} V less the sum of the three groups' shifts has a sigma of "
+                          f"{left * 1000:.3f} mV over {paired} samples, so the three groups explain {explained:.2%} "
+                          f"of the full run's variance, {covered(explained)} "
+                          f"{COVERED:.0%}. The rest is the mismatch of the devices in no group (the tail, the pass "
+                          "device, R_z, R_b and the dummies) and the groups' interaction."]
+    lines += simple_table(cells) + sentences
+    return "\n".join(lines + [""])

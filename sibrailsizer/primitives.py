@@ -15,7 +15,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
-    "lvtn": (125, 44), "boundary": (235, 4),
+    "lvtn": (125, 44), "boundary": (235, 4), "via4": (71, 44), "met5": (72, 20), "cap2m": (97, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -331,6 +331,76 @@ def mim_array(canvas: Canvas, x: float, y: float, width: float, length: float, c
     outline = db.DBox(x - 0.2, y - 1.2 - bar, last + width + 1.66, top + 1.0 + bar)
     starts = [(snap(left + width / 2), top + 1.0 + bar / 2) for left in (x + column * pitch_x for column in range(columns))]
     return CapArray(starts, (snap(last + width + 1.4), top + 0.2), outline)
+
+
+# stacked MIM units
+
+# met4 around cap2m (0.14 um least), and the least distance from cap2m to met4 that does not surround it,
+# which Magic's rules set at 1.34 um
+STACK_ENCLOSURE = 0.2
+STACK_CLEARANCE = 1.4
+
+# the bottom-plate strip is widened to hold a via4 (0.8 um, 0.19 um of met4 around it)
+STACK_STRIP = 1.2
+
+
+def stacked_unit(canvas: Canvas, x: float, y: float, width: float, length: float) -> float:
+    """cap_mim_m3_1 with cap_mim_m3_2 of the same size over its met4, capm and cap2m from (x, y).
+
+    The met5 top plate is tied by via4 to the met4 strip on the right, which the bottom plate reaches by via3.
+    Returns the right edge of the met5.
+    """
+    canvas.box("capm", x, y, x + width, y + length)
+    canvas.box("cap2m", x, y, x + width, y + length)
+    strip = x + width + STACK_CLEARANCE
+    centre = strip + STACK_STRIP / 2
+    canvas.box("met3", x - 0.2, y - 0.2, strip + STACK_STRIP + 0.02, y + length + 0.2)
+    canvas.box("met4", x - STACK_ENCLOSURE, y - STACK_ENCLOSURE, x + width + STACK_ENCLOSURE,
+               y + length + STACK_ENCLOSURE)
+    canvas.box("met4", strip, y - 0.2, strip + STACK_STRIP, y + length + 0.2)
+    cuts(canvas, "via3", 0.2, 0.4, x, y, x + width, y + length, 0.3, 0.3)
+    for offset in row(0, 0.2, 0.4, length + 0.4, 0.16):
+        canvas.box("via3", centre - 0.1, y - 0.2 + offset, centre + 0.1, y - 0.2 + offset + 0.2)
+
+    # the upper MIM's contacts and plate, inset as Magic's generator draws them
+    cuts(canvas, "via4", 0.8, 1.6, x, y, x + width, y + length, 0.39, 0.39)
+    canvas.box("met5", x + 0.08, y + 0.08, x + width - 0.08, y + length - 0.08)
+
+    # met5 across to the strip
+    right = centre + 0.4 + 0.31
+    canvas.box("met5", x + width - 0.08, y + 0.08, right, y + length - 0.08)
+    for offset in row(0, 0.8, 1.6, length - 0.16, 0.31):
+        canvas.box("via4", centre - 0.4, y + 0.08 + offset, centre + 0.4, y + 0.08 + offset + 0.8)
+    return right
+
+
+def stacked_array(canvas: Canvas, x: float, y: float, width: float, length: float, columns: int, rows: int,
+                  bar: float = 1.0) -> CapArray:
+    """Stacked units in a grid, wired as in mim_array but with the met4 bars clear of cap2m and one met5 sheet
+    over the whole grid."""
+    strip = width + STACK_CLEARANCE
+
+    # the next unit's capm lies 1.4 um from this unit's met3, as in mim_array
+    pitch_x = strip + STACK_STRIP + 0.02 + 1.4
+    pitch_y = length + 1.6
+    for column in range(columns):
+        for index in range(rows):
+            right = stacked_unit(canvas, x + column * pitch_x, y + index * pitch_y, width, length)
+    top = y + (rows - 1) * pitch_y + length
+    low = y - STACK_CLEARANCE
+    high = top + STACK_CLEARANCE
+    for column in range(columns):
+        left = x + column * pitch_x
+        canvas.box("met4", left + 1.0, y + length - 1.0, left + width - 1.0, high + bar)
+        canvas.box("met4", left + strip, low - (bar if columns > 1 else 0), left + strip + STACK_STRIP, top + 0.2)
+    last = x + (columns - 1) * pitch_x
+    canvas.box("met4", x + 1.0, high, last + width - 1.0, high + bar)
+    if columns > 1:
+        canvas.box("met4", x + strip, low - bar, last + strip + STACK_STRIP, low)
+    canvas.box("met5", x + 0.08, y + 0.08, right, top - 0.08)
+    outline = db.DBox(x - STACK_ENCLOSURE, low - bar, right, high + bar)
+    starts = [(snap(left + width / 2), high + bar / 2) for left in (x + column * pitch_x for column in range(columns))]
+    return CapArray(starts, (snap(last + strip + STACK_STRIP / 2), top + 0.2), outline)
 
 
 # MOS

@@ -12,8 +12,7 @@ from scipy.optimize import minimize
 from . import design as design_module
 from . import kit, session, size, spec
 from .design import Design
-from .margins import (FAILED, SETTLING_CORNER, TRIM_CORNER, Margin, SizingError, constraint_rows, score,
-                      settling_time, trim_budget, worst_by_row)
+from .margins import FAILED, SETTLING_CORNER, Margin, SizingError, constraint_rows, score, settling_time, worst_by_row
 from .session import CandidateError
 from .sim import simple_table
 
@@ -21,6 +20,7 @@ from .sim import simple_table
 BENCH_ROWS = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
               "line_step_settling", "line_step_ringing")
 STRETCH_ROWS = ("psrr_1mhz", "area")
+TRIM_ROWS = ("trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise")
 
 
 class _Spent(Exception):
@@ -50,20 +50,28 @@ def margins(evaluation: Evaluation, rows: dict[str, spec.Row], limits) -> tuple[
                 (stretch if row.stretch else binding).append(Margin(name, corner, load, value, row.margin(value)))
     if evaluation.area_um2 is not None:
         stretch.append(Margin("area", "layout", "none", evaluation.area_um2, rows["area"].margin(evaluation.area_um2)))
+    if design.trim is not None:
+        for name in TRIM_ROWS:
+            row = rows[name]
+            for corner, figures in evaluation.figures.items():
+                for code in row.codes:
+                    for load in row.loads:
+                        key = session.trim_load(code, load)
+                        value = figures[(row.bench, key)][row.figure]
+                        binding.append(Margin(name, corner, key, value, row.margin(value)))
 
+    # the headroom at both loads, and for sib_ldo_trim at code 15
     constraints = constraint_rows()
     for corner, loads in evaluation.nodes.items():
         for load, nodes in loads.items():
+            if load.startswith("code") and not load.startswith(f"code {session.CODES[-1]} "):
+                continue
             for name, node in (("headroom_vbp", "vbp"), ("headroom_vgso", "vgso")):
                 value = nodes[node] - nodes["vs"]
                 binding.append(Margin(name, corner, load, value, constraints[name].margin(value)))
     settling = settling_time(design, limits) * 1e6
     binding.append(Margin("settling_bound", SETTLING_CORNER, "none", settling,
                           constraints["settling_bound"].margin(settling)))
-    light = evaluation.figures.get(TRIM_CORNER, {}).get(("dc", "0"))
-    if light is not None:
-        value = trim_budget(design, limits, light["vout"], light["iq_ua"])
-        binding.append(Margin("trim_budget", TRIM_CORNER, "0", value, constraints["trim_budget"].margin(value)))
     return binding, stretch
 
 

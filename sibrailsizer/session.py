@@ -30,8 +30,11 @@ FIGURES = {
     "line_step": ("dv_mv", "ring_mv", "settle_us"),
     "noise": ("vn_uv",),
     "psrr": ("psrr_1mhz_db", "psrr_dc_db"),
+    "trim_dc": ("vout", "iq_ua"),
+    "trim_lstb": ("pm_deg", "ugf_hz", "gain_db"),
+    "trim_noise": ("vn_uv",),
 }
-OPTIONAL = {"lstb": ("gm_db",)}
+OPTIONAL = {"lstb": ("gm_db",), "trim_lstb": ("gm_db",)}
 LOADS = ("0", "200u")
 
 # the dc harness with the loop model's operating point printed in place of the bench's figures
@@ -73,22 +76,96 @@ def plan(names: tuple[str, ...] = BENCHES) -> list[tuple[str, str]]:
     return found
 
 
-def structure(design: Design) -> tuple:
+# the trim cell's sessions and its codes
+TRIM_BENCHES = ("trim_dc", "trim_lstb", "trim_noise")
+CODES = (0, 15)
+
+
+def structure(design: Design, cell: str = "") -> tuple:
     """What alterparam can't change: every instance's name, device and nets, and the resistor widths."""
     widths = tuple((part, getattr(design, part).width) for part in ("ladder_unit", "tail", "r_z", "r_b")
                    if getattr(design, part) is not None)
-    return tuple((item.name, item.device, item.nets) for item in netlist.instances(design)) + widths
+    found = netlist.cells(design)[cell or design.name][1]
+    return tuple((item.name, item.device, item.nets) for item in found) + widths
 
 
-def title(name: str, corner: kit.Corner) -> str:
-    return f"* sib_ldo session circuit {name} at {corner.name}"
+# the pass device's own ends and C_out's plates behind the estimate's series resistances
+PASS_SOURCE, PASS_DRAIN = "PASS_SOURCE", "PASS_DRAIN"
+C_OUT_TOP, C_OUT_BOTTOM = "C_OUT_TOP", "C_OUT_BOTTOM"
 
 
-def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path) -> str:
-    lines = [title(name, corner), *models.lines(corner.process, corner.res, corner.cap, corner.temp, design.kit),
-             f".param vdd={corner.vdd:g}", f".param iload={LOADS[0]}", f".include {schematic.resolve()}",
-             benches.harness("dc" if name == OPERATING_POINT else name, design.name), ".end", ""]
+def with_series(text: str, parasitics) -> str:
+    """The parametric netlist with the pass device's source and drain behind the estimate's series resistances."""
+    if not parasitics.series:
+        return text
+    lines = []
+    found = 0
+    plates = "C_OUT_TOP" in parasitics.series
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XMPASS_"):
+            drain, gate, source, bulk = words[1:5]
+            if (drain, source) != ("VDD_1V2", "VDD_1V8"):
+                raise SessionError(f"the pass device {words[0]} is not between VDD_1V8 and VDD_1V2")
+            line = " ".join([words[0], PASS_DRAIN, gate, PASS_SOURCE, bulk, *words[5:]])
+            found += 1
+        elif plates and words and words[0].startswith("XCOUT_"):
+            nets = {"VDD_1V2": C_OUT_TOP, "VSS": C_OUT_BOTTOM}
+            if sorted(words[1:3]) != ["VDD_1V2", "VSS"]:
+                raise SessionError(f"the C_out unit {words[0]} is not between VDD_1V2 and VSS")
+            line = " ".join([words[0], *(nets[net] for net in words[1:3]), *words[3:]])
+        elif words and words[0].startswith(".ends"):
+            lines += [f"RSERIES_SUPPLY VDD_1V8 {PASS_SOURCE} {parasitics.series['VDD_1V8']:.6g}",
+                      f"RSERIES_OUTPUT {PASS_DRAIN} VDD_1V2 {parasitics.series['VDD_1V2']:.6g}"]
+            if plates:
+                lines += [f"RSERIES_C_OUT_TOP VDD_1V2 {C_OUT_TOP} {parasitics.series['C_OUT_TOP']:.6g}",
+                          f"RSERIES_C_OUT_BOTTOM {C_OUT_BOTTOM} VSS {parasitics.series['C_OUT_BOTTOM']:.6g}"]
+        lines.append(line)
+    if not found:
+        raise SessionError("the netlist has no pass device to put behind the series resistances")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
+def title(name: str, corner: kit.Corner, cell: str = "sib_ldo") -> str:
+    return f"* {cell} session circuit {name} at {corner.name}"
+
+
+def trimmed(design: Design, cell: str) -> bool:
+    return cell == netlist.trim_cell(design)
+
+
+def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path, cell: str = "",
+            merged: bool = True) -> str:
+    cell = cell or design.name
+    harness = name
+    if name == OPERATING_POINT:
+        harness = "trim_op" if trimmed(design, cell) else "dc"
+    lines = [title(name, corner, cell), *models.lines(corner.process, corner.res, corner.cap, corner.temp, design.kit),
+             f".param vdd={corner.vdd:g}", f".param iload={LOADS[0]}", f".include {schematic.resolve()}"]
+    if trimmed(design, cell):
+        lines.append(f".param code={CODES[0]}")
+    lines.append(benches.harness(harness, cell))
+    if name == OPERATING_POINT:
+        lines += equations.save_lines(design, cell, merged)
+    lines += [".end", ""]
     return "\n".join(lines)
+
+
+def trim_load(code: int, load: str) -> str:
+    return f"code {code} {load}"
+
+
+def sweep_command(design: Design, corner: kit.Corner, cell: str) -> tuple[str, list[tuple[float, int | None]]]:
+    """The dc sweep that gives every operating point of a candidate after one reset, and its points in order.
+
+    The load is swept inside, and for the trim cell the code source outside it, from code 0 to code 15.
+    """
+    loads = [float(load.replace("u", "e-6")) for load in LOADS]
+    command = f"dc iload {LOADS[0]} {LOADS[1]} {LOADS[1]}"
+    if not trimmed(design, cell):
+        return command, [(load, None) for load in loads]
+    command += f" vcode 0 {corner.vdd:g} {corner.vdd:g}"
+    return command, [(load, code) for code in CODES for load in loads]
 
 
 def answer(text: str, wanted: list[str], where: str, optional: tuple[str, ...] = ()) -> dict[str, float]:
@@ -190,21 +267,23 @@ class Session:
     """
 
     def __init__(self, design: Design, corner: kit.Corner, folder: Path, names: tuple[str, ...] = BENCHES,
-                 parasitics=None):
+                 parasitics=None, cell: str = "", merged: bool = True):
         self.design = design
+        self.merged = merged
         self.corner = corner
         self.folder = Path(folder)
         self.names = names
-        self.shape = structure(design)
+        self.cell = cell or design.name
+        self.shape = structure(design, self.cell)
         self.candidates = 0
         self.restarts = 0
         spice.prepare(self.folder)
-        self.schematic = self.folder / f"{design.name}.param.spice"
-        text = netlist.write_parametric(design, "the session's first design")
+        self.schematic = self.folder / f"{self.cell}.param.spice"
+        text = netlist.write_parametric(design, "the session's first design", self.cell, merged)
         if parasitics is not None:
             # the estimate's capacitors go inside the cell, so every bench sees them where the layout puts them
-            ending = f".ends {design.name}"
-            text = text.replace(ending, "\n".join([*parasitic_lines(parasitics), ending]))
+            ending = f".ends {self.cell}"
+            text = with_series(text, parasitics).replace(ending, "\n".join([*parasitic_lines(parasitics), ending]))
         self.schematic.write_text(text)
         self.processes: dict[str, Process] = {}
         try:
@@ -215,38 +294,83 @@ class Session:
             raise
 
     def start(self, name: str) -> None:
-        (self.folder / f"{name}.sp").write_text(circuit(self.design, self.corner, name, self.schematic))
-        self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {name}")
+        (self.folder / f"{name}.sp").write_text(circuit(self.design, self.corner, name, self.schematic, self.cell,
+                                                        self.merged))
+        self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {self.cell} {name}")
 
     def _check(self, design: Design) -> None:
-        if structure(design) != self.shape:
+        if structure(design, self.cell) != self.shape:
             raise SessionError(f"{self.corner.name}: the candidate's counts, devices or resistor widths differ from "
                                f"the session's, and alterparam can't change them")
 
-    def run(self, design: Design, name: str, load: str) -> dict[str, float]:
-        """One bench at one load for one candidate; the name op gives the loop model's operating point figures."""
-        self._check(design)
-        index = self.candidates
-
+    def _resize(self, design: Design, load: str, code: int | None) -> list[str]:
         # alterparam takes one parameter a line
-        steps = [f"alterparam {design.name} {parameter}={netlist.number(value)}"
-                 for parameter, value in netlist.parameters(design).items()]
+        steps = [f"alterparam {self.cell} {parameter}={netlist.number(value)}"
+                 for parameter, value in netlist.parameters(design, self.cell).items()]
         steps.append(f"alterparam iload={LOADS[0] if load == STEP else load}")
-        if name == "lstb":
-            steps += ["alterparam vac=1", "alterparam iac=0"]
-        steps += ["reset", "destroy all"]
-        steps += ["op", *equations.op_commands(design)] if name == OPERATING_POINT else [benches.measure(name)]
-        where = f"{self.corner.name} {name} {load} candidate {index}"
+        if trimmed(design, self.cell):
+            steps.append(f"alterparam code={CODES[0] if code is None else code}")
+        return steps
+
+    def _send(self, name: str, steps: list[str], what: str, index: int) -> str:
         if name not in self.processes:
             self.start(name)
-        text = self.processes[name].command("\n".join(steps), f"running {name} at {load} for candidate {index}")
+        return self.processes[name].command("\n".join(steps), f"{what} for candidate {index}")
+
+    def _failed(self, index: int, name: str, load: str, text: str) -> None:
+        (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
+
+    def run(self, design: Design, name: str, load: str, code: int | None = None) -> dict[str, float]:
+        """One bench at one load (and code) for one candidate; the name op gives the loop model's figures."""
+        self._check(design)
+        index = self.candidates
+        steps = self._resize(design, load, code)
+        if name in ("lstb", "trim_lstb"):
+            steps += ["alterparam vac=1", "alterparam iac=0"]
+        steps += ["reset", "destroy all"]
+        if name == OPERATING_POINT:
+            steps += ["op", *equations.op_commands(design, self.cell, merged=self.merged)]
+        else:
+            steps.append(benches.measure(name))
+        where = f"{self.corner.name} {self.cell} {name} {load}" + (f" code {code}" if code is not None else "")
+        text = self._send(name, steps, f"running {name} at {load}", index)
         try:
             if name == OPERATING_POINT:
-                return answer(text, equations.op_figures(design), where)
-            return figures(text, name, where)
+                return answer(text, equations.op_figures(design, self.cell, merged=self.merged),
+                              f"{where} candidate {index}")
+            return figures(text, name, f"{where} candidate {index}")
         except CandidateError:
-            (self.folder / f"failed_{index}_{name}_{load.replace(' ', '_')}.log").write_text(text)
+            self._failed(index, name, load, text)
             raise
+
+    def sweep(self, design: Design) -> list[equations.OperatingPoint]:
+        """Every operating point of a candidate, both loads and for the trim cell both codes, after one reset.
+
+        ngspice writes the swept vectors to a raw file, which is far quicker than printing each one by name.
+        """
+        self._check(design)
+        index = self.candidates
+        command, points = sweep_command(design, self.corner, self.cell)
+        raw = self.folder / "sweep.raw"
+        raw.unlink(missing_ok=True)
+        steps = self._resize(design, LOADS[0], None)
+        steps += ["reset", "destroy all", command, "set filetype=ascii", f"write {raw.name}"]
+        where = f"{self.corner.name} {self.cell} sweep candidate {index}"
+        try:
+            text = self._send(OPERATING_POINT, steps, "sweeping the operating points", index)
+            said = spice.error_line(text)
+            if said:
+                raise CandidateError(f"{where}: ngspice said '{said}'")
+            try:
+                vectors = spice.read_raw(raw)
+                return equations.swept_points(design, self.cell, self.corner.name, vectors, points, self.merged)
+            except (spice.SpiceError, equations.OperatingPointError) as error:
+                raise CandidateError(f"{where}: {error}") from None
+        except CandidateError:
+            self._failed(index, "sweep", LOADS[0], text)
+            raise
+        finally:
+            self.candidates += 1
 
     def evaluate(self, design: Design, progress=None, names: tuple[str, ...] | None = None) -> Figures:
         """Every figure of the benches (the session's own by default) at every load for one candidate."""
@@ -263,12 +387,25 @@ class Session:
             self.candidates += 1
         return found
 
-    def operating_point(self, design: Design, load: float) -> equations.OperatingPoint:
+    def evaluate_trim(self, design: Design, names: tuple[str, ...] = TRIM_BENCHES) -> Figures:
+        """The trim benches at both codes and both loads, keyed by bench and 'code C LOAD'."""
+        self._check(design)
+        found: Figures = {}
         try:
-            values = self.run(design, OPERATING_POINT, f"{load:g}")
+            for code in CODES:
+                for load in LOADS:
+                    for name in names:
+                        found[(name, trim_load(code, load))] = self.run(design, name, load, code)
         finally:
             self.candidates += 1
-        return equations.op_point(design, self.corner.name, load, values)
+        return found
+
+    def operating_point(self, design: Design, load: float, code: int | None = None) -> equations.OperatingPoint:
+        try:
+            values = self.run(design, OPERATING_POINT, f"{load:g}", code)
+        finally:
+            self.candidates += 1
+        return equations.op_point(design, self.corner.name, load, values, self.cell, merged=self.merged, code=code)
 
     def restart(self, name: str) -> None:
         """A new process for one circuit, after a candidate left the old one without its deck."""

@@ -22,15 +22,19 @@ from scipy.stats import qmc
 
 from . import equations, kit, layout, session, spec
 from . import parasitics as parasitic_estimate
-from .design import GRID, Capacitor, Design, DesignError, Resistor, Transistor
-from .margins import (FAILED, SETTLING_CORNER, STRETCH_GATE, TRIM_CORNER, Margin, SizingError, constraint_rows, least,
-                      score, settling_time, trim_budget, worst_by_row)
+from .design import GRID, SHORTEST, Capacitor, Design, DesignError, Resistor, Transistor, Trim
+from .margins import (FAILED, SETTLING_CORNER, STRETCH_GATE, Margin, SizingError, constraint_rows, least, score,
+                      settling_time, worst_by_row)
+from .netlist import trim_cell
 from .session import CandidateError, SessionError
 
 SEED = 7
 LOADS = (0.0, 200e-6)
 LOAD_NAMES = session.LOADS
 LOAD_CURRENTS = dict(zip(LOAD_NAMES, LOADS))
+
+# the box around an earlier round's design in which half of the first population is drawn, as a share of each span
+NEAR = 0.15
 
 NOISE_AT = ("ss_125", "0")
 PSRR_AT = ("ff_m40", "0")
@@ -43,7 +47,14 @@ UNPREDICTED = {
     "line_step_settling": "stands in as the C_ref settling bound of the ladder unit",
     "line_step_ringing": "not in the model; the second stage runs the line_step bench",
 }
-PREDICTED = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change")
+PREDICTED = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
+             "trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise")
+
+# sib_ldo_trim's rows by the code and load of each point
+TRIM_POINT_ROWS = {"trim_phase_margin": "pm_deg", "trim_vout_low": "vout", "trim_vout_high": "vout",
+                   "trim_quiescent_current": "iq_ua"}
+TRIM_NOISE_CODE = 15
+HEADROOM_CODE = 15
 
 
 # search space
@@ -60,7 +71,19 @@ class Variable:
         return f"{self.part}.{self.size}"
 
 
-SIZES = {Transistor: ("width", "length"), Resistor: ("length",), Capacitor: ("side",)}
+SIZES = {Transistor: ("width", "length"), Resistor: ("length",), Capacitor: ("side",), Trim: ("resistance",)}
+
+# R_S is searched in ohms and snapped to whole ohms, every other size in um on the grid
+OHM = 1.0
+
+
+def part_of(design: Design, part: str):
+    """A part of the design by name, the trim DAC's as trim.NAME and the DAC itself as trim."""
+    if part == "trim" or part.startswith("trim."):
+        if design.trim is None:
+            return None
+        return design.trim if part == "trim" else getattr(design.trim, part.split(".", 1)[1], None)
+    return getattr(design, part, None)
 
 
 def bounds(path: str | Path, start: Design) -> list[Variable]:
@@ -69,10 +92,18 @@ def bounds(path: str | Path, start: Design) -> list[Variable]:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from None
-    found = []
+    tables = []
     for part, table in data.items():
-        value = getattr(start, part, None)
-        if value is None or not isinstance(table, dict):
+        if part == "trim" and isinstance(table, dict):
+            own = {size: pair for size, pair in table.items() if not isinstance(pair, dict)}
+            tables += [("trim", own)] if own else []
+            tables += [(f"trim.{name}", pair) for name, pair in table.items() if isinstance(pair, dict)]
+        else:
+            tables.append((part, table))
+    found = []
+    for part, table in tables:
+        value = part_of(start, part)
+        if value is None or not isinstance(table, dict) or type(value) not in SIZES:
             raise SizingError(f"{path}: {part} is not a part of the start design")
         for size, pair in table.items():
             where = f"{path}: {part}.{size}"
@@ -82,6 +113,9 @@ def bounds(path: str | Path, start: Design) -> list[Variable]:
                     or not all(isinstance(bound, (int, float)) and not isinstance(bound, bool) for bound in pair)
                     or not all(math.isfinite(bound) for bound in pair) or not 0 < pair[0] < pair[1]):
                 raise SizingError(f"{where}: expected [low, high] with 0 < low < high, got {pair!r}")
+            shortest = SHORTEST.get(getattr(value, "device", ""), 0.0)
+            if size == "length" and pair[0] < shortest - 1e-9:
+                raise SizingError(f"{where}: {value.device} has no model under {shortest} um, got {pair[0]}")
             found.append(Variable(part, size, float(pair[0]), float(pair[1])))
     if not found:
         raise SizingError(f"{path}: no bounds")
@@ -92,25 +126,35 @@ def snap(value: float) -> float:
     return round(max(round(value / GRID), 1) * GRID, 6)
 
 
+def _set(part, variable: Variable, value: float):
+    if variable.size == "side":
+        return dataclasses.replace(part, width=snap(value), length=snap(value))
+    if isinstance(part, Transistor) and variable.size == "width":
+        return dataclasses.replace(part, width=round(snap(value / part.fingers) * part.fingers, 6))
+    if isinstance(part, Trim):
+        return dataclasses.replace(part, resistance=float(max(round(value / OHM), 1) * OHM))
+    return dataclasses.replace(part, **{variable.size: snap(value)})
+
+
 def apply(start: Design, variables: list[Variable], vector) -> Design:
     """The start design with each variable set from the vector, snapped to the grid."""
     parts = {}
+    trim_parts = {}
     for variable, value in zip(variables, vector):
-        part = parts.get(variable.part, getattr(start, variable.part))
-        if variable.size == "side":
-            part = dataclasses.replace(part, width=snap(value), length=snap(value))
-        elif isinstance(part, Transistor) and variable.size == "width":
-            part = dataclasses.replace(part, width=round(snap(value / part.fingers) * part.fingers, 6))
+        if variable.part.startswith("trim."):
+            name = variable.part.split(".", 1)[1]
+            trim_parts[name] = _set(trim_parts.get(name, getattr(start.trim, name)), variable, value)
         else:
-            part = dataclasses.replace(part, **{variable.size: snap(value)})
-        parts[variable.part] = part
+            parts[variable.part] = _set(parts.get(variable.part, part_of(start, variable.part)), variable, value)
+    if trim_parts:
+        parts["trim"] = dataclasses.replace(parts.get("trim", start.trim), **trim_parts)
     return dataclasses.replace(start, **parts)
 
 
 def vector(design: Design, variables: list[Variable]) -> np.ndarray:
     values = []
     for variable in variables:
-        part = getattr(design, variable.part)
+        part = part_of(design, variable.part)
         values.append(part.width if variable.size == "side" else getattr(part, variable.size))
     return np.array(values, dtype=float)
 
@@ -128,7 +172,9 @@ class Prediction:
     design: Design
     points: dict = field(default_factory=dict)        # (corner, load) -> node voltages, supply current, margin
     undershoot_raw: dict = field(default_factory=dict)  # corner -> mV at factor 1
+    trim_points: dict = field(default_factory=dict)   # (corner, code, load) -> the same for sib_ldo_trim
     noise_uv: float | None = None
+    trim_noise_uv: float | None = None
     psrr_db: float | None = None
     area_um2: float | None = None
     failure: str | None = None
@@ -160,10 +206,17 @@ def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], li
     add(rows["line_step_change"], "every", "both", LINE_DROP_MV * design.ladder_tap / design.ladder_units)
     add(constraints["settling_bound"], SETTLING_CORNER, "none", settling_time(design, limits) * 1e6)
 
-    light = prediction.points.get((TRIM_CORNER, "0"))
-    if light is not None:
-        add(constraints["trim_budget"], TRIM_CORNER, "0", trim_budget(design, limits, light["vout"],
-                                                                       light["supply_ua"]))
+    # sib_ldo_trim at each code its rows ask for; the headroom at code 15, where the pass device has 0.3 V
+    for (corner, code, load), point in prediction.trim_points.items():
+        point = dict(point, iq_ua=point["supply_ua"] - LOAD_CURRENTS[load] * 1e6)
+        for name, figure in TRIM_POINT_ROWS.items():
+            if code in rows[name].codes:
+                add(rows[name], corner, f"code {code} {load}", point[figure])
+        if code == HEADROOM_CODE:
+            add(constraints["headroom_vbp"], corner, f"code {code} {load}", point["vbp"] - point["vs"])
+            add(constraints["headroom_vgso"], corner, f"code {code} {load}", point["vgso"] - point["vs"])
+    if prediction.trim_noise_uv is not None:
+        add(rows["trim_noise"], NOISE_AT[0], f"code {TRIM_NOISE_CODE} {NOISE_AT[1]}", prediction.trim_noise_uv)
     return found
 
 
@@ -178,9 +231,11 @@ def stretch(prediction: Prediction, rows: dict[str, spec.Row]) -> list[Margin]:
 
 # sessions in worker processes, each holding some of the corners
 
-def _point_summary(design, corner, point, hertz, estimate):
+def _point_summary(design, corner, point, hertz, estimate, trimmed=False):
     try:
-        pm = equations.margins(hertz, equations.loop_gain(design, point, corner, hertz, estimate)).pm_deg
+        loop = (equations.trim_loop_gain(design, point, corner, hertz, estimate) if trimmed
+                else equations.loop_gain(design, point, corner, hertz, estimate))
+        pm = equations.margins(hertz, loop).pm_deg
     except ValueError:
         # no 0 dB crossing or positive feedback, counted as no margin at all
         pm = 0.0
@@ -189,43 +244,63 @@ def _point_summary(design, corner, point, hertz, estimate):
             "vs": nodes["xdut.vs"], "vgso": nodes["xdut.vgso"]}
 
 
-def _job(sessions, corners, folder, start, estimate, job):
+def _session(sessions, corners, folder, start, estimates, corner_name, cell):
+    """The worker's session of one cell at one corner, started on first use."""
+    if (corner_name, cell) not in sessions:
+        sessions[(corner_name, cell)] = session.Session(start, corners[corner_name], folder / corner_name / cell,
+                                                        names=(), parasitics=estimates.get(cell), cell=cell)
+    return sessions[(corner_name, cell)]
+
+
+def _job(sessions, corners, folder, start, estimates, job):
     kind, corner_name, design = job[:3]
     if kind == "area":
         drawn = layout.draw_layout(design)
         box = drawn.top_cell().dbbox()
         return box.width() * box.height()
     corner = corners[corner_name]
-    if corner_name not in sessions:
-        sessions[corner_name] = session.Session(start, corner, folder / corner_name, names=(), parasitics=estimate)
-    running = sessions[corner_name]
+    cells = [design.name] + ([trim_cell(design)] if design.trim is not None else [])
+    running = {cell: _session(sessions, corners, folder, start, estimates, corner_name, cell) for cell in cells}
     if kind == "op":
         hertz = equations.frequencies()
-        light = running.operating_point(design, LOADS[0])
-        heavy = running.operating_point(design, LOADS[1])
-        summaries = {name: _point_summary(design, corner, point, hertz, estimate)
+        light, heavy = running[design.name].sweep(design)
+        summaries = {name: _point_summary(design, corner, point, hertz, estimates.get(design.name))
                      for name, point in zip(LOAD_NAMES, (light, heavy))}
         try:
-            raw = equations.undershoot_estimate(design, light, heavy, corner, factor=1.0, parasitics=estimate)
+            raw = equations.undershoot_estimate(design, light, heavy, corner, factor=1.0,
+                                                parasitics=estimates.get(design.name))
         except DesignError:
             # VGSO does not fall with the load, so the estimate does not apply; counted as a huge undershoot
             raw = 1e6
-        return summaries, raw
+        trimmed = {}
+        if design.trim is not None:
+            cell = trim_cell(design)
+            for point in running[cell].sweep(design):
+                load = LOAD_NAMES[LOADS.index(point.iload)]
+                trimmed[(point.code, load)] = _point_summary(design, corner, point, hertz, estimates.get(cell), True)
+        return summaries, raw, trimmed
     if kind == "all":
-        figures = running.evaluate(design, names=session.BENCHES)
+        figures = running[design.name].evaluate(design, names=session.BENCHES)
         nodes = {}
-        for name, load in zip(LOAD_NAMES, LOADS):
-            point = running.operating_point(design, load)
+        for name, point in zip(LOAD_NAMES, running[design.name].sweep(design)):
             nodes[name] = {"vbp": point.nodes["xdut.vbp"], "vs": point.nodes["xdut.vs"],
                            "vgso": point.nodes["xdut.vgso"]}
+        if design.trim is not None:
+            cell = trim_cell(design)
+            figures.update(running[cell].evaluate_trim(design))
+            for point in running[cell].sweep(design):
+                nodes[f"code {point.code} {LOAD_NAMES[LOADS.index(point.iload)]}"] = {
+                    "vbp": point.nodes["xdut.vbp"], "vs": point.nodes["xdut.vs"], "vgso": point.nodes["xdut.vgso"]}
         return figures, nodes
     name, load = job[3], job[4]
-    found = running.run(design, name, load)
-    running.candidates += 1
+    code = job[5] if len(job) > 5 else None
+    cell = trim_cell(design) if name.startswith("trim_") else design.name
+    found = running[cell].run(design, name, load, code)
+    running[cell].candidates += 1
     return found
 
 
-def _worker(connection, start, corners, folder, estimate):
+def _worker(connection, start, corners, folder, estimates):
     sessions = {}
     dropped = 0
     try:
@@ -236,15 +311,15 @@ def _worker(connection, start, corners, folder, estimate):
             results = []
             for job in jobs:
                 try:
-                    results.append(("ok", _job(sessions, corners, folder, start, estimate, job)))
+                    results.append(("ok", _job(sessions, corners, folder, start, estimates, job)))
                 except CandidateError as error:
                     results.append(("failed", str(error)))
-                    kind, corner_name = job[:2]
-                    if kind == "all":
-                        sessions.pop(corner_name).close()
-                        dropped += 1
-                    else:
-                        sessions[corner_name].restart(session.OPERATING_POINT if kind == "op" else job[3])
+
+                    # a failed candidate can leave a circuit without its deck, so its corner starts afresh
+                    corner_name = job[1]
+                    for name in [name for name in sessions if name[0] == corner_name]:
+                        sessions.pop(name).close()
+                    dropped += 1
             connection.send(("done", results, dropped + sum(item.restarts for item in sessions.values())))
     except SessionError as error:
         connection.send(("lost", str(error), 0))
@@ -256,7 +331,7 @@ def _worker(connection, start, corners, folder, estimate):
 class Pool:
     """Worker processes with the corners dealt out among them, each corner's session kept for the whole run."""
 
-    def __init__(self, start: Design, corners: list[kit.Corner], folder: Path, workers: int, estimate=None):
+    def __init__(self, start: Design, corners: list[kit.Corner], folder: Path, workers: int, estimates=None):
         self.owner = {corner.name: index % workers for index, corner in enumerate(corners)}
         self.workers = []
         self.restarts = [0] * workers
@@ -265,7 +340,7 @@ class Pool:
         for index in range(workers):
             parent, child = context.Pipe()
             process = context.Process(target=_worker, daemon=True,
-                                      args=(child, start, table, Path(folder) / f"worker_{index}", estimate))
+                                      args=(child, start, table, Path(folder) / f"worker_{index}", estimates or {}))
             process.start()
             self.workers.append((process, parent))
 
@@ -319,6 +394,8 @@ class Settings:
     folder: Path
     seed: int = SEED
     parasitics: Path | None = None
+    trim_parasitics: Path | None = None
+    also: tuple = ()
 
 
 @dataclass
@@ -350,6 +427,8 @@ class Search:
         jobs = [("op", corner, design) for design in fresh for corner in corner_names]
         if NOISE_AT[0] in corner_names:
             jobs += [("bench", NOISE_AT[0], design, "noise", NOISE_AT[1]) for design in fresh]
+            jobs += [("bench", NOISE_AT[0], design, "trim_noise", NOISE_AT[1], TRIM_NOISE_CODE) for design in fresh
+                     if design.trim is not None]
         results = self.pool.run(jobs) if jobs else []
 
         for design in fresh:
@@ -360,10 +439,14 @@ class Search:
             if isinstance(result, CandidateError):
                 prediction.failure = prediction.failure or str(result)
             elif job[0] == "op":
-                summaries, raw = result
+                summaries, raw, trimmed = result
                 for load, summary in summaries.items():
                     prediction.points[(job[1], load)] = summary
+                for (code, load), summary in trimmed.items():
+                    prediction.trim_points[(job[1], code, load)] = summary
                 prediction.undershoot_raw[job[1]] = raw
+            elif job[3] == "trim_noise":
+                prediction.trim_noise_uv = result["vn_uv"]
             else:
                 prediction.noise_uv = result["vn_uv"]
         self.failures += sum(1 for design in fresh if self.cache[key(design, self.variables)].failure)
@@ -451,15 +534,48 @@ def initial(variables: list[Variable], count: int, seed: int) -> np.ndarray:
     return qmc.scale(sampler.random(count), low, high)
 
 
+def first_population(start: Design, variables: list[Variable], settings: Settings) -> np.ndarray:
+    """Latin hypercube over the bounds with the start design first and any designs of earlier rounds next.
+
+    Half of the rest is drawn close around the first earlier design, so that a later round searches near where
+    the last one ended and still looks over the whole space.
+    """
+    population = initial(variables, settings.population, settings.seed)
+    low, high = np.array([variable.low for variable in variables]), np.array([variable.high for variable in variables])
+    population[0] = np.clip(vector(start, variables), low, high)
+    if len(settings.also) + 1 >= settings.population:
+        raise SizingError(f"a population of {settings.population} can't hold the start and {len(settings.also)} "
+                          "earlier designs")
+    for index, design in enumerate(settings.also, 1):
+        if session.structure(design, trim_cell(design)) != session.structure(start, trim_cell(start)):
+            raise SizingError(f"{design.name} of an earlier round has other counts or devices than the start")
+        population[index] = np.clip(vector(design, variables), low, high)
+    if settings.also:
+        first = 1 + len(settings.also)
+        count = (settings.population - first) // 2
+        near = (initial(variables, count, settings.seed + 1000) - low) / (high - low)
+        population[first:first + count] = np.clip(population[1] + (2.0 * near - 1.0) * NEAR * (high - low), low,
+                                                  high)
+    return population
+
+
+def estimates(start: Design, settings: Settings) -> dict:
+    """The parasitic estimate of each cell that the settings name, by cell."""
+    found = {}
+    if settings.parasitics:
+        found[start.name] = parasitic_estimate.load(settings.parasitics)
+    if settings.trim_parasitics and start.trim is not None:
+        found[trim_cell(start)] = parasitic_estimate.load(settings.trim_parasitics, parasitic_estimate.TRIM_NETS)
+    return found
+
+
 def run(start: Design, settings: Settings, progress=None) -> tuple[Search, list[tuple[float, Design]]]:
     variables = bounds(settings.bounds, start)
     rows = {row.name: row for row in spec.rows(settings.limits)}
-    estimate = parasitic_estimate.load(settings.parasitics) if settings.parasitics else None
-    pool = Pool(start, settings.corners, settings.folder, settings.workers, estimate)
+    pool = Pool(start, settings.corners, settings.folder, settings.workers, estimates(start, settings))
     search = Search(start, settings, variables, rows, pool, progress=progress)
     try:
-        population = initial(variables, settings.population, settings.seed)
-        population[0] = np.clip(vector(start, variables), [v.low for v in variables], [v.high for v in variables])
+        population = first_population(start, variables, settings)
         limits = [(variable.low, variable.high) for variable in variables]
         for generation in range(settings.generations):
             # one generation for each run, so that the factor stays fixed within it and the first step rescores
@@ -482,14 +598,22 @@ def run(start: Design, settings: Settings, progress=None) -> tuple[Search, list[
 # report
 
 def model_errors(search: Search, design: Design) -> list[tuple[str, str, float, float]]:
-    """The loop model's phase margin against the session's lstb bench at every corner and load."""
+    """The loop model's phase margin against the session's lstb and trim_lstb benches at every corner and load,
+    and for sib_ldo_trim at codes 0 and 15."""
     prediction = search.predict([design])[0]
     jobs = [("bench", corner.name, design, "lstb", load) for corner in search.settings.corners for load in LOAD_NAMES]
+    if design.trim is not None:
+        jobs += [("bench", corner.name, design, "trim_lstb", load, code) for corner in search.settings.corners
+                 for code in session.CODES for load in LOAD_NAMES]
     found = []
     for job, result in zip(jobs, search.pool.run(jobs)):
         if isinstance(result, CandidateError):
-            raise SizingError(f"the lstb bench failed on the start design: {result}")
-        found.append((job[1], job[4], prediction.points[(job[1], job[4])]["pm_deg"], result["pm_deg"]))
+            raise SizingError(f"the {job[3]} bench failed on the start design: {result}")
+        if job[3] == "lstb":
+            found.append((job[1], job[4], prediction.points[(job[1], job[4])]["pm_deg"], result["pm_deg"]))
+        else:
+            found.append((job[1], session.trim_load(job[5], job[4]),
+                          prediction.trim_points[(job[1], job[5], job[4])]["pm_deg"], result["pm_deg"]))
     return found
 
 
@@ -549,9 +673,10 @@ def report(search: Search, handed: list[tuple[float, Design]], errors: list, com
     lines += ["", f"Score of the best candidate {best_score:.4f}, of the start design "
                   f"{search.value(start_prediction):.4f}. Rows the first stage does not predict:", ""]
     lines += [f"- {name}: {reason}." for name, reason in UNPREDICTED.items()]
-    lines += ["", "Loop model against the lstb bench", "---------------------------------", "",
+    lines += ["", "Loop model against the lstb benches", "-----------------------------------", "",
               "The start design's phase margin from the loop network and from the session's lstb bench, at every "
-              "corner and load of the run.", ""]
+              "corner and load of the run, and for sib_ldo_trim from its loop network, broken at SENSE, and the "
+              "trim_lstb bench at codes 0 and 15.", ""]
     lines += _table([["Corner", "Load", "Model", "lstb", "Error"]] + [
         [corner, load, f"{model:.2f}", f"{bench:.2f}", f"{model - bench:+.2f}"] for corner, load, model, bench in errors])
     lines.append("")

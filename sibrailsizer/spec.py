@@ -29,6 +29,7 @@ class Row:
     cell: str
     loads: tuple[str, ...]
     samples: int
+    codes: tuple[int, ...] = ()
 
     def margin(self, value: float) -> float:
         """Distance to the nearer limit, negative when the value misses.
@@ -92,12 +93,18 @@ def rows(limits: str | Path) -> list[Row]:
         loads = [loads] if isinstance(loads, (str, int, float)) else loads
         if not isinstance(loads, list) or not all(isinstance(load, str) for load in loads):
             raise SpecError(f"{where}: iload {loads!r} is not a list of load strings")
+        codes = entry.get("at", {}).get("code", [])
+        codes = [codes] if isinstance(codes, int) and not isinstance(codes, bool) else codes
+        if not isinstance(codes, list) or not all(isinstance(code, int) and not isinstance(code, bool)
+                                                  and 0 <= code <= 15 for code in codes):
+            raise SpecError(f"{where}: code {codes!r} is not a list of trim codes from 0 to 15")
         samples = entry.get("samples", 0)
         if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
             raise SpecError(f"{where}: samples = {samples!r} is not a count")
         bench, figure_name = figure.split(".")
         found.append(Row(name, bench, figure_name, minimum, maximum, str(entry.get("unit", "")),
-                         bool(entry.get("stretch", False)), str(entry.get("cell", "sib_ldo")), tuple(loads), samples))
+                         bool(entry.get("stretch", False)), str(entry.get("cell", "sib_ldo")), tuple(loads), samples,
+                         tuple(codes)))
     return found
 
 

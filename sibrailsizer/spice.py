@@ -88,3 +88,53 @@ def run(deck: str, folder: Path, figures: list[str], name: str = "deck") -> dict
         return figures_in(result.stdout, figures, str(path))
     except SpiceError as error:
         raise SpiceError(f"{error}, see {log}") from None
+
+
+def read_raw(path: Path) -> dict[str, list[float]]:
+    """Every vector of an ASCII raw file from ngspice's write, by name, for a real analysis."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{path}: {error.strerror}") from None
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith(("Variables:", "Values:")):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise SpiceError(f"{path}: no Variables section")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the header gives no count of variables and points") from None
+    if header.get("Flags") != "real":
+        raise SpiceError(f"{path}: flags {header.get('Flags')!r}, only real data is read")
+
+    names = []
+    for line in lines[number + 1:number + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise SpiceError(f"{path}: garbled variable line {line!r}")
+        names.append(words[1])
+    rest = lines[number + 1 + count:]
+    if not rest or rest[0].strip() != "Values:":
+        raise SpiceError(f"{path}: no Values section after {count} variables")
+    values = [word for line in rest[1:] for word in line.split()]
+    if len(values) != points * (count + 1):
+        raise SpiceError(f"{path}: {len(values)} words of values, not {points} points of {count} variables")
+    found = {name: [] for name in names}
+    for point in range(points):
+        row = values[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise SpiceError(f"{path}: point {point} is numbered {row[0]}")
+        for name, word in zip(names, row[1:]):
+            try:
+                value = float(word)
+            except ValueError:
+                raise SpiceError(f"{path}: {name} at point {point} is {word!r}, not a number") from None
+            if not math.isfinite(value):
+                raise SpiceError(f"{path}: {name} at point {point} is {word}")
+            found[name].append(value)
+    return found

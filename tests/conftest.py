@@ -1,8 +1,13 @@
+import os
 from pathlib import Path
 
-import pytest
+# numpy's BLAS sums in another order with more threads, so the pinned sizer cases repeat exactly only on one
+os.environ["OMP_NUM_THREADS"] = "1"
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
 
-from sibrailsizer import design, kit, spice
+import pytest  # noqa: E402
+
+from sibrailsizer import design, kit, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 START = ROOT / "designs" / "start.toml"

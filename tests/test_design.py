@@ -52,6 +52,11 @@ def test_start_c_out_is_one_68um_square(start):
     ("wide_resistor", "r_z.width"),
     ("odd_fingers", "pass_device.fingers"),
     ("off_grid_finger", "pass_device.width"),
+    ("stacked_c_ref", "c_ref.stacked"),
+    ("stacked_c_ff", "trim.c_ff.stacked"),
+    ("stacked_pass_device", "pass_device.stacked"),
+    ("stacked_garbled", "c_out.stacked"),
+    ("stacked_number", "c_out.stacked"),
 ])
 def test_bad_design_names_file_and_field(case, field):
     path = CASES / f"{case}.toml"
@@ -87,3 +92,24 @@ def test_optional_parts_may_be_absent():
 def test_dumps_round_trips(start, name):
     original = start if name == "start" else load(CASES / "bare.toml")
     assert from_dict(tomllib.loads(dumps(original))) == original
+
+
+# stacked C_out
+
+def test_c_out_is_not_stacked_unless_asked(start):
+    assert start.c_out.stacked is False
+    assert "stacked" not in dumps(start)
+
+
+def test_stacked_c_out_loads_and_round_trips():
+    stacked = load(CASES / "stacked_c_out.toml")
+    assert stacked.c_out == Capacitor("cap_mim_m3_1", 9, 22.57, 22.57, stacked=True)
+    assert stacked.c_ref.stacked is False
+    assert "stacked = true" in dumps(stacked)
+    assert from_dict(tomllib.loads(dumps(stacked))) == stacked
+
+
+@pytest.mark.parametrize("case", ["stacked_c_ref", "stacked_c_ff"])
+def test_stack_refused_beside_c_out(case):
+    with pytest.raises(DesignError, match="only c_out can stack"):
+        load(CASES / f"{case}.toml")

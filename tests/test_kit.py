@@ -1,10 +1,12 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from sibrailsizer import kit, netlist
 from sibrailsizer.compare import within
+from sibrailsizer.design import DesignError
 
 
 # within
@@ -79,3 +81,70 @@ def test_branch_current_matches_ngspice(ngspice, models, start, typical, operati
     volts = operating_point[node]
     expected = volts / kit.resistance(resistor, start.kit, typical)
     within(f"{part}_current", expected, current(ngspice, models, tmp_path, part, resistor, volts))
+
+
+# stacked MIM
+
+MIM_MODELS = Path(__file__).resolve().parent / "cases" / "mim_models"
+
+
+def stacked_unit(start):
+    return replace(start.c_out, units=1, stacked=True)
+
+
+def capacitance_in_ngspice(ngspice, models, folder, name, lines):
+    """Capacitance in farads from top to ground of the instance lines, from an ac run at 1 MHz."""
+    deck = [f"* {name}: capacitance at 1 MHz", models, "vtest top 0 dc 0 ac 1", *lines,
+            ".control", "ac lin 1 1meg 1meg", "let capacitance = -imag(i(vtest)) / (2 * pi * 1e6)",
+            "print capacitance", ".endc", ".end", ""]
+    return ngspice(folder, name, "\n".join(deck), ["capacitance"])["capacitance"]
+
+
+@pytest.mark.parametrize("devices", [("cap_mim_m3_1",), ("cap_mim_m3_2",), ("cap_mim_m3_1", "cap_mim_m3_2")])
+def test_mim_capacitance_matches_ngspice(ngspice, models, start, typical, tmp_path, devices):
+    unit = stacked_unit(start)
+    lower = kit.capacitance(replace(unit, stacked=False), start.kit, typical)
+    expected = {("cap_mim_m3_1",): lower, ("cap_mim_m3_2",): kit.capacitance(unit, start.kit, typical) - lower,
+                ("cap_mim_m3_1", "cap_mim_m3_2"): kit.capacitance(unit, start.kit, typical)}[devices]
+
+    # the upper MIM turned round, as the netlist places it
+    nets = {"cap_mim_m3_1": "top 0", "cap_mim_m3_2": "0 top"}
+    lines = [f"x{index} {nets[device]} sky130_fd_pr__{device} w={unit.width} l={unit.length}"
+             for index, device in enumerate(devices)]
+    within("_".join(devices), expected, capacitance_in_ngspice(ngspice, models, tmp_path, "mim", lines))
+
+
+def test_stacked_is_both_mims(start, typical):
+    unit = stacked_unit(start)
+    lower = kit.capacitance(replace(unit, stacked=False), start.kit, typical)
+    assert kit.capacitance(unit, start.kit, typical) == pytest.approx(2 * lower, rel=1e-12)
+    assert kit.capacitance(replace(start.c_out, stacked=True), start.kit, typical) == pytest.approx(
+        start.c_out.units * 2 * lower, rel=1e-12)
+
+
+def test_mim_terms_of_the_kit(start):
+    assert kit.mim_terms(start.kit, "cap_mim_m3_1") == ("sw_cap_mim_ca", "sw_cap_mim_dw")
+    assert kit.mim_terms(start.kit, "cap_mim_m3_2") == ("sw_cap_mim_ca", "sw_cap_mim_dw")
+
+
+def test_mim_terms_read_for_each_device():
+    text = (MIM_MODELS / "own_terms.spice").read_text()
+    assert kit.read_mim_terms(text, "cap_mim_m3_1", "own_terms") == ("sw_cap_mim_ca", "sw_cap_mim_dw")
+    assert kit.read_mim_terms(text, "cap_mim_m3_2", "own_terms") == ("sw_cap_mim_m4_ca", "sw_cap_mim_m4_dw")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("only_m3_1", "no subcircuit sky130_fd_pr__cap_mim_m3_2"),
+    ("garbled_area", "can't read"),
+    ("unequal_edges", "can't read"),
+])
+def test_mim_terms_refuse_a_model_they_cannot_read(case, message):
+    path = MIM_MODELS / f"{case}.spice"
+    with pytest.raises(DesignError, match=message) as caught:
+        kit.read_mim_terms(path.read_text(), "cap_mim_m3_2", str(path))
+    assert str(path) in str(caught.value)
+
+
+def test_stacked_capacitance_of_a_missing_kit(start):
+    with pytest.raises(DesignError, match="nokit"):
+        kit.capacitance(stacked_unit(start), "nokit")

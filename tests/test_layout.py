@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sibrailsizer import primitives, size
+from sibrailsizer import lef, primitives, size
 from sibrailsizer.design import load
 from sibrailsizer.layout import (Channel, LayoutError, _clear_of, dac_stripes, draw_layout, ladder_order,
                                  resistor_stripes, switches)
@@ -161,3 +161,29 @@ def test_block_moves_right_until_its_column_clears(channel, first, second):
     block = lambda canvas, x: ([("VBP", x, 30.0)], None)
     placed = _clear_of(channel, block, second)
     assert abs(placed - first) >= 0.5 and placed >= second and placed - second < 1.0 + 1e-9
+
+
+# stacked C_out
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_stacked_floorplan_draws_at_the_bounds(start, end):
+    variables = size.bounds(ROOT / "designs" / "bounds.toml", start)
+    candidate = size.apply(start, variables, [getattr(variable, end) for variable in variables])
+    candidate = replace(candidate, c_out=replace(candidate.c_out, stacked=True))
+    for cell in ("sib_ldo", "sib_ldo_trim"):
+        drawn = draw_layout(candidate, cell)
+        top = drawn.top_cell()
+        upper = db.Region(top.begin_shapes_rec(drawn.layer(*primitives.LAYERS["cap2m"])))
+        lower = db.Region(top.begin_shapes_rec(drawn.layer(*primitives.LAYERS["capm"])))
+        assert upper.count() == candidate.c_out.units
+        assert (upper - lower).is_empty()
+
+
+def test_met5_only_when_stacked(start):
+    stacked = replace(start, c_out=replace(start.c_out, stacked=True))
+    for design, drawn in ((start, False), (stacked, True)):
+        whole = draw_layout(design)
+        text = lef.write(design, whole, "designs/start.toml")
+        metal = db.Region(whole.top_cell().begin_shapes_rec(whole.layer(*primitives.LAYERS["met5"])))
+        assert metal.is_empty() != drawn
+        assert ("LAYER met5 ;" in text) == drawn

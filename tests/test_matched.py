@@ -158,3 +158,12 @@ def test_mirror_nets(canvas):
     assert devices[0][:2] == devices[-1][:2] == ("VDD_1V8", frozenset({"VBP"}))
     fingers = Counter(device[:2] for device in devices[1:-1])
     assert fingers == {("VBP", frozenset({"VBP", "VDD_1V8"})): 4, ("VBP", frozenset({"VGSO", "VDD_1V8"})): 4}
+
+
+# a gate of odd length in grid steps puts its middle half a step off the grid
+
+@pytest.mark.parametrize("length, x", [(1.205, 2.0), (1.205, 2.0025), (1.085, 4.3)])
+def test_gate_contacts_keep_their_width_off_the_grid(canvas, length, x):
+    matched.interdigitated(canvas, x, 3.0, letters="ABBA", **dict(PAIR, length=length))
+    cuts = [polygon.bbox() for polygon in shapes(canvas, "licon").each()]
+    assert cuts and {(box.width(), box.height()) for box in cuts if box.height() <= 170} <= {(170, 170)}

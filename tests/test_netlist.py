@@ -1,8 +1,11 @@
+import re
 from collections import Counter
+from dataclasses import replace
 
 import pytest
 
 from sibrailsizer import netlist
+from sibrailsizer.design import kit_root
 
 PREFIX = "sky130_fd_pr__"
 
@@ -132,3 +135,42 @@ def test_ladder_tap_after_twelve_stripes(devices):
 
 def test_no_multiplier(text):
     assert "m=" not in text
+
+
+# stacked C_out
+
+@pytest.fixture(scope="module")
+def stacked(start):
+    return replace(start, c_out=replace(start.c_out, stacked=True))
+
+
+@pytest.mark.parametrize("cell", ["sib_ldo", "sib_ldo_trim"])
+def test_stacked_unit_is_both_mims(stacked, cell):
+    _, found = netlist.cells(stacked)[cell]
+    unit = stacked.c_out
+    sizes = {"w": unit.width, "l": unit.length}
+    lower = [(item.device, item.nets, dict(item.sizes)) for item in found if item.group == "COUT"]
+    upper = [(item.device, item.nets, dict(item.sizes)) for item in found if item.group == "COUT_STACK"]
+    assert lower == [("cap_mim_m3_1", ("VDD_1V2", "VSS"), sizes)] * unit.units
+    assert upper == [("cap_mim_m3_2", ("VSS", "VDD_1V2"), sizes)] * unit.units
+
+
+def test_stacked_unit_in_the_parametric_copy(stacked):
+    text = netlist.write_parametric(stacked, "designs/start.toml")
+    upper = [line for line in text.splitlines() if line.startswith("XCOUT_STACK_")]
+    assert upper == [f"XCOUT_STACK_{index} VSS VDD_1V2 sky130_fd_pr__cap_mim_m3_2 w={{c_out_w}} l={{c_out_l}}"
+                     for index in range(stacked.c_out.units)]
+
+
+def test_no_upper_mim_unless_stacked(start):
+    assert not [item for item in netlist.instances(start) if item.device == "cap_mim_m3_2"]
+
+
+def test_kit_pins_of_the_upper_mim(start):
+    # both subcircuits take c0 c1, and Magic extracts cap2m, whose met5 plate is on VSS, as the first
+    root = kit_root(start.kit) / "libs.tech"
+    models = (root / "combined" / "continuous" / "models_capacitors.spice").read_text()
+    for device in ("cap_mim_m3_1", "cap_mim_m3_2"):
+        assert re.search(rf"^\.subckt\s+{PREFIX}{device}\s+c0\s+c1\s", models, re.M), device
+    tech = (root / "magic" / f"{start.kit}.tech").read_text()
+    assert re.search(rf"^\s*device\s+csubcircuit\s+{PREFIX}cap_mim_m3_2\s+\*mimcap2\s+\*m4\s", tech, re.M)

@@ -87,3 +87,74 @@ def test_mos_source_leaves_from_every_source_strip(canvas, start):
     assert len(xs) == transistor.fingers // 2 + 1
     assert min(second - first for first, second in zip(xs, xs[1:])) >= 0.5
     assert device.box.left < xs[0] and xs[-1] < device.box.right
+
+
+# stacked MIM units
+
+def boxes(canvas, name):
+    return sorted(tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
+                  for box in (polygon.bbox().to_dtype(canvas.layout.dbu) for polygon in shapes(canvas, name).each()))
+
+
+def micron(canvas, value):
+    return int(round(value / canvas.layout.dbu))
+
+
+def test_stacked_unit_has_both_mims_of_the_drawn_size(canvas, start):
+    unit = start.c_out
+    primitives.stacked_unit(canvas, 0.0, 0.0, unit.width, unit.length)
+    assert boxes(canvas, "capm") == boxes(canvas, "cap2m") == [(0.0, 0.0, unit.width, unit.length)]
+
+
+def test_stacked_unit_enclosures(canvas, start):
+    unit = start.c_out
+    primitives.stacked_unit(canvas, 0.0, 0.0, unit.width, unit.length)
+    upper = shapes(canvas, "cap2m")
+    contacts = shapes(canvas, "via4") & upper
+    assert contacts.count() > 0
+    assert (contacts.sized(micron(canvas, 0.2)) - upper).is_empty()
+    assert (upper.sized(micron(canvas, 0.14)) - shapes(canvas, "met4")).is_empty()
+    assert (shapes(canvas, "via4").sized(micron(canvas, 0.31)) - shapes(canvas, "met5")).is_empty()
+    side = micron(canvas, 0.8)
+    assert {(cut.bbox().width(), cut.bbox().height()) for cut in shapes(canvas, "via4").each()} == {(side, side)}
+
+
+@pytest.fixture
+def stacked(canvas, start):
+    unit = start.c_out
+    return primitives.stacked_array(canvas, 0.0, 0.0, unit.width, unit.length, 3, 3)
+
+
+def test_stacked_array_counts(canvas, stacked):
+    assert len(boxes(canvas, "cap2m")) == len(boxes(canvas, "capm")) == 9
+    assert boxes(canvas, "cap2m") == boxes(canvas, "capm")
+    assert shapes(canvas, "met5").count() == 1
+
+
+def test_stacked_array_ties_met5_to_the_bottom_strips(canvas, stacked):
+    upper = shapes(canvas, "cap2m")
+    metal = shapes(canvas, "met4")
+    plates = metal.interacting(upper)
+    strips = metal.not_interacting(upper)
+    assert plates.count() == 1 and strips.count() == 1
+    ties = shapes(canvas, "via4").not_interacting(upper)
+    assert ties.count() > 0
+    assert ties.not_inside(strips).is_empty()
+    assert (shapes(canvas, "via3") - shapes(canvas, "capm")).not_inside(strips).is_empty()
+
+
+def test_stacked_array_keeps_other_met4_clear_of_cap2m(canvas, stacked):
+    # Magic's rule for met4 that does not surround cap2m
+    upper = shapes(canvas, "cap2m")
+    others = shapes(canvas, "met4").not_interacting(upper)
+    assert others.separation_check(upper, micron(canvas, 1.34)).is_empty()
+
+
+def test_stacked_array_columns_start_on_their_nets(canvas, stacked):
+    plates = shapes(canvas, "met4").interacting(shapes(canvas, "cap2m"))
+    strips = shapes(canvas, "met4").not_interacting(shapes(canvas, "cap2m"))
+    probe = lambda x, y: db.Region(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(canvas.layout.dbu))
+    for x, y in stacked.top:
+        assert not plates.interacting(probe(x, y)).is_empty()
+    assert not strips.interacting(probe(*stacked.bottom)).is_empty()
+    assert stacked.box.contains(canvas.cell.dbbox().p1) and stacked.box.contains(canvas.cell.dbbox().p2)

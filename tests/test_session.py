@@ -86,11 +86,25 @@ def operating_point(folder, schematic, name):
 
 def test_parametric_schematic_has_the_same_operating_point(start, tmp_path):
     plain = operating_point(tmp_path, netlist.write(start, "test"), "plain")
-    parametric = operating_point(tmp_path, netlist.write_parametric(start, "test"), "parametric")
+    parametric = operating_point(tmp_path, netlist.write_parametric(start, "test", merged=False), "parametric")
     assert plain.keys() == parametric.keys() and len(plain) > 20
     for key, value in plain.items():
         tolerance = 1e-9 if key.endswith("#branch") else 1e-6
         assert parametric[key] == pytest.approx(value, abs=tolerance), key
+
+
+def test_merged_fingers_keep_every_node(start, tmp_path):
+    """The sessions' netlist merges identical fingers with m; every net of the cell keeps its voltage."""
+    plain = operating_point(tmp_path, netlist.write(start, "test"), "plain")
+    merged = operating_point(tmp_path, netlist.write_parametric(start, "test"), "merged")
+    nets = [key for key in plain if not key.startswith("m.") and "#" not in key]
+    assert len(nets) > 20 and set(nets) <= set(merged)
+    for key in nets:
+        assert merged[key] == pytest.approx(plain[key], abs=1e-6), key
+    lines = [line for line in netlist.write_parametric(start, "test").splitlines() if line.startswith("XM")]
+    fingers = [item for item in netlist.instances(start) if item.device.startswith(("nfet", "pfet"))]
+    assert len(lines) == 8 and sum(int(line.rsplit("m=", 1)[1]) if " m=" in line else 1 for line in lines) == len(
+        fingers)
 
 
 def dc_only(start, folder):
@@ -104,7 +118,7 @@ def test_killed_session_ends_the_run(start, tmp_path):
         assert first[("dc", "0")]["vout"] == pytest.approx(1.2, abs=0.01)
         running.processes["dc"].process.kill()
         running.processes["dc"].process.wait()
-        with pytest.raises(SessionLost, match=r"tt_27 dc: ngspice ended .* running dc at 0 for candidate 1"):
+        with pytest.raises(SessionLost, match=r"tt_27 sib_ldo dc: ngspice ended .* running dc at 0 for candidate 1"):
             running.evaluate(start)
     finally:
         running.close()
@@ -117,7 +131,7 @@ def test_stalled_session_ends_the_run(start, tmp_path, monkeypatch):
         running.evaluate(start)
         monkeypatch.setattr(session, "WATCHDOG_FLOOR", 1.0)
         os.kill(process.pid, signal.SIGSTOP)
-        with pytest.raises(SessionLost, match=r"tt_27 dc: ngspice did not answer within \d+ s"):
+        with pytest.raises(SessionLost, match=r"tt_27 sib_ldo dc: ngspice did not answer within \d+ s"):
             running.evaluate(start)
     finally:
         if process.poll() is None:
@@ -155,7 +169,8 @@ def test_parametric_schematic_has_the_same_instances(start):
     plain = [line.split()[:-6] if line.startswith("XM") else line.split()[:-2] if line.startswith("XC")
              else line.split()[:-1] for line in netlist.write(start, "test").splitlines() if line.startswith("X")]
     parametric = [line.split()[:len(words)] for line, words in zip(
-        [line for line in netlist.write_parametric(start, "test").splitlines() if line.startswith("X")], plain)]
+        [line for line in netlist.write_parametric(start, "test", merged=False).splitlines() if line.startswith("X")],
+        plain)]
     assert parametric == plain and len(plain) == 61
 
 
@@ -181,3 +196,23 @@ def test_bad_answer_fails_the_candidate(case, message):
 def test_good_answer_is_read():
     found = session.figures((CASES / "session_good.txt").read_text(), "lstb", "tt_27 lstb 0 candidate 3")
     assert found == {"pm_deg": 66.73761, "ugf_hz": 5682098.0, "gain_db": 62.92343, "gm_db": 35.88478}
+
+
+# the estimate's series resistances around the pass device
+
+def test_series_resistances_put_the_pass_device_behind_them(start):
+    from sibrailsizer.parasitics import Estimate
+    estimate = Estimate({}, {}, {"VDD_1V8": 19.5, "VDD_1V2": 30.25})
+    text = session.with_series(netlist.write_parametric(start, "test"), estimate)
+    passes = [line.split() for line in text.splitlines() if line.startswith("XMPASS_")]
+    assert passes and all(words[1:5] == ["PASS_DRAIN", "VGSO", "PASS_SOURCE", "VDD_1V8"] for words in passes)
+    assert "RSERIES_SUPPLY VDD_1V8 PASS_SOURCE 19.5" in text and "RSERIES_OUTPUT PASS_DRAIN VDD_1V2 30.25" in text
+    assert text.index("RSERIES_OUTPUT") < text.index(".ends")
+
+
+def test_series_resistances_need_a_pass_device(start):
+    from sibrailsizer.parasitics import Estimate
+    text = "\n".join(line for line in netlist.write_parametric(start, "test").splitlines()
+                     if not line.startswith("XMPASS_"))
+    with pytest.raises(session.SessionError, match="no pass device"):
+        session.with_series(text, Estimate({}, {}, {"VDD_1V8": 19.5, "VDD_1V2": 30.25}))

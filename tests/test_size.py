@@ -2,9 +2,11 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sibrailsizer import benchmark, equations, kit, margins, refine, session, size, spec, spice
+from sibrailsizer import design as design_module
 from sibrailsizer.margins import Margin, SizingError
 from sibrailsizer.size import Prediction
 
@@ -20,16 +22,23 @@ def rows():
     return {row.name: row for row in spec.rows(LIMITS)}
 
 
-def prediction(design, pm=60.0, vout=1.2, supply=30.0, raw=500.0, noise=40.0, psrr=None, area=17000.0, at=None):
-    """A candidate that meets every predicted row, with the given figures at every corner and load."""
-    found = Prediction(design, noise_uv=noise, psrr_db=psrr, area_um2=area)
+def prediction(design, pm=60.0, vout=1.2, supply=30.0, raw=500.0, noise=40.0, psrr=None, area=17000.0, at=None,
+               trim_at=None):
+    """A candidate that meets every predicted row of both cells, with the given figures at every corner and load."""
+    found = Prediction(design, noise_uv=noise, trim_noise_uv=noise * 1.25, psrr_db=psrr, area_um2=area)
     for corner in CORNERS:
         for load, current in (("0", 0.0), ("200u", 200.0)):
             found.points[(corner, load)] = {"pm_deg": pm, "vout": vout, "supply_ua": supply + current, "vbp": 0.6,
                                             "vs": 0.4, "vgso": 0.65}
+            for code in (0, 15):
+                found.trim_points[(corner, code, load)] = {"pm_deg": pm, "vout": vout / (1.2 / (1.2 + 0.02 * code)),
+                                                           "supply_ua": supply + current, "vbp": 0.6, "vs": 0.4,
+                                                           "vgso": 0.65}
         found.undershoot_raw[corner] = raw
     for (corner, load, name), value in (at or {}).items():
         found.points[(corner, load)][name] = value
+    for (corner, code, load, name), value in (trim_at or {}).items():
+        found.trim_points[(corner, code, load)][name] = value
     return found
 
 
@@ -72,22 +81,38 @@ def test_failed_candidate_has_no_margins(start, rows):
         judged(found, rows)
 
 
-# finding 3: the trim cell's share of the bleeder at ff_m40
+# finding 3: sib_ldo_trim's supply current at code 15 is judged as its own row
 
-def bleeder_ua(design, vout=1.2):
-    return vout / kit.resistance(design.r_b, design.kit, kit.corner(LIMITS, "ff_m40")) * 1e6
-
-
-@pytest.mark.parametrize("step, kept", [(-0.01, True), (0.01, False)])
-def test_trim_budget(start, rows, step, kept):
-    supply = 40.0 - 0.25 * bleeder_ua(start) + step
-    found = prediction(start, supply=25.0, at={("ff_m40", "0", "supply_ua"): supply})
-    assert supply < 40.0
+@pytest.mark.parametrize("supply, kept", [(39.99, True), (40.01, False)])
+def test_trim_supply_current_at_code_15(start, rows, supply, kept):
+    found = prediction(start, supply=25.0, trim_at={("ff_m40", 15, "0", "supply_ua"): supply})
     found_margins = judged(found, rows)
     assert all(margin.margin >= 0 for margin in found_margins if margin.row == "quiescent_current")
     assert (value(found, rows) >= 0) == kept
     if not kept:
-        assert margins.least(found_margins).row == "trim_budget"
+        worst = margins.least(found_margins)
+        assert (worst.row, worst.corner, worst.load) == ("trim_quiescent_current", "ff_m40", "code 15 0")
+
+
+@pytest.mark.parametrize("headroom, met", [(0.15, True), (0.1499, False)])
+def test_headroom_at_code_15(start, rows, headroom, met):
+    found = prediction(start, trim_at={("ss_m40", 15, "200u", "vgso"): 0.4 + headroom})
+    worst = margins.least(judged(found, rows))
+    assert (worst.margin >= 0) == met
+    if not met:
+        assert (worst.row, worst.corner, worst.load) == ("headroom_vgso", "ss_m40", "code 15 200u")
+
+
+def test_headroom_is_not_judged_at_code_0(start, rows):
+    found = prediction(start, trim_at={("ss_m40", 0, "200u", "vgso"): 0.45})
+    assert margins.least(judged(found, rows)).margin >= 0
+
+
+@pytest.mark.parametrize("code, vout, row", [(0, 1.231, "trim_vout_low"), (15, 1.449, "trim_vout_high")])
+def test_trim_outputs_each_at_their_code(start, rows, code, vout, row):
+    found = prediction(start, trim_at={("tt_27", code, "0", "vout"): vout})
+    worst = margins.least(judged(found, rows))
+    assert worst.margin < 0 and (worst.row, worst.load) == (row, f"code {code} 0")
 
 
 # finding 4: a better stretch figure never outranks a binding miss
@@ -100,7 +125,15 @@ def test_binding_miss_ranks_below_a_pass(start, rows):
         assert ranked[0][1] is passing
 
 
-# finding 10: stretch rows rank only past the 5% gate
+@pytest.mark.parametrize("phase, past", [(53.45, False), (53.55, True)])
+def test_stretch_gate_just_past(start, rows, phase, past):
+    """The gate sits at 7%: 53.45 deg against 50 deg is 6.9%, 53.55 deg is 7.1%."""
+    found = prediction(start, psrr=-11.0, at={("tt_m40", "200u", "pm_deg"): phase})
+    expected = margins.STRETCH_OFFSET + rows["psrr_1mhz"].margin(-11.0) if past else (phase - 50.0) / 50.0
+    assert value(found, rows) == pytest.approx(expected)
+
+
+# finding 10: stretch rows rank only past the gate, which holds at least 5%
 
 def test_stretch_ranks_only_past_the_gate(start, rows):
     # least margins of 10% and 1%, set by the phase margin at one point
@@ -180,6 +213,50 @@ def test_bad_bounds_fail(start, tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(SizingError, match=message):
         size.bounds(path, start)
+
+
+# the bounds of this search: the sizes of the trim DAC and the bounds widened where the last search stopped
+
+@pytest.mark.parametrize("text, message", [
+    ("[trim.switch]\nlength = [0.35, 1.0]\n", None),
+    ("[trim.switch]\nlength = [0.345, 1.0]\n", "no model under 0.35 um"),
+    ("[pass_device]\nlength = [0.15, 0.5]\n", None),
+    ("[trim]\nresistance = [50000.0, 150000.0]\n", None),
+    ("[trim]\nresistance = [-1.0, 150000.0]\n", r"trim.resistance: expected \[low, high\]"),
+    ("[trim]\nsegments = [1.0, 2.0]\n", "trim.segments: not a size of a trim"),
+    ("[trim.c_ff]\nside = [8.0, 30.0]\n", None),
+    ("[trim.c_ff]\nwidth = [8.0, 30.0]\n", "trim.c_ff.width: not a size of a capacitor"),
+    ("[trim.inverter_x]\nwidth = [1.0, 2.0]\n", "trim.inverter_x is not a part"),
+])
+def test_trim_bounds(start, tmp_path, text, message):
+    path = tmp_path / "bounds.toml"
+    path.write_text(text)
+    if message is None:
+        assert size.bounds(path, start)
+    else:
+        with pytest.raises(SizingError, match=message):
+            size.bounds(path, start)
+
+
+@pytest.mark.parametrize("end", ["low", "high"])
+def test_every_bound_gives_a_design_that_loads(start, end):
+    from sibrailsizer import design as design_module
+    variables = size.bounds(BOUNDS, start)
+    found = size.apply(start, variables, [getattr(variable, end) for variable in variables])
+    assert design_module.from_dict(tomllib.loads(design_module.dumps(found))) == found
+    assert list(size.vector(found, variables)) == pytest.approx([getattr(variable, end) for variable in variables],
+                                                                abs=0.005)
+    assert session.structure(found, "sib_ldo_trim") == session.structure(start, "sib_ldo_trim")
+
+
+def test_widened_bounds_reach_past_the_last_search(start):
+    """The last search stopped at the ladder unit's 40 um, which moves; C_out's 30 um is the largest MIM unit that
+    Magic's generator draws, and the pass device's 0.15 um the shortest pfet_01v8 the kit models."""
+    found = {variable.name: variable for variable in size.bounds(BOUNDS, start)}
+    assert found["ladder_unit.length"].high > 40.0
+    assert all(found[name].high <= 30.0 for name in ("c_out.side", "c_c.side", "c_ref.side", "trim.c_ff.side"))
+    assert found["pass_device.length"].low == 0.15
+    assert {"trim.resistance", "trim.switch.width", "trim.switch.length", "trim.c_ff.side"} <= set(found)
 
 
 def test_apply_snaps_and_keeps_counts(start):
@@ -269,3 +346,32 @@ def test_failed_evaluation_is_counted_and_the_search_goes_on(start, rows):
     corners = [kit.corner(LIMITS, "ss_125")]
     refiner, score, best = refine.refine(start, start, variables, rows, corners, LIMITS, FailingPool(), 1)
     assert refiner.failures == 1 and score == margins.FAILED and best == start
+
+
+# a later round starts where the last ended
+
+def test_first_population_holds_the_earlier_design_and_searches_near_it(start):
+    sized = design_module.load(ROOT / "designs" / "sib_ldo.toml")
+    variables = size.bounds(BOUNDS, start)
+    settings = size.Settings(LIMITS, BOUNDS, [], 1, 12, 1, Path("/tmp"), also=(sized,))
+    population = size.first_population(start, variables, settings)
+    low = np.array([variable.low for variable in variables])
+    high = np.array([variable.high for variable in variables])
+    centre = np.clip(size.vector(sized, variables), low, high)
+    assert population[0] == pytest.approx(np.clip(size.vector(start, variables), low, high))
+    assert population[1] == pytest.approx(centre)
+
+    # five members close around it, and the other five over the whole space
+    near = np.abs(population[2:] - centre) <= size.NEAR * (high - low) + 1e-9
+    assert near[:5].all() and not near[5:].all(axis=1).all()
+    without = size.first_population(start, variables, dataclasses.replace(settings, also=()))
+    assert without[1:] == pytest.approx(size.initial(variables, 12, settings.seed)[1:])
+
+
+def test_first_population_refuses_an_earlier_design_of_other_counts(start):
+    sized = design_module.load(ROOT / "designs" / "sib_ldo.toml")
+    other = dataclasses.replace(sized, pass_device=dataclasses.replace(sized.pass_device, fingers=6,
+                                                                       width=sized.pass_device.width * 6 / 8))
+    settings = size.Settings(LIMITS, BOUNDS, [], 1, 12, 1, Path("/tmp"), also=(other,))
+    with pytest.raises(SizingError, match="other counts or devices"):
+        size.first_population(start, size.bounds(BOUNDS, start), settings)

@@ -1,4 +1,3 @@
-import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -25,8 +24,8 @@ def deck_head(design, corner):
 # the design file's trim tables
 
 @pytest.mark.parametrize("old, new, field", [
-    ("resistance = 109113.5", "resistance = -109113.5", "trim.resistance"),
-    ("resistance = 109113.5", "resistance = nan", "trim.resistance"),
+    ("resistance = 109114.0", "resistance = -109114.0", "trim.resistance"),
+    ("resistance = 109114.0", "resistance = nan", "trim.resistance"),
     ("bottom_stripes = 4", "bottom_stripes = 4.5", "trim.bottom_stripes"),
     ("bottom_stripes = 4\n", "", "trim.bottom_stripes: missing"),
     ("bottom_stripes = 4", "bottom_stripes = 4\nsegments = 15", "trim.segments: unknown field"),
@@ -55,10 +54,12 @@ def test_trim_round_trips(sized):
     assert from_dict(tomllib.loads(dumps(sized))) == sized
 
 
-def test_string_total_is_the_sized_bleeder(sized):
+def test_drawn_string_has_the_sized_total(sized):
+    """R_S is a size of its own; the drawn stripes give it at tt_27 within what the 5 nm grid allows."""
     typical = kit.corner(LIMITS, "tt_27")
     assert trim.TYPICAL == typical
-    assert sized.trim.resistance == pytest.approx(kit.resistance(sized.r_b, sized.kit, typical), abs=0.1)
+    segments, bottom = trim.string(sized).resistances(sized.kit, typical)
+    assert sum(segments) + bottom == pytest.approx(sized.trim.resistance, rel=2e-4)
 
 
 # tap fractions
@@ -172,3 +173,106 @@ def test_code_15_path_through_the_tree(sized):
         assert len({item.nets[2] for item in step}) == 1
         net = step[0].nets[2]
     assert net == netlist.tap(15)
+
+
+# the loop network and the noise model of sib_ldo_trim against its own benches
+
+CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_125", "ff_m40", "ff_125")
+
+
+@pytest.fixture(scope="module")
+def trim_points(sized, tmp_path_factory):
+    """Every corner's sweep of sib_ldo_trim and its trim_lstb figures at both codes and loads, from sessions."""
+    from sibrailsizer import session
+    folder = tmp_path_factory.mktemp("trim_sessions")
+    found = {}
+    for name in CORNERS:
+        corner = kit.corner(LIMITS, name)
+        running = session.Session(sized, corner, folder / name, names=("trim_lstb",), cell="sib_ldo_trim")
+        try:
+            for point in running.sweep(sized):
+                load = "0" if point.iload == 0 else "200u"
+                found[(name, point.code, load)] = (point, running.run(sized, "trim_lstb", load, point.code)["pm_deg"])
+        finally:
+            running.close()
+    return found
+
+
+def test_trim_loop_network_against_trim_lstb_at_28_points(sized, trim_points):
+    from sibrailsizer import equations
+    hertz = equations.frequencies()
+    assert len(trim_points) == 28
+    for (name, code, load), (point, measured) in trim_points.items():
+        corner = kit.corner(LIMITS, name)
+        model = equations.margins(hertz, equations.trim_loop_gain(sized, point, corner, hertz)).pm_deg
+        assert model == pytest.approx(measured, abs=1.0), (name, code, load)
+
+
+def test_trim_noise_model_against_trim_noise_at_code_15(sized, tmp_path):
+    from sibrailsizer import equations
+    corner = kit.corner(LIMITS, "ss_125")
+    head = [*deck_head(sized, corner), ".param iload=0", f".param vdd={corner.vdd:g}"]
+    found = {}
+    for name, cell, code in (("noise", "sib_ldo", None), ("trim_noise", "sib_ldo_trim", 15)):
+        (tmp_path / f"{cell}.spice").write_text(netlist.write(sized, "designs/sib_ldo.toml", cell))
+        lines = [f"* {name} at ss_125", *head, *([f".param code={code}"] if code is not None else []),
+                 f".include {cell}.spice", benches.harness(name, cell), ".control", benches.measure(name), ".endc",
+                 ".end", ""]
+        found[name] = spice.run("\n".join(lines), tmp_path, ["vn_uv"], name)["vn_uv"]
+    point = equations.trim_operating_point(sized, corner, 0.0, 15, tmp_path / "op")
+    model = equations.trim_noise(sized, point, corner, 15, found["noise"])
+
+    # the string and the switches add a tenth of the amplifier's noise, so a model without them would miss
+    assert model == pytest.approx(found["trim_noise"], rel=0.10)
+    assert found["noise"] / trim.fraction(15) < 0.99 * found["trim_noise"]
+    assert 15e3 < equations.lpi_resistance(sized, point, corner, 15) < 40e3
+
+
+# the sessions' sweep against one op run for each point
+
+# The trim cell's nested sweep converges to within ngspice's default tolerances of a single op, which left up to
+# 47 uV between the two at code 15 on the sized design, so it is held to 0.1 mV and the printed digits are a
+# listed miss.
+@pytest.mark.parametrize("cell, volts", [
+    ("sib_ldo", 1e-5),
+    ("sib_ldo_trim", 1e-4),
+    pytest.param("sib_ldo_trim", 1e-5, marks=pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
+        "listed miss: sib_ldo_trim's sweep differs from single op runs by up to 47 uV, past the printed digits"))),
+])
+def test_sweep_points_against_single_op_runs(sized, tmp_path, cell, volts):
+    from sibrailsizer import equations, session
+    corner = kit.corner(LIMITS, "ss_m40")
+    running = session.Session(sized, corner, tmp_path / "session", names=(), cell=cell)
+    try:
+        points = running.sweep(sized)
+    finally:
+        running.close()
+    assert len(points) == (2 if cell == "sib_ldo" else 4)
+    for point in points:
+        if cell == "sib_ldo":
+            single = equations.operating_point(sized, corner, point.iload, tmp_path / "single")
+        else:
+            single = equations.trim_operating_point(sized, corner, point.iload, point.code, tmp_path / "single")
+        for node, value in single.nodes.items():
+            assert point.nodes[node] == pytest.approx(value, abs=volts), node
+        assert point.supply_ua == pytest.approx(single.supply_ua, abs=1e-3)
+
+        # every parameter that matters at the group's scale, as close as the nodes let it be
+        for group, values in single.devices.items():
+            scale = max(abs(value) for value in values.values())
+            for parameter, value in values.items():
+                if abs(value) > 1e-6 * scale:
+                    assert point.devices[group][parameter] == pytest.approx(value, rel=20 * volts), (group, parameter)
+
+
+def test_sweep_of_a_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text("Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                    "\t0\ti(i-sweep)\tcurrent\n\t1\tv(vout)\tvoltage\nValues:\n 0\t0\n\t1.2\n 1\t2e-4\n")
+    with pytest.raises(spice.SpiceError, match="words of values"):
+        spice.read_raw(path)
+    path.write_text(path.read_text() + "\tnan\n")
+    with pytest.raises(spice.SpiceError, match="nan"):
+        spice.read_raw(path)
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(tmp_path / "absent.raw")

@@ -1,0 +1,8 @@
+* cap_mim_m3_2 whose area term does not multiply both drawn sides
+.subckt  sky130_fd_pr__cap_mim_m3_2 c0 c1  mult=1
++ w=1 l=1
+.param  wc = {w+sw_cap_mim_dw*1e6}
++ lc = {l+sw_cap_mim_dw*1e6}
++ carea = {sw_cap_mim_ca*wc}
+c1 c0  c1 c = {carea}
+.ends sky130_fd_pr__cap_mim_m3_2

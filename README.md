@@ -44,20 +44,23 @@ designs/start.toml is the start design, point C of the plan's starting-point tab
 
 | Part | Start | Sized |
 |---|---|---|
-| Ladder unit, two stripes of 0.35 um | 20.4 um | 39.99 um |
-| Tail, three stripes | 8.5 um | 17.115 um |
-| Pair, two fingers each side | 7.8 / 2 um | 6.72 / 1.085 um |
-| Mirror, four fingers each side | 16.1 / 1.12 um | 9.28 / 1.12 um |
-| Pass device, eight fingers | 40 / 0.22 um | 33.12 / 0.155 um |
-| C_c, one unit | 29.6 um square | 23.485 um square |
-| R_z, one stripe | 19.3 um | 27.525 um |
-| C_out, nine units | 22.57 um square | 29.55 um square |
-| R_b, one stripe | 108.7 um | 77.105 um |
-| C_ref, two units | 20 um square | 18.05 um square |
+| Ladder unit, two stripes of 0.35 um | 20.4 um | 59.98 um |
+| Tail, three stripes | 8.5 um | 16.275 um |
+| Pair, two fingers each side | 7.8 / 2 um | 9.14 / 1.205 um |
+| Mirror, four fingers each side | 16.1 / 1.12 um | 10.76 / 0.895 um |
+| Pass device, eight fingers | 40 / 0.22 um | 59.32 / 0.165 um |
+| C_c, one unit | 29.6 um square | 29.345 um square |
+| R_z, one stripe | 19.3 um | 24.405 um |
+| C_out, nine units | 22.57 um square | 28.875 um square |
+| R_b, one stripe | 108.7 um | 71.7 um |
+| C_ref, two units | 20 um square | 21.94 um square |
+| Trim string R_S at tt_27 | 109114 Ohm | 81840 Ohm |
+| Trim switches, two fingers | 4 / 0.35 um | 3.32 / 0.545 um |
+| C_ff, one unit | 16 um square | 8.055 um square |
 
 C_out fills the lower left of the layout, and C_ref and the resistor array stand in a column to its right. A channel of met3 tracks, one for each net, runs across the block above them. Above the channel lie R_b and R_z, turned to run along x, the input pair, the mirror and the pass device, each in its own guard ring, and C_c. Blocks below the channel reach its tracks with columns running up, blocks above it with columns running down, met2 from devices and met4 from capacitors. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
 
-The ladder's 18 stripes and the tail's three form one common-centroid array with a dummy stripe at each end tied to VSS (D LLULLULLU TTT ULLULLULL D, L lower, U upper, T tail), so a gradient along the array leaves the 6/9 ratio unchanged. The pair is interdigitated ABBA with a dummy finger at each end inside a closed p-tap ring to VSS, and the mirror is interdigitated ABBAABBA with dummy fingers inside its own n-tap ring. doc/layout.rst describes the floorplan, the wiring of the array and the blocks, and the six planted faults.
+The ladder's 18 stripes and the tail's three form one common-centroid array with a dummy stripe at each end tied to VSS (D LLULLULLU TTT ULLULLULL D, L lower, U upper, T tail), so a gradient along the array leaves the 6/9 ratio unchanged. The pair is interdigitated ABBA with a dummy finger at each end inside a closed p-tap ring to VSS, and the mirror is interdigitated ABBAABBA with dummy fingers inside its own n-tap ring. doc/layout.rst describes the floorplan, the wiring of the array and the blocks, and the seven planted faults.
 
     make check-layout   # the guard rings around the NMOS and the ladder's dummies, on both cells' GDS
 
@@ -67,7 +70,7 @@ Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, 
 
 ## Equation model
 
-sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the flat PSRR of 20 log(2/3), the divider and tail currents from the sheet resistance alone) and the same currents from the kit's formula. Its loop model is a small-signal network of the pair, mirror, pass device, C_gate, C_c with R_z, C_out, R_b and the ladder at REF_1V2, broken with Tian's probe between VDD_1V2 and LPI as the lstb bench does, and solved at every frequency in one batch with numpy. Each MOSFET enters with gm, gds, gmbs and its whole capacitance matrix from an ngspice operating point at the corner. The matrix is not symmetric, and in saturation the drain's gate capacitance (cdg) delays each drain current by about cdg/gm. Leaving that out made the model 5.4 deg optimistic at 200 uA, where the loop crosses near 60 MHz. With it the model is within 0.6 deg of the lstb bench at all fourteen corners and loads of the start design (tests/test_equations.py runs all fourteen).
+sibrailsizer/equations.py recomputes the design notes' hand figures (VREF, the flat PSRR of 20 log(2/3), the divider and tail currents from the sheet resistance alone) and the same currents from the kit's formula. Its loop model is a small-signal network of the pair, mirror, pass device, C_gate, C_c with R_z, C_out, R_b and the ladder at REF_1V2, broken with Tian's probe between VDD_1V2 and LPI as the lstb bench does, and solved at every frequency in one batch with numpy. sib_ldo_trim's loop model is the same core without R_b, with the string, every switch of the tree and C_ff, broken at SENSE as trim_lstb breaks it, and it is within 1 deg of trim_lstb at all 28 points of the seven corners, both codes and both loads (tests/test_trim.py). Each MOSFET enters with gm, gds, gmbs and its whole capacitance matrix from an ngspice operating point at the corner. The matrix is not symmetric, and in saturation the drain's gate capacitance (cdg) delays each drain current by about cdg/gm. Leaving that out made the model 5.4 deg optimistic at 200 uA, where the loop crosses near 60 MHz. With it the model is within 0.6 deg of the lstb bench at all fourteen corners and loads of the start design (tests/test_equations.py runs all fourteen).
 
 The load-step estimate steps the closed loop through the bench's 100 ns edge from the no-load point, linear except for the pass device's current, which follows its curve through the no-load and full-load points, and the pair's steered current, which the tail limits. One factor, fitted on the start design at ss_125, is 1.014. On 52 designs spread over designs/bounds.toml the factor that would fit each design lies within a ratio of 1.18 at ss_125 and ff_125, and with the start design's factor every one is within 10% of the bench.
 
@@ -99,63 +102,61 @@ The schematic netlist gives every MOS finger the junction areas and perimeters o
 
 ## Sessions and corners
 
-The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sessions.rst): for each corner, one ngspice in pipe mode for each bench, with the kit read once and the sizes changed by alterparam and reset on the parametric schematic, cells/sib_ldo.param.spice. A candidate that makes ngspice print an error or leaves a figure unprinted fails alone, and a session that dies or stops answering ends the run.
+The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sessions.rst): for each corner and cell, one ngspice in pipe mode for each bench, with the kit read once and the sizes changed by alterparam and reset on the cell's parametric schematic (cells/sib_ldo.param.spice, cells/sib_ldo_trim.param.spice). The parametric copies merge identical fingers into one kit instance with m set to their count, which gives the same operating point and halves the cost of a reset. The signed-off netlists keep every finger. A candidate's operating points come from one dc sweep after one reset: over the load for sib_ldo, and over the load and one source on all four code inputs for sib_ldo_trim, which gives codes 0 and 15. The swept device parameters are saved by name in the session's deck and written to a raw file. A candidate that makes ngspice print an error or leaves a figure unprinted fails alone, and a session that dies or stops answering ends the run.
 
     make sim      # every bench at every corner and load on the schematic, doc/corners.rst
     make sim-trim # the trim benches on the schematic of sib_ldo_trim, through signoff sim
-    make bench    # the same evaluations through the sessions and through plain decks
+    make bench    # the sessions against plain decks, and the first stage's cost for each candidate
 
-`make sim` takes about 14 s on 8 cores. In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, with the least margins at load_step_undershoot (52.8 mV at ss_125, 11.9%) and phase_margin (57.4 deg at ff_125 and no load, 14.7%), and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance, which take the undershoot to 58.8 mV after extraction. `make bench` (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 550.5 s of CPU for one ngspice run for each analysis against 409.9 s for the sessions, a ratio of 1.34 in CPU time and 1.31 in wall time. The transients take most of the time, so the sessions are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
+In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance. `make bench` on the sized design (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 313.9 s of CPU for one ngspice run for each analysis against 145.9 s for the sessions, a ratio of 2.15, and the first stage's CPU time for one candidate at all seven corners at 12.31 s before the sweeps and the trim cell and 10.07 s after, so both cells together cost 0.82 of what sib_ldo alone did (doc/sizer.rst). The transients take most of the sessions' time, so they are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
 
 Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
 
 ## Sizer
 
-The sizer's first stage (sibrailsizer/size.py, doc/sizer.rst) reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches thirteen sizes within designs/bounds.toml with scipy's differential evolution. Each candidate gets its operating points at every corner and load from the sessions, its phase margins from the loop network, its undershoot from the load-step estimate and its noise from one session run. The score is the least margin over the binding rows and the plan's constraints (headroom, the C_ref settling bound and the trim budget), and the stretch rows rank only candidates past a 5% least margin.
+The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes sib_ldo and sib_ldo_trim together, because they share every core size. It reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches seventeen sizes within designs/bounds.toml: the core's thirteen and the trim DAC's R_S, switch width and length, and C_ff. The first stage runs scipy's differential evolution on the equation model: each candidate gets its operating points from the sessions, the phase margins of both cells from their loop networks, its undershoot from the load-step estimate, and the noise of both cells from one session run each. The score is the least margin over the binding rows of both cells and the plan's constraints (headroom, also at code 15, and the C_ref settling bound), and the stretch rows rank only candidates past a 7% least margin, which keeps 5% after extraction. The second stage runs Powell's method from the first stage's best with every bench of both cells in the sessions. Both stages judge their candidates with the same margins and score (sibrailsizer/margins.py), and both take each cell's parasitic estimate.
 
-    make size          # both stages with the parasitic estimate, doc/sizing.rst and designs/sib_ldo.toml
+    make size          # both stages with the estimates, doc/sizing.rst and designs/sib_ldo.toml
     make size-case     # the pinned short search behind tests/cases/size_short.toml
     make refine-case   # the pinned short local search behind tests/cases/refine_short.toml
 
-The first stage alone on the bare schematic (`python -m sibrailsizer size designs/start.toml`, 40 candidates for 12 generations at all seven corners on 7 workers) simulated 520 candidates in 46.8 minutes on 8 cores, 307 CPU minutes. Its best candidate has a least predicted margin of 5.2% (the trim budget), with 57.4 deg of phase margin at ss_m40 and 200 uA and 56.2 mV of undershoot at ss_125, against the start design's 4.0%. The load-step factor stayed between 1.019 and 1.023 through the twelve refits. That report is in the history of doc/sizing.rst; the present doc/sizing.rst is the run of `make size`.
-
-The second stage (sibrailsizer/refine.py) runs Powell's method from the first stage's best candidate for a fixed count of evaluations, each with every bench at both loads in the sessions at all seven corners with the parasitic estimate (doc/parasitics.rst). A candidate that fails in a session scores -1000 and the search goes on. Both stages judge their candidates with the same margins, constraints and score, which live in sibrailsizer/margins.py, and `python -m sibrailsizer size` runs the first stage and then, with `--refine N`, the second in the same sessions.
+`make size` puts the last sized design into the first population beside the start design, with half of the rest drawn close around it, so that each round of the sizing loop starts where the last ended. Three rounds of search, build, extraction and sign-off gave the sized design (doc/sizing_loop.rst). Each took about 14 minutes on 8 cores.
 
 ## Parasitic estimate
 
-`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). The sessions use only sib_ldo's so far. On the start design the sessions with the estimate give 60.3 mV of undershoot at ss_125 against 62.3 mV after extraction, and 44.5 deg of phase margin at tt_m40 and 200 uA against 51.5 deg (`make extracted`, doc/extracted.rst). The phase margin is outside the plan's 2 deg, because the extraction's wiring resistance, which a capacitance-only estimate can't carry, gives back about 5 deg (study:estimate_phase_margin). Magic's met3 to met4 capacitance across the MIM capacitors (615 fF on the start design) changes no verdict: without it the extracted start design gives 50.2 instead of 51.5 deg at tt_m40 and 200 uA, and 61.3 instead of 62.3 mV at ss_125.
+`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. Each holds the capacitance of the inner nets and the series resistance from the VDD_1V8 port to the pass device's sources, from its drains to the VDD_1V2 port, and from the VDD_1V2 and VSS ports to C_out's plates. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). On the sized design the sessions with the estimate give 53.56 deg of phase margin at tt_m40 and 200 uA against 53.25 deg after extraction, and 55.72 mV of undershoot at ss_125 against 56.36 mV. Without the resistances they read the phase margin at full load about 4 deg low. For sib_ldo_trim at code 15, ff_125 and no load the estimate still reads 3.1 deg low (study:trim_estimate_code_15).
 
 ## Monte Carlo
 
     make mc       # 40 samples of the dc bench at tt_27 with the kit's mismatch, and the split by group
     make mc500    # the same with 500 samples as well
 
-doc/montecarlo.rst gives, for the sized design on its schematic, a sigma of 2.68 mV over 40 samples and 2.85 mV over 500 at no load, with mean - 3 sigma to mean + 3 sigma of 1.1952 to 1.2123 V over 500 samples, well inside 1.17 to 1.23 V (`make mc500`, on the schematic with the dummy fingers). signoff's vout_mc row on the extracted present layout gives 1.1949 to 1.2123 V. Its sigma of 2.9 mV is 8% above our 40 samples' 2.68 mV. A 40-sample sigma carries about 11% of its own spread, and the two runs use different draws and netlists, so we have not treated the difference as a finding. The kit draws its offsets from the simulator's seed (`.options seed`), not from `set rndseed`, so the study writes the seed into each deck.
+doc/montecarlo.rst gives, for the sized design on its schematic, a sigma of 2.48 mV over 40 samples and 2.62 mV over 500 at no load, with mean - 3 sigma to mean + 3 sigma of 1.1952 to 1.2110 V over 500 samples, well inside 1.17 to 1.23 V (`python -m sibrailsizer mc designs/sib_ldo.toml --samples 40 500 --workers 4`, the command of `make mc500` with fewer workers). signoff's vout_mc row on the extracted layout of the same design gives 1.1965 to 1.2104 V at no load. A 40-sample sigma carries about 11% of its own spread, and the two runs use different draws and netlists, so we have not treated the difference as a finding. The kit draws its offsets from the simulator's seed (`.options seed`), not from `set rndseed`, so the study writes the seed into each deck.
 
-The split holds mismatch to the ladder, the pair or the mirror alone, with offsets drawn from the kit's own coefficients (sibrailsizer/mismatch.py reads them from the kit's model files) and written as a source in series with each gate or a controlled source in series with each stripe. Each group's sigma agrees with its hand figure within 30%. Over 40 seeds the three groups' variances add up to 160% of the full run's, more than the full run, which is within the spread of 40-sample estimates.
+The split holds mismatch to the ladder, the pair or the mirror alone. The full run at no load prints the kit's own draw of every finger and stripe, and each group's run puts the draws of the same seed on that group's instances as fixed offsets, so the groups add up to the full run sample by sample (sibrailsizer/mismatch.py, doc/montecarlo.rst). Over 500 samples the ladder, the pair and the mirror give 0.921, 1.428 and 1.994 mV of sigma against hand figures of 0.924, 1.536 and 1.928 mV from the kit's coefficients, and their variances add up to 100% of the full run's. An earlier split drew its offsets with numpy from the seed number, so its samples had nothing in common with the full run's at the same seed, and over 40 seeds it read the pair at 1.28 times its hand figure and the variances at 160% of the full run's. The pair's 0.93 at 500 samples is the kit's own draw on those seeds: on the design before the joint sizing, 2000 further seeds gave 0.997 of the pair's hand figure.
 
 ## Results
 
-designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that added the layout of sib_ldo_trim, whose sib_ldo figures equal those of the commit that added the matched layout):
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that sized both cells together, which ended in SIGNOFF PASS):
 
 | Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| phase_margin | at least 50 deg | 55.01 deg (82.5 deg at best) | ff_125, 0 uA | 10.0% | met |
-| vout | 1.17 V to 1.23 V | 1.2055 V (all 14 from 1.2011 to 1.2055 V) | ff_125, 0 uA | 82% | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2123 V (least 1.1930 V) | tt_27, 0 uA | 59% | met |
-| load_step_undershoot | at most 60 mV | 58.80 mV | ss_125 | 2.0% | met |
-| quiescent_current | at most 40 uA | 30.5 uA (least 23.3 uA) | ff_m40, 0 uA | 24% | met |
-| noise | at most 80 uV | 54.2 uV | ss_125, 0 uA | 32% | met |
-| line_step_change | 57 mV to 77 mV | 66.07 to 66.68 mV | ff_m40, 0 uA | 91% | met |
-| line_step_settling | at most 5 us | 1.49 us | ss_125, 200 uA | 70% | met |
+| phase_margin | at least 50 deg | 53.04 deg (78.97 deg at best) | ss_m40, 200 uA | 6.1% | met |
+| vout | 1.17 V to 1.23 V | 1.2049 V (all 14 from 1.2010 to 1.2049 V) | ff_125, 0 uA | 84% | met |
+| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2104 V (least 1.1948 V) | tt_27, 0 uA | 65% | met |
+| load_step_undershoot | at most 60 mV | 56.36 mV | ss_125 | 6.1% | met |
+| quiescent_current | at most 40 uA | 31.50 uA (least 24.17 uA) | ff_m40, 0 uA | 21% | met |
+| noise | at most 80 uV | 48.51 uV | ss_125, 0 uA | 39% | met |
+| line_step_change | 57 mV to 77 mV | 66.36 to 66.70 mV | ff_m40, 0 uA | 94% | met |
+| line_step_settling | at most 5 us | 3.15 us | ss_125, 200 uA | 37% | met |
 | line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | 100% | met |
-| psrr_1mhz (stretch) | at most -20 dB | -8.1 dB | ff_m40, 0 uA | | missed |
-| area (stretch) | under 20000 um2 | 17832 um2 (126.2 by 141.3 um) | | 11% | met |
+| psrr_1mhz (stretch) | at most -20 dB | -15.35 dB (-21.70 dB at best) | ff_m40, 0 uA | | missed |
+| area (stretch) | under 20000 um2 | 21278 um2 (124.1 by 171.4 um) | | | missed |
 
-DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). The sizer aimed for 5% of every binding row in the sessions with the parasitic estimate and reached 5.1% there on the earlier floorplan. On the present layout the sessions with its own estimate give 57.0 mV of undershoot at ss_125 (5.0%), and extraction takes it to 58.80 mV, a margin of 1.2 mV (2.0%). The estimate reads the undershoot 1.8 mV low, and the earlier floorplan gave 58.6 mV. Most of that gap is the wiring resistance from the VDD_1V8 pin to the pass device's sources, so the pass device's source now leaves through a column from every source strip, which took 0.5 mV off the undershoot (doc/sizing_loop.rst, round 2). The row is met at every corner, so the design was not sized again. The phase margin keeps 10.0%. The new floorplan also brings the area from 25217 um2 to 17832 um2, which meets the area stretch row.
+sib_ldo_trim meets every trim row in the same run at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at code 0, tt_m40 and 200 uA (56.27 deg, 12.5%), and both trim stretch rows are met (doc/sib_ldo_trim.rst). DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst).
 
-In the same run sib_ldo_trim meets every trim row after extraction at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at no load and code 0 (53.21 deg at ff_125, 6.4%), and signoff ends in SIGNOFF PASS (doc/sib_ldo_trim.rst).
+Both cells keep at least the 5% that the plan aims for after extraction. The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by their least stretch margin, the PSRR's, so it lengthened the ladder unit to 60 um, which took PSRR at 1 MHz from -8.07 to -15.35 dB and the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
-The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design with the present layout the only miss at the crossings is 65.9 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7).
+The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design the only miss at the crossings is 63.73 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7). sib_ldo_trim at code 15 meets every figure there, its output at 1.7 V judged against 2/3 of the supply over f(15).
