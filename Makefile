@@ -6,10 +6,13 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 clean
+.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
+	mkdir -p build/va
+	openvaf va/$(CELL).va -o build/va/$(CELL).osdi
+	openvaf va/$(CELL)_trim.va -o build/va/$(CELL)_trim.osdi
 
 install: $(VENV)/installed
 
@@ -22,6 +25,7 @@ views: all
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/benches/*.sp benches/
+	cp build/xschem/*.sym xschem/
 
 test: install
 	$(BIN)/python -m pytest -q tests
@@ -69,6 +73,10 @@ mc: all
 mc500: all
 	$(BIN)/python -m sibrailsizer mc $(DESIGN) --samples 40 500
 
+# after signoff run: the benches on both Verilog-A models against signoff's transistor figures at tt_27
+va: all
+	$(BIN)/python -m sibrailsizer va compare
+
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst
 
@@ -90,8 +98,10 @@ size-case: install
 refine-case: install
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(BIN)/python -m sibrailsizer refine-case
 
-bench: install
+# the Verilog-A line needs a signoff run in build/signoff/sib_ldo
+bench: all
 	$(BIN)/python -m sibrailsizer bench $(DESIGN)
+	$(BIN)/python -m sibrailsizer va speed
 
 clean:
 	rm -rf build

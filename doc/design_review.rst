@@ -228,8 +228,11 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
        logs of signoff's runs, a figure missing on either side fails, and the model is compared
        on figures its fit did not use.
      - trim_linearity prints vout_code0 to vout_code15 (tests/test_measure.py,
-       test_trim_linearity_code_lines_pick_each_code). The comparison itself: the issue that
-       delivers the Verilog-A models.
+       test_trim_linearity_code_lines_pick_each_code). ``make va`` in CI reads ugf_hz and every
+       code's output from the run.log of signoff's own run, and the rest from spec/values.csv, and
+       fails on a figure missing on either side (tests/test_va.py). The fit reads operating points,
+       held-amplifier sweeps and loop gains, never the output voltage or the supply current, and
+       the 53 compared figures at tt_27 are all within tolerance (doc/va.rst, doc/views.rst).
    * - 18
      - Fourteen equal steps s and one of 1.51 s give an end-point LSB of 1.034 s and a DNL of
        0.46 LSB, inside 0.5, so a case meant to fall just past the limit would pass.

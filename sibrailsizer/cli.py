@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
-from . import benches, layout, lef, netlist, session, spec, spice
+from . import benches, layout, lef, netlist, session, spec, spice, xschem
 
 
 def command_line(arguments) -> str:
@@ -24,6 +24,7 @@ def build(source: str, out: Path) -> None:
         drawn = layout.write(design, str(out / "gds" / f"{cell}.gds"), cell)
         (out / "lef" / f"{cell}.lef").write_text(lef.write(design, drawn, source, cell))
     benches.write(out / "benches", design.name, trim=design.trim is not None)
+    xschem.write(design, source, out / "xschem")
 
 
 def run_build(arguments) -> int:
@@ -171,6 +172,29 @@ def run_crossings(arguments) -> int:
     return 0
 
 
+def run_va(arguments) -> int:
+    from . import vamodel
+    signoff = Path(arguments.signoff)
+    if arguments.action == "fit":
+        print(vamodel.fit_all(Path(arguments.netlists or signoff / "netlists"), Path(arguments.out) / "fit",
+                              Path(arguments.parameters), Path(arguments.models), Path(arguments.cases),
+                              command_line(arguments)))
+        return 0
+    if arguments.action == "speed":
+        transistors, model = vamodel.speed(signoff, Path(arguments.benches), Path(arguments.models),
+                                           Path(arguments.osdi), Path(arguments.out) / "speed")
+        print(f"load_step at tt_27: {transistors:.2f} s of CPU on the extracted transistors of {signoff}, "
+              f"{model:.3f} s on the model (mean of {vamodel.MODEL_REPEATS} runs), {transistors / model:.0f}x")
+        return 0
+    results = vamodel.compare(signoff, Path(arguments.limits), Path(arguments.benches), Path(arguments.models),
+                              Path(arguments.osdi), Path(arguments.out) / "compare")
+    text = vamodel.report(results, vamodel.run_name(signoff), vamodel.fitted_sources(Path(arguments.parameters)),
+                          command_line(arguments))
+    Path(arguments.report).write_text(text)
+    print(text)
+    return 0 if all(result.status == "met" for result in results) else 1
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="sibrailsizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -273,6 +297,22 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--refine", type=int, default=0, help="evaluations of the second stage, none by default")
     command.add_argument("--sized", default="", help="where the second stage writes the sized design")
     command.set_defaults(run=run_size)
+
+    command = commands.add_parser("va", help="fit the Verilog-A models to the extracted netlists, compare them "
+                                  "with signoff's transistor figures at tt_27, or time them against the transistors")
+    command.add_argument("action", choices=("fit", "compare", "speed"))
+    command.add_argument("--signoff", default="build/signoff/sib_ldo", help="the folder of the last signoff run")
+    command.add_argument("--netlists", default="", help="the extracted netlists to fit, SIGNOFF/netlists by default")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--benches", default="benches")
+    command.add_argument("--models", default="va")
+    command.add_argument("--osdi", default="build/va", help="where make compiled the models")
+    command.add_argument("--parameters", default="sibrailsizer/vamodel.toml")
+    command.add_argument("--cases", default="tests/cases/va", help="where the fit writes its data for the tests")
+    command.add_argument("--out", default="build/va")
+    command.add_argument("--report", default="doc/va.rst")
+    command.set_defaults(run=run_va)
+
     return top
 
 

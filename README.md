@@ -24,11 +24,11 @@ sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity f
     make          # installs the package into .venv and builds every view into build/
     make test     # installs and runs pytest
 
-`make views` copies the built netlists (the schematic and its parametric copy of each cell), LEFs and benches over the committed ones in cells/, lef/ and benches/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
+`make views` copies the built netlists (the schematic and its parametric copy of each cell), LEFs, benches and xschem symbols over the committed ones in cells/, lef/, benches/ and xschem/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
 
 The package needs numpy, scipy, jinja2, klayout and matplotlib (for the Monte Carlo histograms), all from PyPI. scipy and matplotlib are not part of the machine's Python, so `make` installs them into .venv, which otherwise reuses the installed packages. Every named package is served, so none is replaced.
 
-The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by signoff), and `signoff`, the sign-off command of the machine. The kit is sky130A under `$PDK_ROOT`.
+The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by signoff), xschem 3.4.7 (the symbol tests netlist the testbench schematics in batch), OpenVAF (`make` compiles the Verilog-A models) and `signoff`, the sign-off command of the machine. The kit is sky130A under `$PDK_ROOT`.
 
 ## Sign-off
 
@@ -36,7 +36,7 @@ The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by s
 
 signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and every row of the specification on the extracted netlist at all seven corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of unmet figures and unbuilt parts. CI (`.ci/run`) runs the tests, builds the views, runs signoff whole and prints that list.
 
-CI also runs the layout structure check (`make check-layout`) and checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`). On a clean clone of commit 73ff73e with an empty HOME on 2 cores, CI took 6 min 6 s: 3 min 4 s of tests (350 passed, 2 expected failures), among them the pinned two-generation search and the pinned three-step local search, and about 3 min of signoff, of which the spec rows took 135 s and the six planted faults 25 s. The earlier run of commit a53e340 took 11 min 21 s on the same 2 cores; the log does not say why it was slower.
+CI also runs the layout structure check (`make check-layout`), checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`), and compares the Verilog-A models with the run (`make va`). On a clean clone of commit c1e9914 with an empty HOME on 2 cores, CI took 800 s, before the views were added.
 
 ## Design and layout
 
@@ -134,6 +134,16 @@ The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes
 doc/montecarlo.rst gives, for the sized design on its schematic, a sigma of 2.48 mV over 40 samples and 2.62 mV over 500 at no load, with mean - 3 sigma to mean + 3 sigma of 1.1952 to 1.2110 V over 500 samples, well inside 1.17 to 1.23 V (`python -m sibrailsizer mc designs/sib_ldo.toml --samples 40 500 --workers 4`, the command of `make mc500` with fewer workers). signoff's vout_mc row on the extracted layout of the same design gives 1.1965 to 1.2104 V at no load. A 40-sample sigma carries about 11% of its own spread, and the two runs use different draws and netlists, so we have not treated the difference as a finding. The kit draws its offsets from the simulator's seed (`.options seed`), not from `set rndseed`, so the study writes the seed into each deck.
 
 The split holds mismatch to the ladder, the pair or the mirror alone. The full run at no load prints the kit's own draw of every finger and stripe, and each group's run puts the draws of the same seed on that group's instances as fixed offsets, so the groups add up to the full run sample by sample (sibrailsizer/mismatch.py, doc/montecarlo.rst). Over 500 samples the ladder, the pair and the mirror give 0.921, 1.428 and 1.994 mV of sigma against hand figures of 0.924, 1.536 and 1.928 mV from the kit's coefficients, and their variances add up to 100% of the full run's. An earlier split drew its offsets with numpy from the seed number, so its samples had nothing in common with the full run's at the same seed, and over 40 seeds it read the pair at 1.28 times its hand figure and the variances at 160% of the full run's. The pair's 0.93 at 500 samples is the kit's own draw on those seeds: on the design before the joint sizing, 2000 further seeds gave 0.997 of the pair's hand figure.
+
+## Views
+
+A user places the cells from xschem/sib_ldo.sym and xschem/sib_ldo_trim.sym, which the build writes from the cells' port lists, with a testbench schematic for each (xschem/tb_sib_ldo.sch, xschem/tb_sib_ldo_trim.sch). tests/test_xschem.py netlists both in batch, checks that the instance's nets follow the subcircuit's port order, and runs the netlists in ngspice at tt_27 to 1.2 V, and to 1.5 V at code 15.
+
+va/sib_ldo.va and va/sib_ldo_trim.va are behavioural models of both cells for chip-level simulation, fitted at tt_27 by `python -m sibrailsizer va fit` from the extracted netlists into sibrailsizer/vamodel.toml. `make` compiles them with OpenVAF into build/va/.
+
+    make va       # the benches on both models against the figures of the last signoff run, doc/va.rst
+
+CI runs `make va` after signoff. On the run of commit c1e9914 all 53 compared figures at tt_27 are within the plan's tolerances (doc/va.rst), and `make bench` timed the load_step bench at 113 times faster on the model than on the extracted transistors. doc/views.rst says how to place the symbols and load the models, and where the models depart from the transistors (other corners, mismatch, supply below 1.8 V).
 
 ## Results
 
