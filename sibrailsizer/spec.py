@@ -10,7 +10,8 @@ from pathlib import Path
 # every row of the locked specification; a row outside this list stops the sizer until it is taught
 KNOWN = ("phase_margin", "vout", "vout_mc", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
          "line_step_settling", "line_step_ringing", "psrr_1mhz", "area", "trim_phase_margin", "trim_vout_low",
-         "trim_vout_high", "trim_quiescent_current", "trim_noise", "trim_monotonic", "trim_dnl")
+         "trim_vout_high", "trim_quiescent_current", "trim_noise", "trim_monotonic", "trim_dnl", "trim_vout_low_mc",
+         "trim_load_step_undershoot", "trim_line_step_change", "trim_line_step_settling", "trim_line_step_ringing")
 
 
 class SpecError(ValueError):

@@ -16,13 +16,17 @@ def rows():
 
 
 def test_rows_of_the_locked_file(rows):
-    assert len(rows) == 18
+    assert len(rows) == 23
     margin = rows["phase_margin"]
     assert (margin.bench, margin.figure, margin.minimum, margin.maximum) == ("lstb", "pm_deg", 50.0, None)
     assert margin.loads == ("0", "200u") and not margin.stretch
     assert rows["load_step_undershoot"].loads == ()
     assert rows["psrr_1mhz"].stretch and rows["vout_mc"].samples == 40
     assert rows["trim_vout_high"].cell == "sib_ldo_trim"
+    low_mc = rows["trim_vout_low_mc"]
+    assert (low_mc.bench, low_mc.samples, low_mc.codes, low_mc.cell) == ("trim_dc", 40, (0,), "sib_ldo_trim")
+    assert rows["trim_line_step_change"].codes == (0,)
+    assert rows["trim_load_step_undershoot"].codes == (0, 15)
 
 
 @pytest.mark.parametrize("case, message", [
