@@ -173,23 +173,23 @@ def run_crossings(arguments) -> int:
 
 
 def run_va(arguments) -> int:
-    from . import vamodel
+    from . import vacompare, vafit
     signoff = Path(arguments.signoff)
     if arguments.action == "fit":
-        print(vamodel.fit_all(Path(arguments.netlists or signoff / "netlists"), Path(arguments.out) / "fit",
-                              Path(arguments.parameters), Path(arguments.models), Path(arguments.cases),
-                              command_line(arguments)))
+        print(vafit.fit_all(Path(arguments.netlists or signoff / "netlists"), Path(arguments.out) / "fit",
+                            Path(arguments.parameters), Path(arguments.models), Path(arguments.cases),
+                            command_line(arguments)))
         return 0
     if arguments.action == "speed":
-        transistors, model = vamodel.speed(signoff, Path(arguments.benches), Path(arguments.models),
-                                           Path(arguments.osdi), Path(arguments.out) / "speed")
+        transistors, model = vacompare.speed(signoff, Path(arguments.benches), Path(arguments.models),
+                                             Path(arguments.osdi), Path(arguments.out) / "speed")
         print(f"load_step at tt_27: {transistors:.2f} s of CPU on the extracted transistors of {signoff}, "
-              f"{model:.3f} s on the model (mean of {vamodel.MODEL_REPEATS} runs), {transistors / model:.0f}x")
+              f"{model:.3f} s on the model (mean of {vacompare.MODEL_REPEATS} runs), {transistors / model:.0f}x")
         return 0
-    results = vamodel.compare(signoff, Path(arguments.limits), Path(arguments.benches), Path(arguments.models),
-                              Path(arguments.osdi), Path(arguments.out) / "compare")
-    text = vamodel.report(results, vamodel.run_name(signoff), vamodel.fitted_sources(Path(arguments.parameters)),
-                          command_line(arguments))
+    results = vacompare.compare(signoff, Path(arguments.limits), Path(arguments.benches), Path(arguments.models),
+                                Path(arguments.osdi), Path(arguments.out) / "compare")
+    text = vacompare.report(results, vacompare.run_name(signoff), vacompare.fitted_sources(Path(arguments.parameters)),
+                            command_line(arguments))
     Path(arguments.report).write_text(text)
     print(text)
     return 0 if all(result.status == "met" for result in results) else 1

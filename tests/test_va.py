@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sibrailsizer import spec, trim, vamodel
-from sibrailsizer.vamodel import Check, ModelError
+from sibrailsizer import spec, trim, vacompare, vafit, vamodel
+from sibrailsizer.vacompare import Check
+from sibrailsizer.vamodel import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "va"
@@ -26,12 +27,12 @@ def compiled(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def data():
-    return {cell: vamodel.read_data(CASES / f"fit_{cell}.json") for cell in vamodel.CELLS}
+    return {cell: vafit.read_data(CASES / f"fit_{cell}.json") for cell in vamodel.CELLS}
 
 
 @pytest.fixture(scope="module")
 def fitted(data):
-    return {cell: vamodel.fit(data[cell]) for cell in vamodel.CELLS}
+    return {cell: vafit.fit(data[cell]) for cell in vamodel.CELLS}
 
 
 # tolerances
@@ -56,12 +57,12 @@ def test_just_inside_each_tolerance_is_met_and_just_past_is_missed(figure, side)
     tolerance, relative, _ = check.rule
     transistors = REFERENCE[figure]
     step = tolerance * abs(transistors) if relative else tolerance
-    assert vamodel.judge(check, transistors, transistors + side * 0.99 * step)[1] == "met"
-    assert vamodel.judge(check, transistors, transistors + side * 1.01 * step)[1] == "missed"
+    assert vacompare.judge(check, transistors, transistors + side * 0.99 * step)[1] == "met"
+    assert vacompare.judge(check, transistors, transistors + side * 1.01 * step)[1] == "missed"
 
 
 def test_the_tolerances_are_the_plans():
-    assert vamodel.TOLERANCES == {"vout": (2e-3, False, "V"), "iq_ua": (0.05, True, "uA"),
+    assert vacompare.TOLERANCES == {"vout": (2e-3, False, "V"), "iq_ua": (0.05, True, "uA"),
                                   "pm_deg": (5.0, False, "deg"), "ugf_hz": (0.20, True, "Hz"),
                                   "undershoot_mv": (0.15, True, "mV"), "dv_mv": (1.0, False, "mV"),
                                   "settle_us": (0.20, True, "us"), "psrr_1mhz_db": (3.0, False, "dB"),
@@ -72,16 +73,16 @@ def test_the_tolerances_are_the_plans():
                                                 (True, 1.2), ("1.2", 1.2)])
 def test_a_figure_that_is_not_a_number_fails(transistors, model):
     with pytest.raises(ModelError, match="not a finite number"):
-        vamodel.judge(_check("vout"), transistors, model)
+        vacompare.judge(_check("vout"), transistors, model)
 
 
 def test_a_relative_figure_of_zero_fails():
     with pytest.raises(ModelError, match="zero"):
-        vamodel.judge(_check("iq_ua"), 0.0, 0.1)
+        vacompare.judge(_check("iq_ua"), 0.0, 0.1)
 
 
 def test_the_plan_holds_every_figure_at_every_place():
-    checks = vamodel.plan()
+    checks = vacompare.plan()
     assert len(checks) == 53
     codes = {check.figure for check in checks if check.bench == "trim_linearity"}
     assert codes == {f"vout_code{code}" for code in range(trim.CODES)}
@@ -96,14 +97,14 @@ def test_the_plan_holds_every_figure_at_every_place():
 
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(ModelError, match="values file is missing"):
-        vamodel.read_values(tmp_path / "values.csv")
+        vacompare.read_values(tmp_path / "values.csv")
 
 
 @pytest.mark.parametrize("case, message", [("values_garbled.csv", "'one point two' is not a number"),
                                            ("values_header.csv", "does not name the columns")])
 def test_a_garbled_values_file_fails(case, message):
     with pytest.raises(ModelError, match=message):
-        vamodel.read_values(CASES / case)
+        vacompare.read_values(CASES / case)
 
 
 @pytest.fixture(scope="module")
@@ -113,20 +114,20 @@ def rows():
 
 @pytest.fixture(scope="module")
 def values():
-    return vamodel.read_values(SIGNOFF / "spec" / "values.csv")
+    return vacompare.read_values(SIGNOFF / "spec" / "values.csv")
 
 
 def test_a_row_gives_its_value_and_the_monte_carlo_row_is_left_alone(rows, values):
-    value, source = vamodel.from_values(Check("sib_ldo", "dc", "vout", (("iload", "0"),)), rows, values)
+    value, source = vacompare.from_values(Check("sib_ldo", "dc", "vout", (("iload", "0"),)), rows, values)
     assert (value, source) == (1.203155113, "values.csv, vout")
-    assert vamodel.from_values(Check("sib_ldo", "dc", "vout", (("iload", "200u"),)), rows, values)[0] == 1.2015349499
+    assert vacompare.from_values(Check("sib_ldo", "dc", "vout", (("iload", "200u"),)), rows, values)[0] == 1.2015349499
 
 
 def test_each_code_takes_its_own_row_whatever_the_order_of_the_place(rows, values):
-    low = vamodel.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "0"), ("iload", "0"))), rows, values)
-    high = vamodel.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "15"), ("iload", "0"))), rows,
+    low = vacompare.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "0"), ("iload", "0"))), rows, values)
+    high = vacompare.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "15"), ("iload", "0"))), rows,
                                values)
-    full = vamodel.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "15"), ("iload", "200u"))), rows,
+    full = vacompare.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "15"), ("iload", "200u"))), rows,
                                values)
     assert low == (1.203222271, "values.csv, trim_vout_low")
     assert high == (1.5067496236, "values.csv, trim_vout_high")
@@ -134,22 +135,22 @@ def test_each_code_takes_its_own_row_whatever_the_order_of_the_place(rows, value
 
 
 def test_a_place_that_the_values_file_does_not_hold_goes_to_the_log(rows, values):
-    assert vamodel.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "0"), ("iload", "200u"))), rows,
+    assert vacompare.from_values(Check("sib_ldo_trim", "trim_dc", "vout", (("code", "0"), ("iload", "200u"))), rows,
                                values) is None
-    assert vamodel.from_values(Check("sib_ldo", "lstb", "ugf_hz", (("iload", "0"),)), rows, values) is None
+    assert vacompare.from_values(Check("sib_ldo", "lstb", "ugf_hz", (("iload", "0"),)), rows, values) is None
 
 
 def test_a_place_held_twice_fails(rows):
-    twice = vamodel.read_values(CASES / "values_twice.csv")
+    twice = vacompare.read_values(CASES / "values_twice.csv")
     with pytest.raises(ModelError, match="holds 2 values"):
-        vamodel.from_values(Check("sib_ldo", "dc", "vout", (("iload", "0"),)), rows, twice)
+        vacompare.from_values(Check("sib_ldo", "dc", "vout", (("iload", "0"),)), rows, twice)
 
 
 def test_a_figure_without_a_row_comes_from_the_log():
-    value, source = vamodel.from_log(Check("sib_ldo", "lstb", "ugf_hz", (("iload", "0"),)), SIGNOFF)
+    value, source = vacompare.from_log(Check("sib_ldo", "lstb", "ugf_hz", (("iload", "0"),)), SIGNOFF)
     assert value == 5.0958245179e6
     assert source == "spec/lstb/tt_27_iload_0/run.log"
-    value, _ = vamodel.from_log(Check("sib_ldo_trim", "trim_linearity", "vout_code15", ()), SIGNOFF)
+    value, _ = vacompare.from_log(Check("sib_ldo_trim", "trim_linearity", "vout_code15", ()), SIGNOFF)
     assert value == 1.50674958
 
 
@@ -162,7 +163,7 @@ def test_a_figure_without_a_row_comes_from_the_log():
 ])
 def test_a_garbled_missing_or_misplaced_log_fails(check, message):
     with pytest.raises(ModelError, match=message):
-        vamodel.from_log(check, SIGNOFF)
+        vacompare.from_log(check, SIGNOFF)
 
 
 # the whole comparison on the models
@@ -177,11 +178,11 @@ def test_a_missing_figure_on_either_side_fails(compiled, tmp_path):
               Check("sib_ldo", "lstb", "ugf_hz", (("iload", "0"),)),
               Check("sib_ldo", "lstb", "ugf_hz", (("iload", "200u"),)),
               Check("sib_ldo", "dc", "iq_ua", (("iload", "0"),))]
-    results = vamodel.compare(SIGNOFF, LIMITS, benches, ROOT / "va", compiled, tmp_path / "runs", checks)
+    results = vacompare.compare(SIGNOFF, LIMITS, benches, ROOT / "va", compiled, tmp_path / "runs", checks)
     assert [result.status for result in results] == ["met", "met", "missing", "missing"]
     assert "is not a number" in results[2].source and results[2].transistors is None
     assert results[3].transistors == 27.538556551 and "iq_ua was not printed" in results[3].source
-    text = vamodel.report(results, "a test run", {"sib_ldo": "the case"}, "pytest")
+    text = vacompare.report(results, "a test run", {"sib_ldo": "the case"}, "pytest")
     assert "2 of 4 figures are within their tolerance" in text
     assert "- sib_ldo lstb ugf_hz at tt_27 iload=200u: missing" in text
     assert "- sib_ldo dc iq_ua at tt_27 iload=0: missing" in text
@@ -189,33 +190,33 @@ def test_a_missing_figure_on_either_side_fails(compiled, tmp_path):
 
 def test_the_comparison_without_a_values_file_fails(compiled, tmp_path):
     with pytest.raises(ModelError, match="values file is missing"):
-        vamodel.compare(tmp_path, LIMITS, ROOT / "benches", ROOT / "va", compiled, tmp_path / "runs")
+        vacompare.compare(tmp_path, LIMITS, ROOT / "benches", ROOT / "va", compiled, tmp_path / "runs")
 
 
 def test_a_bench_without_its_title_line_leaves_the_model_figure_missing(compiled, tmp_path):
     benches = tmp_path / "benches"
     benches.mkdir()
     (benches / "dc.sp").write_text((ROOT / "benches" / "dc.sp").read_text().split("\n", 1)[1])
-    results = vamodel.compare(SIGNOFF, LIMITS, benches, ROOT / "va", compiled, tmp_path / "runs",
+    results = vacompare.compare(SIGNOFF, LIMITS, benches, ROOT / "va", compiled, tmp_path / "runs",
                               [Check("sib_ldo", "dc", "vout", (("iload", "0"),))])
     assert results[0].status == "missing" and "no title line" in results[0].source
 
 
 def test_the_comparison_without_the_compiled_model_fails_its_figures(tmp_path):
-    results = vamodel.compare(SIGNOFF, LIMITS, ROOT / "benches", ROOT / "va", tmp_path, tmp_path / "runs",
+    results = vacompare.compare(SIGNOFF, LIMITS, ROOT / "benches", ROOT / "va", tmp_path, tmp_path / "runs",
                               [Check("sib_ldo", "dc", "vout", (("iload", "0"),))])
     assert results[0].status == "missing" and "the compiled model is missing" in results[0].source
 
 
 def test_the_run_is_named_by_its_report_and_a_missing_report_fails(tmp_path):
-    assert vamodel.run_name(SIGNOFF).startswith("signoff 1.6c (verdict PASS)")
+    assert vacompare.run_name(SIGNOFF).startswith("signoff 1.6c (verdict PASS)")
     with pytest.raises(ModelError, match="report.json"):
-        vamodel.run_name(tmp_path)
+        vacompare.run_name(tmp_path)
 
 
 def test_the_speed_run_without_the_extracted_netlist_fails(compiled, tmp_path):
     with pytest.raises(ModelError, match="extracted netlist is missing"):
-        vamodel.speed(SIGNOFF, ROOT / "benches", ROOT / "va", compiled, tmp_path)
+        vacompare.speed(SIGNOFF, ROOT / "benches", ROOT / "va", compiled, tmp_path)
 
 
 # the models
@@ -237,18 +238,18 @@ def test_a_missing_model_source_fails(tmp_path):
 
 
 def test_the_subcircuits_have_the_cells_names_and_ports_and_the_committed_parameters():
-    committed = vamodel.load()
+    committed = vafit.load()
     for cell in vamodel.CELLS:
         text = (ROOT / "va" / f"{cell}.model.spice").read_text()
         assert text.startswith(f"* {cell} Verilog-A model: generated by sibrailsizer")
         assert f".subckt {cell} {' '.join(vamodel.PORTS[cell])}\n" in text
-        assert text == vamodel.model_card(cell, committed[cell], text.split("(", 1)[1].split(")", 1)[0])
+        assert text == vafit.model_card(cell, committed[cell], text.split("(", 1)[1].split(")", 1)[0])
 
 
 # the fit
 
 def test_the_fit_repeats_the_committed_parameters(fitted):
-    committed = vamodel.load()
+    committed = vafit.load()
     for cell in vamodel.CELLS:
         assert fitted[cell].keys() == committed[cell].keys()
         for name, value in committed[cell].items():
@@ -266,20 +267,20 @@ def test_the_fit_data_holds_no_output_voltage_or_supply_current(data):
 
 def test_the_pass_device_fits_its_sweep(data, fitted):
     for cell in vamodel.CELLS:
-        vsg, vsd, current = vamodel.pass_points(data[cell])
-        chosen = ((current > vamodel.PASS_CURRENTS[0]) & (current < vamodel.PASS_CURRENTS[1])
-                  & (vsd > vamodel.PASS_VOLTAGES[0]) & (vsd < vamodel.PASS_VOLTAGES[1]))
-        error = vamodel.pass_current(fitted[cell], vsg[chosen], vsd[chosen]) / current[chosen] - 1
+        vsg, vsd, current = vafit.pass_points(data[cell])
+        chosen = ((current > vafit.PASS_CURRENTS[0]) & (current < vafit.PASS_CURRENTS[1])
+                  & (vsd > vafit.PASS_VOLTAGES[0]) & (vsd < vafit.PASS_VOLTAGES[1]))
+        error = vafit.pass_current(fitted[cell], vsg[chosen], vsd[chosen]) / current[chosen] - 1
         assert np.max(np.abs(error)) < 0.08, cell
         assert np.sqrt(np.mean(error ** 2)) < 0.025, cell
         series = data[cell]["passives"]["series"]
-        step = vamodel.SLOPE_STEP
-        for gate, output, value, gm, gds in vamodel.sweep_slopes(data[cell]):
-            at = vamodel.port_current(fitted[cell], series, gate, output)
-            slope = (vamodel.port_current(fitted[cell], series, gate - step, output)
-                     - vamodel.port_current(fitted[cell], series, gate + step, output)) / (2 * step)
-            conductance = (vamodel.port_current(fitted[cell], series, gate, output - step)
-                           - vamodel.port_current(fitted[cell], series, gate, output + step)) / (2 * step)
+        step = vafit.SLOPE_STEP
+        for gate, output, value, gm, gds in vafit.sweep_slopes(data[cell]):
+            at = vafit.port_current(fitted[cell], series, gate, output)
+            slope = (vafit.port_current(fitted[cell], series, gate - step, output)
+                     - vafit.port_current(fitted[cell], series, gate + step, output)) / (2 * step)
+            conductance = (vafit.port_current(fitted[cell], series, gate, output - step)
+                           - vafit.port_current(fitted[cell], series, gate, output + step)) / (2 * step)
             assert at == pytest.approx(value, rel=0.03)
             assert slope == pytest.approx(gm, rel=0.03)
             assert conductance == pytest.approx(gds, rel=0.03)
@@ -291,12 +292,12 @@ def test_the_amplifier_fits_its_sweep(data, fitted):
         gate, error, current = (np.asarray(sweep[key]) for key in ("gate", "error", "current"))
         balanced = np.isclose(error, 0.0, atol=1e-6) & (gate > 0.75) & (gate < 1.2)
         away = gate[balanced] - (vamodel.VDD - fitted[cell]["v_balance"])
-        assert np.max(np.abs(vamodel.amplifier_current(fitted[cell], away) - current[balanced])) < 5e-9, cell
+        assert np.max(np.abs(vafit.amplifier_current(fitted[cell], away) - current[balanced])) < 5e-9, cell
 
 
 def test_the_reference_and_the_noise_fit_their_data(data, fitted):
     for cell in vamodel.CELLS:
-        hertz, impedance = vamodel._complex(data[cell]["reference"])
+        hertz, impedance = vafit._complex(data[cell]["reference"])
         chosen = hertz <= 1e7
         fitted_impedance = fitted[cell]["r_ref"] / (1 + 2j * np.pi * hertz[chosen] * fitted[cell]["r_ref"]
                                                     * fitted[cell]["c_ref"])
@@ -314,18 +315,18 @@ def test_the_string_fits_its_fractions_and_transfer(data, fitted):
     for code in range(trim.CODES):
         assert fitted["sib_ldo_trim"][f"tap_{code}"] == string["lpi"][code] / string["sense"][code]
         assert fitted["sib_ldo_trim"][f"tap_{code}"] == pytest.approx(trim.fraction(code), rel=3e-3)
-    for code in vamodel.TRIM_CODES:
-        hertz, measured = vamodel._complex(string["transfer"][str(code)])
-        chosen = hertz <= vamodel.TRANSFER_TOP
-        model = vamodel.string_transfer(fitted["sib_ldo_trim"], code, hertz[chosen])
+    for code in vacompare.TRIM_CODES:
+        hertz, measured = vafit._complex(string["transfer"][str(code)])
+        chosen = hertz <= vafit.TRANSFER_TOP
+        model = vafit.string_transfer(fitted["sib_ldo_trim"], code, hertz[chosen])
         assert np.max(np.abs(model - measured[chosen]) / np.abs(measured[chosen])) < 0.1, code
 
 
 def test_the_fitted_loops_keep_the_transistors_gain_and_pole(data, fitted):
     for cell in vamodel.CELLS:
-        for _, _, gain, model_gain, pole, model_pole in vamodel.check_loops(fitted[cell], data[cell]):
-            assert abs(model_gain - gain) <= vamodel.LOOP_GAIN_TOLERANCE
-            assert model_pole == pytest.approx(pole, rel=vamodel.LOOP_POLE_TOLERANCE)
+        for _, _, gain, model_gain, pole, model_pole in vafit.check_loops(fitted[cell], data[cell]):
+            assert abs(model_gain - gain) <= vafit.LOOP_GAIN_TOLERANCE
+            assert model_pole == pytest.approx(pole, rel=vafit.LOOP_POLE_TOLERANCE)
 
 
 def test_a_loop_gain_falls_3_db_where_its_pole_is():
@@ -333,12 +334,12 @@ def test_a_loop_gain_falls_3_db_where_its_pole_is():
     table = {"hertz": hertz.tolist(), "real": [], "imag": []}
     gain = 1000 / (1 + 1j * hertz / 1234.0)
     table["real"], table["imag"] = gain.real.tolist(), gain.imag.tolist()
-    start, pole = vamodel.loop_summary(table)
+    start, pole = vafit.loop_summary(table)
     assert start == pytest.approx(60.0, abs=1e-3)
     assert pole == pytest.approx(1234.0, rel=0.01)
     flat = dict(table, real=[1000.0] * len(hertz), imag=[0.0] * len(hertz))
     with pytest.raises(ModelError, match="never falls"):
-        vamodel.loop_summary(flat)
+        vafit.loop_summary(flat)
 
 
 def test_the_amplifier_window_reaches_the_highest_gate_in_either_order(data):
@@ -348,8 +349,8 @@ def test_the_amplifier_window_reaches_the_highest_gate_in_either_order(data):
     raised["points"][2]["nodes"]["vgso"] = 1.25
     swapped = json.loads(json.dumps(raised))
     swapped["points"] = swapped["points"][:1] + swapped["points"][:0:-1]
-    assert vamodel.fit_amplifier(swapped) == vamodel.fit_amplifier(raised)
-    assert vamodel.fit_amplifier(raised)["g_o3"] != vamodel.fit_amplifier(trimmed)["g_o3"]
+    assert vafit.fit_amplifier(swapped) == vafit.fit_amplifier(raised)
+    assert vafit.fit_amplifier(raised)["g_o3"] != vafit.fit_amplifier(trimmed)["g_o3"]
 
 
 @pytest.mark.parametrize("damage", ["pass", "noise", "points", "string"])
@@ -357,19 +358,19 @@ def test_missing_fit_data_fails(data, damage):
     broken = json.loads(json.dumps(data["sib_ldo_trim"]))
     del broken[damage]
     with pytest.raises(ModelError):
-        vamodel.fit(broken)
+        vafit.fit(broken)
 
 
 def test_garbled_fit_data_fails(data, tmp_path):
     broken = json.loads(json.dumps(data["sib_ldo"]))
     broken["amplifier"]["current"] = [0.0] * len(broken["amplifier"]["current"])
     with pytest.raises(ModelError, match="no balance point"):
-        vamodel.fit(broken)
+        vafit.fit(broken)
     (tmp_path / "fit.json").write_text("{not json")
     with pytest.raises(ModelError, match="fit.json"):
-        vamodel.read_data(tmp_path / "fit.json")
+        vafit.read_data(tmp_path / "fit.json")
     with pytest.raises(ModelError, match="absent.json"):
-        vamodel.read_data(tmp_path / "absent.json")
+        vafit.read_data(tmp_path / "absent.json")
     with pytest.raises(ModelError, match="extracted netlist of sib_ldo is missing"):
         vamodel.devices(tmp_path / "absent.spice", "sib_ldo")
 
