@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sibrailsizer import benchmark, equations, kit, models, netlist, session, spice
-from sibrailsizer.compare import within
+from compare import within
 from sibrailsizer.design import load
 from sibrailsizer.equations import Margins, OperatingPointError, margins
 

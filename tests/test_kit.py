@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from sibrailsizer import kit, netlist
-from sibrailsizer.compare import within
+from compare import within
 from sibrailsizer.design import DesignError
 
 

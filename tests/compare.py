@@ -1,4 +1,4 @@
-"""Relative comparison of a measured figure against its expected value."""
+"""Relative comparison of a measured figure against its expected value, for the tests."""
 
 from __future__ import annotations
 
