@@ -3,9 +3,16 @@ Design review findings
 
 The plan of sib_ldo was reviewed once before design work began, and the review found eight
 failing cases (the design review of the sib_ldo plan). A second round on the sizer's sections
-found six more, and a third, on sib_ldo_trim, the joint sizing and the views, found four. This table is the project's own record of them: what fails, how badly, what the
-plan changed, and which test or run now covers the change. A finding that nothing covers yet
-says so, and its open row stands in signoff/pending.
+found six more, a third, on sib_ldo_trim, the joint sizing and the views, found four, and a
+fourth, on the closing of release 3, sib_bgr and sib_ldo_bgr, found five and restored five trim
+rows. These tables are the project's own record of them: what fails, how badly, what the plan
+changed, and which test or run now covers the change. A finding that nothing covers yet says
+so, and its open row stands in signoff/pending.
+
+Figures of the present design come from one run, ``signoff run signoff/sib_ldo.toml`` on commit a68d1c4, on the sized design (designs/sib_ldo.toml).
+It ended in SIGNOFF OPEN because the four trim rows without benches are open (see the fourth
+round), and every other check passed. A figure of an earlier design says which design it came
+from.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +30,8 @@ says so, and its open row stands in signoff/pending.
      - The tail resistor is sized on its own and the sizer carries a calibrated load-step
        estimate. The start design (point C) takes about 16 uA of tail current.
      - load_step in signoff at all seven corners on the extracted layout. The start design gave
-       62.3 mV at ss_125, over the limit. The sized design (designs/sib_ldo.toml) gives 58.8 mV
-       there on the present layout in ``signoff run signoff/sib_ldo.toml``, and the row is met. The equation model's undershoot estimate, fitted at ss_125, is checked against
+       62.3 mV at ss_125, over the limit. The sized design gives 56.36 mV there in the run on
+       a68d1c4, and the row is met. The equation model's undershoot estimate, fitted at ss_125, is checked against
        the load_step bench at tt_125 within 5% and on two other designs at ss_125 and ff_125
        within 10% in tests/test_equations.py. The sizer refits it after every generation
        (tests/test_size.py checks the short search's best candidate within 10% at ss_125).
@@ -37,16 +44,18 @@ says so, and its open row stands in signoff/pending.
      - tests/test_kit.py compares the ladder unit, tail, R_z and R_b and the divider, tail and
        bleeder currents with ngspice operating points at tt_27 within 5%, with a case just past 5%
        that must fail, and tests/test_equations.py does the same for the equation model's divider
-       and tail currents. signoff's quiescent_current row measures 35.06 uA at ff_m40 on the
-       extracted start design.
+       and tail currents. signoff's quiescent_current row measured 35.06 uA at ff_m40 on the
+       extracted start design, and measures 31.50 uA there (no load) on the sized design in the
+       run on a68d1c4.
    * - 3
      - sib_ldo_trim at code 15 with the DAC string as bleeder draws 39.3 uA at ff_m40, so a
        bleeder over 12 uA passes sib_ldo and fails the trim row.
      - medium
      - The sizer holds Iq(ff_m40, 0 uA) + 0.25 I_b(ff_m40) at most 40 uA, judged like a row.
      - tests/test_size.py (test_trim_budget) keeps a candidate 0.01 uA inside the budget and
-       rejects one 0.01 uA past it, both meeting every sib_ldo row. trim_quiescent_current waits
-       for sib_ldo_trim (brief:trim:dac).
+       rejects one 0.01 uA past it, both meeting every sib_ldo row. trim_quiescent_current in
+       signoff on the extracted sib_ldo_trim gives 33.60 uA at worst (ff_125, code 15, no load)
+       in the run on a68d1c4, against 40 uA.
    * - 4
      - More C_ref slows line-step settling past 5 us at ss_125 and makes PSRR at 1 MHz worse, so
        an objective that counted the stretch row would push C_ref past the settling bound.
@@ -54,7 +63,8 @@ says so, and its open row stands in signoff/pending.
      - C_ref is bounded by settling at the slow corners (about 22 pF drawn), and stretch rows rank
        designs only after every binding row passes.
      - line_step_settling in signoff at all seven corners on the extracted layout, at most
-       0.98 us (ss_125, 200 uA) in ``signoff run signoff/sib_ldo.toml``, with the settling measurement proved in tests/test_measure.py.
+       3.15 us (ss_125, 200 uA) in the run on a68d1c4, against 5 us, with the settling
+       measurement proved in tests/test_measure.py.
        tests/test_size.py (test_binding_miss_ranks_below_a_pass) ranks a candidate with a
        better PSRR but one binding row just missed below one that passes, in both orders. The
        sizer's C_ref bound is finding 13's.
@@ -95,8 +105,9 @@ says so, and its open row stands in signoff/pending.
        load_step run at both crossings.
      - ``make crossings`` runs dc, lstb and load_step at both crossings on the extracted layout
        (doc/crossings.rst), with the 2/3 rule tested in tests/test_crossings.py. The output at
-       1.7 V is 1.136 V on the sized design, within the rule. The undershoot there is 65.9 mV
+       1.7 V is 1.136 V on the sized design, within the rule. The undershoot there is 63.73 mV
        (67.6 mV on the start design), over 60 mV, and stands as study:crossing_ff_high_125_1v7.
+       doc/crossings.rst holds the figures of the last ``make crossings`` on the sized design.
 
 Second round: sessions, parasitic estimate, search and Monte Carlo
 ------------------------------------------------------------------
@@ -121,9 +132,10 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - tests/test_parasitics.py sums a short hand-written extraction (a coupling kept, one under
        5 fF lumped, a missing net and a garbled value failing), and runs the sized design through a
        session with the committed estimate against signoff's extracted figures:
-       test_estimate_undershoot_against_extraction (55.7 against 56.4 mV on the sized design,
-       within 2 mV) and test_estimate_phase_margin_against_extraction (53.6 against 53.2 deg at
-       tt_m40 and 200 uA), which passes since the estimate carries the series resistances of the pass
+       test_estimate_undershoot_against_extraction (55.72 against 56.36 mV on the sized design,
+       within 2 mV) and test_estimate_phase_margin_against_extraction (53.56 against 53.25 deg at
+       tt_m40 and 200 uA). The extracted figures are those of the run on a68d1c4, and the
+       estimated ones were printed by the tests' session on the same commit. The second test passes since the estimate carries the series resistances of the pass
        device and of C_out's plates (doc/parasitics.rst).
    * - 10
      - Two passing candidates, one with 10% least margin and -11 dB of PSRR at 1 MHz, one with 1%
@@ -172,12 +184,14 @@ Second round: sessions, parasitic estimate, search and Monte Carlo
      - The split runs the ladder, the pair and the mirror each alone, and the hand figure has all
        three.
      - ``make mc`` and ``make mc500`` (doc/montecarlo.rst) run the ladder, the pair and the mirror
-       each alone on the sized design at tt_27 with offsets from the kit's own coefficients: 1.22,
-       2.49 and 1.95 mV sigma over 40 seeds, each within 30% of its hand figure (1.15, 1.95 and
-       1.79 mV). tests/test_mismatch.py checks each group's gain against its hand figure within 3%.
+       each alone on the sized design at tt_27 with the kit's own draws of the same seeds: 0.915,
+       1.422 and 1.966 mV sigma over 40 seeds and 0.921, 1.428 and 1.994 mV over 500, each within
+       30% of its hand figure (0.924, 1.536 and 1.928 mV), in the last ``make mc500`` that
+       doc/montecarlo.rst records. tests/test_mismatch.py checks each group's gain against its
+       hand figure within 3%.
 
 Third round: sib_ldo_trim, both cells sized together, views and datasheet
-------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +214,7 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
        0.135 pF in the sized design, doc/sib_ldo_trim.rst).
      - trim_phase_margin in signoff at both codes, both loads and seven corners after extraction:
        58.84 deg at code 0, ss_m40 and 200 uA, and 56.27 deg at worst (tt_m40, 200 uA, code 0), in
-       ``signoff run signoff/sib_ldo.toml`` on the sized design (doc/sib_ldo_trim.rst). The sizer's loop network of
+       the run on a68d1c4 (doc/sib_ldo_trim.rst). The sizer's loop network of
        sib_ldo_trim, broken at SENSE, agrees with trim_lstb within 1 deg at all 28 points of the
        seven corners, both codes and both loads (tests/test_trim.py,
        test_trim_loop_network_against_trim_lstb_at_28_points, and the table in doc/sizing.rst), and
@@ -215,7 +229,9 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
        and ``make parasitics-check`` in CI fails when it is stale against the layout just
        extracted (tests/test_parasitics.py checks that the trim estimate keeps its own nets and that
        an extraction without them fails). On the first layout LPI had 58.3 fF of wiring capacitance,
-       and trim_phase_margin kept 53.21 deg at worst after extraction. The sizer's sessions and loop
+       and trim_phase_margin kept 53.21 deg at worst after extraction. On the sized design it has
+       40.0 fF (doc/layout.rst), and trim_phase_margin keeps 56.27 deg at worst in the run on
+       a68d1c4. The sizer's sessions and loop
        network of sib_ldo_trim carry this estimate, series resistances included (doc/sizer.rst,
        doc/sizing_loop.rst).
    * - 17
@@ -232,7 +248,9 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
        code's output from the run.log of signoff's own run, and the rest from spec/values.csv, and
        fails on a figure missing on either side (tests/test_va.py). The fit reads operating points,
        held-amplifier sweeps and loop gains, never the output voltage or the supply current, and
-       the 53 compared figures at tt_27 are all within tolerance (doc/va.rst, doc/views.rst).
+       the 53 compared figures at tt_27 are all within tolerance in ``make va`` on the run on
+       a68d1c4 (doc/views.rst, and doc/va.rst, which holds the same table from an earlier run of
+       the same layouts).
    * - 18
      - Fourteen equal steps s and one of 1.51 s give an end-point LSB of 1.034 s and a DNL of
        0.46 LSB, inside 0.5, so a case meant to fall just past the limit would pass.
@@ -240,8 +258,109 @@ Third round: sib_ldo_trim, both cells sized together, views and datasheet
      - The linearity cases are written in end-point terms.
      - tests/test_measure.py (test_trim_linearity_dnl): one step of 1.544 s reads 0.490 LSB and
        passes, one of 1.567 s reads 0.510 LSB and fails, a wide and a narrow step in both orders
-       read the larger |DNL|, codes 5 and 6 exchanged read not monotonic, and a sweep one code
+       read the larger absolute DNL, codes 5 and 6 exchanged read not monotonic, and a sweep one code
        short prints nothing.
+
+Fourth round: closing release 3, sib_bgr and sib_ldo_bgr
+--------------------------------------------------------
+
+The fourth round read the plan's sections on the closing of release 3 and the later work, a
+current-mode bandgap of the kit's pnp_05v5 devices (sib_bgr) and the regulator built on it
+(sib_ldo_bgr), with the draft rows of their specification. The rows were changed before they
+were locked in signoff/sib_ldo_bgr.limits.toml. Neither cell is built yet, so every finding of
+this round stands under the pending rows ``sib_ldo_bgr:*``, brief:later:reference and
+brief:later:regulator until its test or run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that will cover it
+   * - 19
+     - The reference's noise counted only the amplifier. With every source (R1, the pnp shot
+       noise, R2A and R2B, R3, the amplifier and the three current sources) the density at
+       VREF_RAW is about 700 nV per root hertz, so the planned 10 kHz filter leaves about
+       85 uVrms, and the regulator carries about 98 uVrms against 80. The planned filter also
+       needed 20 pF, about ten times sib_ldo's C_ref.
+     - high
+     - Every source is budgeted. The filter's corner moves near 2.5 kHz with R_F a res_xhigh_po
+       resistor of about 3 MOhm and a MOS capacitor of about 20 pF, and the start-up limit
+       follows its time constant (500 us).
+     - ``make sim-bgr`` with a .noise run on sib_bgr alone before layout, and ref_noise in
+       signoff on the extracted sib_ldo_bgr. Neither exists yet (``sib_ldo_bgr:*``).
+   * - 20
+     - A start-up row judged against the waveform's own final value passes a dead regulator. With
+       VREF at 0 V the output settles at 0 V, and an ideal 200 uA sink drives a dead output to
+       about -14.5 V, which also settles. sib_ldo's start-up bench looks 100 us ahead and can't
+       judge a 200 us limit.
+     - high
+     - Both start-up rows judge absolute bands (1.18 to 1.22 V for VREF, 1.17 to 1.23 V for the
+       output), the load is a resistor, and the window runs to 1.5 ms. sib_ldo_bgr gains a fault
+       with the reference's start-up disabled.
+     - bgr_startup and ref_startup in signoff, the start-up faults of both cells, and hand cases
+       with a waveform that never enters its band. None exists yet (``sib_ldo_bgr:*``).
+   * - 21
+     - The offset budget used pfet_01v8 coefficients for lvt devices (10.89 against 5.856 mV um
+       for PMOS, 5.456 against 3.356 mV um for NMOS). A 1% error in the source into VB moves VREF
+       by 18.5 mV, so with 400 um2 devices the reference reaches 14.7 mV sigma and the regulator
+       about 46 mV at 3 sigma against 30 mV.
+     - high
+     - The sources stay pfet_01v8 at about 2000 um2 each, the amplifier pair is nfet_01v8_lvt at
+       about 850 um2 per device, Q1 has two units against sixteen, and the budget uses the kit's
+       lvt coefficients and the solved weights (about 5.6 mV sigma for the reference).
+     - ref_vout_mc in signoff, and the Monte Carlo split of sib_ldo_bgr into the reference's
+       groups and the core against hand figures from the same coefficients. Neither exists yet
+       (``sib_ldo_bgr:*``).
+   * - 22
+     - With an ideal 1.2 V reference and an lvt mirror, the sized core at ss_m40 and 200 uA keeps
+       292 mV of VGSO - VS at 1.8 V but 106 mV at 1.62 V, below the 150 mV constraint. With the
+       pfet_01v8 mirror the output at 1.62 V rises to 1.267 to 1.332 V at -40 C.
+     - medium
+     - The supply range of both cells is 1.7 to 1.9 V, where VGSO - VS is about 190 mV, and the
+       sizer and ``make crossings`` hold the headroom and run lstb and load_step at 1.7 V.
+     - ``make crossings`` already runs dc, lstb and load_step at 1.7 V on the extracted sib_ldo
+       (finding 8, doc/crossings.rst). The sizer's headroom at 1.7 V and ref_vout at 1.7, 1.8 and
+       1.9 V in signoff do not exist yet (the trim rows below and ``sib_ldo_bgr:*``).
+   * - 23
+     - The supply budget credited sib_ldo's 4.7 uA ladder of point C, but the sized ladder
+       carries 1.65 uA at tt and 2.0 uA at ff_m40. With 8.7 uA in the reference's three branches
+       at ff_m40, sib_ldo_bgr draws 39.5 to 40.8 uA against 40 uA.
+     - medium
+     - The budget is written from the sized core, and the sizer trades the Vbe / R2 share of the
+       branches, the bleeder and the tail against noise, undershoot and phase margin.
+     - ref_quiescent_current in signoff at ff_m40. It does not exist yet (``sib_ldo_bgr:*``).
+
+The same round found the trim rows short of the specification table, whose rows hold for the
+regulator whatever feeds LPI. The lock now holds five more rows for sib_ldo_trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - Figure
+     - Where it stands
+   * - trim_vout_low_mc
+     - Output at code 0, mean +/- 3 sigma of 40 mismatch samples, 1.17 to 1.23 V
+     - Met: 1.1950 to 1.2108 V over both loads in the run on a68d1c4.
+   * - trim_load_step_undershoot
+     - Undershoot of a 0 to 200 uA step at codes 0 and 15, at most 60 mV
+     - No trim_load_step bench yet. On signoff's extraction of the sized design, a run by hand
+       gave 63.0 mV at code 0 and 74.4 mV at code 15 (ss_125, 100 ns edges), so the row will
+       miss until the cells are sized again. Pending row sib_ldo:spec:trim_load_step_undershoot.
+   * - trim_line_step_change
+     - Output change for a -100 mV supply step with a 100 ns edge at code 0, 57 to 77 mV
+     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_change.
+   * - trim_line_step_settling
+     - Settling of that step within 1% at codes 0 and 15, at most 5 us
+     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_settling.
+   * - trim_line_step_ringing
+     - Peak-to-peak output from 15 to 20 us after that step at codes 0 and 15, at most 0.67 mV
+     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_ringing.
 
 Cases found on a second reading
 -------------------------------
