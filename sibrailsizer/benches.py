@@ -18,10 +18,13 @@ TITLES = {
     "trim_lstb": "sib_ldo_trim loop stability with Tian's probe between VDD_1V2 and SENSE",
     "trim_noise": "sib_ldo_trim output noise from 100 Hz to 100 kHz at one code",
     "trim_linearity": "sib_ldo_trim output at all 16 codes, monotonicity and DNL",
+    "trim_load_step": "sib_ldo_trim load step from 0 to 200 uA and back with 100 ns edges at one code",
+    "trim_line_step": "sib_ldo_trim line step from vdd to vdd - 0.1 V with a 100 ns edge at one code",
 }
 
 # trim benches that reuse another bench's measurement lines
-MEASURES = {"trim_dc": "dc", "trim_lstb": "lstb", "trim_noise": "noise"}
+MEASURES = {"trim_dc": "dc", "trim_lstb": "lstb", "trim_noise": "noise", "trim_load_step": "load_step",
+            "trim_line_step": "line_step"}
 
 # measurement settings shared by the benches and their cases
 SETTINGS = {
@@ -34,6 +37,8 @@ SETTINGS = {
     "psrr": {"points": 20, "start": 1, "stop": "1e9", "at": "1e6"},
     "startup": {"ramp": "10u", "stop": 100e-6, "step": "10n", "band": 0.03},
 }
+SETTINGS["trim_load_step"] = SETTINGS["load_step"]
+SETTINGS["trim_line_step"] = SETTINGS["line_step"]
 
 FOLDER = Path(__file__).parent / "templates"
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(str(FOLDER)), undefined=jinja2.StrictUndefined,

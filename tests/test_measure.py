@@ -207,30 +207,35 @@ def test_noise_without_vsupply_raises(tmp_path):
 
 # load_step
 
-def test_load_step_into_an_rc(tmp_path):
-    values = parameters("load_step_rc")
-    settings = benches.SETTINGS["load_step"]
-    constant = values["rfeed"] * values["cload"]
+def rc_step(resistance, capacitance, settings):
+    """Undershoot and overshoot of an RC fed through resistance, in mV, by hand."""
+    constant = resistance * capacitance
     edge = settings["edge"]
 
     def reached(time):
         # share of the full drop reached a time after the start of a ramped step, past the ramp
         return 1 - constant / edge * math.exp(-time / constant) * (math.exp(edge / constant) - 1)
 
-    full = settings["load"] * values["rfeed"] * 1000
+    full = settings["load"] * resistance * 1000
     loaded = reached(settings["fall_at"] - settings["rise_at"])
-    undershoot = full * loaded
+    assert loaded < 0.95
     overshoot = full * (loaded - reached(settings["stop"] - settings["rise_at"])
                         + reached(settings["stop"] - settings["fall_at"]))
-    assert loaded < 0.95
+    return full * loaded, overshoot
 
-    found = measure("load_step", "load_step_rc", tmp_path, ["undershoot_mv", "overshoot_mv"], *LOAD_SETTINGS)
+
+@pytest.mark.parametrize("bench", ["load_step", "trim_load_step"])
+def test_load_step_into_an_rc(tmp_path, bench):
+    values = parameters("load_step_rc")
+    undershoot, overshoot = rc_step(values["rfeed"], values["cload"], benches.SETTINGS[bench])
+    found = measure(bench, "load_step_rc", tmp_path, ["undershoot_mv", "overshoot_mv"], *LOAD_SETTINGS)
     assert found["undershoot_mv"] == pytest.approx(undershoot, rel=0.02)
     assert found["overshoot_mv"] == pytest.approx(overshoot, rel=0.02)
 
 
-def test_load_step_cut_before_release_raises(tmp_path):
-    text = cut_short(deck("load_step", "load_step_rc", *LOAD_SETTINGS), 60e-6)
+@pytest.mark.parametrize("bench", ["load_step", "trim_load_step"])
+def test_load_step_cut_before_release_raises(tmp_path, bench):
+    text = cut_short(deck(bench, "load_step_rc", *LOAD_SETTINGS), 60e-6)
     with pytest.raises(SpiceError, match="overshoot_mv"):
         spice.run(text, tmp_path, ["undershoot_mv", "overshoot_mv"])
 
@@ -244,9 +249,10 @@ def test_load_step_cut_inside_release_window_raises(tmp_path):
 # line_step
 
 # Each case falls from 1.2 V to 1.1 V, so the band is 1 mV, and its last ramp crosses 1.099 V halfway.
+@pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case, settle", [("line_step_settle_48", 4.8), ("line_step_settle_52", 5.2)])
-def test_line_step_settling(tmp_path, case, settle):
-    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at")
+def test_line_step_settling(tmp_path, case, settle, bench):
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["ring_mv"] == pytest.approx(0, abs=1e-6)
 
@@ -255,25 +261,74 @@ def test_line_step_settling(tmp_path, case, settle):
     assert (found["settle_us"] > 5) == (settle > 5)
 
 
+@pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case", ["line_step_ring_68", "line_step_ring_66"])
-def test_line_step_ringing(tmp_path, case):
+def test_line_step_ringing(tmp_path, case, bench):
     ring = parameters(case)["ring"] * 1000
-    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at")
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
     assert found["ring_mv"] == pytest.approx(ring, abs=0.002)
     assert (found["ring_mv"] > 0.67) == (ring > 0.67)
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["settle_us"] == pytest.approx(4.8, abs=0.01)
 
 
-def test_line_step_flat_output_prints_no_settling(tmp_path):
+@pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
+def test_line_step_flat_output_prints_no_settling(tmp_path, bench):
     with pytest.raises(SpiceError, match="settle_us"):
-        measure("line_step", "line_step_flat", tmp_path, LINE_FIGURES, "edge_at")
+        measure(bench, "line_step_flat", tmp_path, LINE_FIGURES, "edge_at")
 
 
 def test_line_step_cut_short_raises(tmp_path):
     text = cut_short(deck("line_step", "line_step_settle_48", "edge_at"), 10e-6)
     with pytest.raises(SpiceError):
         spice.run(text, tmp_path, LINE_FIGURES)
+
+
+# trim_load_step and trim_line_step: the harness around a stand-in cell
+
+TRIM_STEPS = CASES / "trim_steps"
+
+
+def trim_deck(bench, case, code):
+    title, rest = benches.render(bench).split("\n", 1)
+    return "\n".join([title, f".param vdd=1.8 code={code} iload=0", (TRIM_STEPS / f"{case}.sp").read_text(), rest])
+
+
+def standin(case):
+    found = {}
+    for line in (TRIM_STEPS / f"{case}.sp").read_text().splitlines():
+        if line.startswith(".param"):
+            found.update((key, float(value)) for key, value in (word.split("=") for word in line.split()[1:]))
+    return found
+
+
+# the stand-in's feed is one resistor at code 0 and two from code 8 up, so the undershoot says which code arrived
+@pytest.mark.parametrize("code, resistors", [(0, 1), (15, 2)])
+def test_trim_load_step_drives_the_code_and_ties_sense(tmp_path, code, resistors):
+    values = standin("load_step_standin")
+    undershoot, overshoot = rc_step(resistors * values["rfeed"], values["cload"], benches.SETTINGS["trim_load_step"])
+    found = spice.run(trim_deck("trim_load_step", "load_step_standin", code), tmp_path,
+                      ["undershoot_mv", "overshoot_mv"], name=f"code{code}")
+    assert found["undershoot_mv"] == pytest.approx(undershoot, rel=0.02)
+    assert found["overshoot_mv"] == pytest.approx(overshoot, rel=0.02)
+
+
+# the stand-in follows (1.2 V + 20 mV per code) / 1.8 V of the supply through a 1 us RC, so its code inputs must
+# follow the supply too, or the step would read the wrong code after the edge
+@pytest.mark.parametrize("code", [0, 15])
+def test_trim_line_step_follows_the_code_through_the_step(tmp_path, code):
+    values = standin("line_step_standin")
+    settings = benches.SETTINGS["trim_line_step"]
+    constant, edge = values["rfeed"] * values["cload"], settings["edge"]
+    change = settings["drop"] * (1.2 + 0.02 * code) / 1.8 * 1000
+
+    # after the ramp the RC still lags by change * (constant / edge) * (1 - exp(-edge / constant))
+    settle = edge + constant * math.log(100 * constant / edge * (1 - math.exp(-edge / constant)))
+    found = spice.run(trim_deck("trim_line_step", "line_step_standin", code), tmp_path, LINE_FIGURES,
+                      name=f"code{code}")
+    assert found["dv_mv"] == pytest.approx(change, abs=0.01)
+    assert found["settle_us"] == pytest.approx(settle * 1e6, abs=0.01)
+    assert found["ring_mv"] == pytest.approx(0, abs=1e-3)
 
 
 # startup
