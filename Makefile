@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va clean
+.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va datasheet datasheet-check clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -76,6 +76,15 @@ mc500: all
 # after signoff run: the benches on both Verilog-A models against signoff's transistor figures at tt_27
 va: all
 	$(BIN)/python -m sibrailsizer va compare
+
+# after signoff run: the datasheet, its plots and the study beyond the specification on the run's extraction
+datasheet: all
+	$(BIN)/python -m sibrailsizer application --run build/signoff/$(CELL)
+	$(BIN)/python -m sibrailsizer datasheet --run build/signoff/$(CELL)
+
+# after signoff run: the datasheet's tables against the run just made, without the plots
+datasheet-check: install
+	$(BIN)/python -m sibrailsizer datasheet-check doc/datasheet.md --run build/signoff/$(CELL)
 
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst

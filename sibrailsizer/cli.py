@@ -172,6 +172,24 @@ def run_crossings(arguments) -> int:
     return 0
 
 
+def run_application(arguments) -> int:
+    from . import application, sim
+    study = application.run(Path(arguments.folder), Path(arguments.limits), Path(arguments.design),
+                            Path(arguments.parasitics), Path(arguments.work), arguments.workers or sim.cores())
+    failed = application.failed(study)
+    for check in failed:
+        print(f"sibrailsizer: {check.name} at {check.point}: {check.figure} {check.value:.6g} {check.unit} against "
+              f"{check.other:.6g} from {check.against}, {check.difference:+.3g} past {check.allowed:.3g} allowed",
+              file=sys.stderr)
+    if failed:
+        return 1
+    application.plot(study, Path(arguments.out))
+    text = application.fragment(study, command_line(arguments), Path(arguments.out))
+    (Path(arguments.out) / "application.md").write_text(text)
+    print(text)
+    return 0
+
+
 def run_va(arguments) -> int:
     from . import vacompare, vafit
     signoff = Path(arguments.signoff)
@@ -195,6 +213,49 @@ def run_va(arguments) -> int:
     return 0 if all(result.status == "met" for result in results) else 1
 
 
+def run_datasheet(arguments) -> int:
+    from . import datasheet
+    datasheet.write(arguments.folder, arguments.out, arguments.pictures, arguments.application, arguments.limits,
+                    arguments.gds)
+    print(f"{arguments.out} written from {arguments.folder}")
+    return 0
+
+
+def run_datasheet_check(arguments) -> int:
+    from . import datasheet
+    problems = datasheet.check(arguments.folder, arguments.datasheet, arguments.limits)
+    for line in problems:
+        print(f"sibrailsizer: {arguments.datasheet}: {line}", file=sys.stderr)
+    if problems:
+        return 1
+    print(f"{arguments.datasheet} has the figures of {arguments.folder} at its printed precision")
+    return 0
+
+
+def run_psrr(arguments) -> int:
+    from . import kit, psrr
+    design = design_module.load(arguments.design)
+    out = Path(arguments.out)
+    command = command_line(arguments)
+    if arguments.action == "split":
+        splits = psrr.design_split(design, Path(arguments.netlist), Path(arguments.limits), out / "split",
+                                   arguments.workers)
+        corners = kit.corners(arguments.limits)
+        text = psrr.split_report(splits, arguments.netlist, command, psrr.bound(design, corners),
+                                 psrr.hand_table(design, corners))
+        problems = [line for split in splits for line in split.problems()]
+    else:
+        progress = lambda line: print(line, file=sys.stderr, flush=True)
+        study = psrr.emulation_study(design, Path(arguments.netlist), Path(arguments.trim_netlist),
+                                     Path(arguments.limits), out / "emulate", arguments.workers, progress,
+                                     Path(arguments.signoff) if arguments.signoff else None)
+        text = psrr.emulation_report(study, arguments.netlist, arguments.trim_netlist, command)
+        problems = study.problems
+    Path(arguments.report or out / f"{arguments.action}.rst").write_text(text)
+    print(text)
+    return 1 if problems else 0
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="sibrailsizer")
     commands = top.add_subparsers(dest="command", required=True)
@@ -212,6 +273,17 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="build/crossings")
     command.add_argument("--report", default="doc/crossings.rst")
     command.set_defaults(run=run_crossings)
+
+    command = commands.add_parser("application", help="the datasheet's external capacitance, fast load edges and "
+                                  "plots on the extracted netlists of a signoff run")
+    command.add_argument("--run", dest="folder", required=True, help="the folder of the signoff run")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--design", default="designs/sib_ldo.toml", help="the design the run judged")
+    command.add_argument("--parasitics", default="designs/sib_ldo.parasitics.toml")
+    command.add_argument("--out", default="doc/datasheet")
+    command.add_argument("--work", default="build/application")
+    command.add_argument("--workers", type=int, default=0, help="ngspice runs at once, one for each core by default")
+    command.set_defaults(run=run_application)
 
     command = commands.add_parser("predict", help="hand figures, loop margins and load-step estimate of a design")
     command.add_argument("design")
@@ -313,6 +385,33 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--report", default="doc/va.rst")
     command.set_defaults(run=run_va)
 
+    command = commands.add_parser("datasheet", help="doc/datasheet.md and its pictures from a signoff run")
+    command.add_argument("--run", dest="folder", required=True, help="the folder of the signoff run")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--application", default="doc/datasheet/application.md")
+    command.add_argument("--gds", default="build/gds", help="the folder of the GDS that the run judged")
+    command.add_argument("--out", default="doc/datasheet.md")
+    command.add_argument("--pictures", default="doc/datasheet")
+    command.set_defaults(run=run_datasheet)
+
+    command = commands.add_parser("datasheet-check", help="the datasheet's tables against a signoff run")
+    command.add_argument("datasheet")
+    command.add_argument("--run", dest="folder", required=True, help="the folder of the signoff run")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.set_defaults(run=run_datasheet_check)
+
+    command = commands.add_parser("psrr", help="PSRR at 1 MHz split into the reference path and the rest, or "
+                                  "the emulations of the attempts")
+    command.add_argument("action", choices=("split", "emulate"))
+    command.add_argument("--design", default="designs/sib_ldo.toml")
+    command.add_argument("--netlist", default="build/signoff/sib_ldo/netlists/sib_ldo.spice")
+    command.add_argument("--trim-netlist", default="build/signoff/sib_ldo/netlists/sib_ldo_trim.spice")
+    command.add_argument("--signoff", default="", help="the run's spec/values.csv, by default beside the netlists")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--out", default="build/psrr")
+    command.add_argument("--report", default="", help="OUT/ACTION.rst by default")
+    command.add_argument("--workers", type=int, default=4)
+    command.set_defaults(run=run_psrr)
     return top
 
 
