@@ -335,7 +335,9 @@ brief:later:regulator until its test or run exists.
      - ref_quiescent_current in signoff at ff_m40. It does not exist yet (``sib_ldo_bgr:*``).
 
 The same round found the trim rows short of the specification table, whose rows hold for the
-regulator whatever feeds LPI. The lock now holds five more rows for sib_ldo_trim.
+regulator whatever feeds LPI. The lock now holds five more rows for sib_ldo_trim. The benches
+trim_load_step and trim_line_step measure four of them, and their figures come from
+``signoff run signoff/sib_ldo.toml`` on commit 3415ec9, the same design and layout as a68d1c4.
 
 .. list-table::
    :header-rows: 1
@@ -349,18 +351,19 @@ regulator whatever feeds LPI. The lock now holds five more rows for sib_ldo_trim
      - Met: 1.1950 to 1.2108 V over both loads in the run on a68d1c4.
    * - trim_load_step_undershoot
      - Undershoot of a 0 to 200 uA step at codes 0 and 15, at most 60 mV
-     - No trim_load_step bench yet. On signoff's extraction of the sized design, a run by hand
-       gave 63.0 mV at code 0 and 74.4 mV at code 15 (ss_125, 100 ns edges), so the row will
-       miss until the cells are sized again. Pending row sib_ldo:spec:trim_load_step_undershoot.
+     - Missed: 74.84 mV at ss_125 and code 15, 63.25 mV there at code 0, and over 60 mV also at
+       tt_125 and ff_125 at code 15, in the run on 3415ec9. At code 15 the pass device runs in
+       triode at 200 uA. It stays open (sib_ldo:spec:trim_load_step_undershoot) until both cells
+       are sized with the row.
    * - trim_line_step_change
      - Output change for a -100 mV supply step with a 100 ns edge at code 0, 57 to 77 mV
-     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_change.
+     - Met: 66.35 to 66.70 mV in the run on 3415ec9.
    * - trim_line_step_settling
      - Settling of that step within 1% at codes 0 and 15, at most 5 us
-     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_settling.
+     - Met: 3.18 us at worst (ss_125, code 15, 200 uA) in the run on 3415ec9.
    * - trim_line_step_ringing
      - Peak-to-peak output from 15 to 20 us after that step at codes 0 and 15, at most 0.67 mV
-     - No trim_line_step bench yet. Pending row sib_ldo:spec:trim_line_step_ringing.
+     - Met: 0.0 mV at every point in the run on 3415ec9.
 
 Cases found on a second reading
 -------------------------------

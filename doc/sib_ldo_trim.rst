@@ -138,14 +138,25 @@ Benches
    * - trim_linearity
      - dc sweep of a select source over the 16 codes, no load
      - monotonic, dnl_lsb, vout_code0 to vout_code15
+   * - trim_load_step
+     - load_step's 0 to 200 uA step and back at code {code}
+     - undershoot_mv, overshoot_mv
+   * - trim_line_step
+     - line_step's 0.1 V supply drop at code {code}
+     - dv_mv, settle_us, ring_mv
 
 trim_dc, trim_lstb and trim_noise drive the four code inputs from {code} with sources at 0 V or
 {vdd}. They reuse the measurement lines of dc, lstb and noise. trim_linearity sweeps one select
 voltage from 0 to 15 V in 1 V steps and derives each code input from it with a behavioural
 source at 0 V or {vdd}, so one dc run gives all sixteen outputs. The LSB is the end-point step
-(V15 - V0) / 15, the DNL of step c is (V(c+1) - V(c)) / LSB - 1, dnl_lsb is the largest |DNL|,
+(V15 - V0) / 15, the DNL of step c is (V(c+1) - V(c)) / LSB - 1, dnl_lsb is the largest absolute DNL,
 and monotonic is 1 only when every step is positive. A sweep short of sixteen codes prints
 nothing, so the rows fail.
+
+trim_load_step and trim_line_step reuse the harness and the measurement lines of load_step and
+line_step around sib_ldo_trim. In trim_line_step each code input is a controlled source at 0 or 1
+times the stepped supply, as a driver on VDD_1V8 would give. With fixed code levels a high input
+would sit 0.1 V above the supply after the step.
 
 tests/test_measure.py proves the measurements on stand-in cells whose output at each code is
 given (tests/cases/trim_linearity, written by its make_cases.py): equal steps, fourteen equal
@@ -153,6 +164,13 @@ steps with one of 1.544 steps (DNL 0.49) and one of 1.567 steps (DNL 0.51), a wi
 narrow step in both orders, codes 5 and 6 exchanged (not monotonic), and a sweep one code short,
 which must fail. trim_lstb gets the two-pole loops of lstb with the break moved to SENSE, and the
 lstb case broken at LPI, which must fail.
+trim_load_step and trim_line_step get the RC cases of load_step and line_step, and each has a
+stand-in cell of its own (tests/cases/trim_steps). The load-step stand-in feeds its output through
+SENSE with a resistance that doubles when CODE3 is high, so its undershoot at codes 0 and 15 shows
+that the code arrived and that SENSE is tied to the output. The line-step stand-in follows
+(1.2 V + 20 mV per code) / 1.8 V of the supply behind a 1 us RC and reads its code as fractions of
+the supply, so its change of 66.67 mV at code 0 and 83.33 mV at code 15, and its settling of
+4.656 us from the RC's own formula, hold only when the code inputs follow the supply.
 
 Checks on the schematic
 -----------------------
@@ -271,11 +289,14 @@ lower (1.20296 V against 1.20330 V, one operating point at tt_27 of both codes, 
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on the design that the joint sizing of both
-cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3), on Magic's RC extraction of
-sib_ldo_trim. Each cell is the worst value at that corner over both loads
-and, where the row asks, codes 0 and 15. The run ended in SIGNOFF PASS, with DRC, LVS, the LEF, the
-rebuilt views and seven planted faults.
+From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on commit 3415ec9, on the design that the
+joint sizing of both cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3), on Magic's
+RC extraction of sib_ldo_trim. Each cell is the worst value at that corner over both loads and,
+where the row asks, codes 0 and 15. The rows down to trim_dnl repeat the figures of the run of
+c1e9914, which signed the same layout off in SIGNOFF PASS. The load-step and line-step rows came
+with the lock after that run. The run on 3415ec9 ended in SIGNOFF OPEN, with trim_load_step_undershoot
+missed and on signoff/pending, and with DRC, LVS, the LEF, the rebuilt views, every other row and
+seven planted faults passing.
 
 .. list-table::
    :header-rows: 1
@@ -352,9 +373,47 @@ rebuilt views and seven planted faults.
      - 0.0180
      - 0.0263
      - 0.0307
+   * - trim_load_step_undershoot (mV)
+     - at most 60 mV
+     - 46.43
+     - 33.47
+     - 67.67
+     - 38.00
+     - 74.84
+     - 29.62
+     - 60.02
+   * - trim_line_step_change (mV, code 0)
+     - 57 to 77 mV
+     - 66.53
+     - 66.39
+     - 66.59
+     - 66.42
+     - 66.60
+     - 66.35
+     - 66.60
+   * - trim_line_step_settling (us)
+     - at most 5 us
+     - 2.44
+     - 2.38
+     - 2.59
+     - 2.91
+     - 3.18
+     - 1.88
+     - 2.05
+   * - trim_line_step_ringing (mV)
+     - at most 0.67 mV
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
 
-Every row is met after extraction. The least margins are the phase margin at code 0, tt_m40 and
-200 uA (56.27 deg, 12.5%), the supply current at code 15 (33.60 uA at ff_125, 16.0%) and the noise at
+Every row but trim_load_step_undershoot is met after extraction. Its worst figure is at code 15,
+where the pass device has 0.3 V across it and runs in triode at 200 uA, so VGSO must fall further
+than at code 0 (63.25 mV at ss_125). The least margins of the rows met are the phase margin at
+code 0, tt_m40 and 200 uA (56.27 deg, 12.5%), the supply current at code 15 (33.60 uA at ff_125, 16.0%) and the noise at
 code 15 (61.80 uV at ss_125, 22.7%). Code 0 at ss_m40 and 200 uA, finding 15's case, keeps 58.84 deg.
 Both stretch rows are met. The DNL grows from under 0.01 LSB on the schematic to 0.031 LSB, from
 the wiring and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the
