@@ -310,7 +310,8 @@ def spec_cells(summary: Summary | Open) -> list[str]:
 
 def summaries(limits: Limits, values: dict[str, list[Point]], pending: dict[str, str] | None = None
               ) -> list[Summary | Open]:
-    """Each row over its points; a row without values passes only as open, where signoff failed it as pending."""
+    """Each row over its points. A row without values passes only as open, where signoff failed it as pending, and
+    a pending row that was measured is summarized like any other, as missed."""
     pending = pending or {}
     known = {entry.row.name for entry in limits.entries}
     for name in values:
@@ -319,9 +320,7 @@ def summaries(limits: Limits, values: dict[str, list[Point]], pending: dict[str,
     found = []
     for entry in limits.entries:
         points = values.get(entry.row.name)
-        if entry.row.name in pending:
-            if points:
-                raise DatasheetError(f"row {entry.row.name} has values, but signoff failed it as pending")
+        if not points and entry.row.name in pending:
             found.append(Open(entry, pending[entry.row.name]))
             continue
         if not points:

@@ -217,10 +217,12 @@ def test_row_open_on_the_pending_list_is_printed_open(run):
     assert datasheet.check(run, out, LIMITS) == []
 
 
-def test_pending_row_with_values_fails(run):
-    pend(run, "noise", "no noise bench yet")
-    with pytest.raises(DatasheetError, match="row noise has values, but signoff failed it as pending"):
-        datasheet.tables(run, datasheet.read_limits(LIMITS))
+def test_measured_row_on_the_pending_list_is_summarized(run):
+    edit(run / "spec" / "values.csv", "noise,ss_125 iload=0,48.507,uV,layout\n", "noise,ss_125 iload=0,80.01,uV,layout\n")
+    pend(run, "noise", "80.01 uV at ss_125")
+    checked = datasheet.tables(run, datasheet.read_limits(LIMITS))[0]
+    rows = {cells[0]: cells for cells in checked["## Specification of sib_ldo"][1]}
+    assert rows["noise"][4] == "80.01" and rows["noise"][-1] == "missed"
 
 
 def test_failed_row_off_the_pending_list_still_needs_values(run):

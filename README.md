@@ -36,7 +36,20 @@ The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by s
 
 signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and every row of the specification on the extracted netlist at all seven corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the one list of unmet figures and unbuilt parts. CI (`.ci/run`) runs the tests, builds the views, runs signoff whole and prints that list.
 
-CI also runs the layout structure check (`make check-layout`), checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`), and compares the Verilog-A models with the run (`make va`). On a clean clone of commit c1e9914 with an empty HOME on 2 cores, CI took 800 s, before the views were added.
+CI also runs the layout structure check (`make check-layout`), checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`), compares the Verilog-A models with the run (`make va`) and checks the datasheet's tables against it (`make datasheet-check`).
+
+A clean clone of commit dfca9a4 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` with a copy of the shared folder beside it, took 854 s on 2 cores, while other runs held the machine's other cores. The time went as follows.
+
+| Step | Time |
+|---|---|
+| venv, pip and `make test` (657 passed, 3 expected failures) | 252 s |
+| `make` (views and both Verilog-A models) | 5 s |
+| signoff: lock, DRC, LVS, extraction, LEF and rebuilt views | 12 s |
+| signoff: every row of the specification at seven corners (spec) | 511 s |
+| signoff: the seven planted faults | 78 s |
+| `make check-layout`, `make parasitics-check` and `make va` | 7 s |
+
+That commit came before the datasheet check, which reads files only. The later work adds a second signoff run (sib_ldo_bgr), so its benches have about 45 minutes of the hour left.
 
 ## Design and layout
 
@@ -95,6 +108,8 @@ Every testbench is a jinja2 template in sibrailsizer/templates, split into a har
 | trim_lstb | Tian's probe between VDD_1V2 and SENSE | pm_deg, ugf_hz, gain_db, gm_db |
 | trim_noise | output noise of sib_ldo_trim at code {code} | vn_uv |
 | trim_linearity | dc sweep over the 16 codes | monotonic, dnl_lsb, vout_code0 to vout_code15 |
+| trim_load_step | load_step's transient on sib_ldo_trim at code {code} | undershoot_mv, overshoot_mv |
+| trim_line_step | line_step's transient on sib_ldo_trim at code {code}, with the code inputs following the supply | dv_mv, settle_us, ring_mv |
 
 A measurement that can't find its answer (no 0 dB crossing, positive feedback, a run that stops short of its window) prints no figure, so signoff fails the row.
 
@@ -147,23 +162,9 @@ CI runs `make va` after signoff. On the run of commit c1e9914 all 53 compared fi
 
 ## Results
 
-designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). From `signoff run signoff/sib_ldo.toml` on it, extracted with RC parasitics, at all seven corners (the run of the commit that sized both cells together, which ended in SIGNOFF PASS):
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). doc/datasheet.md is generated from the last signoff run by `make datasheet`. It gives the pins, the operating conditions, every row of the specification for both cells with its minimum, typical and maximum over the corners and its margin, the sixteen trim codes, the Monte Carlo result, the areas and layout pictures, and what a user asks beyond the specification (phase margin with capacitance on the output, load steps with 10 ns edges, and plots of the loop gain, the steps, PSRR and noise). CI rebuilds its tables from its own run with `make datasheet-check` and fails when one differs from the committed datasheet at its printed precision. The plots and the study beyond the specification are not rebuilt in CI.
 
-| Row | Limit | Worst | Where | Margin | Status |
-|---|---|---|---|---|---|
-| phase_margin | at least 50 deg | 53.04 deg (78.97 deg at best) | ss_m40, 200 uA | 6.1% | met |
-| vout | 1.17 V to 1.23 V | 1.2049 V (all 14 from 1.2010 to 1.2049 V) | ff_125, 0 uA | 84% | met |
-| vout_mc | 3 sigma of 40 samples within 1.17 V to 1.23 V | 1.2104 V (least 1.1948 V) | tt_27, 0 uA | 65% | met |
-| load_step_undershoot | at most 60 mV | 56.36 mV | ss_125 | 6.1% | met |
-| quiescent_current | at most 40 uA | 31.50 uA (least 24.17 uA) | ff_m40, 0 uA | 21% | met |
-| noise | at most 80 uV | 48.51 uV | ss_125, 0 uA | 39% | met |
-| line_step_change | 57 mV to 77 mV | 66.36 to 66.70 mV | ff_m40, 0 uA | 94% | met |
-| line_step_settling | at most 5 us | 3.15 us | ss_125, 200 uA | 37% | met |
-| line_step_ringing | at most 0.67 mV | 0.0 mV (flat from 15 to 20 us) | | 100% | met |
-| psrr_1mhz (stretch) | at most -20 dB | -15.35 dB (-21.70 dB at best) | ff_m40, 0 uA | | missed |
-| area (stretch) | under 20000 um2 | 21278 um2 (124.1 by 171.4 um) | | | missed |
-
-sib_ldo_trim meets every trim row in the same run at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at code 0, tt_m40 and 200 uA (56.27 deg, 12.5%), and both trim stretch rows are met (doc/sib_ldo_trim.rst). DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst).
+In the run that the datasheet names, sib_ldo's least binding margin is 6.1%, on the phase margin at ss_m40 and 200 uA and on the undershoot at ss_125. sib_ldo_trim's is 12.5%, on the phase margin at code 0, tt_m40 and 200 uA, and both trim stretch rows are met (doc/sib_ldo_trim.rst). The run ends in SIGNOFF OPEN, because the four trim rows that the lock added last (the trimmed regulator's load step and line step) have no bench yet and stand on signoff/pending. Its other rows, DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). psrr_1mhz (-15.35 dB at ff_m40 against -20 dB) and sib_ldo's area (21278 um2 against 20000 um2) are the two stretch rows missed.
 
 Both cells keep at least the 5% that the plan aims for after extraction. The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by their least stretch margin, the PSRR's, so it lengthened the ladder unit to 60 um, which took PSRR at 1 MHz from -8.07 to -15.35 dB and the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
 
