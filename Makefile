@@ -61,7 +61,7 @@ parasitics-check: install
 # on the GDS as it stands, never rebuilt first
 check-layout: install
 	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL).gds --cell $(CELL)
-	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL)_trim.gds --cell $(CELL)_trim
+	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL)_trim.gds --cell $(CELL)_trim --string
 
 extracted: install
 	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst

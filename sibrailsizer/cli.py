@@ -99,7 +99,7 @@ def run_extracted(arguments) -> int:
 
 def run_check_layout(arguments) -> int:
     from . import structure
-    problems, text = structure.check(arguments.gds, arguments.cell)
+    problems, text = structure.check(arguments.gds, arguments.cell, arguments.string)
     print(text)
     return 1 if problems else 0
 
@@ -258,9 +258,10 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--workers", type=int, default=0)
     command.set_defaults(run=run_extracted)
 
-    command = commands.add_parser("check-layout", help="p-tap ring around the pair and dummies of the ladder array")
+    command = commands.add_parser("check-layout", help="p-tap rings around the NMOS and dummies of the resistor arrays")
     command.add_argument("gds")
     command.add_argument("--cell", required=True)
+    command.add_argument("--string", action="store_true", help="the cell holds the trim DAC's string array too")
     command.set_defaults(run=run_check_layout)
 
     command = commands.add_parser("refine-case", help="the pinned short local search of tests/test_size.py")

@@ -1,4 +1,4 @@
-"""Layout structure check: the p-tap ring around the pair and the dummy stripes of the ladder array."""
+"""Layout structure check: the p-tap rings around the NMOS and the dummy stripes of the resistor arrays."""
 
 from __future__ import annotations
 
@@ -9,11 +9,15 @@ import klayout.db as db
 from .primitives import LABELS, LAYERS, PINS
 
 RING_PHRASE = "guard ring around the pair is open or missing"
-DUMMY_PHRASE = "ladder array has no dummy stripe at its {end} end"
+DUMMY_PHRASE = "{array} has no dummy stripe at its {end} end"
 TIE_PHRASE = "guard ring around the pair is not tied to VSS"
 
-# widest centre-to-centre step between neighbours of the ladder array, in um
-PITCH = 1.5
+# widest gap between the bodies of neighbours in an array, in um (a 1.5 um pitch for 0.35 um stripes), so that the
+# string array's 1.41 um segments count as one array with its 0.35 um stripes
+SPACING = 1.15
+
+# the string array is told from the ladder by its segments, which are wider than any ladder stripe
+WIDE = 0.5
 
 # how far past a body edge the head is probed, in um
 PROBE = 0.01
@@ -97,7 +101,12 @@ def stripe_bodies(layout: db.Layout, cell: db.Cell) -> list[db.DBox]:
 
 
 def ladder_array(bodies: list[db.DBox]) -> tuple[list[db.DBox], str]:
-    """The largest run of vertical bodies sharing one edge, neighbours at most PITCH apart, and that edge."""
+    """The largest run of vertical bodies sharing one edge, neighbours at most SPACING apart, and that edge."""
+    return resistor_arrays(bodies)[0]
+
+
+def resistor_arrays(bodies: list[db.DBox]) -> list[tuple[list[db.DBox], str]]:
+    """Every run of vertical bodies sharing one edge with neighbours at most SPACING apart, largest first."""
     upright = [body for body in bodies if body.height() > body.width()]
 
     # an array drawn mirrored in y has its bodies starting at the top edge
@@ -110,13 +119,19 @@ def ladder_array(bodies: list[db.DBox]) -> tuple[list[db.DBox], str]:
             members = sorted(rows[level], key=lambda body: body.center().x)
             run = [members[0]]
             for body in members[1:]:
-                if body.center().x - run[-1].center().x <= PITCH + 1e-6:
+                if body.left - run[-1].right <= SPACING + 1e-6:
                     run.append(body)
                 else:
                     runs.append((run, edge))
                     run = [body]
             runs.append((run, edge))
-    return max(runs, key=lambda item: len(item[0])) if runs else ([], "bottom")
+
+    # an array whose bodies share both edges is found twice, so a run that shares a body with a larger one goes
+    kept = []
+    for run, edge in sorted(runs, key=lambda item: -len(item[0])):
+        if not any(set(map(str, run)) & set(map(str, other)) for other, _ in kept):
+            kept.append((run, edge))
+    return kept or [([], "bottom")]
 
 
 def connectivity(layout: db.Layout, cell: db.Cell) -> tuple[db.LayoutToNetlist, dict]:
@@ -153,23 +168,38 @@ def labels(layout: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DPoint]]
     return found
 
 
-def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], rings: list[db.DPoint] = ()) -> list[str]:
-    """Problems of the dummies at the array's ends and, given a point on each, of the rings' ties."""
+def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], rings: list[db.DPoint] = (),
+                   string: bool = False) -> list[str]:
+    """Problems of the dummies at the ends of the ladder array, and of the string array when one is expected, and,
+    given a point on each ring, of the rings' ties."""
     bodies = stripe_bodies(layout, cell)
     if not bodies:
         return [f"no res_high_po stripe (poly under polyres) in {cell.name}"]
-    array, edge = ladder_array(bodies)
-    if len(array) < 3:
-        return [f"ladder array has {len(array)} stripes, at least 3 are needed for a dummy at each end"]
-    lines.append(f"ladder array: {len(array)} stripes from x = {array[0].center().x:.3f} to "
-                 f"{array[-1].center().x:.3f} um, body {edge} edges at y = {getattr(array[0], edge):.3f} um")
+    runs = resistor_arrays(bodies)
+    if len(runs[0][0]) < 3:
+        return [f"ladder array has {len(runs[0][0])} stripes, at least 3 are needed for a dummy at each end"]
+
+    # the two largest runs, the string array being the one with wide segments
+    problems = []
+    arrays = [("ladder array", *runs[0])]
+    if string:
+        found = [run for run in runs[:2] if len(run[0]) >= 3]
+        wide = [run for run in found if any(body.width() > WIDE for body in run[0])]
+        if len(found) < 2 or len(wide) != 1:
+            problems.append(f"no string array: {len(found)} arrays of 3 or more stripes, {len(wide)} with segments "
+                            f"wider than {WIDE} um")
+        else:
+            ladder = next(run for run in found if run is not wide[0])
+            arrays = [("ladder array", *ladder), ("string array", *wide[0])]
+    for name, array, edge in arrays:
+        lines.append(f"{name}: {len(array)} stripes from x = {array[0].center().x:.3f} to "
+                     f"{array[-1].center().x:.3f} um, body {edge} edges at y = {getattr(array[0], edge):.3f} um")
 
     # top cell labels, before flattening brings up any of the subcells
     texts = labels(layout, cell)
     cell.flatten(True)
     network, layers = connectivity(layout, cell)
 
-    problems = []
     names = {}
     vss = set()
     for text, name, point in texts:
@@ -193,20 +223,22 @@ def dummy_problems(layout: db.Layout, cell: db.Cell, lines: list[str], rings: li
         else:
             lines.append(f"the ring with its tap at ({ring.x:.3f}, {ring.y:.3f}) um is tied to VSS")
 
-    for end, body in (("left", array[0]), ("right", array[-1])):
-        centre = body.center().x
-        faults = []
-        for side, y in (("bottom", body.bottom - PROBE), ("top", body.top + PROBE)):
-            net = network.probe_net(layers["heads"], db.DPoint(centre, y))
-            if net is None:
-                faults.append(f"no {side} head")
-            elif net.cluster_id not in vss:
-                other = ", ".join(sorted(names.get(net.cluster_id, ()))) or "an unlabelled net"
-                faults.append(f"{side} head on {other}")
-        if faults:
-            problems.append(f"{DUMMY_PHRASE.format(end=end)} (stripe at x = {centre:.3f} um: {', '.join(faults)})")
-        else:
-            lines.append(f"{end} end: dummy stripe at x = {centre:.3f} um, both heads on VSS")
+    for name, array, _ in arrays:
+        for end, body in (("left", array[0]), ("right", array[-1])):
+            centre = body.center().x
+            faults = []
+            for side, y in (("bottom", body.bottom - PROBE), ("top", body.top + PROBE)):
+                net = network.probe_net(layers["heads"], db.DPoint(centre, y))
+                if net is None:
+                    faults.append(f"no {side} head")
+                elif net.cluster_id not in vss:
+                    other = ", ".join(sorted(names.get(net.cluster_id, ()))) or "an unlabelled net"
+                    faults.append(f"{side} head on {other}")
+            if faults:
+                problems.append(f"{DUMMY_PHRASE.format(array=name, end=end)} (stripe at x = {centre:.3f} um: "
+                                f"{', '.join(faults)})")
+            else:
+                lines.append(f"{name}, {end} end: dummy stripe at x = {centre:.3f} um, both heads on VSS")
     return problems
 
 
@@ -216,8 +248,9 @@ def report(name: str, path: Path, lines: list[str], problems: list[str]) -> str:
     return "\n".join([f"{name} in {path}", *lines, *problems, f"layout structure: {verdict}"])
 
 
-def check(path: str | Path, name: str) -> tuple[list[str], str]:
-    """Problems found in the cell of a GDS file, none when the structure is right, and the report text."""
+def check(path: str | Path, name: str, string: bool = False) -> tuple[list[str], str]:
+    """Problems found in the cell of a GDS file, none when the structure is right, and the report text. With string,
+    the cell must hold the trim DAC's string array beside the ladder array."""
     path = Path(path)
     lines = []
     try:
@@ -226,5 +259,5 @@ def check(path: str | Path, name: str) -> tuple[list[str], str]:
         problems = [str(error)]
         return problems, report(name, path, lines, problems)
     problems, rings = ring_problems(layout, cell, lines)
-    problems += dummy_problems(layout, cell, lines, rings)
+    problems += dummy_problems(layout, cell, lines, rings, string)
     return problems, report(name, path, lines, problems)

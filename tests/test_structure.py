@@ -23,8 +23,8 @@ def load_cases():
 cases = load_cases()
 
 
-def problems(path, cell=cases.CELL):
-    found, _ = structure.check(path, cell)
+def problems(path, cell=cases.CELL, string=False):
+    found, _ = structure.check(path, cell, string)
     return found
 
 
@@ -115,6 +115,36 @@ def test_missing_vss_label_fails(tmp_path):
     found = problems(case(tmp_path, "no_vss_label"))
     assert matching(found, "no VSS label")
     assert matching(found, LEFT) and matching(found, RIGHT)
+
+
+# the string array of sib_ldo_trim, told from the ladder by its wide segments
+
+def test_string_array_with_both_dummies_passes(tmp_path):
+    assert problems(case(tmp_path, "string"), string=True) == []
+
+
+@pytest.mark.parametrize("name, end", [("string_no_left_dummy", "left"), ("string_no_right_dummy", "right")])
+def test_string_array_missing_dummy_names_its_end(tmp_path, name, end):
+    found = problems(case(tmp_path, name), string=True)
+    assert len(found) == 1 and matching(found, f"string array has no dummy stripe at its {end} end")
+
+
+def test_string_array_at_the_widest_gap_passes(tmp_path):
+    assert problems(case(tmp_path, "string_widest_gap"), string=True) == []
+
+
+def test_string_array_one_step_past_the_gap_falls_apart(tmp_path):
+    found = problems(case(tmp_path, "string_gap_too_wide"), string=True)
+    assert len(found) == 1 and "no string array" in found[0]
+
+
+def test_cell_without_string_array_fails_when_one_is_expected(tmp_path):
+    found = problems(case(tmp_path, "good"), string=True)
+    assert len(found) == 1 and "no string array: 1 arrays" in found[0]
+
+
+def test_string_array_is_not_asked_of_sib_ldo(tmp_path):
+    assert problems(case(tmp_path, "string_no_left_dummy")) == []
 
 
 # inputs

@@ -18,6 +18,9 @@ TRACKS = {"VSS": 0.5, "REF_1V2": 2.1, "LPI": 3.7}
 LADDER = [draw.Stripe(4.0, "REF_1V2", "LADDER_1"), draw.Stripe(4.0, "LADDER_2", "LADDER_1"),
           draw.Stripe(4.0, "LADDER_2", "LPI")]
 
+# segments of the trim DAC's width between a narrow and a wide dummy, as in sib_ldo_trim's string array
+SEGMENTS = [draw.Stripe(3.0, "REF_1V2", "LPI", 1.41), draw.Stripe(3.0, "REF_1V2", "LPI", 1.41)]
+
 
 def cut(canvas: draw.Canvas, layer: str, box: db.DBox) -> None:
     shapes = canvas.cell.shapes(canvas.layer(layer))
@@ -98,19 +101,35 @@ def ladder(canvas: draw.Canvas, left: str | None, right: str | None, label: bool
         canvas.box("met2", x - 0.15, track, x + 0.15, y)
         draw.via2(canvas, x, track)
     for net, track in TRACKS.items():
-        box = canvas.box("met3", 0.0, track - 0.4, 30.0, track + 0.4)
+        box = canvas.box("met3", 0.0, track - 0.4, 60.0, track + 0.4)
         if label or net != "VSS":
             canvas.pin("met3", net, box)
 
 
+def string(canvas: draw.Canvas, dummies: str, pitch: float) -> None:
+    """A string array right of the ladder, with a dummy at each end unless dummies names the end left out."""
+    stripes = list(SEGMENTS)
+    if dummies != "left":
+        stripes.insert(0, draw.Stripe(2.0, "VSS", "VSS", 0.35))
+    if dummies != "right":
+        stripes.append(draw.Stripe(3.0, "VSS", "VSS", 1.41))
+    array = draw.stripe_array(canvas, 40.0, 8.0, stripes, pitch=pitch)
+    for net, x, y in array.exits:
+        canvas.box("met2", x - 0.15, TRACKS[net], x + 0.15, y)
+        draw.via2(canvas, x, TRACKS[net])
+
+
 def write(path: Path, ring: str = "whole", left: str | None = "VSS", right: str | None = "VSS",
-          label: bool = True, mirrored: bool = False, pitch: float = 1.0, other: str | None = None) -> Path:
+          label: bool = True, mirrored: bool = False, pitch: float = 1.0, other: str | None = None,
+          dummies: str | None = None, string_pitch: float = 1.0) -> Path:
     layout = db.Layout()
     layout.dbu = 0.001
     canvas = draw.Canvas(layout, layout.create_cell(CELL))
     pair(canvas, ring)
     second(canvas, other)
     ladder(canvas, left, right, label, mirrored, pitch)
+    if dummies is not None:
+        string(canvas, dummies, string_pitch)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     options.gds2_libname = "tests/cases/structure/make_cases.py"
@@ -140,6 +159,11 @@ CASES = {
     "second_ring": {"other": "tied"},
     "second_ring_floating": {"other": "floating"},
     "second_device_bare": {"other": "bare"},
+    "string": {"dummies": "both"},
+    "string_no_left_dummy": {"dummies": "left"},
+    "string_no_right_dummy": {"dummies": "right"},
+    "string_widest_gap": {"dummies": "both", "string_pitch": 1.5},
+    "string_gap_too_wide": {"dummies": "both", "string_pitch": 1.505},
 }
 
 
