@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va clean
+.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout pictures extracted mc mc500 va clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -62,6 +62,10 @@ parasitics-check: install
 check-layout: install
 	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL).gds --cell $(CELL)
 	$(BIN)/python -m sibrailsizer check-layout build/gds/$(CELL)_trim.gds --cell $(CELL)_trim --string
+
+# the layout pictures of doc/layout.rst, from the GDS just built
+pictures: all
+	$(BIN)/python -m sibrailsizer pictures $(CELL) $(CELL)_trim
 
 extracted: install
 	$(BIN)/python -m sibrailsizer extracted $(DESIGN) --report doc/extracted.rst
