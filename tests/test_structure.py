@@ -3,9 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sibrailsizer import structure
+from sibrailsizer import design, layout, structure
+from sibrailsizer.primitives import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 RING = "guard ring around the pair is open or missing"
@@ -175,3 +177,37 @@ def test_cli(tmp_path, name, code, phrase):
     assert phrase in run.stdout
     last = run.stdout.strip().splitlines()[-1]
     assert last == ("layout structure: pass" if code == 0 else "layout structure: FAIL (1 problem)")
+
+
+# the drawn sib_ldo_trim, whole and with the string array's dummies taken out
+
+def _without_string_dummies(path):
+    drawn = db.Layout()
+    drawn.read(str(path))
+    top = drawn.top_cell()
+    bodies = [polygon.bbox() for polygon in
+              db.Region(top.begin_shapes_rec(drawn.layer(*LAYERS["polyres"]))).merged().each()]
+    wide = [body for body in bodies if 1000 < body.width() < body.height()]
+    row = sorted((body for body in bodies if body.top == wide[0].top), key=lambda body: body.left)
+    for body in (row[0], row[-1]):
+        for key in ("poly", "polyres"):
+            shapes = top.shapes(drawn.layer(*LAYERS[key]))
+            for shape in [shape for shape in shapes.each() if body.contains(shape.bbox().center())]:
+                shapes.erase(shape)
+    drawn.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("damaged", [False, True])
+def test_drawn_trim_cell_string_dummies(tmp_path, damaged):
+    path = tmp_path / "sib_ldo_trim.gds"
+    layout.write(design.load(ROOT / "designs" / "sib_ldo.toml"), str(path), "sib_ldo_trim")
+    if damaged:
+        _without_string_dummies(path)
+    found = problems(path, "sib_ldo_trim", string=True)
+    if not damaged:
+        assert found == []
+    else:
+        assert [end for end in ("left", "right")
+                if matching(found, f"string array has no dummy stripe at its {end} end")] == ["left", "right"]
+        assert not matching(found, "ladder array")
