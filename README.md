@@ -9,7 +9,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
-sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, with the DAC as one block over sib_ldo's core, in 124.1 um by 225.9 um (28044 um2), and it meets every trim row after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, with the DAC as one block over sib_ldo's core, in 124.1 um by 225.9 um (28044 um2), and it meets every trim row that has a bench after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
 
 | Port | Direction | Description |
 |---|---|---|
