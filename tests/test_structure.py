@@ -188,7 +188,11 @@ def _without_string_dummies(path):
     bodies = [polygon.bbox() for polygon in
               db.Region(top.begin_shapes_rec(drawn.layer(*LAYERS["polyres"]))).merged().each()]
     wide = [body for body in bodies if 1000 < body.width() < body.height()]
-    row = sorted((body for body in bodies if body.top == wide[0].top), key=lambda body: body.left)
+
+    # the segments differ in length, so the array's stripes share only the edge at their exits
+    rows = [[body for body in bodies if body.top == wide[0].top],
+            [body for body in bodies if body.bottom == wide[0].bottom]]
+    row = sorted(max(rows, key=len), key=lambda body: body.left)
     for body in (row[0], row[-1]):
         for key in ("poly", "polyres"):
             shapes = top.shapes(drawn.layer(*LAYERS[key]))
