@@ -86,46 +86,36 @@ sib_ldo_trim
 ------------
 
 sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_ldo_trim.gds and
-lef/sib_ldo_trim.lef). Its core is sib_ldo's floorplan with R_b left out of the row above the
-channel, and the trim DAC lies over the core as one block with a routing channel of its own. The
-sized design comes out at 124.1 um by 225.9 um, 28044 um2, exactly as wide as sib_ldo, so the DAC
-block, its channel and C_ff take 6766 um2 over sib_ldo's 21278 um2. sib_ldo's own drawing did not
-change (its GDS has the same sha256, 7d7d3d65...).
+lef/sib_ldo_trim.lef). Its core is placed exactly as in sib_ldo, with R_b left out of the row above
+the channel. The DAC follows C_c above the channel, left to right: C_ff, the switch tree, the DAC
+array and the inverters. The sized design comes out at 337.3 um by 232.2 um, 78324 um2 (66231 um2 when
+the cell was first drawn). The area row of the specification is sib_ldo's.
+
+A first attempt to draw this cell compact put the DAC over the core with a routing channel of its own
+and came to 124.1 um by 225.9 um (28044 um2). It left trim_phase_margin only 0.9 deg above its limit,
+because the shorter core wiring no longer adds series resistance to C_out, so it was not kept. Trim
+area attempt 1 describes that drawing, its results and what would recover the margin.
 
 .. image:: layout_sib_ldo.png
 .. image:: layout_sib_ldo_trim.png
 
-Both pictures are drawn at 3 pixels per um by ``make pictures`` (sibrailsizer/picture.py), sib_ldo
-first. In the trim cell the core fills the lower three quarters, and the DAC block is the top band.
+Both pictures are of the drawings described here, rendered at 3 pixels per um by ``make pictures``
+(sibrailsizer/picture.py), sib_ldo first. In the trim cell the core takes the left third, the DAC's
+columns fan out across the channel to the switch row and the DAC array at the upper right, and the
+lower right holds nothing.
 
-The DAC block
-~~~~~~~~~~~~~
+The channel holds the DAC's nets (SENSE, the code lines and their complements, the fifteen taps and
+the fourteen inner nodes of the tree) on 38 tracks below the core's nine. The core's columns from
+above the channel then stay as short as in sib_ldo, and the DAC's columns, whose nets are not in the
+loop's fast path, cross the core's tracks instead. SENSE and CODE3 to CODE0 are ports labelled on
+tracks across the whole block. LPI is an inner net here, so its track runs only from the pair to the
+tree.
 
-Below the DAC's channel, just over the core, sit the string array and the tree's first level (the
-sixteen switches at the taps). Both are drawn mirrored in y so that their exits face up into the
-channel, and each sits 2 um above the highest core block beneath it. The array is placed over the
-pair and the mirror, where the core is lowest, and the first level over C_c. Above the channel lie
-C_ff, the upper three levels of the tree (fourteen switches, the two of the last level at the left)
-and the four inverters, with the NMOS in a p-tap ring and the PMOS in an n-tap ring. The tree
-therefore stands in two n-wells, one for the first level and one for the rest, each with its own
-closed n-tap ring to VDD_1V8. The first drawing held all thirty switches in one row and one n-well,
-but that row is 134 um long, more than the core is wide.
-
-The channel holds the DAC's 41 nets, one track each, 0.4 um wide at a 0.8 um pitch. None of them
-carries more than the string's current (under 25 uA), so the narrow tracks cost nothing. From the
-bottom the channel holds the taps, which only the blocks below it reach, then the nets that both
-sides reach (the first level's outputs, CODE0 and its complement, SENSE, VSS and VDD_1V8), then the
-upper levels' code lines and nodes, and LPI at the top. SENSE and CODE3 to CODE0 are ports labelled
-on tracks across the whole block, and the DAC's VSS and VDD_1V8 tracks reach the core's on two met4
-risers at the left edge.
-
-LPI leaves the pair's gate exit upwards on one met2 column (62 um) to its track at the top of the
-DAC's channel, which runs 26 um to C_ff and the two switches of the last level, so LPI has no track
-in the core's channel. In the first drawing LPI's track ran from the pair along the core's channel
-to C_ff and the tree at the far end of a 337 um wide block. tests/test_layout.py bounds LPI's whole
-wiring at 110 um (101 um on the sized design), the cell's area under 30000 um2, and checks that the
-cell is as wide as sib_ldo and that every switch and every stripe of the string array lies above
-the core's channel.
+The thirty switches stand in one row, from the two next to LPI to the sixteen at the taps, in one
+n-well with one closed n-tap ring to VDD_1V8. Each switch is a pfet_01v8_lvt of two fingers with
+lvtn 0.18 um around its gates, as Magic's generator draws it, and the switches sit 0.6 um apart. The
+row is moved right until its columns clear the resistor array's, which puts it right of the array
+column. The four inverters' NMOS share a p-tap ring to VSS and their PMOS an n-tap ring to VDD_1V8.
 
 The DAC array holds, left to right, a 0.35 um dummy, the four bottom stripes, the fifteen
 res_high_po_1p41 segments from TAP_15 up to SENSE and a 1.41 um dummy, in one p-tap ring, with both
@@ -136,50 +126,15 @@ are joined by met1 over the part of the heads' height they share, so that the st
 stays inside the array. In the first drawing only heads at equal heights were joined, and the
 current of the taps between them ran out through the columns and a met3 track. That added about
 70 Ohm to each of those segments and took code 15 to 1.516 V at tt_27 after extraction, against
-1.5044 V on the schematic. With the joins it read 1.5075 V on the first drawing (``signoff sim
-signoff/sib_ldo.toml trim_dc --corner tt_27``), and 1.5066 V in the run on the compact one. The rest
-is the contact and wiring resistance of the segments' heads.
+1.5044 V on the schematic. With the joins it reads 1.5075 V (``signoff sim signoff/sib_ldo.toml
+trim_dc --corner tt_27``). The remaining 3 mV is the contact and wiring resistance of the segments'
+heads.
 
-Each switch is a pfet_01v8_lvt of two fingers with lvtn 0.18 um around its gates, as Magic's
-generator draws it, and the switches sit 0.6 um apart in their rings.
-
-Before and after
-~~~~~~~~~~~~~~~~
-
-The first drawing put C_ff, the switch row, the DAC array and the inverters after C_c above the
-core's channel, and the DAC's 38 nets on tracks of the core's pitch below the core's nine, so its
-columns fanned across the whole channel and about 28000 um2 at the lower right held nothing.
-
-=================================  =====================================  =====================================
-Figure                             First drawing (commit c1e9914)         DAC over the core (commit 94f8809)
-=================================  =====================================  =====================================
-Box                                337.3 um by 232.2 um, 78324 um2        124.1 um by 225.9 um, 28044 um2
-LPI, wiring capacitance            40.0 fF: 17.2 fF to VSS, 7.7 fF to     22.8 fF: 15.7 fF to VSS, 7.0 fF to
-                                   REF_1V2, 7.1 fF to SENSE, 8.0 fF to    SENSE (every other coupling under
-                                   VDD_1V2                                5 fF, lumped to VSS)
-SENSE, to VSS                      81.5 fF                                36.9 fF
-Least trim margin                  trim_phase_margin 56.27 deg, code 0,   trim_phase_margin 50.90 deg, code 0,
-                                   tt_m40, 200 uA (12.5%)                 tt_m40, 200 uA (1.8%)
-=================================  =====================================  =====================================
-
-The box is the cell's boundary from ``make`` at each commit. The capacitances are those of
-designs/sib_ldo_trim.parasitics.toml, which ``make parasitics`` wrote from ``signoff extract`` at
-each commit. The least margin is from ``signoff run signoff/sib_ldo.toml`` at each commit, over
-every trim row, all seven corners, both loads and the codes each row asks for. The run after the
-change was made on commit e647a85, whose layout is that of 94f8809. Every trim row that has a bench
-is met in it (sib_ldo_trim, section Results after extraction, gives each corner), and it ended in
-SIGNOFF OPEN on the four trim rows that have no bench yet.
-
-The compact drawing costs trim_phase_margin 5.37 deg at its worst point, although LPI and SENSE now
-carry less capacitance than before. The cause is in the core. Its channel is now as short as
-sib_ldo's, and the series resistance from the ports to C_out's plates fell from 9.6 and 15.3 Ohm to
-2.6 and 8.2 Ohm, which are sib_ldo's values. The zero that this resistance forms with C_out moved
-from about 400 MHz to about 900 MHz, and at code 0 and 200 uA, where the loop crosses near 40 MHz,
-it gives less phase lead than it did. On a copy of the extracted netlist of that run, a resistor in
-series with each of C_out's nine units (7 Ohm and 14 Ohm for all nine together) raised the phase
-margin at code 0, tt_m40 and 200 uA from 50.90 deg to 53.03 deg and 55.10 deg. So the first drawing's
-longer wiring to C_out made up about 4 of the 5.4 deg. The row is still met, but with 1.8% where the
-sizing aims to keep 5% after extraction, and the design has not been resized for the new layout.
+The extraction of the sized design gives LPI 40.0 fF of wiring capacitance: 17.2 fF to VSS, 7.7 fF
+to REF_1V2, 7.1 fF to SENSE and 8.0 fF to VDD_1V2 (designs/sib_ldo_trim.parasitics.toml). Most of
+it is the track from the pair to C_ff and the tree. On the first drawing, with a C_ff of 16 um, it
+was 58.3 fF, 24.2 fF of it to SENSE. The sizer carries this estimate, and trim_phase_margin keeps
+56.27 deg at worst after extraction (doc/sib_ldo_trim.rst).
 
 Structure check
 ---------------
@@ -209,7 +164,7 @@ tied to VSS, in a floating ring and in none, a string array with both dummies, w
 its right one, at the widest gap and one grid step past it, a cell without one when it is asked for,
 a missing file, a GDS without the cell and a garbled file). It also draws sib_ldo_trim from the sized
 design and checks it whole and with the poly of the string array's two dummies taken out, which must
-fail at both ends of the string array and nowhere else.
+fail at both ends of the string array and not at the ladder array.
 
 Planted faults
 --------------

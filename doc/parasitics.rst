@@ -16,9 +16,8 @@ same way by the parasitics command with ``--cell sib_ldo_trim``, which both Make
 It holds the same six nets, LPI, SENSE, the fifteen taps and the fourteen inner nodes of the tree,
 because LPI sits behind the string and the tree, where every 10 fF matters (finding 16 of the design
 review). On the first layout of sib_ldo_trim LPI has 18.2 fF to VSS, 24.2 fF to SENSE, 8.1 fF to
-VDD_1V2 and 7.8 fF to REF_1V2, the taps about 18 to 25 fF each and the tree's nodes 15 to 34 fF.
-With the DAC drawn over the core (Layout, section sib_ldo_trim) LPI has 15.7 fF to VSS and 7.0 fF to
-SENSE, the taps 6.7 to 13.5 fF and the tree's nodes 8.0 to 18.1 fF.
+VDD_1V2 and 7.8 fF to REF_1V2, the taps about 18 to 25 fF each and the tree's nodes 15 to 34 fF. The
+sessions and the loop model do not use this file yet.
 
 For the start design the estimate held the values below. The committed file is now the sized
 design's (doc/sizing_loop.rst).
@@ -116,7 +115,7 @@ The values of the sized design's layout (``make parasitics``):
 Cell          VDD_1V8, Ohm  VDD_1V2, Ohm  C_OUT_TOP, Ohm  C_OUT_BOTTOM, Ohm
 ============  ============  ============  ==============  ================
 sib_ldo       10.3          25.6          2.6             8.2
-sib_ldo_trim  10.0          24.2          2.6             8.2
+sib_ldo_trim  16.3          30.3          9.6             15.3
 ============  ============  ============  ==============  ================
 
 On the sized design before the joint sizing, an ngspice operating point of the same resistor networks,

@@ -271,13 +271,11 @@ lower (1.20296 V against 1.20330 V, one operating point at tt_27 of both codes, 
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on commit e647a85, which holds the design
-that the joint sizing of both cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3) with
-the DAC drawn over the core (Layout, section sib_ldo_trim), on Magic's RC extraction of
-sib_ldo_trim. Each cell is the worst value at that corner over both loads and, where the row asks,
-codes 0 and 15. The run ended in SIGNOFF OPEN, with DRC, LVS, the LEF, the rebuilt views and the
-seven planted faults passing, and only the four trim rows that have no bench yet open
-(trim_load_step_undershoot and the three line-step rows).
+From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on the design that the joint sizing of both
+cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3), on Magic's RC extraction of
+sib_ldo_trim. Each cell is the worst value at that corner over both loads
+and, where the row asks, codes 0 and 15. The run ended in SIGNOFF PASS, with DRC, LVS, the LEF, the
+rebuilt views and seven planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -293,13 +291,13 @@ seven planted faults passing, and only the four trim rows that have no bench yet
      - ff_125
    * - trim_phase_margin
      - at least 50 deg
-     - 58.68
-     - 50.90
-     - 60.22
-     - 53.09
-     - 61.01
-     - 51.46
-     - 59.56
+     - 63.54
+     - 56.27
+     - 59.70
+     - 58.84
+     - 60.52
+     - 56.73
+     - 59.00
    * - trim_vout_low
      - 1.17 to 1.23 V
      - 1.2032
@@ -311,31 +309,31 @@ seven planted faults passing, and only the four trim rows that have no bench yet
      - 1.2050
    * - trim_vout_high
      - 1.45 to 1.55 V
-     - 1.5066
-     - 1.5076
-     - 1.5048
-     - 1.5140
-     - 1.5110
-     - 1.5019
-     - 1.4968
+     - 1.5067
+     - 1.5077
+     - 1.5050
+     - 1.5141
+     - 1.5111
+     - 1.5021
+     - 1.4964
    * - trim_quiescent_current
      - at most 40 uA
-     - 29.24
-     - 29.34
-     - 28.71
-     - 26.47
-     - 25.77
-     - 33.44
+     - 29.23
+     - 29.33
+     - 28.70
+     - 26.46
+     - 25.76
+     - 33.43
      - 33.60
    * - trim_noise
      - at most 80 uV
-     - 54.27
+     - 54.28
      - 50.72
-     - 60.44
-     - 51.63
-     - 61.79
+     - 60.45
+     - 51.64
+     - 61.80
      - 49.72
-     - 58.91
+     - 58.92
    * - trim_monotonic (stretch)
      - 1
      - 1
@@ -347,24 +345,25 @@ seven planted faults passing, and only the four trim rows that have no bench yet
      - 1
    * - trim_dnl (stretch)
      - at most 0.5 LSB
-     - 0.0118
-     - 0.0140
-     - 0.0151
-     - 0.0160
-     - 0.0098
-     - 0.0147
-     - 0.0201
+     - 0.0212
+     - 0.0197
+     - 0.0243
+     - 0.0154
+     - 0.0180
+     - 0.0263
+     - 0.0307
 
-Every row that has a bench is met after extraction. The least margins are the phase margin at
-code 0, tt_m40 and 200 uA (50.90 deg, 1.8%), the supply current at code 15 (33.60 uA at ff_125,
-16.0%) and the noise at code 15 (61.79 uV at ss_125, 22.8%). Code 0 at ss_m40 and 200 uA, finding
-15's case, keeps 53.09 deg. trim_vout_low_mc gives 1.1931 V to 1.2115 V for the mean and 3 sigma of
-40 samples at code 0 and tt_27. Both stretch rows are met. On the first drawing (the run of commit
-c1e9914) the phase margin kept 56.27 deg (12.5%) at the same point, and most of the 5.4 deg went
-with the wiring resistance to C_out's plates, which the compact core no longer has (Layout, section
-Before and after). The DNL grows from under 0.01 LSB on the schematic to 0.020 LSB, from the wiring
-and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the schematic
-for the same reason.
+Every row is met after extraction. The least margins are the phase margin at code 0, tt_m40 and
+200 uA (56.27 deg, 12.5%), the supply current at code 15 (33.60 uA at ff_125, 16.0%) and the noise at
+code 15 (61.80 uV at ss_125, 22.7%). Code 0 at ss_m40 and 200 uA, finding 15's case, keeps 58.84 deg.
+Both stretch rows are met. The DNL grows from under 0.01 LSB on the schematic to 0.031 LSB, from
+the wiring and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the
+schematic for the same reason.
+
+The same command on commit 8973065, after the compact drawing of Trim area attempt 1 was set aside,
+repeats every figure above, and trim_vout_low_mc gives 1.1950 V to 1.2108 V. Its lock holds the
+five newer trim rows, so that run ended in SIGNOFF OPEN on the four of them that have no bench yet
+(trim_load_step_undershoot and the three line-step rows), with every other check passing.
 
 Results on the schematic
 ------------------------

@@ -9,7 +9,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
-sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, with the DAC as one block over sib_ldo's core, in 124.1 um by 225.9 um (28044 um2), and it meets every trim row that has a bench after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, and it meets every trim row that has a bench after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -125,7 +125,7 @@ The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes
 
 ## Parasitic estimate
 
-`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. Each holds the capacitance of the inner nets and the series resistance from the VDD_1V8 port to the pass device's sources, from its drains to the VDD_1V2 port, and from the VDD_1V2 and VSS ports to C_out's plates. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). On the sized design the sessions with the estimate give 53.56 deg of phase margin at tt_m40 and 200 uA against 53.25 deg after extraction, and 55.72 mV of undershoot at ss_125 against 56.36 mV. Without the resistances they read the phase margin at full load about 4 deg low. For sib_ldo_trim, drawn compact, the sessions with its estimate give 50.64 deg at code 0, tt_m40 and 200 uA against 50.90 deg after extraction (signoff run of commit e647a85). At code 15, ff_125 and no load the estimate read 3.1 deg low on the first drawing and reads 1.9 deg low now, just inside the 2 deg, with the cause of the first gap still not traced (study:trim_estimate_code_15).
+`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. Each holds the capacitance of the inner nets and the series resistance from the VDD_1V8 port to the pass device's sources, from its drains to the VDD_1V2 port, and from the VDD_1V2 and VSS ports to C_out's plates. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). On the sized design the sessions with the estimate give 53.56 deg of phase margin at tt_m40 and 200 uA against 53.25 deg after extraction, and 55.72 mV of undershoot at ss_125 against 56.36 mV. Without the resistances they read the phase margin at full load about 4 deg low. For sib_ldo_trim at code 15, ff_125 and no load the estimate still reads 3.1 deg low (study:trim_estimate_code_15).
 
 ## Monte Carlo
 
@@ -164,9 +164,9 @@ designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rs
 | psrr_1mhz (stretch) | at most -20 dB | -15.35 dB (-21.70 dB at best) | ff_m40, 0 uA | | missed |
 | area (stretch) | under 20000 um2 | 21278 um2 (124.1 by 171.4 um) | | | missed |
 
-sib_ldo_trim met every trim row in the same run at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at code 0, tt_m40 and 200 uA (56.27 deg, 12.5%). Drawn compact, with the DAC over the core, it meets every trim row that has a bench in the run of commit e647a85, which ended in SIGNOFF OPEN on the four trim rows that have no bench yet, and sib_ldo's figures there are the ones above. Its least margin is now 50.90 deg at the same point (1.8%), because the short core no longer has the first drawing's wiring resistance to C_out's plates, and both trim stretch rows are met (doc/sib_ldo_trim.rst, doc/layout.rst). DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst).
+sib_ldo_trim meets every trim row in the same run at all seven corners, both loads and codes 0 and 15, with its least margin on the phase margin at code 0, tt_m40 and 200 uA (56.27 deg, 12.5%), and both trim stretch rows are met (doc/sib_ldo_trim.rst). DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass in the same run, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst).
 
-sib_ldo keeps at least the 5% that the plan aims for after extraction, and sib_ldo_trim kept it until it was drawn compact, which has not been followed by a new sizing. The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by their least stretch margin, the PSRR's, so it lengthened the ladder unit to 60 um, which took PSRR at 1 MHz from -8.07 to -15.35 dB and the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
+Both cells keep at least the 5% that the plan aims for after extraction. The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by their least stretch margin, the PSRR's, so it lengthened the ladder unit to 60 um, which took PSRR at 1 MHz from -8.07 to -15.35 dB and the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
