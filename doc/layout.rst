@@ -89,8 +89,20 @@ sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_
 lef/sib_ldo_trim.lef). Its core is placed exactly as in sib_ldo, with R_b left out of the row above
 the channel. The DAC follows C_c above the channel, left to right: C_ff, the switch tree, the DAC
 array and the inverters. The sized design comes out at 337.3 um by 232.2 um, 78324 um2 (66231 um2 when
-the cell was first drawn). The area
-row of the specification is sib_ldo's, and this cell's size was not worked on.
+the cell was first drawn). The area row of the specification is sib_ldo's.
+
+A first attempt to draw this cell compact put the DAC over the core with a routing channel of its own
+and came to 124.1 um by 225.9 um (28044 um2). It left trim_phase_margin only 0.9 deg above its limit,
+because the shorter core wiring no longer adds series resistance to C_out, so it was not kept. Trim
+area attempt 1 describes that drawing, its results and what would recover the margin.
+
+.. image:: datasheet/layout_sib_ldo.png
+.. image:: datasheet/layout_sib_ldo_trim.png
+
+Both pictures are of the drawings described here, rendered at 3 pixels per um by ``make datasheet``
+(sibrailsizer/picture.py) from the GDS of the datasheet's signoff run, sib_ldo first. In the trim cell the core takes the left third, the DAC's
+columns fan out across the channel to the switch row and the DAC array at the upper right, and the
+lower right holds nothing.
 
 The channel holds the DAC's nets (SENSE, the code lines and their complements, the fifteen taps and
 the fourteen inner nodes of the tree) on 38 tracks below the core's nine. The core's columns from
@@ -134,8 +146,12 @@ on build/gds/sib_ldo.gds and build/gds/sib_ldo_trim.gds as they stand:
   polygon, and the tap of each such ring must be on the net labelled VSS in the top cell. In sib_ldo
   that is the pair's ring. In sib_ldo_trim the inverters' NMOS have a ring of their own, which must
   hold too. A ring with a gap of one grid step has no hole and fails.
-- The ladder array is the largest run of upright stripes that share an edge of their bodies at a
-  pitch of at most 1.5 um. Its first and last stripe must have both heads on the net labelled VSS.
+- An array is a run of upright stripes that share an edge of their bodies, with at most 1.15 um
+  between neighbouring bodies (a 1.5 um pitch for 0.35 um stripes). The ladder array is the largest,
+  and its first and last stripe must have both heads on the net labelled VSS.
+- In sib_ldo_trim (``check-layout --string``) the string array must hold too. It is the one of the
+  two largest arrays that has stripes wider than 0.5 um (the 1.41 um segments), and its first and
+  last stripe must have both heads on VSS. A cell in which no such array is found fails.
 
 Nets are traced through licon, li and the metal stack with KLayout's own connectivity, leaving out
 the resistor bodies.
@@ -144,8 +160,11 @@ A missing or unreadable file and a GDS without the cell fail. tests/test_structu
 check on small cases that tests/cases/structure/make_cases.py draws (a ring with a gap of one grid
 step and one just closed, a floating ring, a missing dummy at either end, a dummy on another net, the
 widest pitch and one grid step past it, no NMOS gate, no VSS label, a second NMOS device in a ring
-tied to VSS, in a floating ring and in none, a missing file, a GDS without the cell and a garbled
-file).
+tied to VSS, in a floating ring and in none, a string array with both dummies, without its left or
+its right one, at the widest gap and one grid step past it, a cell without one when it is asked for,
+a missing file, a GDS without the cell and a garbled file). It also draws sib_ldo_trim from the sized
+design and checks it whole and with the poly of the string array's two dummies taken out, which must
+fail at both ends of the string array and not at the ladder array.
 
 Planted faults
 --------------

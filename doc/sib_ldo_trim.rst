@@ -419,6 +419,11 @@ Both stretch rows are met. The DNL grows from under 0.01 LSB on the schematic to
 the wiring and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the
 schematic for the same reason.
 
+The same command on commit 8973065, after the compact drawing of Trim area attempt 1 was set aside,
+repeats every figure above, and trim_vout_low_mc gives 1.1950 V to 1.2108 V. Its lock holds the
+five newer trim rows, so that run ended in SIGNOFF OPEN on the four of them that have no bench yet
+(trim_load_step_undershoot and the three line-step rows), with every other check passing.
+
 Results on the schematic
 ------------------------
 

@@ -3,9 +3,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sibrailsizer import structure
+from sibrailsizer import design, layout, structure
+from sibrailsizer.primitives import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 RING = "guard ring around the pair is open or missing"
@@ -23,8 +25,8 @@ def load_cases():
 cases = load_cases()
 
 
-def problems(path, cell=cases.CELL):
-    found, _ = structure.check(path, cell)
+def problems(path, cell=cases.CELL, string=False):
+    found, _ = structure.check(path, cell, string)
     return found
 
 
@@ -117,6 +119,36 @@ def test_missing_vss_label_fails(tmp_path):
     assert matching(found, LEFT) and matching(found, RIGHT)
 
 
+# the string array of sib_ldo_trim, told from the ladder by its wide segments
+
+def test_string_array_with_both_dummies_passes(tmp_path):
+    assert problems(case(tmp_path, "string"), string=True) == []
+
+
+@pytest.mark.parametrize("name, end", [("string_no_left_dummy", "left"), ("string_no_right_dummy", "right")])
+def test_string_array_missing_dummy_names_its_end(tmp_path, name, end):
+    found = problems(case(tmp_path, name), string=True)
+    assert len(found) == 1 and matching(found, f"string array has no dummy stripe at its {end} end")
+
+
+def test_string_array_at_the_widest_gap_passes(tmp_path):
+    assert problems(case(tmp_path, "string_widest_gap"), string=True) == []
+
+
+def test_string_array_one_step_past_the_gap_falls_apart(tmp_path):
+    found = problems(case(tmp_path, "string_gap_too_wide"), string=True)
+    assert len(found) == 1 and "no string array" in found[0]
+
+
+def test_cell_without_string_array_fails_when_one_is_expected(tmp_path):
+    found = problems(case(tmp_path, "good"), string=True)
+    assert len(found) == 1 and "no string array: 1 arrays" in found[0]
+
+
+def test_string_array_is_not_asked_of_sib_ldo(tmp_path):
+    assert problems(case(tmp_path, "string_no_left_dummy")) == []
+
+
 # inputs
 
 def test_missing_file_fails(tmp_path):
@@ -145,3 +177,41 @@ def test_cli(tmp_path, name, code, phrase):
     assert phrase in run.stdout
     last = run.stdout.strip().splitlines()[-1]
     assert last == ("layout structure: pass" if code == 0 else "layout structure: FAIL (1 problem)")
+
+
+# the drawn sib_ldo_trim, whole and with the string array's dummies taken out
+
+def _without_string_dummies(path):
+    drawn = db.Layout()
+    drawn.read(str(path))
+    top = drawn.top_cell()
+    bodies = [polygon.bbox() for polygon in
+              db.Region(top.begin_shapes_rec(drawn.layer(*LAYERS["polyres"]))).merged().each()]
+    wide = [body for body in bodies if 1000 < body.width() < body.height()]
+
+    # the segments differ in length, so the array's stripes share only the edge at their exits
+    rows = [[body for body in bodies if body.top == wide[0].top],
+            [body for body in bodies if body.bottom == wide[0].bottom]]
+    row = sorted(max(rows, key=len), key=lambda body: body.left)
+    for body in (row[0], row[-1]):
+        for key in ("poly", "polyres"):
+            shapes = top.shapes(drawn.layer(*LAYERS[key]))
+            for shape in [shape for shape in shapes.each() if body.contains(shape.bbox().center())]:
+                shapes.erase(shape)
+    drawn.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("damaged", [False, True])
+def test_drawn_trim_cell_string_dummies(tmp_path, damaged):
+    path = tmp_path / "sib_ldo_trim.gds"
+    layout.write(design.load(ROOT / "designs" / "sib_ldo.toml"), str(path), "sib_ldo_trim")
+    if damaged:
+        _without_string_dummies(path)
+    found = problems(path, "sib_ldo_trim", string=True)
+    if not damaged:
+        assert found == []
+    else:
+        assert [end for end in ("left", "right")
+                if matching(found, f"string array has no dummy stripe at its {end} end")] == ["left", "right"]
+        assert not matching(found, "ladder array")

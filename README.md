@@ -9,7 +9,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
-sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo, and it meets every trim row after extraction at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo. After extraction it meets every trim row at all seven corners except trim_load_step_undershoot, which reaches 74.84 mV at ss_125 and code 15 against 60 mV (doc/sib_ldo_trim.rst, doc/layout.rst).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -75,9 +75,9 @@ C_out fills the lower left of the layout, and C_ref and the resistor array stand
 
 The ladder's 18 stripes and the tail's three form one common-centroid array with a dummy stripe at each end tied to VSS (D LLULLULLU TTT ULLULLULL D, L lower, U upper, T tail), so a gradient along the array leaves the 6/9 ratio unchanged. The pair is interdigitated ABBA with a dummy finger at each end inside a closed p-tap ring to VSS, and the mirror is interdigitated ABBAABBA with dummy fingers inside its own n-tap ring. doc/layout.rst describes the floorplan, the wiring of the array and the blocks, and the seven planted faults.
 
-    make check-layout   # the guard rings around the NMOS and the ladder's dummies, on both cells' GDS
+    make check-layout   # the guard rings around the NMOS and the arrays' dummies, on both cells' GDS
 
-signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS of both cells, and CI runs it. It fails when an NMOS gate lies in no closed p-tap ring (the pair's, or in sib_ldo_trim also the inverters'), when such a ring is not tied to VSS, when either end of the ladder array lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
+signoff does not judge these structures, so `make check-layout` (sibrailsizer/structure.py) checks them with KLayout on the built GDS of both cells, and CI runs it. It fails when an NMOS gate lies in no closed p-tap ring (the pair's, or in sib_ldo_trim also the inverters'), when such a ring is not tied to VSS, when either end of the ladder array, or in sib_ldo_trim of the DAC's string array, lacks a dummy stripe with both heads on VSS, and when its input is missing or unreadable.
 
 Every resistor value comes from the kit's formula in sibrailsizer/kit.py (head, effective width and length, the corner's sheet resistance and the body's temperature coefficient), read from the kit's own parameter files. At tt and 27 C the formula gives 42.5 kOhm for the start design's ladder unit, 28.3 kOhm for its tail and 109.1 kOhm for its R_b, and tests/test_kit.py finds the same values in ngspice operating points.
 

@@ -2,7 +2,7 @@
 
 # sib_ldo and sib_ldo_trim
 
-The specification, the trim codes, the Monte Carlo samples and the areas come from the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF OPEN) of commit dd352419001766d50ec66cac9fffa59459a62eeb. signoff simulated every row on the RC extraction of both layouts.
+The specification, the trim codes, the Monte Carlo samples and the areas come from the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF OPEN) of commit adfa6218a3f2493a976cc81e06fc8b0b8d1d8c62. signoff simulated every row on the RC extraction of both layouts.
 
 ## The cells
 
