@@ -26,7 +26,7 @@ sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity f
 
 `make views` copies the built netlists (the schematic and its parametric copy of each cell), LEFs, benches and xschem symbols over the committed ones in cells/, lef/, benches/ and xschem/. Commit them after any change to the design or the generator, because signoff compares the committed views with a fresh build.
 
-The package needs numpy, scipy, jinja2, klayout and matplotlib (for the Monte Carlo histograms), all from PyPI. scipy and matplotlib are not part of the machine's Python, so `make` installs them into .venv, which otherwise reuses the installed packages. Every named package is served, so none is replaced.
+The package needs numpy, scipy, jinja2, klayout, matplotlib (for the Monte Carlo histograms and the datasheet's plots) and Pillow (for the layout pictures' text), all from PyPI. scipy, matplotlib and Pillow are not part of the machine's Python, so `make` installs them into .venv, which otherwise reuses the installed packages. Every named package is served, so none is replaced.
 
 The flow also needs these tools on PATH: ngspice 45, Magic and Netgen (used by signoff), xschem 3.4.7 (the symbol tests netlist the testbench schematics in batch), OpenVAF (`make` compiles the Verilog-A models) and `signoff`, the sign-off command of the machine. The kit is sky130A under `$PDK_ROOT`.
 
