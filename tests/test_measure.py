@@ -16,10 +16,10 @@ LINE_FIGURES = ["dv_mv", "ring_mv", "settle_us"]
 LOAD_SETTINGS = ("rise_at", "edge", "load", "fall_at")
 
 
-def parameters(case):
+def parameters(case, folder=CASES):
     """Values on the case's own .param lines."""
     found = {}
-    for line in (CASES / f"{case}.sp").read_text().splitlines():
+    for line in (folder / f"{case}.sp").read_text().splitlines():
         if line.startswith(".param"):
             found.update((key, float(value)) for key, value in (word.split("=") for word in line.split()[1:]))
     return found
@@ -294,18 +294,10 @@ def trim_deck(bench, case, code):
     return "\n".join([title, f".param vdd=1.8 code={code} iload=0", (TRIM_STEPS / f"{case}.sp").read_text(), rest])
 
 
-def standin(case):
-    found = {}
-    for line in (TRIM_STEPS / f"{case}.sp").read_text().splitlines():
-        if line.startswith(".param"):
-            found.update((key, float(value)) for key, value in (word.split("=") for word in line.split()[1:]))
-    return found
-
-
 # the stand-in's feed is one resistor at code 0 and two from code 8 up, so the undershoot says which code arrived
 @pytest.mark.parametrize("code, resistors", [(0, 1), (15, 2)])
 def test_trim_load_step_drives_the_code_and_ties_sense(tmp_path, code, resistors):
-    values = standin("load_step_standin")
+    values = parameters("load_step_standin", TRIM_STEPS)
     undershoot, overshoot = rc_step(resistors * values["rfeed"], values["cload"], benches.SETTINGS["trim_load_step"])
     found = spice.run(trim_deck("trim_load_step", "load_step_standin", code), tmp_path,
                       ["undershoot_mv", "overshoot_mv"], name=f"code{code}")
@@ -317,7 +309,7 @@ def test_trim_load_step_drives_the_code_and_ties_sense(tmp_path, code, resistors
 # follow the supply too, or the step would read the wrong code after the edge
 @pytest.mark.parametrize("code", [0, 15])
 def test_trim_line_step_follows_the_code_through_the_step(tmp_path, code):
-    values = standin("line_step_standin")
+    values = parameters("line_step_standin", TRIM_STEPS)
     settings = benches.SETTINGS["trim_line_step"]
     constant, edge = values["rfeed"] * values["cload"], settings["edge"]
     change = settings["drop"] * (1.2 + 0.02 * code) / 1.8 * 1000
