@@ -10,7 +10,7 @@ Every figure on this page and in the four attempt records comes from signoff's R
    python -m sibrailsizer psrr split --workers 4
    python -m sibrailsizer psrr emulate --workers 4
 
-The first writes build/psrr/split.rst and the second build/psrr/emulate.rst, with every deck and log below build/psrr/split and build/psrr/emulate. Both ran on four cores with one ngspice thread each.
+The first writes build/psrr/split.rst and the second build/psrr/emulate.rst, with every deck and log below build/psrr/split and build/psrr/emulate. Both ran on four cores with one ngspice thread each. Both reports of that run are committed beside this page as they were written (doc/psrr_split.rst and doc/psrr_emulate.rst), and the tables below and in the attempt records are copied from them.
 
 The two paths
 -------------
