@@ -136,12 +136,12 @@ plate lies between them, so it may count that capacitance twice. Removing every 
 between VGSO and VMIL, between VDD_1V2 and VSS and between REF_1V2 and VSS (615 fF, nearly all of
 it over C_c, C_out and C_ref) from the extracted start design changes:
 
-==============================  ===========  =============
+==============================  ============  =============
 Point                           As extracted  Without them
-==============================  ===========  =============
-phase margin, tt_m40, 200 uA    51.46 deg    50.22 deg
-phase margin, ff_125, no load   56.52 deg    56.28 deg
-undershoot, ss_125              62.29 mV     61.34 mV
-==============================  ===========  =============
+==============================  ============  =============
+phase margin, tt_m40, 200 uA    51.46 deg     50.22 deg
+phase margin, ff_125, no load   56.52 deg     56.28 deg
+undershoot, ss_125              62.29 mV      61.34 mV
+==============================  ============  =============
 
 No verdict changes, so no tool row is added.

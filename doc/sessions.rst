@@ -5,14 +5,14 @@ The sizer needs every figure of every bench for many candidate designs, and a pl
 the kit's model files again for each analysis. A session reads them once. For each corner it keeps
 one ngspice in pipe mode for each bench (dc, lstb, load_step, line_step, noise and psrr), loaded
 with the corner's model lines from sibrailsizer/models.py. Each circuit is the bench's harness,
-rendered from the same jinja2 template as benches/*.sp, around the parametric schematic
+rendered from the same jinja2 template as ``benches/*.sp``, around the parametric schematic
 (build/cells/sib_ldo.param.spice). A candidate is run as follows, for each bench and load:
 
 1. One ``alterparam sib_ldo NAME=VALUE`` line for every continuous size, and ``alterparam iload``
    for the load (lstb also sets its probe back to voltage injection).
 2. ``reset``, which builds the circuit again with the new sizes.
 3. ``destroy all``, so that no figure of an earlier run can be printed again.
-4. The bench's own measurement lines, the same text as in benches/*.sp, and a marker line that
+4. The bench's own measurement lines, the same text as in ``benches/*.sp``, and a marker line that
    tells the reader where the answer ends.
 
 The parametric schematic has exactly the instances of cells/sib_ldo.spice. Finger width and
