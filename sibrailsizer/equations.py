@@ -247,6 +247,33 @@ def load(path: Path) -> OperatingPoint:
 
 # small-signal loop
 
+def capacitance_matrix(device: dict, order: tuple[int, ...] = (0, 1, 2, 3)) -> np.ndarray:
+    """A device's whole capacitance matrix over d, g, s, b, dQ of each row's terminal over dV of each column's.
+
+    order puts the intrinsic part's terminals in drawn order, so a device drawn with its pins the other way round
+    takes (2, 1, 0, 3). The overlaps and junctions stay on the pins they are drawn on.
+    """
+    # ngspice gives dQ/dV of the gate, drain and source charges against those three voltages, and charge
+    # conservation gives the bulk row and column. The matrix is not symmetric. In saturation cdg is far
+    # larger than cgd, and it delays the drain current by about cdg / gm.
+    capacitance = np.zeros((4, 4))
+    capacitance[:3, :3] = ((device["cdd"], device["cdg"], device["cds"]),
+                           (device["cgd"], -(device["cgd"] + device["cgs"] + device["cgb"]), device["cgs"]),
+                           (device["csd"], device["csg"], device["css"]))
+    capacitance[:3, 3] = -capacitance[:3, :3].sum(axis=1)
+    capacitance[3] = -capacitance[:3].sum(axis=0)
+    capacitance = capacitance[np.ix_(order, order)]
+
+    # overlaps and junctions
+    for first, second, value in ((1, 2, device["cgso"]), (1, 0, device["cgdo"]), (1, 3, device["cgbo"]),
+                                 (0, 3, device["capbd"]), (2, 3, device["capbs"])):
+        capacitance[first, first] += value
+        capacitance[second, second] += value
+        capacitance[first, second] -= value
+        capacitance[second, first] -= value
+    return capacitance
+
+
 class Network:
     """Conductance and capacitance matrices of a linear network, solved at every frequency in one batch."""
 
@@ -276,24 +303,7 @@ class Network:
         conductance[0] = (gds, gm, -(gds + gm + gmbs), gmbs)
         conductance[2] = -conductance[0]
 
-        # ngspice gives dQ/dV of the gate, drain and source charges against those three voltages, and charge
-        # conservation gives the bulk row and column. The matrix is not symmetric. In saturation cdg is far
-        # larger than cgd, and it delays the drain current by about cdg / gm.
-        capacitance = np.zeros((4, 4))
-        capacitance[:3, :3] = ((device["cdd"], device["cdg"], device["cds"]),
-                               (device["cgd"], -(device["cgd"] + device["cgs"] + device["cgb"]), device["cgs"]),
-                               (device["csd"], device["csg"], device["css"]))
-        capacitance[:3, 3] = -capacitance[:3, :3].sum(axis=1)
-        capacitance[3] = -capacitance[:3].sum(axis=0)
-
-        # overlaps and junctions
-        for first, second, value in ((1, 2, device["cgso"]), (1, 0, device["cgdo"]), (1, 3, device["cgbo"]),
-                                     (0, 3, device["capbd"]), (2, 3, device["capbs"])):
-            capacitance[first, first] += value
-            capacitance[second, second] += value
-            capacitance[first, second] -= value
-            capacitance[second, first] -= value
-        self.add((drain, gate, source, bulk), conductance, capacitance)
+        self.add((drain, gate, source, bulk), conductance, capacitance_matrix(device))
 
     def solve(self, hertz: np.ndarray, sources: np.ndarray) -> np.ndarray:
         """Node voltages for each column of sources, indexed by frequency, node and column."""

@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import trim
+from .equations import capacitance_matrix
 from .vamodel import (BOLTZMANN, CELL, CELLS, CHARGE, DRAINS, FULL_LOAD, KELVIN, MODULES, PARAMETERS, PORTS,
                       TOP_CODE, TRIM_CELL, TYPICAL, VDD, ModelError, core, devices, measure_amplifier, measure_loop,
                       measure_pass, measure_small_signal, measure_string, nominal, operating_point, passives, sha256)
@@ -50,21 +51,8 @@ def _finger_matrix(values: dict, swapped: bool) -> tuple[np.ndarray, tuple[int, 
     with its pins the other way round has its d and s rows and columns exchanged. The junctions stay on the
     pins they are drawn on.
     """
-    matrix = np.zeros((4, 4))
-    matrix[:3, :3] = ((values["cdd"], values["cdg"], values["cds"]),
-                      (values["cgd"], -(values["cgd"] + values["cgs"] + values["cgb"]), values["cgs"]),
-                      (values["csd"], values["csg"], values["css"]))
-    matrix[:3, 3] = -matrix[:3, :3].sum(axis=1)
-    matrix[3] = -matrix[:3].sum(axis=0)
     order = (2, 1, 0, 3) if swapped else (0, 1, 2, 3)
-    matrix = matrix[np.ix_(order, order)]
-    for first, second, value in ((1, 2, values["cgso"]), (1, 0, values["cgdo"]), (1, 3, values["cgbo"]),
-                                 (0, 3, values["capbd"]), (2, 3, values["capbs"])):
-        matrix[first, first] += value
-        matrix[second, second] += value
-        matrix[first, second] -= value
-        matrix[second, first] -= value
-    return matrix, order
+    return capacitance_matrix(values, order), order
 
 
 def net_capacitance(fingers: list[dict], point: dict, chosen=None) -> dict[tuple[str, str], float]:
