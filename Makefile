@@ -97,7 +97,7 @@ sim-trim: all
 size: install
 	$(BIN)/python -m sibrailsizer size designs/start.toml --also $(DESIGN) --population 40 --generations 10 \
 		--parasitics designs/sib_ldo.parasitics.toml --trim-parasitics designs/sib_ldo_trim.parasitics.toml \
-		--refine 30 --sized $(DESIGN)
+		--refine 30 --crossings --sized $(DESIGN)
 
 # the pinned short search that tests/test_size.py repeats exactly, on one BLAS thread as the tests run it
 size-case: install

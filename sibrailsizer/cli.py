@@ -131,11 +131,13 @@ def run_size(arguments) -> int:
         corners = [kit.corner(arguments.limits, name) for name in arguments.corners.split(",")]
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    crossings = size.CROSSINGS if arguments.crossings else ()
     settings = size.Settings(Path(arguments.limits), Path(arguments.bounds), corners, arguments.generations,
-                             arguments.population, min(arguments.workers or sim.cores(), len(corners)), out,
+                             arguments.population,
+                             min(arguments.workers or sim.cores(), len(corners) + len(crossings)), out,
                              arguments.seed, Path(arguments.parasitics) if arguments.parasitics else None,
                              Path(arguments.trim_parasitics) if arguments.trim_parasitics else None,
-                             tuple(design_module.load(path) for path in arguments.also))
+                             tuple(design_module.load(path) for path in arguments.also), crossings)
     progress = lambda line: print(line, file=sys.stderr, flush=True)
     command = command_line(arguments)
 
@@ -367,6 +369,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--trim-parasitics", default="", help="sib_ldo_trim's parasitic estimate, none by default")
     command.add_argument("--also", nargs="*", default=[], help="designs of earlier rounds to put in the first "
                          "population beside the start design")
+    command.add_argument("--crossings", action="store_true", help="judge the load steps and the headroom at the "
+                         "two crossings of the corners as well")
     command.add_argument("--refine", type=int, default=0, help="evaluations of the second stage, none by default")
     command.add_argument("--sized", default="", help="where the second stage writes the sized design")
     command.set_defaults(run=run_size)

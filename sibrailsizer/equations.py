@@ -600,6 +600,41 @@ def _closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=N
     network = Network(len(names))
     _stamp(network, design, devices, corner, (node["vs"], node["vbp"], node["vgso"], node.get("vmil"), node["vout"],
                                               node["vout"], node["ref"]), parasitics, extra)
+    node["lpi"] = node["vout"]
+    return network, node
+
+
+def _trim_closed_loop(design: Design, devices: dict, corner: kit.Corner, parasitics=None) -> tuple[Network, dict]:
+    """sib_ldo_trim's loop network of trim_loop_gain with SENSE on VDD_1V2, and its nodes by name.
+
+    The nodes carry the names of _closed_loop (vs, vbp, vgso, vmil, vout, ref, lpi, and drain, source and plate
+    behind the estimate's series resistances) and the nets of the string and the tree under their own names.
+    SENSE is VDD_1V2's node, so the string is the output's load and the estimate's SENSE capacitances land there.
+    """
+    from .trim import CODES, string
+    names = ["VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"]
+    names += [netlist.tap(code) for code in range(1, CODES)]
+    names += [netlist.tree_node(level, index) for level in range(1, 4) for index in range(CODES >> level)]
+    extra = _extra_nodes(parasitics, len(names))
+    node = {name: index for index, name in enumerate(names)}
+    node["SENSE"] = node["VDD_1V2"]
+    network = Network(len(names) + sum(index is not None for index in extra))
+    core = tuple(node[name] for name in ("VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"))
+    _stamp(network, design, devices, corner, core, parasitics, extra, trimmed=True)
+    if not (design.c_c and design.r_z):
+        network.admittance(node["VMIL"], None, 1.0)
+    segments, bottom = string(design).resistances(design.kit, corner)
+    for code, resistance in enumerate(segments):
+        network.admittance(node[netlist.tap(code)], node[netlist.tap(code + 1)], 1.0 / resistance)
+    network.admittance(node[netlist.tap(CODES - 1)], None, 1.0 / bottom)
+    for name, drain, _, source in netlist.tree_switches():
+        network.transistor(devices[name], node[drain], None, node[source], None)
+    network.admittance(node["LPI"], node["SENSE"], 0.0, _capacitance(design.trim.c_ff, design.kit, corner))
+    add_parasitics(network, node, parasitics)
+    for name, alias in (("VS", "vs"), ("VBP", "vbp"), ("VGSO", "vgso"), ("VMIL", "vmil"), ("VDD_1V2", "vout"),
+                        ("REF_1V2", "ref"), ("LPI", "lpi")):
+        node[alias] = node[name]
+    node.update({name: index for name, index in zip(("drain", "source", "plate"), extra) if index is not None})
     return network, node
 
 
@@ -615,18 +650,21 @@ def _hold(matrix: np.ndarray, inputs: np.ndarray, step: float) -> tuple[np.ndarr
 
 
 def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, corner: kit.Corner,
-                  load: float = 200e-6, parasitics=None) -> float:
+                  load: float = 200e-6, parasitics=None, trimmed: bool = False) -> float:
     """Deepest output dip in mV through the load_step bench's edge, from the no-load point.
 
     The closed loop is linear at the no-load point but for two currents, which are solved with the network at
     every step. The pass device's current follows its curve through both operating points, and the pair's
-    steered current is held to the tail current as I tanh(gm v / I).
+    steered current is held to the tail current as I tanh(gm v / I). With trimmed, the network is sib_ldo_trim's
+    at the code of both points (trim_load_step), and the pair sees LPI, the tree's output, instead of VDD_1V2.
     """
     if light.nodes["xdut.vgso"] <= heavy.nodes["xdut.vgso"]:
         raise DesignError(f"VGSO does not fall from no load to full load at {corner.name}")
-    network, node = _closed_loop(design, light.devices, corner, parasitics)
-    vgso, vout, ref = node["vgso"], node["vout"], node["ref"]
-    unit = np.eye(len(node))
+    if trimmed and light.code != heavy.code:
+        raise DesignError(f"the load-step points are at codes {light.code} and {heavy.code} at {corner.name}")
+    network, node = (_trim_closed_loop if trimmed else _closed_loop)(design, light.devices, corner, parasitics)
+    vgso, vout, ref, lpi = node["vgso"], node["vout"], node["ref"], node["lpi"]
+    unit = np.eye(len(network.conductance))
 
     # the load leaves VDD_1V2, the pass device's surplus runs from its source to its drain, and the pair's
     # excess enters VGSO; the pass device's gate voltage is VGSO less its source
@@ -660,14 +698,14 @@ def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, 
         load_held, load_ramped = held[:, 0], ramped[:, 0]
         held = held[:, 1:]
         gate_pass, gate_pair = (float(value) for value in gate_weight @ held)
-        error_pass, error_pair = (float(value) for value in held[ref] - held[vout])
+        error_pass, error_pair = (float(value) for value in held[ref] - held[lpi])
         for _ in range(int(round((until - elapsed) / step))):
             elapsed += step
             before, drawn = drawn, load * min(elapsed / edge, 1.0)
             known = step_matrix @ state - load_held * before - load_ramped * (drawn - before)
 
             # Newton on the pass device's gate voltage and the pair's input together, from the last step's values
-            known_gate, known_error = float(gate_weight @ known), float(known[ref] - known[vout])
+            known_gate, known_error = float(gate_weight @ known), float(known[ref] - known[lpi])
             for _ in range(50):
                 current, slope = curve(start + gate)
                 surplus = current - bleeder + pass_gm * gate
@@ -694,7 +732,8 @@ def load_step_dip(design: Design, light: OperatingPoint, heavy: OperatingPoint, 
 
 
 def undershoot_estimate(design: Design, light: OperatingPoint, heavy: OperatingPoint, corner: kit.Corner,
-                        load: float = 200e-6, factor: float = UNDERSHOOT_FACTOR, parasitics=None) -> float:
+                        load: float = 200e-6, factor: float = UNDERSHOOT_FACTOR, parasitics=None,
+                        trimmed: bool = False) -> float:
     """Undershoot in mV of the load_step bench, the dip of load_step_dip times the fitted factor.
 
     The pass device starts near the bleeder current in weak inversion, so the first part of the edge already
@@ -702,4 +741,4 @@ def undershoot_estimate(design: Design, light: OperatingPoint, heavy: OperatingP
     limits, have pulled VGSO that far. A larger C_out slows the fall of the output that drives both, so it can
     deepen the dip rather than hold it, as the bench shows.
     """
-    return factor * load_step_dip(design, light, heavy, corner, load, parasitics)
+    return factor * load_step_dip(design, light, heavy, corner, load, parasitics, trimmed)

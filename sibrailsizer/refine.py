@@ -20,7 +20,8 @@ from .sim import simple_table
 BENCH_ROWS = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
               "line_step_settling", "line_step_ringing")
 STRETCH_ROWS = ("psrr_1mhz", "area")
-TRIM_ROWS = ("trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise")
+TRIM_ROWS = ("trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise",
+             "trim_load_step_undershoot", "trim_line_step_change", "trim_line_step_settling", "trim_line_step_ringing")
 
 
 class _Spent(Exception):
@@ -55,7 +56,7 @@ def margins(evaluation: Evaluation, rows: dict[str, spec.Row], limits) -> tuple[
             row = rows[name]
             for corner, figures in evaluation.figures.items():
                 for code in row.codes:
-                    for load in row.loads:
+                    for load in row.loads or (session.STEP,):
                         key = session.trim_load(code, load)
                         value = figures[(row.bench, key)][row.figure]
                         binding.append(Margin(name, corner, key, value, row.margin(value)))

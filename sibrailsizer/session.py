@@ -33,6 +33,8 @@ FIGURES = {
     "trim_dc": ("vout", "iq_ua"),
     "trim_lstb": ("pm_deg", "ugf_hz", "gain_db"),
     "trim_noise": ("vn_uv",),
+    "trim_load_step": ("undershoot_mv", "overshoot_mv"),
+    "trim_line_step": ("dv_mv", "ring_mv", "settle_us"),
 }
 OPTIONAL = {"lstb": ("gm_db",), "trim_lstb": ("gm_db",)}
 LOADS = ("0", "200u")
@@ -77,7 +79,7 @@ def plan(names: tuple[str, ...] = BENCHES) -> list[tuple[str, str]]:
 
 
 # the trim cell's sessions and its codes
-TRIM_BENCHES = ("trim_dc", "trim_lstb", "trim_noise")
+TRIM_BENCHES = ("trim_dc", "trim_lstb", "trim_noise", "trim_load_step", "trim_line_step")
 CODES = (0, 15)
 
 
@@ -388,14 +390,17 @@ class Session:
         return found
 
     def evaluate_trim(self, design: Design, names: tuple[str, ...] = TRIM_BENCHES) -> Figures:
-        """The trim benches at both codes and both loads, keyed by bench and 'code C LOAD'."""
+        """The trim benches at both codes and both loads, keyed by bench and 'code C LOAD'.
+
+        trim_load_step steps its own load, so it runs once at each code, keyed 'code C 0 to 200u'.
+        """
         self._check(design)
         found: Figures = {}
         try:
             for code in CODES:
-                for load in LOADS:
-                    for name in names:
-                        found[(name, trim_load(code, load))] = self.run(design, name, load, code)
+                for name, load in plan(tuple(name.removeprefix("trim_") for name in names)):
+                    name = f"trim_{name}"
+                    found[(name, trim_load(code, load))] = self.run(design, name, load, code)
         finally:
             self.candidates += 1
         return found

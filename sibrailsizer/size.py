@@ -20,7 +20,7 @@ import numpy as np
 from scipy.optimize import differential_evolution
 from scipy.stats import qmc
 
-from . import equations, kit, layout, session, spec
+from . import crossings, equations, kit, layout, session, spec
 from . import parasitics as parasitic_estimate
 from .design import GRID, SHORTEST, Capacitor, Design, DesignError, Resistor, Transistor, Trim
 from .margins import (FAILED, SETTLING_CORNER, STRETCH_GATE, Margin, SizingError, constraint_rows, least, score,
@@ -46,15 +46,25 @@ UNPREDICTED = {
     "vout_mc": "mismatch is not in the model; the Monte Carlo study and signoff judge it",
     "line_step_settling": "stands in as the C_ref settling bound of the ladder unit",
     "line_step_ringing": "not in the model; the second stage runs the line_step bench",
+    "trim_vout_low_mc": "mismatch is not in the model; signoff judges it",
+    "trim_line_step_settling": "stands in as the same C_ref settling bound as sib_ldo's",
+    "trim_line_step_ringing": "not in the model; the second stage runs the trim_line_step bench",
 }
 PREDICTED = ("phase_margin", "vout", "load_step_undershoot", "quiescent_current", "noise", "line_step_change",
-             "trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise")
+             "trim_phase_margin", "trim_vout_low", "trim_vout_high", "trim_quiescent_current", "trim_noise",
+             "trim_load_step_undershoot", "trim_line_step_change")
 
 # sib_ldo_trim's rows by the code and load of each point
 TRIM_POINT_ROWS = {"trim_phase_margin": "pm_deg", "trim_vout_low": "vout", "trim_vout_high": "vout",
                    "trim_quiescent_current": "iq_ua"}
 TRIM_NOISE_CODE = 15
 HEADROOM_CODE = 15
+TRIM_STEP_CODES = session.CODES
+
+# the crossings of the corners judge only the load steps and the headroom, each against its row like a corner
+CROSSINGS = tuple(kit.Corner(crossing.name, crossing.process, crossing.temp, crossing.vdd, crossing.res,
+                             crossing.cap) for crossing in crossings.CROSSINGS)
+CROSSING_NAMES = tuple(corner.name for corner in CROSSINGS)
 
 
 # search space
@@ -173,6 +183,7 @@ class Prediction:
     points: dict = field(default_factory=dict)        # (corner, load) -> node voltages, supply current, margin
     undershoot_raw: dict = field(default_factory=dict)  # corner -> mV at factor 1
     trim_points: dict = field(default_factory=dict)   # (corner, code, load) -> the same for sib_ldo_trim
+    trim_undershoot_raw: dict = field(default_factory=dict)  # (corner, code) -> mV at factor 1
     noise_uv: float | None = None
     trim_noise_uv: float | None = None
     psrr_db: float | None = None
@@ -180,8 +191,12 @@ class Prediction:
     failure: str | None = None
 
 
-def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], limits: Path) -> list[Margin]:
-    """Every predicted binding row and constraint at every corner and load it holds at."""
+def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], limits: Path,
+            trim_factors: dict | None = None) -> list[Margin]:
+    """Every predicted binding row and constraint at every corner and load it holds at.
+
+    The trim cell's undershoot at each code takes that code's factor from trim_factors, or factor without them.
+    """
     if prediction.failure:
         raise SizingError(f"a failed candidate has no margins: {prediction.failure}")
     design = prediction.design
@@ -192,25 +207,33 @@ def binding(prediction: Prediction, factor: float, rows: dict[str, spec.Row], li
 
     constraints = constraint_rows()
     for (corner, load), point in prediction.points.items():
-        add(rows["phase_margin"], corner, load, point["pm_deg"])
-        add(rows["vout"], corner, load, point["vout"])
-        add(rows["quiescent_current"], corner, load, point["supply_ua"] - LOAD_CURRENTS[load] * 1e6)
+        if corner not in CROSSING_NAMES:
+            add(rows["phase_margin"], corner, load, point["pm_deg"])
+            add(rows["vout"], corner, load, point["vout"])
+            add(rows["quiescent_current"], corner, load, point["supply_ua"] - LOAD_CURRENTS[load] * 1e6)
         add(constraints["headroom_vbp"], corner, load, point["vbp"] - point["vs"])
         add(constraints["headroom_vgso"], corner, load, point["vgso"] - point["vs"])
     for corner, raw in prediction.undershoot_raw.items():
         add(rows["load_step_undershoot"], corner, session.STEP, raw * factor)
+    for (corner, code), raw in prediction.trim_undershoot_raw.items():
+        scale = factor if trim_factors is None else trim_factors[code]
+        add(rows["trim_load_step_undershoot"], corner, session.trim_load(code, session.STEP), raw * scale)
     if prediction.noise_uv is not None:
         add(rows["noise"], *NOISE_AT, prediction.noise_uv)
 
-    # the output follows the reference, which the ladder holds at tap/units of the supply
-    add(rows["line_step_change"], "every", "both", LINE_DROP_MV * design.ladder_tap / design.ladder_units)
+    # the output follows the reference, which the ladder holds at tap/units of the supply; at code 0 the trim
+    # cell's output is the reference itself
+    change = LINE_DROP_MV * design.ladder_tap / design.ladder_units
+    add(rows["line_step_change"], "every", "both", change)
+    if design.trim is not None:
+        add(rows["trim_line_step_change"], "every", "code 0 both", change)
     add(constraints["settling_bound"], SETTLING_CORNER, "none", settling_time(design, limits) * 1e6)
 
     # sib_ldo_trim at each code its rows ask for; the headroom at code 15, where the pass device has 0.3 V
     for (corner, code, load), point in prediction.trim_points.items():
         point = dict(point, iq_ua=point["supply_ua"] - LOAD_CURRENTS[load] * 1e6)
         for name, figure in TRIM_POINT_ROWS.items():
-            if code in rows[name].codes:
+            if code in rows[name].codes and corner not in CROSSING_NAMES:
                 add(rows[name], corner, f"code {code} {load}", point[figure])
         if code == HEADROOM_CODE:
             add(constraints["headroom_vbp"], corner, f"code {code} {load}", point["vbp"] - point["vs"])
@@ -272,13 +295,22 @@ def _job(sessions, corners, folder, start, estimates, job):
         except DesignError:
             # VGSO does not fall with the load, so the estimate does not apply; counted as a huge undershoot
             raw = 1e6
-        trimmed = {}
+        trimmed, trimmed_raw = {}, {}
         if design.trim is not None:
             cell = trim_cell(design)
-            for point in running[cell].sweep(design):
+            points = running[cell].sweep(design)
+            for point in points:
                 load = LOAD_NAMES[LOADS.index(point.iload)]
                 trimmed[(point.code, load)] = _point_summary(design, corner, point, hertz, estimates.get(cell), True)
-        return summaries, raw, trimmed
+            by_point = {(point.code, point.iload): point for point in points}
+            for code in TRIM_STEP_CODES:
+                try:
+                    trimmed_raw[code] = equations.undershoot_estimate(
+                        design, by_point[(code, LOADS[0])], by_point[(code, LOADS[1])], corner, factor=1.0,
+                        parasitics=estimates.get(cell), trimmed=True)
+                except DesignError:
+                    trimmed_raw[code] = 1e6
+        return summaries, raw, trimmed, trimmed_raw
     if kind == "all":
         figures = running[design.name].evaluate(design, names=session.BENCHES)
         nodes = {}
@@ -396,6 +428,7 @@ class Settings:
     parasitics: Path | None = None
     trim_parasitics: Path | None = None
     also: tuple = ()
+    crossings: tuple = ()
 
 
 @dataclass
@@ -408,12 +441,14 @@ class Search:
     rows: dict[str, spec.Row]
     pool: Pool
     factor: float = equations.UNDERSHOOT_FACTOR
+    trim_factors: dict = field(default_factory=lambda: {code: equations.UNDERSHOOT_FACTOR for code in TRIM_STEP_CODES})
     cache: dict = field(default_factory=dict)
     evaluations: int = 0
     stretch_runs: int = 0
     scorings: int = 0
     failures: int = 0
     factors: list = field(default_factory=list)
+    trim_refits: list = field(default_factory=list)
     progress: object = None
 
     def predict(self, designs: list[Design]) -> list[Prediction]:
@@ -424,7 +459,8 @@ class Search:
             if name not in self.cache and name not in [key(item, self.variables) for item in fresh]:
                 fresh.append(design)
         corner_names = [corner.name for corner in self.settings.corners]
-        jobs = [("op", corner, design) for design in fresh for corner in corner_names]
+        jobs = [("op", corner, design) for design in fresh
+                for corner in corner_names + [crossing.name for crossing in self.settings.crossings]]
         if NOISE_AT[0] in corner_names:
             jobs += [("bench", NOISE_AT[0], design, "noise", NOISE_AT[1]) for design in fresh]
             jobs += [("bench", NOISE_AT[0], design, "trim_noise", NOISE_AT[1], TRIM_NOISE_CODE) for design in fresh
@@ -439,12 +475,14 @@ class Search:
             if isinstance(result, CandidateError):
                 prediction.failure = prediction.failure or str(result)
             elif job[0] == "op":
-                summaries, raw, trimmed = result
+                summaries, raw, trimmed, trimmed_raw = result
                 for load, summary in summaries.items():
                     prediction.points[(job[1], load)] = summary
                 for (code, load), summary in trimmed.items():
                     prediction.trim_points[(job[1], code, load)] = summary
                 prediction.undershoot_raw[job[1]] = raw
+                for code, value in trimmed_raw.items():
+                    prediction.trim_undershoot_raw[(job[1], code)] = value
             elif job[3] == "trim_noise":
                 prediction.trim_noise_uv = result["vn_uv"]
             else:
@@ -476,15 +514,17 @@ class Search:
     def _needs_stretch(self, prediction: Prediction) -> bool:
         if prediction.failure or prediction.area_um2 is not None:
             return False
-        return least(binding(prediction, self.factor, self.rows, self.settings.limits)).margin >= STRETCH_GATE
+        return least(self.binding(prediction)).margin >= STRETCH_GATE
+
+    def binding(self, prediction: Prediction) -> list[Margin]:
+        return binding(prediction, self.factor, self.rows, self.settings.limits, self.trim_factors)
 
     def value(self, prediction: Prediction) -> float:
         """Score under the current factor; a failed candidate is worse than any other."""
         self.scorings += 1
         if prediction.failure:
             return FAILED
-        return score(binding(prediction, self.factor, self.rows, self.settings.limits),
-                     stretch(prediction, self.rows))
+        return score(self.binding(prediction), stretch(prediction, self.rows))
 
     def costs(self, vectors) -> list[float]:
         designs = [apply(self.start, self.variables, item) for item in vectors]
@@ -506,6 +546,21 @@ class Search:
             raw.append(prediction.undershoot_raw[corner])
         self.factor = float(np.dot(measured, raw) / np.dot(raw, raw))
         self.factors.append((self.factor, dict(zip(corners, measured))))
+
+        # the trim cell's factor at each code, from its trim_load_step at the first refit corner
+        if design.trim is None:
+            return
+        corner = corners[0]
+        jobs = [("bench", corner, design, "trim_load_step", session.STEP, code) for code in TRIM_STEP_CODES]
+        found = {}
+        for job, result in zip(jobs, self.pool.run(jobs)):
+            code = job[5]
+            if isinstance(result, CandidateError):
+                raise SizingError(f"the refit design failed its trim_load_step at {corner} and code {code}: {result}")
+            raw_value = prediction.trim_undershoot_raw[(corner, code)]
+            self.trim_factors[code] = result["undershoot_mv"] / raw_value
+            found[code] = result["undershoot_mv"]
+        self.trim_refits.append((dict(self.trim_factors), corner, found))
 
 
 def ranked(scored: list[tuple[float, Design]]) -> list[tuple[float, Design]]:
@@ -572,7 +627,8 @@ def estimates(start: Design, settings: Settings) -> dict:
 def run(start: Design, settings: Settings, progress=None) -> tuple[Search, list[tuple[float, Design]]]:
     variables = bounds(settings.bounds, start)
     rows = {row.name: row for row in spec.rows(settings.limits)}
-    pool = Pool(start, settings.corners, settings.folder, settings.workers, estimates(start, settings))
+    pool = Pool(start, list(settings.corners) + list(settings.crossings), settings.folder, settings.workers,
+                estimates(start, settings))
     search = Search(start, settings, variables, rows, pool, progress=progress)
     try:
         population = first_population(start, variables, settings)
@@ -650,6 +706,13 @@ def report(search: Search, handed: list[tuple[float, Design]], errors: list, com
     lines += _table([["Generation", "Factor", "Measured undershoot"]] + [
         [str(index + 1), f"{factor:.4f}", ", ".join(f"{corner} {value:.2f} mV" for corner, value in measured.items())]
         for index, (factor, measured) in enumerate(search.factors)])
+    if search.trim_refits:
+        lines += ["", "sib_ldo_trim's factor at each code after each generation, fitted to the session's trim_load_step "
+                      f"at {search.trim_refits[0][1]} on the same candidate:", ""]
+        lines += _table([["Generation", *[f"Code {code}" for code in TRIM_STEP_CODES], "Measured undershoot"]] + [
+            [str(index + 1), *[f"{factors[code]:.4f}" for code in TRIM_STEP_CODES],
+             ", ".join(f"code {code} {value:.2f} mV" for code, value in measured.items())]
+            for index, (factors, _, measured) in enumerate(search.trim_refits)])
     lines += ["", "Best candidate", "--------------", ""]
     lines += _table([["Size", "Start", "Best", "Bounds"]] + [
         [variable.name, f"{start_value:g}", f"{best_value:g}", f"{variable.low:g} to {variable.high:g}"]
@@ -661,10 +724,8 @@ def report(search: Search, handed: list[tuple[float, Design]], errors: list, com
     for prediction_name, prediction in (("start", start_prediction), ("best", best_prediction)):
         if prediction.failure:
             raise SizingError(f"the {prediction_name} design failed: {prediction.failure}")
-    start_worst = worst_by_row(binding(start_prediction, search.factor, search.rows, settings.limits)
-                               + stretch(start_prediction, search.rows))
-    best_worst = worst_by_row(binding(best_prediction, search.factor, search.rows, settings.limits)
-                              + stretch(best_prediction, search.rows))
+    start_worst = worst_by_row(search.binding(start_prediction) + stretch(start_prediction, search.rows))
+    best_worst = worst_by_row(search.binding(best_prediction) + stretch(best_prediction, search.rows))
     for name, margin in best_worst.items():
         before = start_worst.get(name)
         cells.append([name, f"{before.value:.4g}" if before else "not run", f"{margin.value:.4g}",
@@ -684,14 +745,14 @@ def report(search: Search, handed: list[tuple[float, Design]], errors: list, com
 
 
 def candidates_text(search: Search, handed: list[tuple[float, Design]], command: str) -> str:
-    lines = [f"# generated by sibrailsizer ({command}), do not edit", "", f"factor = {float(search.factor)!r}", ""]
+    lines = [f"# generated by sibrailsizer ({command}), do not edit", "", f"factor = {float(search.factor)!r}"]
+    lines += [f"trim_factor_{code} = {float(search.trim_factors[code])!r}" for code in TRIM_STEP_CODES] + [""]
     for score_value, design in handed:
         prediction = search.predict([design])[0]
         lines += ["[[candidate]]", f"score = {float(score_value)!r}"]
         lines += [f'"{variable.name}" = {float(value)!r}' for variable, value in
                   zip(search.variables, vector(design, search.variables))]
-        for margin in binding(prediction, search.factor, search.rows, search.settings.limits) + stretch(
-                prediction, search.rows):
+        for margin in search.binding(prediction) + stretch(prediction, search.rows):
             lines.append(f'"{margin.row} {margin.corner} {margin.load}" = {float(margin.value)!r}')
         lines.append("")
     return "\n".join(lines)

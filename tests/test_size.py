@@ -35,6 +35,8 @@ def prediction(design, pm=60.0, vout=1.2, supply=30.0, raw=500.0, noise=40.0, ps
                                                            "supply_ua": supply + current, "vbp": 0.6, "vs": 0.4,
                                                            "vgso": 0.65}
         found.undershoot_raw[corner] = raw
+        for code in size.TRIM_STEP_CODES:
+            found.trim_undershoot_raw[(corner, code)] = raw
     for (corner, load, name), value in (at or {}).items():
         found.points[(corner, load)][name] = value
     for (corner, code, load, name), value in (trim_at or {}).items():
@@ -42,8 +44,8 @@ def prediction(design, pm=60.0, vout=1.2, supply=30.0, raw=500.0, noise=40.0, ps
     return found
 
 
-def judged(found, rows, factor=0.1):
-    return size.binding(found, factor, rows, LIMITS)
+def judged(found, rows, factor=0.1, trim_factors=None):
+    return size.binding(found, factor, rows, LIMITS, trim_factors)
 
 
 def value(found, rows, factor=0.1):
@@ -72,6 +74,11 @@ def test_headroom_just_past_is_a_miss(start, rows, headroom, met):
 def test_every_predicted_row_is_judged(start, rows):
     names = {margin.row for margin in judged(prediction(start), rows)}
     assert names == set(size.PREDICTED) | set(margins.constraint_rows())
+
+
+def test_every_binding_row_is_predicted_or_named_as_not(rows):
+    binding = {name for name, row in rows.items() if not row.stretch}
+    assert binding == set(size.PREDICTED) | set(size.UNPREDICTED)
 
 
 def test_failed_candidate_has_no_margins(start, rows):
@@ -113,6 +120,69 @@ def test_trim_outputs_each_at_their_code(start, rows, code, vout, row):
     found = prediction(start, trim_at={("tt_27", code, "0", "vout"): vout})
     worst = margins.least(judged(found, rows))
     assert worst.margin < 0 and (worst.row, worst.load) == (row, f"code {code} 0")
+
+
+# the trim cell's load step at both codes, each with its own factor
+
+@pytest.mark.parametrize("raw, met", [(599.9, True), (600.1, False)])
+def test_trim_undershoot_just_past_is_a_miss(start, rows, raw, met):
+    found = prediction(start)
+    found.trim_undershoot_raw[("ss_125", 15)] = raw
+    worst = margins.least(judged(found, rows, trim_factors={0: 0.1, 15: 0.1}))
+    assert (worst.margin >= 0) == met
+    if not met:
+        assert (worst.row, worst.corner, worst.load) == ("trim_load_step_undershoot", "ss_125", "code 15 0 to 200u")
+
+
+@pytest.mark.parametrize("factors, code", [({0: 0.13, 15: 0.1}, 0), ({0: 0.1, 15: 0.13}, 15)])
+def test_trim_undershoot_takes_each_codes_factor(start, rows, factors, code):
+    worst = margins.least([margin for margin in judged(prediction(start), rows, trim_factors=factors)
+                           if margin.row == "trim_load_step_undershoot"])
+    assert worst.load == f"code {code} 0 to 200u" and worst.value == pytest.approx(500.0 * factors[code])
+
+
+def with_crossing(found, name, pm=10.0, raw=500.0, vgso=0.65):
+    """The prediction with a crossing's points added: a phase margin far under its row, which must not count."""
+    for load in ("0", "200u"):
+        found.points[(name, load)] = {"pm_deg": pm, "vout": 1.0, "supply_ua": 99.0, "vbp": 0.6, "vs": 0.4,
+                                      "vgso": vgso}
+        for code in (0, 15):
+            found.trim_points[(name, code, load)] = dict(found.points[(name, load)])
+    found.undershoot_raw[name] = raw
+    for code in size.TRIM_STEP_CODES:
+        found.trim_undershoot_raw[(name, code)] = raw
+    return found
+
+
+def test_crossing_judges_only_the_load_steps_and_the_headroom(start, rows):
+    found = with_crossing(prediction(start), size.CROSSING_NAMES[1])
+    judged_there = {margin.row for margin in judged(found, rows) if margin.corner == size.CROSSING_NAMES[1]}
+    assert judged_there == {"load_step_undershoot", "trim_load_step_undershoot", "headroom_vbp", "headroom_vgso"}
+    assert margins.least(judged(found, rows)).margin >= 0
+
+
+@pytest.mark.parametrize("raw, met", [(599.9, True), (600.1, False)])
+def test_crossing_undershoot_just_past_is_a_miss(start, rows, raw, met):
+    found = with_crossing(prediction(start), size.CROSSING_NAMES[1], raw=raw)
+    worst = margins.least(judged(found, rows))
+    assert (worst.margin >= 0) == met
+    if not met:
+        assert worst.corner == size.CROSSING_NAMES[1] and worst.row.endswith("load_step_undershoot")
+
+
+@pytest.mark.parametrize("headroom, met", [(0.15, True), (0.1499, False)])
+def test_crossing_headroom_at_code_15(start, rows, headroom, met):
+    found = with_crossing(prediction(start), size.CROSSING_NAMES[1])
+    found.trim_points[(size.CROSSING_NAMES[1], 15, "200u")]["vgso"] = 0.4 + headroom
+    worst = margins.least(judged(found, rows))
+    assert (worst.margin >= 0) == met
+    if not met:
+        assert (worst.row, worst.corner, worst.load) == ("headroom_vgso", size.CROSSING_NAMES[1], "code 15 200u")
+
+
+def test_crossings_are_the_studys_corners():
+    assert [(corner.name, corner.process, corner.res, corner.temp, corner.vdd) for corner in size.CROSSINGS] == [
+        ("ss_low_m40", "ss", "low", -40.0, 1.8), ("ff_high_125_1v7", "ff", "high", 125.0, 1.7)]
 
 
 # finding 4: a better stretch figure never outranks a binding miss
@@ -184,7 +254,8 @@ class NoPool:
 def test_handed_on_follows_the_rescored_figures(start, rows):
     variables = size.bounds(BOUNDS, start)
     settings = size.Settings(LIMITS, BOUNDS, [kit.corner(LIMITS, name) for name in CORNERS], 1, 2, 1, Path("/tmp"))
-    search = size.Search(start, settings, variables, rows, NoPool(), factor=0.05)
+    search = size.Search(start, settings, variables, rows, NoPool(), factor=0.05,
+                         trim_factors={code: 0.05 for code in size.TRIM_STEP_CODES})
     first = size.apply(start, variables, [(variable.low + variable.high) / 2 for variable in variables])
     second = size.apply(start, variables, [variable.low * 1.1 for variable in variables])
 
@@ -194,6 +265,7 @@ def test_handed_on_follows_the_rescored_figures(start, rows):
     vectors = [size.vector(first, variables), size.vector(second, variables)]
     assert [design for _, design in size.handed_on(search, vectors, 2)] == [first, second]
     search.factor = 0.1
+    search.trim_factors = {code: 0.1 for code in size.TRIM_STEP_CODES}
     assert [design for _, design in size.handed_on(search, vectors, 2)] == [second, first]
     assert [design for _, design in size.handed_on(search, list(reversed(vectors)), 2)] == [second, first]
 
