@@ -62,6 +62,10 @@ trim_vout_high
 trim_quiescent_current  its supply current less the load, at both codes
 trim_noise              the session's trim_noise bench at ss_125, code 15 and no
                         load only
+trim_load_step_         sib_ldo_trim's load-step estimate at codes 0 and 15, each
+undershoot              code with its own fitted factor
+trim_line_step_change   the same figure as line_step_change, because at code 0
+                        the output is the reference itself
 ======================  ==========================================================
 
 sib_ldo_trim's loop network is sib_ldo's without R_b, with the string from the kit's formula at the
@@ -72,6 +76,23 @@ doc/sizing.rst). Its noise model takes sib_ldo's noise and the thermal noise of 
 at LPI, the string's Thevenin resistance at the tap and the switches that are on, both divided by
 the tap's fraction. It agrees with trim_noise at ss_125 and code 15 within 1%. The first stage
 takes the bench's figure.
+
+sib_ldo_trim's load-step estimate runs sib_ldo's load-step model on the trim cell's loop network,
+closed with SENSE on VDD_1V2, so that the string loads the output in place of R_b and the pair's
+feedback gate sits on LPI behind the tree and C_ff. The pass device's curve and the pair's tail
+limit are taken from the two operating points of the same code. With the code of commit 8db0be4,
+on the design of commit 0c8cefb and its trim estimate, the bench's undershoot was 0.96 to 1.02
+times the model's dip at factor 1 at ss_125, ff_125 and tt_27 at both codes, and 0.93 to 0.97
+times it on a design with 1.35 times the tail current, a C_ff of 26 um and a 40 um pass device.
+tests/test_trim_estimate.py fits each code's factor at ss_125 on both designs and checks it at
+ff_125 within 10%.
+
+The two crossings of the corners (ss with low passives at -40 C, and ff with high passives at
+125 C and 1.7 V, doc/crossings.rst) are points of the search with ``--crossings``, which
+``make size`` passes. There a candidate gets both cells' operating points, and only the load-step
+rows of both cells (at both codes for sib_ldo_trim) and the headroom constraints are judged, with
+the same margins as at a corner. The crossings' other figures have their own reference for the
+output voltage and are left to ``make crossings``.
 
 The plan's constraints are judged like rows: VBP - VS and VGSO - VS at least 150 mV at every
 corner and load of sib_ldo and at code 15 of sib_ldo_trim, where the pass device has 0.3 V across
@@ -103,7 +124,8 @@ The load-step factor
 --------------------
 
 The load-step estimate has one factor, fitted to the session's load_step transient at ss_125 and
-ff_125 by least squares on the best candidate of each generation. differential evolution keeps
+ff_125 by least squares on the best candidate of each generation. sib_ldo_trim's estimate has one
+factor for each code, fitted to trim_load_step at ss_125 on the same candidate. differential evolution keeps
 each member's score and never recomputes it, so a score made under an older factor can't be
 compared with a new one. We therefore run differential evolution one generation at a time, each
 run starting from the last population with the factor fixed. The first step of every run scores
