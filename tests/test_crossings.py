@@ -30,54 +30,74 @@ def test_window_off_nominal_is_two_thirds_of_supply(limits):
 
 
 def test_trim_window_is_the_reference_over_the_tap_fraction(limits):
-    low, high = window("vout", 1.7, TRIM_CELL, limits)
+    low, high = window("vout", 1.7, TRIM_CELL, limits, 15)
     assert low == pytest.approx(1.7 * 2 / 3 / 0.8 - 0.03)
     assert high == pytest.approx(1.7 * 2 / 3 / 0.8 + 0.03)
-    assert window("vout", 1.8, TRIM_CELL, limits) == (1.45, 1.55)
-    assert window("iq_ua", 1.7, TRIM_CELL, limits) == (None, 40.0)
-    assert window("pm_deg", 1.7, TRIM_CELL, limits) == (50.0, None)
+    assert window("vout", 1.8, TRIM_CELL, limits, 15) == (1.45, 1.55)
+    assert window("iq_ua", 1.7, TRIM_CELL, limits, 15) == (None, 40.0)
+    assert window("pm_deg", 1.7, TRIM_CELL, limits, 15) == (50.0, None)
+    assert window("undershoot_mv", 1.7, TRIM_CELL, limits, 15) == (None, 60.0)
+
+
+def test_trim_window_at_code_0_is_the_reference_itself(limits):
+    low, high = window("vout", 1.7, TRIM_CELL, limits, 0)
+    assert (low, high) == (pytest.approx(1.7 * 2 / 3 - 0.03), pytest.approx(1.7 * 2 / 3 + 0.03))
+    assert window("vout", 1.8, TRIM_CELL, limits, 0) == (1.17, 1.23)
+    assert window("undershoot_mv", 1.8, TRIM_CELL, limits, 0) == (None, 60.0)
+
+
+@pytest.mark.parametrize("cell, code", [(TRIM_CELL, None), (TRIM_CELL, 7), (CELL, 0)])
+def test_window_at_a_code_without_rows_fails(limits, cell, code):
+    with pytest.raises(CrossingError):
+        window("vout", 1.8, cell, limits, code)
 
 
 # each limit, just inside and just past
 
-@pytest.mark.parametrize("cell, figure, vdd, inside, outside", [
-    (CELL, "vout", 1.8, 1.2299, 1.2301),
-    (CELL, "vout", 1.8, 1.1701, 1.1699),
-    (CELL, "vout", 1.7, 1.1633, 1.1634),
-    (CELL, "vout", 1.7, 1.1034, 1.1032),
-    (CELL, "pm_deg", 1.8, 50.0, 49.99),
-    (CELL, "undershoot_mv", 1.7, 60.0, 60.01),
-    (CELL, "iq_ua", 1.8, 40.0, 40.01),
-    (TRIM_CELL, "vout", 1.8, 1.5499, 1.5501),
-    (TRIM_CELL, "vout", 1.8, 1.4501, 1.4499),
-    (TRIM_CELL, "vout", 1.7, 1.4466, 1.4467),
-    (TRIM_CELL, "vout", 1.7, 1.3867, 1.3866),
-    (TRIM_CELL, "pm_deg", 1.8, 50.0, 49.99),
-    (TRIM_CELL, "pm_deg", 1.7, 50.0, 49.99),
-    (TRIM_CELL, "iq_ua", 1.8, 40.0, 40.01),
-    (TRIM_CELL, "iq_ua", 1.7, 40.0, 40.01),
+@pytest.mark.parametrize("cell, code, figure, vdd, inside, outside", [
+    (CELL, None, "vout", 1.8, 1.2299, 1.2301),
+    (CELL, None, "vout", 1.8, 1.1701, 1.1699),
+    (CELL, None, "vout", 1.7, 1.1633, 1.1634),
+    (CELL, None, "vout", 1.7, 1.1034, 1.1032),
+    (CELL, None, "pm_deg", 1.8, 50.0, 49.99),
+    (CELL, None, "undershoot_mv", 1.7, 60.0, 60.01),
+    (CELL, None, "iq_ua", 1.8, 40.0, 40.01),
+    (TRIM_CELL, 15, "vout", 1.8, 1.5499, 1.5501),
+    (TRIM_CELL, 15, "vout", 1.8, 1.4501, 1.4499),
+    (TRIM_CELL, 15, "vout", 1.7, 1.4466, 1.4467),
+    (TRIM_CELL, 15, "vout", 1.7, 1.3867, 1.3866),
+    (TRIM_CELL, 15, "pm_deg", 1.8, 50.0, 49.99),
+    (TRIM_CELL, 15, "pm_deg", 1.7, 50.0, 49.99),
+    (TRIM_CELL, 15, "iq_ua", 1.8, 40.0, 40.01),
+    (TRIM_CELL, 15, "iq_ua", 1.7, 40.0, 40.01),
+    (TRIM_CELL, 15, "undershoot_mv", 1.7, 60.0, 60.01),
+    (TRIM_CELL, 0, "vout", 1.8, 1.2299, 1.2301),
+    (TRIM_CELL, 0, "vout", 1.7, 1.1034, 1.1032),
+    (TRIM_CELL, 0, "pm_deg", 1.7, 50.0, 49.99),
+    (TRIM_CELL, 0, "undershoot_mv", 1.8, 60.0, 60.01),
 ])
-def test_limits_just_inside_and_just_past(limits, cell, figure, vdd, inside, outside):
-    assert judge(figure, inside, vdd, cell, limits) == "met"
-    assert judge(figure, outside, vdd, cell, limits) == "missed"
+def test_limits_just_inside_and_just_past(limits, cell, code, figure, vdd, inside, outside):
+    assert judge(figure, inside, vdd, cell, limits, code) == "met"
+    assert judge(figure, outside, vdd, cell, limits, code) == "missed"
 
 
-def test_trim_output_at_code_0_misses_code_15s_window(limits):
-    assert judge("vout", 1.2, 1.8, TRIM_CELL, limits) == "missed"
+def test_trim_output_of_one_code_misses_the_others_window(limits):
+    assert judge("vout", 1.2, 1.8, TRIM_CELL, limits, 15) == "missed"
+    assert judge("vout", 1.5, 1.8, TRIM_CELL, limits, 0) == "missed"
     assert judge("vout", 1.5, 1.8, CELL, limits) == "missed"
 
 
 @pytest.mark.parametrize("cell, figure", [
-    (CELL, "gain_db"), (TRIM_CELL, "undershoot_mv"), (TRIM_CELL, "vn_uv"), ("nocell", "vout")])
+    (CELL, "gain_db"), (TRIM_CELL, "gain_db"), (TRIM_CELL, "vn_uv"), ("nocell", "vout")])
 def test_figure_without_a_limit_fails(limits, cell, figure):
     with pytest.raises(CrossingError):
-        judge(figure, 60.0, 1.8, cell, limits)
+        judge(figure, 60.0, 1.8, cell, limits, 15 if cell == TRIM_CELL else None)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, None, "1.5", True])
 def test_value_that_is_not_a_number_fails(limits, value):
     with pytest.raises(CrossingError):
-        judge("vout", value, 1.8, TRIM_CELL, limits)
+        judge("vout", value, 1.8, TRIM_CELL, limits, 15)
 
 
 # the limits file
@@ -94,6 +114,17 @@ def test_limits_without_a_trim_row_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(text[:start] + text[end:])
     with pytest.raises(CrossingError, match="trim_quiescent_current"):
+        crossings.load_limits(path)
+
+
+def test_trim_row_off_code_0_fails(tmp_path):
+    text = crossings.LIMITS.read_text()
+    start = text.index('name = "trim_vout_low"')
+    line = 'at = {iload = ["0", "200u"], code = 0}'
+    at = text.index(line, start)
+    path = tmp_path / "limits.toml"
+    path.write_text(text[:at] + line.replace("code = 0", "code = 1") + text[at + len(line):])
+    with pytest.raises(CrossingError, match="trim_vout_low"):
         crossings.load_limits(path)
 
 
@@ -153,17 +184,20 @@ def test_run_judges_both_cells_at_both_crossings(tmp_path, monkeypatch):
     results = crossings.run(LDO_STANDIN, TRIM_STANDIN, tmp_path)
 
     trim = [result for result in results if result.cell == TRIM_CELL]
-    assert len(results) == 26 and len(trim) == 12
-    assert {(result.crossing.name, result.bench, result.load, result.figure) for result in trim} == {
-        (crossing.name, bench, load, figure) for crossing in CROSSINGS for load in ("0", "200u")
-        for bench, figure in (("trim_dc", "vout"), ("trim_dc", "iq_ua"), ("trim_lstb", "pm_deg"))}
-    assert all(result.code == 15 and result.netlist == str(TRIM_STANDIN) for result in trim)
+    assert len(results) == 42 and len(trim) == 28
+    expected = {(crossing.name, code, bench, load, figure) for crossing in CROSSINGS for code in (0, 15)
+                for load in ("0", "200u")
+                for bench, figure in (("trim_dc", "vout"), ("trim_dc", "iq_ua"), ("trim_lstb", "pm_deg"))}
+    expected |= {(crossing.name, code, "trim_load_step", "0 to 200u", "undershoot_mv") for crossing in CROSSINGS
+                 for code in (0, 15)}
+    assert {(result.crossing.name, result.code, result.bench, result.load, result.figure) for result in trim} == expected
+    assert all(result.netlist == str(TRIM_STANDIN) for result in trim)
     assert all(result.code is None and result.netlist == str(LDO_STANDIN) for result in results if result.cell == CELL)
     assert all(result.verdict == "met" for result in results)
 
     for deck, folder in decks:
         trim_deck = "sib_ldo_trim" in deck.splitlines()[0]
-        assert (".param code=15" in deck) == trim_deck
+        assert (".param code=15" in deck or ".param code=0" in deck) == trim_deck
         assert str((TRIM_STANDIN if trim_deck else LDO_STANDIN).resolve()) in deck
     assert len({folder for _, folder in decks}) == len(decks)
 
