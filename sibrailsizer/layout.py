@@ -4,8 +4,8 @@ C_out sits in the lower left, with C_ref and the resistor array in a column besi
 tracks, one for each net, runs across the block above them. R_b, R_z, the matched pair, the mirror, the
 pass device and C_c sit above the channel. Blocks below the channel reach its tracks by met2 (devices)
 or met4 (capacitors) columns running up, blocks above it by columns running down. sib_ldo_trim has the
-same core without R_b, and its C_ff, switch tree, DAC array and inverters follow C_c above the channel,
-with their own tracks below the core's.
+same core without R_b, and its DAC lies over the core with a channel of its own: the string array and the
+tree's first level below that channel, C_ff, the upper levels and the inverters above it.
 """
 
 from __future__ import annotations
@@ -28,13 +28,21 @@ GAP = 3.0
 # switches and inverters of the trim DAC sit closer than other devices in one ring
 DAC_GAP = 0.6
 
+# the DAC's nets carry at most the string's few uA, so its channel's tracks are narrower
+DAC_PITCH = 0.8
+DAC_WIDTH = 0.4
+
+# between the DAC's blocks below its channel and the core under them
+DAC_CLEARANCE = 2.0
+
 
 def dac_tracks() -> tuple[str, ...]:
-    """The trim DAC's nets, whose tracks lie below the core's."""
-    codes = tuple(f"CODE{bit}" for bit in reversed(range(trim.BITS)))
-    tree = tuple(tree_node(level, index) for level in range(1, trim.BITS) for index in range(trim.CODES >> level))
-    return (("SENSE",) + codes + tuple(f"{code}_B" for code in codes)
-            + tuple(tap(code) for code in range(1, trim.CODES)) + tree)
+    """Tracks of the DAC's own channel from the bottom: the taps, which only the blocks below it reach, the nets
+    that both sides reach, those of the upper levels above it, and LPI at the top, next to the last level."""
+    level = lambda number: tuple(tree_node(number, index) for index in range(trim.CODES >> number))
+    lines = lambda bits: tuple(f"CODE{bit}{side}" for bit in bits for side in ("", "_B"))
+    return (tuple(tap(code) for code in range(1, trim.CODES)) + level(1) + lines([0]) + ("SENSE", "VSS", "VDD_1V8")
+            + lines(range(1, trim.BITS)) + level(2) + level(3) + ("LPI",))
 
 
 class LayoutError(RuntimeError):
@@ -54,10 +62,12 @@ class Channel:
     columns: list = field(default_factory=list)
     landings: dict = field(default_factory=dict)
     plates: list = field(default_factory=list)
+    pitch: float = TRACK_PITCH
+    width: float = TRACK_WIDTH
 
     def __post_init__(self):
         for index, net in enumerate(self.nets):
-            self.tracks[net] = self.bottom + TRACK_PITCH / 2 + index * TRACK_PITCH
+            self.tracks[net] = self.bottom + self.pitch / 2 + index * self.pitch
 
     def finish(self) -> None:
         """Draw each track, the ports across the block and the inner nets only as far as their columns."""
@@ -68,11 +78,11 @@ class Channel:
                 left, right = min(self.landings[net]) - 0.5, max(self.landings[net]) + 0.5
             else:
                 continue
-            self.boxes[net] = self.canvas.box("met3", left, centre - TRACK_WIDTH / 2, right, centre + TRACK_WIDTH / 2)
+            self.boxes[net] = self.canvas.box("met3", left, centre - self.width / 2, right, centre + self.width / 2)
 
     @property
     def top(self) -> float:
-        return self.bottom + TRACK_PITCH * len(self.nets)
+        return self.bottom + self.pitch * len(self.nets)
 
     def met2(self, net: str, x: float, y: float) -> None:
         """A met2 column from a via1 pad at (x, y) to the net's track, from below or above."""
@@ -190,7 +200,8 @@ def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str
         width = transistor.finger_width
         device = draw.mos(canvas, cursor + 0.96, y, kind, width, transistor.length, transistor.fingers,
                           lvt=transistor.device.endswith("_lvt"))
-        exits += [(gate, *device.gate), (drain, *device.drain)] + [(source, *point) for point in device.sources]
+        placed = [(gate, device.gate), (drain, device.drain)] + [(source, point) for point in device.sources]
+        exits += [(net, *_placed(canvas, point)) for net, point in placed]
         outlines.append(device.box)
         cursor = device.box.right + gap
     outline = outlines[0]
@@ -199,9 +210,14 @@ def _mos_block(canvas: draw.Canvas, x: float, y: float, devices: list, kind: str
     ring = draw.guard_ring(canvas, outline.left - 0.3, outline.bottom - 0.3, outline.right + 0.3, outline.top + 0.3,
                            well=kind == "p")
     tie = draw.ring_tie(canvas, ring, ring.left - ring.width / 2)
-    bound = db.DBox(ring.left - ring.width - 0.3, ring.bottom - ring.width - 0.3, ring.right + ring.width + 0.3,
-                    ring.top + ring.width + 0.3)
+    bound = canvas.trans * db.DBox(ring.left - ring.width - 0.3, ring.bottom - ring.width - 0.3,
+                                   ring.right + ring.width + 0.3, ring.top + ring.width + 0.3)
     return exits + [("VSS" if kind == "n" else "VDD_1V8", *tie)], bound
+
+
+def _placed(canvas: draw.Canvas, point: tuple[float, float]) -> tuple[float, float]:
+    moved = canvas.point(*point)
+    return moved.x, moved.y
 
 
 def _matched(canvas, x, y, kind, transistor, drains, gates, source, ring_net):
@@ -275,23 +291,63 @@ def dac_stripes(design: Design) -> list[draw.Stripe]:
             + [draw.Stripe(right.length, "VSS", "VSS", right.width)])
 
 
-def _dac_array(canvas: draw.Canvas, stripes: list[draw.Stripe], left: float, bottom: float):
-    """The DAC array upright with its exits facing down, its outline's lower left at (left, bottom)."""
-    extent = _extent(lambda scratch: draw.stripe_array(scratch, 0.0, 0.0, stripes))
-    placed = draw.Canvas(canvas.layout, canvas.cell,
-                         db.DCplxTrans(1.0, 0.0, False, left - extent.left, bottom - extent.bottom))
-    array = draw.stripe_array(placed, 0.0, 0.0, stripes)
-    tie = draw.ring_tie(placed, array.ring, array.ring.left - array.ring.width / 2)
-    return array.exits + [("VSS", *tie)], extent.moved(db.DVector(left - extent.left, bottom - extent.bottom))
+def _string_array(canvas: draw.Canvas, stripes: list[draw.Stripe]) -> list:
+    array = draw.stripe_array(canvas, 0.0, 0.0, stripes)
+    return array.exits + [("VSS", *draw.ring_tie(canvas, array.ring, array.ring.left - array.ring.width / 2))]
 
 
-def _trim_blocks(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, channel: Channel, design: Design,
-                 cursor: float, row_y: float) -> float:
-    """C_ff, the switch tree in one n-well, the DAC array and the inverters, left to right from cursor."""
+def _facing_up(layout: db.Layout, top: db.Cell, drawing, left: float, bottom: float):
+    """What drawing(canvas) draws, mirrored in y so that its exits face up, with its outline's lower left at
+    (left, bottom); returns the exits and the outline."""
+    extent = _extent(drawing)
+    flipped = draw.Canvas(layout, top, db.DCplxTrans(1.0, 0.0, True, left - extent.left, bottom + extent.top))
+    return drawing(flipped), db.DBox(left, bottom, left + extent.width(), bottom + extent.height())
+
+
+def _dac_block(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, core: Channel, design: Design,
+               outlines: list, feedback: list) -> Channel:
+    """The trim DAC over the core: the string array and the tree's first level below a channel of its own, C_ff,
+    the upper levels and the inverters above it. LPI rises from the pair's gate exits."""
     dac = design.trim
+    leaves = [item for item in switches(design) if item[3] == "SENSE" or item[3].startswith("TAP_")]
+    upper = [item for item in switches(design) if item not in leaves]
+
+    def floor(left: float, right: float) -> float:
+        below = [box.top for box in outlines if box.left < right + DAC_CLEARANCE and box.right > left - DAC_CLEARANCE]
+        return max(below + [core.top]) + DAC_CLEARANCE
+
+    # the string array and the first level of the tree, exits up, each as low as the core beneath it allows
+    stripes = dac_stripes(design)
+    drawings = [lambda scratch: _string_array(scratch, stripes),
+                lambda scratch: _mos_block(scratch, 0.0, 0.0, leaves, "p", gap=DAC_GAP)[0]]
+    places = []
+    left = max(x for x, _ in feedback) + 1.0
+    for drawing in drawings:
+        extent = _extent(drawing)
+        places.append((left, floor(left, left + extent.width())))
+        left += extent.width() + DAC_CLEARANCE
+    bottom = max(y + _extent(drawing).height() for drawing, (_, y) in zip(drawings, places)) + 1.0
+
+    channel = Channel(canvas, core.left, core.right, bottom, dac_tracks(), tuple(f"CODE{bit}" for bit in
+                      reversed(range(trim.BITS))) + ("SENSE",), pitch=DAC_PITCH, width=DAC_WIDTH)
+    for x, y in feedback:
+        channel.met2("LPI", x, y)
+
+    # the DAC's supplies rise on met4 at the left edge from the core's tracks
+    for index, net in enumerate(("VSS", "VDD_1V8")):
+        x = core.left + 0.3 + index * 1.0
+        core.met4(net, x, channel.tracks[net])
+        channel.met4(net, x, core.tracks[net])
+
+    for drawing, (x, y) in zip(drawings, places):
+        exits, _ = _facing_up(layout, top, drawing, x, y)
+        for net, exit_x, exit_y in exits:
+            channel.met2(net, exit_x, exit_y)
 
     # C_ff upside down like C_c, top plate on LPI and bottom plate on SENSE, moved right until its met4 columns
-    # clear those of the capacitors below the channel
+    # clear the risers
+    row_y = channel.top + 2.0
+    cursor = 1.2
     scratch = _scratch()
     for index in range(400):
         starts, strip, _ = _flipped_array(scratch.layout, scratch.cell, dac.c_ff, cursor + index * 0.5, row_y)
@@ -307,12 +363,11 @@ def _trim_blocks(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, channel: 
     channel.met4("SENSE", *strip)
     cursor = outline.right + GAP
 
+    # the upper levels from LPI on, then the inverters
     inverters_n = [(dac.inverter_n, f"CODE{bit}_B", f"CODE{bit}", "VSS") for bit in reversed(range(trim.BITS))]
     inverters_p = [(dac.inverter_p, f"CODE{bit}_B", f"CODE{bit}", "VDD_1V8") for bit in reversed(range(trim.BITS))]
-    stripes = dac_stripes(design)
     blocks = [
-        lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, switches(design), "p", gap=DAC_GAP),
-        lambda canvas, x: _dac_array(canvas, stripes, x, row_y),
+        lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, upper, "p", gap=DAC_GAP),
         lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, inverters_n, "n", gap=DAC_GAP),
         lambda canvas, x: _mos_block(canvas, x, row_y + 1.6, inverters_p, "p", gap=DAC_GAP),
     ]
@@ -322,15 +377,15 @@ def _trim_blocks(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, channel: 
         for net, exit_x, exit_y in exits:
             channel.met2(net, exit_x, exit_y)
         cursor = bound.right + GAP
-    return cursor
+    return channel
 
 
 def draw_layout(design: Design, cell: str = "") -> db.Layout:
     return floorplan(design, cell)[0]
 
 
-def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
-    """The drawn cell and its routing channel, whose tracks say where each net runs."""
+def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, list[Channel]]:
+    """The drawn cell and its routing channels, the core's first, whose tracks say where each net runs."""
     cell = cell or design.name
     trimmed = cell == trim_cell(design)
     ports = TRIM_PORTS if trimmed else PORTS
@@ -363,8 +418,7 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
     right = max([array.box.right for array, _, _ in below] + [x + extent.width()])
 
     # routing channel
-    channel = Channel(canvas, 0.6, right, max(tops) + 1.0, dac_tracks() + TRACK_NETS if trimmed else TRACK_NETS,
-                      ports)
+    channel = Channel(canvas, 0.6, right, max(tops) + 1.0, TRACK_NETS, tuple(net for net in ports if net in TRACK_NETS))
     for array, top_net, bottom_net in below:
         for start_x, start_y in array.top:
             channel.met4(top_net, start_x, start_y)
@@ -377,6 +431,7 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
     row_y = channel.top + 2.0
     cursor_y = row_y
     band_right = 1.2
+    outlines = []
     for part, prefix, low, high in (("r_b", "RB", "VSS", "VDD_1V2"),
                                     ("r_z", "RZ", "VDD_1V2", "VMIL" if design.c_c else "VGSO")):
         resistor = getattr(design, part)
@@ -387,10 +442,12 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
         exits, outline = row(canvas, _clear_of(channel, row, 1.2))
         for net, exit_x, exit_y in exits:
             channel.met2(net, exit_x, exit_y)
+        outlines.append(outline)
         cursor_y = outline.top + 1.0
         band_right = max(band_right, outline.right)
 
-    # pair, mirror and pass device, each moved right until its columns clear those already placed
+    # pair, mirror and pass device, each moved right until its columns clear those already placed, and in
+    # sib_ldo_trim LPI leaves the pair upwards for the DAC
     mos_y = cursor_y + 2.0
     blocks = [
         lambda canvas, x: _matched(canvas, x, mos_y, "n", design.pair, {"A": "VBP", "B": "VGSO"},
@@ -401,11 +458,16 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
                                      "p"),
     ]
     cursor = 1.2
+    feedback = []
     for block in blocks:
         cursor = _clear_of(channel, block, cursor)
         exits, bound = block(canvas, cursor)
         for net, exit_x, exit_y in exits:
-            channel.met2(net, exit_x, exit_y)
+            if trimmed and net == "LPI":
+                feedback.append((exit_x, exit_y))
+            else:
+                channel.met2(net, exit_x, exit_y)
+        outlines.append(bound)
         cursor = bound.right + GAP
         band_right = max(band_right, bound.right)
 
@@ -419,24 +481,27 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, Channel]:
         for start_x, start_y in starts:
             channel.met4(top_net, start_x, start_y)
         channel.met4(bottom_net, *strip)
+        outlines.append(outline)
         cursor = outline.right + GAP
+    channels = [channel]
     if trimmed:
-        _trim_blocks(layout, top, canvas, channel, design, cursor, row_y)
+        channels.append(_dac_block(layout, top, canvas, channel, design, outlines, feedback))
 
     # ports, on their tracks across the block
     region = db.Region()
     for name in ("met4", "met2", "met1", "nwell", "tap", "poly"):
         region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS[name])))
-    channel.right = max(channel.right, region.bbox().to_dtype(layout.dbu).right)
-    channel.finish()
+    for item in channels:
+        item.right = max(channel.right, region.bbox().to_dtype(layout.dbu).right)
+        item.finish()
     for net in ports:
-        canvas.pin("met3", net, channel.boxes[net])
+        canvas.pin("met3", net, next(item.boxes[net] for item in channels if net in item.ports))
 
     region += db.Region(top.begin_shapes_rec(layout.layer(*draw.LAYERS["met3"])))
     extent = region.bbox().to_dtype(layout.dbu)
     boundary = db.DBox(0.0, 0.0, draw.snap(extent.right + 1.0), draw.snap(extent.top + 1.0))
     canvas.box("boundary", boundary.left, boundary.bottom, boundary.right, boundary.top)
-    return layout, channel
+    return layout, channels
 
 
 def write(design: Design, path: str, cell: str = "") -> db.Layout:

@@ -6,8 +6,8 @@ import pytest
 
 from sibrailsizer import lef, primitives, size
 from sibrailsizer.design import load
-from sibrailsizer.layout import (Channel, LayoutError, _clear_of, dac_stripes, draw_layout, ladder_order,
-                                 resistor_stripes, switches)
+from sibrailsizer.layout import (Channel, LayoutError, _clear_of, dac_stripes, dac_tracks, draw_layout, floorplan,
+                                 ladder_order, resistor_stripes, switches)
 from sibrailsizer.netlist import ladder_nets
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -187,3 +187,53 @@ def test_met5_only_when_stacked(start):
         metal = db.Region(whole.top_cell().begin_shapes_rec(whole.layer(*primitives.LAYERS["met5"])))
         assert metal.is_empty() != drawn
         assert ("LAYER met5 ;" in text) == drawn
+
+
+# sib_ldo_trim: sib_ldo's core with the DAC over it
+
+@pytest.fixture(scope="module")
+def sized():
+    return load(ROOT / "designs" / "sib_ldo.toml")
+
+
+def _box(design, cell):
+    drawn = draw_layout(design, cell)
+    return drawn.top_cell().dbbox()
+
+
+def test_trim_cell_under_its_area_bound(sized):
+    assert _box(sized, "sib_ldo_trim").area() < 30000.0
+
+
+def test_dac_block_adds_no_width_to_the_core(sized):
+    assert abs(_box(sized, "sib_ldo_trim").width() - _box(sized, "sib_ldo").width()) < 1e-6
+
+
+def test_dac_block_lies_over_the_core(sized):
+    drawn, (core, dac) = floorplan(sized, "sib_ldo_trim")
+    top = drawn.top_cell()
+    for name in ("lvtn", "polyres"):
+        shapes = db.Region(top.begin_shapes_rec(drawn.layer(*primitives.LAYERS[name])))
+        found = [polygon.bbox().to_dtype(drawn.dbu) for polygon in shapes.merged().each()]
+        above = [box for box in found if box.bottom > core.top and box.height() > box.width()]
+        # every switch is above the core's channel, and so is the string array, while the ladder stays below it and
+        # R_z lies along x
+        assert len(above) == (len(found) if name == "lvtn" else 2 + sized.trim.bottom_stripes + 15)
+    assert dac.bottom > core.top and set(dac.nets) >= {"SENSE", "LPI", "TAP_1", "TREE_3_1"}
+
+
+def test_lpi_runs_only_from_the_pair_to_the_dac(sized):
+    _, (core, dac) = floorplan(sized, "sib_ldo_trim")
+    assert "LPI" not in core.landings
+
+    # one riser from the pair's gate, the track to the last level and C_ff, and the drops to them
+    wire = sum(high - low for net, _, low, high in dac.columns if net == "LPI")
+    landings = dac.landings["LPI"]
+    wire += max(landings) - min(landings)
+    assert wire < 110.0 and max(landings) < 35.0
+
+
+def test_dac_channel_tracks_are_each_nets_own():
+    tracks = dac_tracks()
+    assert len(tracks) == len(set(tracks)) == 15 + 14 + 8 + 4
+    assert tracks[-1] == "LPI" and set(tracks[:15]) == {f"TAP_{code}" for code in range(1, 16)}

@@ -310,8 +310,8 @@ def test_c_out_plates_missing_on_one_side_is_stale():
 
 
 # Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, from the same
-# run of signoff run signoff/sib_ldo.toml on the sized design
-TRIM_EXTRACTED = {("tt_m40", "200u", 0): 56.27, ("ff_125", "0", 15): 59.46}
+# run of signoff run signoff/sib_ldo.toml on the sized design, with the DAC drawn over the core (commit e647a85)
+TRIM_EXTRACTED = {("tt_m40", "200u", 0): 50.90, ("ff_125", "0", 15): 61.76}
 
 
 def trim_estimated(corner_name, load, code):
@@ -332,6 +332,8 @@ def test_trim_estimate_against_extraction_at_code_0():
 
 
 @pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: at code 15, ff_125 and no load the "
-                   "trim estimate gives 56.4 deg against 59.5 deg after extraction (study:trim_estimate_code_15)")
+                   "trim estimate gave 56.4 deg against 59.5 deg after extraction on the first drawing, and gives "
+                   "59.9 against 61.8 deg on the compact one, 0.1 deg inside the tolerance, with the cause not "
+                   "traced (study:trim_estimate_code_15)")
 def test_trim_estimate_against_extraction_at_code_15():
     assert trim_estimated("ff_125", "0", 15) == pytest.approx(TRIM_EXTRACTED[("ff_125", "0", 15)], abs=2.0)

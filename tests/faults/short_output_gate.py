@@ -16,7 +16,7 @@ from sibrailsizer import design, layout, primitives  # noqa: E402
 
 
 def main(gds: str, source: str) -> None:
-    _, channel = layout.floorplan(design.load(source))
+    _, (channel, *_) = layout.floorplan(design.load(source))
     low, high = sorted((channel.tracks["VDD_1V2"], channel.tracks["VGSO"]))
     drawn = db.Layout()
     drawn.read(gds)
