@@ -4,8 +4,8 @@ C_out sits in the lower left, with C_ref and the resistor array in a column besi
 tracks, one for each net, runs across the block above them. R_b, R_z, the matched pair, the mirror, the
 pass device and C_c sit above the channel. Blocks below the channel reach its tracks by met2 (devices)
 or met4 (capacitors) columns running up, blocks above it by columns running down. sib_ldo_trim has the
-same core without R_b, and its DAC lies over the core with a channel of its own: the string array and the
-tree's first level below that channel, C_ff, the upper levels and the inverters above it.
+same core without R_b, and its DAC lies over the core with a channel of its own: C_ff right of C_c, the
+string array and the tree's first level below that channel, the upper levels and the inverters above it.
 """
 
 from __future__ import annotations
@@ -64,6 +64,7 @@ class Channel:
     plates: list = field(default_factory=list)
     pitch: float = TRACK_PITCH
     width: float = TRACK_WIDTH
+    blocks: list = field(default_factory=list)  # outlines of the blocks whose columns reach the channel
 
     def __post_init__(self):
         for index, net in enumerate(self.nets):
@@ -243,13 +244,6 @@ def _column_free(channel: Channel, net: str, x: float, y: float) -> bool:
                    for other_net, other_x, other_low, other_high in channel.columns)
 
 
-def _plate_free(channel: Channel, net: str, x: float, y: float) -> bool:
-    track = channel.tracks[net]
-    low, high = (y, track + 0.3) if y < track else (track - 0.3, y)
-    return not any(other_net != net and other_low <= high and low <= other_high and abs(other_x - x) < 0.9
-                   for other_net, other_x, other_low, other_high in channel.plates)
-
-
 def _scratch() -> draw.Canvas:
     scratch = db.Layout()
     scratch.dbu = 0.001
@@ -265,6 +259,16 @@ def _flipped_array(layout: db.Layout, top: db.Cell, capacitor: Capacitor, left: 
     starts = [flipped.point(x, y) for x, y in array.top]
     strip = flipped.point(*array.bottom)
     return [(point.x, point.y) for point in starts], (strip.x, strip.y), flipped.trans * array.box
+
+
+def _upright_array(canvas: draw.Canvas, capacitor: Capacitor, left: float, bottom: float):
+    """A capacitor's units upright, so that its columns start from the bars at the top, with its outline's lower
+    left at (left, bottom)."""
+    columns, rows = split(capacitor)
+    drawing = lambda canvas, x, y: draw.mim_array(canvas, x, y, capacitor.width, capacitor.length, columns, rows)
+    extent = drawing(_scratch(), 0.0, 0.0).box
+    array = drawing(canvas, left - extent.left, bottom - extent.bottom)
+    return array.top, array.bottom, array.box
 
 
 # the trim DAC
@@ -306,17 +310,25 @@ def _facing_up(layout: db.Layout, top: db.Cell, drawing, left: float, bottom: fl
 
 def _dac_block(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, core: Channel, design: Design,
                outlines: list, feedback: list) -> Channel:
-    """The trim DAC over the core: the string array and the tree's first level below a channel of its own, C_ff,
-    the upper levels and the inverters above it. LPI rises from the pair's gate exits."""
+    """The trim DAC over the core: C_ff upright right of C_c, where the core is lowest, then the string array and
+    the tree's first level below a channel of its own, and the upper levels and the inverters above it. LPI rises
+    from the pair's gate exits, C_ff's columns rise to LPI's and SENSE's tracks."""
     dac = design.trim
     leaves = [item for item in switches(design) if item[3] == "SENSE" or item[3].startswith("TAP_")]
     upper = [item for item in switches(design) if item not in leaves]
+    outlines = list(outlines)
 
     def floor(left: float, right: float) -> float:
         below = [box.top for box in outlines if box.left < right + DAC_CLEARANCE and box.right > left - DAC_CLEARANCE]
         return max(below + [core.top]) + DAC_CLEARANCE
 
-    # the string array and the first level of the tree, exits up, each as low as the core beneath it allows
+    # C_ff at the right of the core's band, top plate on LPI and bottom plate on SENSE, whatever lies over it
+    left = max(box.right for box in outlines) + GAP
+    extent = _upright_array(_scratch(), dac.c_ff, 0.0, 0.0)[2]
+    feed_forward = _upright_array(canvas, dac.c_ff, left, floor(left, left + extent.width()))
+    outlines.append(feed_forward[2])
+
+    # the string array and the first level of the tree, exits up, each as low as the core and C_ff beneath it allow
     stripes = dac_stripes(design)
     drawings = [lambda scratch: _string_array(scratch, stripes),
                 lambda scratch: _mos_block(scratch, 0.0, 0.0, leaves, "p", gap=DAC_GAP)[0]]
@@ -340,30 +352,19 @@ def _dac_block(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, core: Chann
         channel.met4(net, x, core.tracks[net])
 
     for drawing, (x, y) in zip(drawings, places):
-        exits, _ = _facing_up(layout, top, drawing, x, y)
+        exits, outline = _facing_up(layout, top, drawing, x, y)
         for net, exit_x, exit_y in exits:
             channel.met2(net, exit_x, exit_y)
-
-    # C_ff upside down like C_c, top plate on LPI and bottom plate on SENSE, moved right until its met4 columns
-    # clear the risers
-    row_y = channel.top + 2.0
-    cursor = 1.2
-    scratch = _scratch()
-    for index in range(400):
-        starts, strip, _ = _flipped_array(scratch.layout, scratch.cell, dac.c_ff, cursor + index * 0.5, row_y)
-        if all(_plate_free(channel, net, x, y) for net, (x, y) in [("LPI", start) for start in starts]
-               + [("SENSE", strip)]):
-            cursor += index * 0.5
-            break
-    else:
-        raise LayoutError("no place clears the met4 columns for C_ff")
-    starts, strip, outline = _flipped_array(layout, top, dac.c_ff, cursor, row_y)
+        channel.blocks.append(outline)
+    starts, strip, outline = feed_forward
+    channel.blocks.append(outline)
     for start_x, start_y in starts:
         channel.met4("LPI", start_x, start_y)
     channel.met4("SENSE", *strip)
-    cursor = outline.right + GAP
 
     # the upper levels from LPI on, then the inverters
+    row_y = channel.top + 2.0
+    cursor = 1.2
     inverters_n = [(dac.inverter_n, f"CODE{bit}_B", f"CODE{bit}", "VSS") for bit in reversed(range(trim.BITS))]
     inverters_p = [(dac.inverter_p, f"CODE{bit}_B", f"CODE{bit}", "VDD_1V8") for bit in reversed(range(trim.BITS))]
     blocks = [
@@ -376,6 +377,7 @@ def _dac_block(layout: db.Layout, top: db.Cell, canvas: draw.Canvas, core: Chann
         exits, bound = block(canvas, cursor)
         for net, exit_x, exit_y in exits:
             channel.met2(net, exit_x, exit_y)
+        channel.blocks.append(bound)
         cursor = bound.right + GAP
     return channel
 
@@ -426,6 +428,8 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, list[Channel]]
     for net, exit_x, exit_y in resistors.exits:
         channel.met2(net, exit_x, exit_y)
     channel.met2("VSS", *draw.ring_tie(mirrored, resistors.ring, resistors.ring.left - resistors.ring.width / 2))
+    channel.blocks += [array.box for array, _, _ in below] + [db.DBox(x, reference.box.top + 2.5, x + extent.width(),
+                                                                     reference.box.top + 2.5 + extent.height())]
 
     # R_b and R_z lying along x above the channel, each moved right until its columns clear those placed
     row_y = channel.top + 2.0
@@ -483,6 +487,7 @@ def floorplan(design: Design, cell: str = "") -> tuple[db.Layout, list[Channel]]
         channel.met4(bottom_net, *strip)
         outlines.append(outline)
         cursor = outline.right + GAP
+    channel.blocks += outlines
     channels = [channel]
     if trimmed:
         channels.append(_dac_block(layout, top, canvas, channel, design, outlines, feedback))

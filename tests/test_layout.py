@@ -114,14 +114,21 @@ def test_inner_net_split_between_ends_refused(channel):
         primitives.stripe_array(channel.canvas, 0.0, 0.0, stripes)
 
 
+def _overlaps(channels):
+    blocks = [block for channel in channels for block in channel.blocks]
+    return [(first, second) for index, first in enumerate(blocks) for second in blocks[index + 1:]
+            if first.overlaps(second)]
+
+
 # the sizer draws every candidate for its area, so the floorplan must hold over the whole search
 @pytest.mark.parametrize("end", ["low", "high"])
 def test_floorplan_draws_at_the_bounds(start, end):
     variables = size.bounds(ROOT / "designs" / "bounds.toml", start)
     candidate = size.apply(start, variables, [getattr(variable, end) for variable in variables])
     for cell in ("sib_ldo", "sib_ldo_trim"):
-        drawn = draw_layout(candidate, cell)
+        drawn, channels = floorplan(candidate, cell)
         assert drawn.top_cell().name == cell and drawn.top_cell().dbbox().area() > 0
+        assert len(channels) == (2 if cell == "sib_ldo_trim" else 1) and _overlaps(channels) == []
 
 
 def test_dac_array_order_and_dummies(start):
@@ -201,8 +208,34 @@ def _box(design, cell):
     return drawn.top_cell().dbbox()
 
 
+def _with_c_ff(design, side, pass_width=None):
+    trim = replace(design.trim, c_ff=replace(design.trim.c_ff, width=side, length=side))
+    pass_device = replace(design.pass_device, width=pass_width or design.pass_device.width)
+    return replace(design, trim=trim, pass_device=pass_device)
+
+
 def test_trim_cell_under_its_area_bound(sized):
     assert _box(sized, "sib_ldo_trim").area() < 30000.0
+
+
+# the next sizing round is expected to take C_ff to 20 to 30 um a side with the pass device 30 to 60 um wide
+@pytest.mark.parametrize("side, pass_width", [(30.0, None), (30.0, 30.0)])
+def test_trim_cell_under_its_area_bound_with_a_large_c_ff(sized, side, pass_width):
+    design = _with_c_ff(sized, side, pass_width)
+    drawn, channels = floorplan(design, "sib_ldo_trim")
+    assert drawn.top_cell().dbbox().area() < 30000.0 and _overlaps(channels) == []
+    assert abs(drawn.top_cell().dbbox().width() - _box(design, "sib_ldo").width()) < 1e-6
+
+
+def test_c_ff_lies_right_of_c_c_under_the_dac_channel(sized):
+    for design in (sized, _with_c_ff(sized, 30.0)):
+        drawn, (core, dac) = floorplan(design, "sib_ldo_trim")
+        capacitors = db.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*primitives.LAYERS["capm"])))
+        found = sorted((polygon.bbox().to_dtype(drawn.dbu) for polygon in capacitors.merged().each()
+                        if polygon.bbox().to_dtype(drawn.dbu).bottom > core.top), key=lambda box: box.left)
+        assert len(found) == 2
+        c_c, c_ff = found
+        assert c_ff.left > c_c.right and c_ff.bottom < c_c.top and c_ff.top < dac.bottom
 
 
 def test_dac_block_adds_no_width_to_the_core(sized):
@@ -222,15 +255,20 @@ def test_dac_block_lies_over_the_core(sized):
     assert dac.bottom > core.top and set(dac.nets) >= {"SENSE", "LPI", "TAP_1", "TREE_3_1"}
 
 
-def test_lpi_runs_only_from_the_pair_to_the_dac(sized):
-    _, (core, dac) = floorplan(sized, "sib_ldo_trim")
+@pytest.mark.parametrize("side", [None, 30.0])
+def test_lpi_runs_only_from_the_pair_to_the_last_level_and_c_ff(sized, side):
+    design = sized if side is None else _with_c_ff(sized, side)
+    _, (core, dac) = floorplan(design, "sib_ldo_trim")
     assert "LPI" not in core.landings
 
-    # one riser from the pair's gate, the track to the last level and C_ff, and the drops to them
-    wire = sum(high - low for net, _, low, high in dac.columns if net == "LPI")
+    # one met2 riser from the pair's gate, one met4 column up from C_ff's top plate, the track between them, and
+    # the last level's drains just above the channel
+    columns = sorted(high - low for net, _, low, high in dac.columns if net == "LPI")
+    plates = [(x, high - low) for net, x, low, high in dac.plates if net == "LPI"]
+    assert len(columns) == 3 and columns[-1] < 75.0 and max(columns[:-1]) < 6.0
+    assert len(plates) == 1 and plates[0][1] < 65.0
     landings = dac.landings["LPI"]
-    wire += max(landings) - min(landings)
-    assert wire < 110.0 and max(landings) < 35.0
+    assert max(landings) == plates[0][0] and max(landings) - min(landings) < 100.0
 
 
 def test_dac_channel_tracks_are_each_nets_own():
