@@ -309,9 +309,10 @@ def test_c_out_plates_missing_on_one_side_is_stale():
                                                    "series.C_OUT_BOTTOM: committed 7.800 Ohm, extracted nothing"]
 
 
-# Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, from the same
-# run of signoff run signoff/sib_ldo.toml on the sized design, with the DAC drawn over the core (commit e647a85)
-TRIM_EXTRACTED = {("tt_m40", "200u", 0): 50.90, ("ff_125", "0", 15): 61.76}
+# Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, on the sized
+# design with the DAC drawn over the core and C_ff right of C_c (commit b59a098), from signoff sim
+# signoff/sib_ldo.toml trim_lstb at each point on that drawing's extraction
+TRIM_EXTRACTED = {("tt_m40", "200u", 0): 50.75, ("ff_125", "0", 15): 61.53}
 
 
 def trim_estimated(corner_name, load, code):
@@ -332,8 +333,8 @@ def test_trim_estimate_against_extraction_at_code_0():
 
 
 @pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: at code 15, ff_125 and no load the "
-                   "trim estimate gave 56.4 deg against 59.5 deg after extraction on the first drawing, and gives "
-                   "59.9 against 61.8 deg on the compact one, 0.1 deg inside the tolerance, with the cause not "
-                   "traced (study:trim_estimate_code_15)")
+                   "trim estimate gave 56.4 deg against 59.5 deg after extraction on the first drawing and 59.9 "
+                   "against 61.8 deg on trim area attempt 1, and gives 59.3 against 61.5 deg with C_ff right of C_c, "
+                   "0.2 deg outside the tolerance, with the cause not traced (study:trim_estimate_code_15)")
 def test_trim_estimate_against_extraction_at_code_15():
     assert trim_estimated("ff_125", "0", 15) == pytest.approx(TRIM_EXTRACTED[("ff_125", "0", 15)], abs=2.0)
