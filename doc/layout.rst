@@ -86,36 +86,89 @@ sib_ldo_trim
 ------------
 
 sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_ldo_trim.gds and
-lef/sib_ldo_trim.lef). Its core is placed exactly as in sib_ldo, with R_b left out of the row above
-the channel. The DAC follows C_c above the channel, left to right: C_ff, the switch tree, the DAC
-array and the inverters. The sized design comes out at 337.3 um by 232.2 um, 78324 um2 (66231 um2 when
-the cell was first drawn). The area row of the specification is sib_ldo's.
-
-A first attempt to draw this cell compact put the DAC over the core with a routing channel of its own
-and came to 124.1 um by 225.9 um (28044 um2). It left trim_phase_margin only 0.9 deg above its limit,
-because the shorter core wiring no longer adds series resistance to C_out, so it was not kept. Trim
-area attempt 1 describes that drawing, its results and what would recover the margin.
+lef/sib_ldo_trim.lef). Its core is sib_ldo's floorplan with R_b left out of the row above the
+channel, and the trim DAC lies over the core with a routing channel of its own. The sized design
+comes out at 124.1 um by 220.3 um, 27352 um2, exactly as wide as sib_ldo, so the DAC, its channel
+and C_ff take 6074 um2 over sib_ldo's 21278 um2. sib_ldo's own drawing did not change (its GDS has
+the same sha256, 7d7d3d65..., as on main at 0c8cefb). The first drawing of this cell, with the DAC
+after C_c above the core's channel, came to 337.3 um by 232.2 um (78324 um2), and trim area
+attempt 1 (doc/attempts/trim_area_1.rst) drew the DAC over the core as here, with C_ff above the
+DAC's channel, at 124.1 um by 225.9 um (28044 um2).
 
 .. image:: datasheet/layout_sib_ldo.png
-.. image:: datasheet/layout_sib_ldo_trim.png
+.. image:: layout_sib_ldo_trim.png
 
-Both pictures are of the drawings described here, rendered at 3 pixels per um by ``make datasheet``
-(sibrailsizer/picture.py) from the GDS of the datasheet's signoff run, sib_ldo first. In the trim cell the core takes the left third, the DAC's
-columns fan out across the channel to the switch row and the DAC array at the upper right, and the
-lower right holds nothing.
+Both pictures are rendered at 3 pixels per um by sibrailsizer/picture.py, sib_ldo first. sib_ldo's
+is the datasheet's (``make datasheet``, from the GDS of the datasheet's signoff run, whose sib_ldo
+is the same drawing). sib_ldo_trim's is from build/gds/sib_ldo_trim.gds of commit b59a098 (``make``),
+and its PNG comment says so; the datasheet's picture of sib_ldo_trim is still the first drawing of
+its run. In the trim cell the core fills the lower three quarters, C_ff is the small square right of
+C_c, and the DAC's channel and its upper row are the top band.
 
-The channel holds the DAC's nets (SENSE, the code lines and their complements, the fifteen taps and
-the fourteen inner nodes of the tree) on 38 tracks below the core's nine. The core's columns from
-above the channel then stay as short as in sib_ldo, and the DAC's columns, whose nets are not in the
-loop's fast path, cross the core's tracks instead. SENSE and CODE3 to CODE0 are ports labelled on
-tracks across the whole block. LPI is an inner net here, so its track runs only from the pair to the
-tree.
+The DAC over the core
+~~~~~~~~~~~~~~~~~~~~~
 
-The thirty switches stand in one row, from the two next to LPI to the sixteen at the taps, in one
-n-well with one closed n-tap ring to VDD_1V8. Each switch is a pfet_01v8_lvt of two fingers with
-lvtn 0.18 um around its gates, as Magic's generator draws it, and the switches sit 0.6 um apart. The
-row is moved right until its columns clear the resistor array's, which puts it right of the array
-column. The four inverters' NMOS share a p-tap ring to VSS and their PMOS an n-tap ring to VDD_1V8.
+C_ff is drawn upright (its top plate's bar and its bottom plate's strip at the top) at the right of
+the core's row above the channel, 3 um right of C_c and 2 um above the core's channel. There the
+core is lowest: C_c is the tallest block of that row, and right of it, up to the cell's right
+edge, about 40 um by 35 um were empty. C_ff's top plate reaches LPI's track, and its bottom plate's
+strip SENSE's track, on one met4 column each, which rise past the tree's first level into the DAC's
+channel.
+
+Below the DAC's channel also sit the string array, over the pair, the mirror and the pass device,
+and the tree's first level (the sixteen switches at the taps), over C_c and C_ff. Both are drawn
+mirrored in y so that their exits face up into the DAC's channel, and each sits 2 um above the
+highest block beneath it, C_ff included. Above the channel lie the upper three levels of the tree
+(fourteen switches, the two of the last level at the left) and the four inverters, with the NMOS in
+a p-tap ring and the PMOS in an n-tap ring. The tree therefore stands in two n-wells, one for the
+first level and one for the rest, each with its own closed n-tap ring to VDD_1V8. The first drawing
+held all thirty switches in one row and one n-well, but that row is 134 um long, more than the core
+is wide.
+
+The channel holds the DAC's 41 nets, one track each, 0.4 um wide at a 0.8 um pitch. None of them
+carries more than the string's current (under 25 uA), so the narrow tracks cost nothing. From the
+bottom the channel holds the taps, which only the blocks below it reach, then the nets that both
+sides reach (the first level's outputs, CODE0 and its complement, SENSE, VSS and VDD_1V8), then the
+upper levels' code lines and nodes, and LPI at the top. SENSE and CODE3 to CODE0 are ports labelled
+on tracks across the whole block, and the DAC's VSS and VDD_1V8 tracks reach the core's on two met4
+risers at the left edge.
+
+LPI leaves the pair's gate exit upwards on one met2 column (61.8 um) to its track at the top of the
+DAC's channel. The track runs 83.8 um right to C_ff's met4 column (61.9 um, down to C_ff's top
+plate), and the two switches of the last level drop 5.2 um onto it near its left end. LPI has no
+track in the core's channel. In trim area attempt 1 C_ff sat above the DAC's channel next to the
+last level, and LPI's track ran 26 um. Here it crosses the cell to C_ff, which costs LPI capacitance
+(below) but no height: a C_ff of 30 um a side above the channel made attempt 1's drawing 139.6 um by
+247.8 um (34587 um2).
+
+Each channel keeps the outline of every block whose columns reach it, and tests/test_layout.py
+checks that none of them overlap at both ends of designs/bounds.toml, with C_ff at 30 um a side,
+and with C_ff at 30 um and the pass device at 30 um wide. It also bounds the trim cell's area under
+30000 um2 on the sized design and in those two cases, checks that the cell is as wide as sib_ldo,
+that C_ff lies right of C_c and below the DAC's channel, that every switch and every stripe of the
+string array lies above the core's channel, and LPI's riser, C_ff's column, the last level's drops
+and the track's length.
+
+=====================================  ================================  =======================
+Design (from designs/sib_ldo.toml)     Box                               Area
+=====================================  ================================  =======================
+Sized, C_ff 8.055 um                   124.1 um by 220.3 um              27352 um2
+C_ff 20 um                             124.1 um by 220.3 um              27352 um2
+C_ff 26 um                             124.1 um by 220.3 um              27352 um2
+C_ff 30 um                             124.1 um by 221.0 um              27434 um2
+C_ff 30 um, pass device 30 um wide     124.1 um by 221.0 um              27434 um2
+C_ff 30 um, pass device 80 um wide     124.1 um by 222.8 um              27658 um2
+Every size at its low bound            114.5 um by 148.4 um              16999 um2
+Every size at its high bound           148.3 um by 255.3 um              37853 um2
+=====================================  ================================  =======================
+
+Each row changes only the named sizes of the sized design, except the last two, which set every
+size of designs/bounds.toml on designs/start.toml. All are drawn by sibrailsizer/layout.py at
+commit b59a098. Up to a C_ff of 26 um the capacitor is lower than C_c and the cell keeps its
+height; at 30 um it lifts the first level by 0.7 um. At the high bounds the core's blocks alone
+reach 133.8 um right and 189.2 um up, and the DAC's channel and upper row add about 43 um over them,
+so a DAC over the core can't stay under 30000 um2 there. 40 designs drawn at random within the
+bounds (numpy's default_rng(1)) came to 21102 to 31786 um2, one of them over 30000 um2.
 
 The DAC array holds, left to right, a 0.35 um dummy, the four bottom stripes, the fifteen
 res_high_po_1p41 segments from TAP_15 up to SENSE and a 1.41 um dummy, in one p-tap ring, with both
@@ -126,15 +179,47 @@ are joined by met1 over the part of the heads' height they share, so that the st
 stays inside the array. In the first drawing only heads at equal heights were joined, and the
 current of the taps between them ran out through the columns and a met3 track. That added about
 70 Ohm to each of those segments and took code 15 to 1.516 V at tt_27 after extraction, against
-1.5044 V on the schematic. With the joins it reads 1.5075 V (``signoff sim signoff/sib_ldo.toml
-trim_dc --corner tt_27``). The remaining 3 mV is the contact and wiring resistance of the segments'
-heads.
+1.5044 V on the schematic. With the joins it read 1.5075 V on the first drawing (``signoff sim
+signoff/sib_ldo.toml trim_dc --corner tt_27``). The rest is the contact and wiring resistance of the
+segments' heads.
 
-The extraction of the sized design gives LPI 40.0 fF of wiring capacitance: 17.2 fF to VSS, 7.7 fF
-to REF_1V2, 7.1 fF to SENSE and 8.0 fF to VDD_1V2 (designs/sib_ldo_trim.parasitics.toml). Most of
-it is the track from the pair to C_ff and the tree. On the first drawing, with a C_ff of 16 um, it
-was 58.3 fF, 24.2 fF of it to SENSE. The sizer carries this estimate, and trim_phase_margin keeps
-56.27 deg at worst after extraction (doc/sib_ldo_trim.rst).
+Each switch is a pfet_01v8_lvt of two fingers with lvtn 0.18 um around its gates, as Magic's
+generator draws it, and the switches sit 0.6 um apart in their rings.
+
+Extraction and the loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+designs/sib_ldo_trim.parasitics.toml was written by ``make parasitics`` (``signoff extract`` and the
+parasitics command) at commit 0a2a2d2, on the drawing of b59a098. Against the first drawing and
+attempt 1:
+
+===========================  ========================  ========================  ========================
+Net                          First drawing (c1e9914)   Attempt 1 (94f8809)       This drawing (0a2a2d2)
+===========================  ========================  ========================  ========================
+LPI, to VSS                  17.2 fF                   15.7 fF                   29.9 fF
+LPI, to SENSE                7.1 fF                    7.0 fF                    7.7 fF
+LPI, whole                   40.0 fF                   22.8 fF                   37.6 fF
+SENSE, to VSS                81.5 fF                   36.9 fF                   39.4 fF
+C_out's plates, in series    9.6 Ohm (top),            2.6 Ohm, 8.2 Ohm          2.6 Ohm, 8.2 Ohm
+                             15.3 Ohm (bottom)
+===========================  ========================  ========================  ========================
+
+Couplings under 5 fF are lumped to VSS by the estimate. Of LPI's 14.2 fF more to VSS than in
+attempt 1, 5.2 fF is its own capacitance to VSS (9.2 fF there, 14.4 fF here), from the longer track
+and C_ff's column, and 9.0 fF the small couplings lumped with it (6.5 fF there, 15.5 fF here), most
+of them to the tree's nodes, the code lines and VDD_1V8 whose tracks and switches that column and the
+track pass (both from ``signoff extract`` of each drawing, summed by net pair). The core's wiring is
+attempt 1's, so C_out's series resistance stays at sib_ldo's values. The taps (6.9 to 13.5 fF) and
+the tree's nodes (8.6 to 18.7 fF) are within 0.61 fF of attempt 1's.
+
+On the sized design, which was not sized for this drawing, ``signoff sim signoff/sib_ldo.toml
+trim_lstb`` on the extraction of b59a098 at all seven corners, both loads and both codes gives
+trim_phase_margin 50.75 deg at worst (code 0, tt_m40, 200 uA, 1.5% over its 50 deg limit), 0.15 deg
+under attempt 1's 50.90 deg; the worst point of each corner is 58.59 (tt_27), 50.75 (tt_m40),
+60.05 (tt_125), 53.08 (ss_m40), 60.85 (ss_125), 51.26 (ff_m40) and 59.38 deg (ff_125). The
+estimate's sessions give 50.56 deg at the worst point and 59.3 deg at code 15, ff_125 and no load
+against 61.5 deg after extraction (study:trim_estimate_code_15). With C_ff at 20 to 30 um (about
+0.8 to 1.8 pF) LPI's wiring is a few percent of C_ff or less.
 
 Structure check
 ---------------
