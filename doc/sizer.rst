@@ -88,11 +88,18 @@ tests/test_trim_estimate.py fits each code's factor at ss_125 on both designs an
 ff_125 within 10%.
 
 The two crossings of the corners (ss with low passives at -40 C, and ff with high passives at
-125 C and 1.7 V, doc/crossings.rst) are points of the search with ``--crossings``, which
+125 C and 1.7 V, doc/crossings.rst) are points of the first stage with ``--crossings``, which
 ``make size`` passes. There a candidate gets both cells' operating points, and only the load-step
 rows of both cells (at both codes for sib_ldo_trim) and the headroom constraints are judged, with
 the same margins as at a corner. The crossings' other figures have their own reference for the
-output voltage and are left to ``make crossings``.
+output voltage and are left to ``make crossings``. The second stage runs the benches at the seven
+corners only.
+
+The crossings are not the specification's corners, so they rank after its rows (see the score
+below). The first sizing round with the crossings counted like corners ended with sib_ldo_trim's
+undershoot at ff_high_125_1v7 and code 15 at 59.1 mV (1.5%), paid for with 41.6 uA of quiescent
+current at ff_m40 against at most 40 uA, because more tail current was the cheapest way to speed
+up the loop at 1.7 V, where the pass device has 0.28 V across it.
 
 The plan's constraints are judged like rows: VBP - VS and VGSO - VS at least 150 mV at every
 corner and load of sib_ldo and at code 15 of sib_ldo_trim, where the pass device has 0.3 V across
@@ -112,7 +119,9 @@ window, so 1.200 V in 1.17 V to 1.23 V is 100% and 1.227 V is 10%. A miss is a n
 The score is the least margin over every predicted row and constraint at every corner and load,
 and differential evolution maximises it. Once that least margin reaches 7%, the stretch rows are
 run (PSRR at 1 MHz from the session's psrr bench at ff_m40 and no load, area from the
-generator's layout), and the score becomes 10 plus the least stretch margin. Every candidate past
+generator's layout), and the score becomes 10 plus the least stretch margin. With the crossings in
+the search, a candidate past the gate scores 10 plus its least crossing margin while that is under
+7%, and 20 plus the least stretch margin once it reaches 7% too. Every candidate past
 the gate therefore ranks above every candidate short of it, and among those past it the
 stretch rows decide. The gate keeps a design with a thin binding margin from winning on PSRR,
 because extraction takes some margin from the estimate. The plan asks at least 5% after

@@ -68,9 +68,21 @@ def worst_by_row(margins: list[Margin]) -> dict[str, Margin]:
     return found
 
 
-def score(binding_margins: list[Margin], stretch_margins: list[Margin]) -> float:
-    """Least binding margin, or above every such score the least stretch margin once it reaches the gate."""
+def score(binding_margins: list[Margin], stretch_margins: list[Margin], crossing_margins: list[Margin] = ()) -> float:
+    """Least binding margin, or above every such score the least stretch margin once it reaches the gate.
+
+    Crossing margins rank between the two: past the gate a crossing short of it scores on its own margin above
+    every design short of the gate, and the stretch rows rank only designs whose crossings reach it too.
+    """
     worst = least(binding_margins).margin
-    if worst < STRETCH_GATE or not stretch_margins:
+    if worst < STRETCH_GATE:
         return worst
-    return STRETCH_OFFSET + least(stretch_margins).margin
+    offset = 0.0
+    if crossing_margins:
+        crossed = least(crossing_margins).margin
+        if crossed < STRETCH_GATE:
+            return STRETCH_OFFSET + crossed
+        offset = STRETCH_OFFSET
+    if not stretch_margins:
+        return offset + worst if crossing_margins else worst
+    return offset + STRETCH_OFFSET + least(stretch_margins).margin

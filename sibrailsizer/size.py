@@ -514,17 +514,21 @@ class Search:
     def _needs_stretch(self, prediction: Prediction) -> bool:
         if prediction.failure or prediction.area_um2 is not None:
             return False
-        return least(self.binding(prediction)).margin >= STRETCH_GATE
+        return least(self.binding(prediction)[0]).margin >= STRETCH_GATE
 
-    def binding(self, prediction: Prediction) -> list[Margin]:
-        return binding(prediction, self.factor, self.rows, self.settings.limits, self.trim_factors)
+    def binding(self, prediction: Prediction) -> tuple[list[Margin], list[Margin]]:
+        """The margins at the specification's corners, and those at the crossings."""
+        found = binding(prediction, self.factor, self.rows, self.settings.limits, self.trim_factors)
+        return ([margin for margin in found if margin.corner not in CROSSING_NAMES],
+                [margin for margin in found if margin.corner in CROSSING_NAMES])
 
     def value(self, prediction: Prediction) -> float:
         """Score under the current factor; a failed candidate is worse than any other."""
         self.scorings += 1
         if prediction.failure:
             return FAILED
-        return score(self.binding(prediction), stretch(prediction, self.rows))
+        corners, crossed = self.binding(prediction)
+        return score(corners, stretch(prediction, self.rows), crossed)
 
     def costs(self, vectors) -> list[float]:
         designs = [apply(self.start, self.variables, item) for item in vectors]
@@ -724,8 +728,8 @@ def report(search: Search, handed: list[tuple[float, Design]], errors: list, com
     for prediction_name, prediction in (("start", start_prediction), ("best", best_prediction)):
         if prediction.failure:
             raise SizingError(f"the {prediction_name} design failed: {prediction.failure}")
-    start_worst = worst_by_row(search.binding(start_prediction) + stretch(start_prediction, search.rows))
-    best_worst = worst_by_row(search.binding(best_prediction) + stretch(best_prediction, search.rows))
+    start_worst = worst_by_row(sum(search.binding(start_prediction), []) + stretch(start_prediction, search.rows))
+    best_worst = worst_by_row(sum(search.binding(best_prediction), []) + stretch(best_prediction, search.rows))
     for name, margin in best_worst.items():
         before = start_worst.get(name)
         cells.append([name, f"{before.value:.4g}" if before else "not run", f"{margin.value:.4g}",
@@ -752,7 +756,7 @@ def candidates_text(search: Search, handed: list[tuple[float, Design]], command:
         lines += ["[[candidate]]", f"score = {float(score_value)!r}"]
         lines += [f'"{variable.name}" = {float(value)!r}' for variable, value in
                   zip(search.variables, vector(design, search.variables))]
-        for margin in search.binding(prediction) + stretch(prediction, search.rows):
+        for margin in sum(search.binding(prediction), []) + stretch(prediction, search.rows):
             lines.append(f'"{margin.row} {margin.corner} {margin.load}" = {float(margin.value)!r}')
         lines.append("")
     return "\n".join(lines)

@@ -180,6 +180,31 @@ def test_crossing_headroom_at_code_15(start, rows, headroom, met):
         assert (worst.row, worst.corner, worst.load) == ("headroom_vgso", size.CROSSING_NAMES[1], "code 15 200u")
 
 
+def margin_of(value, corner="tt_27"):
+    return Margin("load_step_undershoot", corner, "0 to 200u", 0.0, value)
+
+
+def test_a_miss_at_a_corner_ranks_below_a_miss_at_a_crossing():
+    crossing = [margin_of(-0.5, size.CROSSING_NAMES[1])]
+    missed = margins.score([margin_of(-0.01)], [], crossing)
+    kept = margins.score([margin_of(0.08)], [], crossing)
+    assert missed == pytest.approx(-0.01) and kept == pytest.approx(margins.STRETCH_OFFSET - 0.5) and missed < kept
+
+
+@pytest.mark.parametrize("crossed, past", [(0.0699, False), (0.07, True)])
+def test_crossing_gate_just_past(crossed, past):
+    stretch = [Margin("psrr_1mhz", "ff_m40", "0", -15.0, -0.25)]
+    found = margins.score([margin_of(0.08)], stretch, [margin_of(crossed, size.CROSSING_NAMES[0])])
+    expected = 2 * margins.STRETCH_OFFSET - 0.25 if past else margins.STRETCH_OFFSET + crossed
+    assert found == pytest.approx(expected)
+
+
+def test_crossings_pick_their_least_in_both_orders():
+    first, second = margin_of(0.02, size.CROSSING_NAMES[0]), margin_of(0.01, size.CROSSING_NAMES[1])
+    for crossing in ([first, second], [second, first]):
+        assert margins.score([margin_of(0.08)], [], crossing) == pytest.approx(margins.STRETCH_OFFSET + 0.01)
+
+
 def test_crossings_are_the_studys_corners():
     assert [(corner.name, corner.process, corner.res, corner.temp, corner.vdd) for corner in size.CROSSINGS] == [
         ("ss_low_m40", "ss", "low", -40.0, 1.8), ("ff_high_125_1v7", "ff", "high", 125.0, 1.7)]
