@@ -96,9 +96,10 @@ output voltage and are left to ``make crossings``. The second stage runs the ben
 corners only.
 
 The crossings are not the specification's corners, so they rank after its rows (see the score
-below). The first sizing round with the crossings counted like corners ended with sib_ldo_trim's
-undershoot at ff_high_125_1v7 and code 15 at 59.1 mV (1.5%), paid for with 41.6 uA of quiescent
-current at ff_m40 against at most 40 uA, because more tail current was the cheapest way to speed
+below). In the first sizing round with the crossings counted like corners (code of commit 8db0be4),
+the first stage's best candidate was predicted at 59.1 mV (1.5%) of sib_ldo_trim's undershoot at
+ff_high_125_1v7 and code 15, paid for with 41.6 uA of quiescent current at ff_m40 against at most
+40 uA, because more tail current was the cheapest way to speed
 up the loop at 1.7 V, where the pass device has 0.28 V across it.
 
 The plan's constraints are judged like rows: VBP - VS and VGSO - VS at least 150 mV at every
