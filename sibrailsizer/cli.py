@@ -71,7 +71,7 @@ def run_bench(arguments) -> int:
 def run_parasitics(arguments) -> int:
     from . import parasitics
     nets = parasitics.nets_of(arguments.cell)
-    fresh = parasitics.estimate(parasitics.couplings(arguments.netlist), nets)
+    fresh = parasitics.estimate(parasitics.couplings(arguments.netlist), nets, parasitics.coupling_of(arguments.cell))
     if not arguments.check:
         text = parasitics.dumps(fresh, arguments.netlist, "make parasitics")
         Path(arguments.estimate).write_text(text)

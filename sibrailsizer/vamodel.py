@@ -403,7 +403,8 @@ def passives(cell: str, netlist: Path) -> dict:
     """C_c, R_z, C_out, R_b or C_ff from the kit's formula, the wiring capacitance of the inner nets and the
     series resistances of the pass device and C_out."""
     found = devices(netlist, cell)
-    estimate = parasitics.estimate(parasitics.couplings(netlist), parasitics.nets_of(cell))
+    estimate = parasitics.estimate(parasitics.couplings(netlist), parasitics.nets_of(cell),
+                                   parasitics.coupling_of(cell))
     values = {"c_c": mim(found, "VMIL", "VGSO"), "r_z": stripes(found, "VMIL", "VDD_1V2"),
               "c_out": mim(found, "VDD_1V2", "VSS"), "wiring": dict(estimate.to_vss),
               "coupling": {f"{first} {second}": farad for (first, second), farad in estimate.between.items()},

@@ -29,6 +29,29 @@ def test_coupling_over_the_limit_stays_between_its_nets(short):
     assert short.between == {("VGSO", "VMIL"): pytest.approx(70 * FEMTO)}
 
 
+@pytest.mark.parametrize("coupling, kept", [(3.99 * FEMTO, True), (4.01 * FEMTO, False), (0.0, True)])
+def test_coupling_just_either_side_of_the_limit(coupling, kept):
+    found = parasitics.estimate(parasitics.couplings(CASES / "short.spice"), coupling=coupling)
+    assert (("VBP", "VGSO") in found.between) == kept
+    assert found.to_vss["VBP"] == pytest.approx((3 if kept else 7) * FEMTO)
+    assert found.to_vss["VGSO"] == pytest.approx((15 if kept else 19) * FEMTO)
+
+
+def test_header_says_which_couplings_are_kept(tmp_path):
+    every = parasitics.estimate(parasitics.couplings(CASES / "short.spice"), coupling=0.0)
+    assert "between every two nets that are coupled" in parasitics.dumps(every, "short.spice", "test")
+    path = tmp_path / "estimate.toml"
+    path.write_text(parasitics.dumps(every, "short.spice", "test"))
+    assert parasitics.load(path).between == pytest.approx(every.between, abs=1e-18)
+
+
+def test_coupling_of_each_cell():
+    assert parasitics.coupling_of("sib_ldo") == parasitics.COUPLING
+    assert parasitics.coupling_of("sib_ldo_trim") == 0.0
+    with pytest.raises(ParasiticError, match="sib_ldo_x"):
+        parasitics.coupling_of("sib_ldo_x")
+
+
 def test_pieces_of_one_net_are_one_net():
     assert parasitics.net_of("vgso__a_8397_20262t6") == "VGSO"
     assert parasitics.net_of("VDD_1V2__label1xn29") == "VDD_1V2"
@@ -230,6 +253,12 @@ def test_trim_estimate_has_lpi_and_the_dac_nets():
     assert {"LPI", "SENSE", "TAP_15", "TREE_3_1"} <= set(found.to_vss)
 
 
+def test_trim_estimate_keeps_the_small_couplings_of_the_dac():
+    found = parasitics.load(TRIM_ESTIMATE, parasitics.TRIM_NETS)
+    assert 0 < found.between[("LPI", "TREE_3_1")] < parasitics.COUPLING
+    assert 0 < found.between[("TREE_2_3", "TREE_3_1")] < parasitics.COUPLING
+
+
 def test_trim_estimate_is_refused_as_sib_ldo_estimate():
     with pytest.raises(ParasiticError, match="LPI"):
         parasitics.load(TRIM_ESTIMATE, parasitics.NETS)
@@ -311,7 +340,8 @@ def test_c_out_plates_missing_on_one_side_is_stale():
 
 # Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, on the sized
 # design with the DAC drawn over the core and C_ff right of C_c (commit b59a098), from signoff sim
-# signoff/sib_ldo.toml trim_lstb at each point on that drawing's extraction
+# signoff/sib_ldo.toml trim_lstb at each point on that drawing's extraction. Code 15 missed by 2.2 deg until the
+# estimate kept the couplings under 5 fF between the DAC's nets (doc/attempts/trim_estimate_1.rst).
 TRIM_EXTRACTED = {("tt_m40", "200u", 0): 50.75, ("ff_125", "0", 15): 61.53}
 
 
@@ -332,9 +362,5 @@ def test_trim_estimate_against_extraction_at_code_0():
     assert trim_estimated("tt_m40", "200u", 0) == pytest.approx(TRIM_EXTRACTED[("tt_m40", "200u", 0)], abs=2.0)
 
 
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: at code 15, ff_125 and no load the "
-                   "trim estimate gave 56.4 deg against 59.5 deg after extraction on the first drawing and 59.9 "
-                   "against 61.8 deg on trim area attempt 1, and gives 59.3 against 61.5 deg with C_ff right of C_c, "
-                   "0.2 deg outside the tolerance, with the cause not traced (study:trim_estimate_code_15)")
 def test_trim_estimate_against_extraction_at_code_15():
     assert trim_estimated("ff_125", "0", 15) == pytest.approx(TRIM_EXTRACTED[("ff_125", "0", 15)], abs=2.0)
