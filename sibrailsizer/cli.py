@@ -86,6 +86,18 @@ def run_parasitics(arguments) -> int:
     return 0
 
 
+def run_trace(arguments) -> int:
+    from . import kit, parasitics, trace
+    design = design_module.load(arguments.design)
+    estimate = parasitics.load(arguments.estimate, parasitics.nets_of(arguments.cell))
+    code = None if arguments.code < 0 else arguments.code
+    point = trace.Point(kit.corner(arguments.limits, arguments.corner), arguments.load, code)
+    coupling = None if arguments.coupling is None else arguments.coupling * 1e-15
+    figures = trace.run(design, arguments.cell, Path(arguments.netlist), estimate, point, Path(arguments.out), coupling)
+    print(trace.report(figures, Path(arguments.netlist), estimate, arguments.cell), end="")
+    return 0
+
+
 def run_extracted(arguments) -> int:
     from . import extracted, kit, sim
     design = design_module.load(arguments.design)
@@ -321,6 +333,21 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--cell", default="sib_ldo", help="the cell whose nets the estimate holds")
     command.add_argument("--check", action="store_true", help="compare with the committed estimate, write nothing")
     command.set_defaults(run=run_parasitics)
+
+    command = commands.add_parser("trace", help="the loop bench on the extraction, on it without wiring resistance "
+                                  "and with the estimate's lumping, and on the schematic with the estimate")
+    command.add_argument("design")
+    command.add_argument("--cell", default="sib_ldo_trim")
+    command.add_argument("--netlist", default="build/extracted/sib_ldo_trim.spice")
+    command.add_argument("--estimate", default="designs/sib_ldo_trim.parasitics.toml")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--corner", default="ff_125")
+    command.add_argument("--load", default="0")
+    command.add_argument("--code", type=int, default=15, help="the trim code, or -1 for sib_ldo's lstb")
+    command.add_argument("--coupling", type=float, default=None,
+                         help="the least coupling in fF that the lumped variant keeps, the cell's own by default")
+    command.add_argument("--out", default="build/trace")
+    command.set_defaults(run=run_trace)
 
     command = commands.add_parser("extracted", help="every bench with the estimate and on the extracted netlist")
     command.add_argument("design")
