@@ -94,7 +94,10 @@ def run_trace(arguments) -> int:
     point = trace.Point(kit.corner(arguments.limits, arguments.corner), arguments.load, code)
     coupling = None if arguments.coupling is None else arguments.coupling * 1e-15
     figures = trace.run(design, arguments.cell, Path(arguments.netlist), estimate, point, Path(arguments.out), coupling)
-    print(trace.report(figures, Path(arguments.netlist), estimate, arguments.cell), end="")
+    kept = None
+    if arguments.groups:
+        kept = trace.run_groups(arguments.cell, Path(arguments.netlist), point, Path(arguments.out), coupling)
+    print(trace.report(figures, Path(arguments.netlist), estimate, arguments.cell, kept), end="")
     return 0
 
 
@@ -346,6 +349,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--code", type=int, default=15, help="the trim code, or -1 for sib_ldo's lstb")
     command.add_argument("--coupling", type=float, default=None,
                          help="the least coupling in fF that the lumped variant keeps, the cell's own by default")
+    command.add_argument("--groups", action="store_true",
+                         help="the lumped variant again with each group of lumped couplings kept in turn")
     command.add_argument("--out", default="build/trace")
     command.set_defaults(run=run_trace)
 

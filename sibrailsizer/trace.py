@@ -94,9 +94,24 @@ def joined(path: Path) -> list[list[str]]:
     return found
 
 
-def lumped(path: Path, nets: tuple[str, ...], coupling: float) -> list[list[str]]:
+def kind_of(net: str) -> str:
+    """LPI, SENSE, TAP, TREE or CORE, the groups of nets whose couplings the groups table keeps together."""
+    if net in ("LPI", "SENSE"):
+        return net
+    for prefix in ("TAP", "TREE"):
+        if net.startswith(prefix + "_"):
+            return prefix
+    return "CORE"
+
+
+def kinds(first: str, second: str) -> tuple[str, str]:
+    return tuple(sorted((kind_of(first), kind_of(second))))
+
+
+def lumped(path: Path, nets: tuple[str, ...], coupling: float, kept: tuple[str, str] | None = None) -> list[list[str]]:
     """The joined extraction with its capacitors as the estimate holds them: a coupling over coupling between two of
-    nets kept, the rest on one of nets moved to VSS, and the rest dropped."""
+    nets kept, the rest on one of nets moved to VSS, and the rest dropped. With kept, the couplings between two of
+    nets whose kinds are kept stay capacitors whatever their size."""
     pairs: dict[tuple[str, str], float] = {}
     found = []
     for words in joined(path):
@@ -107,7 +122,7 @@ def lumped(path: Path, nets: tuple[str, ...], coupling: float) -> list[list[str]
             found.append(words)
     lines = []
     for index, ((first, second), farad) in enumerate(sorted(pairs.items())):
-        if first in nets and second in nets and farad > coupling:
+        if first in nets and second in nets and (farad > coupling or kinds(first, second) == kept):
             lines.append([f"CTRACE_{index}", first, second, f"{farad:.6g}"])
             continue
         for net in (first, second):
@@ -146,6 +161,31 @@ def run(design: Design, cell: str, path: Path, estimate: estimates.Estimate, poi
         deck = crossings.deck(point.bench, point.corner, point.load, where / f"{cell}.spice", point.code)
         found[name] = spice.run(deck, where, list(session.FIGURES[point.bench]), point.bench)
     return found
+
+
+def groups(path: Path, nets: tuple[str, ...], coupling: float) -> dict[tuple[str, str], list[float]]:
+    """The couplings that the estimate's rule lumps between two of nets, by the kinds of their nets."""
+    found: dict[tuple[str, str], list[float]] = {}
+    for (first, second), farad in estimates.couplings(path).items():
+        if first in nets and second in nets and farad <= coupling:
+            found.setdefault(kinds(first, second), []).append(farad)
+    return dict(sorted(found.items(), key=lambda item: -sum(item[1])))
+
+
+def run_groups(cell: str, path: Path, point: Point, folder: Path, coupling: float | None = None) -> list[list]:
+    """The lumped variant with each group of lumped couplings kept in turn: the kinds, how many, their sum in F
+    and the loop bench's phase margin."""
+    nets = estimates.nets_of(cell)
+    coupling = estimates.coupling_of(cell) if coupling is None else coupling
+    rows = []
+    for kept, values in groups(path, nets, coupling).items():
+        where = Path(folder) / "groups" / "_".join(kept)
+        where.mkdir(parents=True, exist_ok=True)
+        (where / f"{cell}.spice").write_text(text_of(lumped(path, nets, coupling, kept)))
+        deck = crossings.deck(point.bench, point.corner, point.load, where / f"{cell}.spice", point.code)
+        figures = spice.run(deck, where, ["pm_deg"], point.bench)
+        rows.append([*kept, len(values), sum(values), figures["pm_deg"]])
+    return rows
 
 
 # the nets side by side
@@ -249,13 +289,19 @@ def track_rows(path: Path, estimate: estimates.Estimate, nets: tuple[str, ...]) 
     return rows
 
 
-def report(figures: dict[str, dict[str, float]], path: Path, estimate: estimates.Estimate, cell: str) -> str:
+def report(figures: dict[str, dict[str, float]], path: Path, estimate: estimates.Estimate, cell: str,
+           kept: list[list] | None = None) -> str:
     from .sim import simple_table
     nets = estimates.nets_of(cell)
     pairs = estimates.couplings(path)
     lines = simple_table([["Variant", "pm_deg", "ugf_hz", "gain_db"]] + [
         [name, f"{figures[name]['pm_deg']:.2f}", f"{figures[name]['ugf_hz']:.4g}", f"{figures[name]['gain_db']:.2f}"]
         for name in VARIANTS])
+    if kept:
+        lumped_pm = figures["lumped"]["pm_deg"]
+        lines += [""] + simple_table([["Kept", "", "Couplings", "fF", "pm_deg", "Change"]] + [
+            [first, second, str(count), f"{farad * 1e15:.2f}", f"{pm:.2f}", f"{pm - lumped_pm:+.2f}"]
+            for first, second, count, farad, pm in kept])
     lines += [""] + simple_table([["Net", "Extracted, fF", "To its nets", "Estimate to VSS", "To its nets"]]
                                  + net_rows(pairs, estimate, nets))
     lines += [""] + simple_table([["Net", "Net", "Extracted, fF", "Estimate"]] + coupling_rows(pairs, estimate, nets))

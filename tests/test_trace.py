@@ -32,6 +32,17 @@ def test_lumped_keeps_every_coupling_at_zero():
     assert capacitors(lines) == ["LPI SENSE 7e-15", "LPI TAP_1 2e-15", "TAP_1 VSS 1e-15"]
 
 
+def test_lumped_keeps_one_group_whatever_its_size():
+    lines = trace.lumped(CASES / "pieces.spice", NETS, parasitics.COUPLING, ("LPI", "TAP"))
+    assert capacitors(lines) == ["LPI SENSE 7e-15", "LPI TAP_1 2e-15", "TAP_1 VSS 1e-15"]
+
+
+def test_groups_of_the_lumped_couplings():
+    assert trace.kind_of("TREE_3_1") == "TREE" and trace.kind_of("TAPE") == "CORE" and trace.kind_of("LPI") == "LPI"
+    assert trace.groups(CASES / "pieces.spice", NETS, parasitics.COUPLING) == {("LPI", "TAP"): [pytest.approx(2e-15)]}
+    assert trace.groups(CASES / "pieces.spice", NETS, 0.0) == {}
+
+
 def test_end_to_end_by_hand():
     assert trace.end_to_end(CASES / "pieces.spice", NETS) == pytest.approx({"LPI": 400.0, "SENSE": 0.0, "TAP_1": 20.0})
 
