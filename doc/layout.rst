@@ -217,9 +217,10 @@ trim_lstb`` on the extraction of b59a098 at all seven corners, both loads and bo
 trim_phase_margin 50.75 deg at worst (code 0, tt_m40, 200 uA, 1.5% over its 50 deg limit), 0.15 deg
 under attempt 1's 50.90 deg; the worst point of each corner is 58.59 (tt_27), 50.75 (tt_m40),
 60.05 (tt_125), 53.08 (ss_m40), 60.85 (ss_125), 51.26 (ff_m40) and 59.38 deg (ff_125). The
-estimate's sessions give 50.56 deg at the worst point and 59.3 deg at code 15, ff_125 and no load
-against 61.5 deg after extraction (study:trim_estimate_code_15). With C_ff at 20 to 30 um (about
-0.8 to 1.8 pF) LPI's wiring is a few percent of C_ff or less.
+estimate's sessions gave 50.56 deg at the worst point and 59.3 deg at code 15, ff_125 and no load
+against 61.5 deg after extraction. Since the trim estimate keeps the couplings under 5 fF between
+the DAC's nets (doc/attempts/trim_estimate_1.rst), they give 50.72 and 61.62 deg. With C_ff at 20
+to 30 um (about 0.8 to 1.8 pF) LPI's wiring is a few percent of C_ff or less.
 
 Structure check
 ---------------

@@ -15,9 +15,18 @@ sib_ldo_trim has its own estimate, designs/sib_ldo_trim.parasitics.toml, written
 same way by the parasitics command with ``--cell sib_ldo_trim``, which both Makefile targets run.
 It holds the same six nets, LPI, SENSE, the fifteen taps and the fourteen inner nodes of the tree,
 because LPI sits behind the string and the tree, where every 10 fF matters (finding 16 of the design
-review). On the first layout of sib_ldo_trim LPI has 18.2 fF to VSS, 24.2 fF to SENSE, 8.1 fF to
-VDD_1V2 and 7.8 fF to REF_1V2, the taps about 18 to 25 fF each and the tree's nodes 15 to 34 fF. The
-sessions and the loop model do not use this file yet.
+review). The sizer reads it for sib_ldo_trim's sessions and loop model (``--trim-parasitics``).
+
+Unlike sib_ldo's, the trim estimate keeps every coupling between two of its nets as a capacitor,
+however small. The string, the tree and LPI all follow SENSE, so a coupling between two of them
+carries little current, whereas lumped to VSS it loads both ends with its whole value. On the compact
+drawing the DAC's nets have 273 couplings under 5 fF among them, 93 fF in all, and lumping them cost
+2.2 deg of phase margin at ff_125, code 15 and no load (doc/attempts/trim_estimate_1.rst). With them
+kept, the sessions give 61.62 deg there against 61.53 deg after extraction, and 50.72 deg against
+50.75 deg at code 0, tt_m40 and 200 uA (tests/test_parasitics.py, commit ac78e27). On that drawing
+LPI has 37.6 fF in all, 18.1 fF of it to other nets of the estimate, the taps 13 to 22 fF and the
+tree's nodes 9 to 19 fF. ``python -m sibrailsizer trace`` compares the estimate with an extraction
+net by net when they part again.
 
 For the start design the estimate held the values below. The committed file is now the sized
 design's (doc/sizing_loop.rst).

@@ -135,7 +135,8 @@ The sessions with the estimate of this layout give 53.56 deg at tt_m40 and 200 u
 after extraction, 53.38 against 53.04 deg at ss_m40 and 200 uA, 66.31 against 66.16 deg at ff_125 and
 no load, and 55.72 against 56.36 mV of undershoot at ss_125. For sib_ldo_trim they give 57.76
 against 56.27 deg at tt_m40, 200 uA and code 0, but 56.38 against 59.46 deg at ff_125, no load and
-code 15, a gap we have not traced (study:trim_estimate_code_15).
+code 15. That gap came from the trim estimate lumping the small couplings between the DAC's nets to
+VSS, and it was closed later (doc/attempts/trim_estimate_1.rst).
 
 The search ended with the ladder unit at 59.98 of its 60 um and C_c at 29.345 of its 30 um, which
 is the largest MIM unit Magic's generator draws, and C_ff at 8.055 um against its lower bound of 8

@@ -139,7 +139,7 @@ The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes
 
 ## Parasitic estimate
 
-`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. Each holds the capacitance of the inner nets and the series resistance from the VDD_1V8 port to the pass device's sources, from its drains to the VDD_1V2 port, and from the VDD_1V2 and VSS ports to C_out's plates. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). On the sized design the sessions with the estimate give 53.56 deg of phase margin at tt_m40 and 200 uA against 53.25 deg after extraction, and 55.72 mV of undershoot at ss_125 against 56.36 mV. Without the resistances they read the phase margin at full load about 4 deg low. For sib_ldo_trim at code 15, ff_125 and no load the estimate still reads 3.1 deg low (study:trim_estimate_code_15).
+`make parasitics` sums signoff's RC extraction into designs/sib_ldo.parasitics.toml, and that of sib_ldo_trim, with LPI, SENSE, the taps and the tree's inner nodes as well, into designs/sib_ldo_trim.parasitics.toml. Each holds the capacitance of the inner nets and the series resistance from the VDD_1V8 port to the pass device's sources, from its drains to the VDD_1V2 port, and from the VDD_1V2 and VSS ports to C_out's plates. CI fails when either file no longer matches the layout it has just extracted (doc/parasitics.rst). On the sized design the sessions with the estimate give 53.56 deg of phase margin at tt_m40 and 200 uA against 53.25 deg after extraction, and 55.72 mV of undershoot at ss_125 against 56.36 mV. Without the resistances they read the phase margin at full load about 4 deg low. The trim estimate keeps every coupling between two of its nets, because the DAC's nets follow SENSE together, and at code 15, ff_125 and no load it gives 61.62 deg against 61.53 deg after extraction (doc/attempts/trim_estimate_1.rst).
 
 ## Monte Carlo
 
