@@ -20,7 +20,11 @@ TITLES = {
     "trim_linearity": "sib_ldo_trim output at all 16 codes, monotonicity and DNL",
     "trim_load_step": "sib_ldo_trim load step from 0 to 200 uA and back with 100 ns edges at one code",
     "trim_line_step": "sib_ldo_trim line step from vdd to vdd - 0.1 V with a 100 ns edge at one code",
+    "trim_code_step": "sib_ldo_trim code change from code_from to code_to with 10 ns edges at a fixed load",
 }
+
+# benches that run outside signoff (make trim-steps), so the build does not write them to benches/
+OUTSIDE = ("trim_code_step",)
 
 # trim benches that reuse another bench's measurement lines
 MEASURES = {"trim_dc": "dc", "trim_lstb": "lstb", "trim_noise": "noise", "trim_load_step": "load_step",
@@ -36,6 +40,10 @@ SETTINGS = {
     "noise": {"points": 50, "start": 100, "stop": "100e3"},
     "psrr": {"points": 20, "start": 1, "stop": "1e9", "at": "1e6"},
     "startup": {"ramp": "10u", "stop": 100e-6, "step": "10n", "band": 0.03},
+    # the code edge at edge_at, the final value the mean of the last tail, settled within band of the change for the
+    # last hold at least, and a change of at least least volts
+    "trim_code_step": {"edge": 10e-9, "edge_at": 1e-6, "stop": 13e-6, "step": 1e-9, "tail": 1e-6, "hold": 5e-6,
+                       "band": 0.01, "least": 1e-3},
 }
 SETTINGS["trim_load_step"] = SETTINGS["load_step"]
 SETTINGS["trim_line_step"] = SETTINGS["line_step"]
@@ -78,7 +86,7 @@ def write(folder: Path, cell: str = "sib_ldo", trim: bool = True) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in TITLES:
-        if name.startswith("trim_") and not trim:
+        if name in OUTSIDE or (name.startswith("trim_") and not trim):
             continue
         path = folder / f"{name}.sp"
         path.write_text(render(name, cell))

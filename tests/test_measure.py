@@ -430,3 +430,134 @@ def test_trim_linearity_missing_code_prints_nothing(tmp_path):
     assert "dc vselect 0 14 1" in text
     with pytest.raises(SpiceError, match="monotonic"):
         spice.run(text, tmp_path, ["monotonic", "dnl_lsb"])
+
+
+# trim_code_step: the measurement on waveforms given by hand, and the harness around a stand-in cell
+
+CODE_STEP = CASES / "code_step"
+CODE_FIGURES = ["change_mv", "past_mv", "dip_mv", "settle_us", "start_v", "final_v", "low_v", "high_v"]
+# the last sample outside the band comes up to one step before the crossing
+ONE_STEP_US = benches.SETTINGS["trim_code_step"]["step"] * 1e6
+
+
+def code_step_deck(case):
+    head = f".param edge_at={benches.SETTINGS['trim_code_step']['edge_at']!r}"
+    return benches.render("trim_code_step", circuit="\n".join([head, (CODE_STEP / f"{case}.sp").read_text()]))
+
+
+def code_step(case, folder):
+    return spice.run(code_step_deck(case), folder, CODE_FIGURES, name=case)
+
+
+def test_code_step_first_order_settles_in_tau_ln_100(tmp_path):
+    values = parameters("exponential", CODE_STEP)
+    hand = values["tau"] * math.log(100) * 1e6
+    assert hand == pytest.approx(2.3026, abs=1e-4)
+    found = code_step("exponential", tmp_path)
+    assert hand - ONE_STEP_US <= found["settle_us"] <= hand
+    assert found["change_mv"] == pytest.approx((values["end"] - values["start"]) * 1000, abs=1e-3)
+    assert found["start_v"] == pytest.approx(values["start"], abs=1e-6)
+    assert found["final_v"] == pytest.approx(values["end"], abs=1e-6)
+    assert found["past_mv"] == pytest.approx(0, abs=1e-3)
+    assert found["dip_mv"] == 0
+
+
+# 1.01% and 0.99% of the change short of the final value for 2 us: only the first is outside the band
+@pytest.mark.parametrize("case, settle, outside", [("band_101", 3.0, True), ("band_099", 1.0 * 297 / 297.03, False)])
+def test_code_step_shelf_either_side_of_the_band(tmp_path, case, settle, outside):
+    found = code_step(case, tmp_path)
+    assert found["change_mv"] == pytest.approx(300, abs=1e-6)
+    assert settle - ONE_STEP_US <= found["settle_us"] <= settle
+    assert (found["settle_us"] > 2) == outside
+
+
+@pytest.mark.parametrize("case", ["rise_dip_8_past_5", "rise_dip_5_past_8", "fall_dip_8_past_5", "fall_dip_5_past_8"])
+def test_code_step_excursions_in_both_directions(tmp_path, case):
+    values = parameters(case, CODE_STEP)
+    dip, past = values["dip"] * 1000, values["past"] * 1000
+    rising = values["end"] > values["start"]
+
+    # the two differ by 3 mV, so reading one for the other fails
+    assert abs(dip - past) == pytest.approx(3)
+    found = code_step(case, tmp_path)
+    assert found["change_mv"] == pytest.approx((values["end"] - values["start"]) * 1000, abs=1e-6)
+    assert found["past_mv"] == pytest.approx(past, abs=1e-6)
+    assert found["dip_mv"] == pytest.approx(dip, abs=1e-6)
+
+    # the output leaves the 3 mV band on its way back from past the final value, 200 to 400 ns after the edge
+    settle = 0.2 + 0.2 * (past - 3) / past
+    assert settle - ONE_STEP_US <= found["settle_us"] <= settle
+    sign = 1 if rising else -1
+    assert found["high_v" if rising else "low_v"] == pytest.approx(values["end"] + sign * values["past"], abs=1e-9)
+    assert found["low_v" if rising else "high_v"] == pytest.approx(values["start"] - sign * values["dip"], abs=1e-9)
+
+
+def test_code_step_rebound_after_the_middle_is_no_dip(tmp_path):
+    values = parameters("fall_rebound", CODE_STEP)
+    found = code_step("fall_rebound", tmp_path)
+    assert found["dip_mv"] == pytest.approx(values["dip"] * 1000, abs=1e-6)
+    assert found["past_mv"] == pytest.approx(values["past"] * 1000, abs=1e-6)
+    assert found["high_v"] == pytest.approx(values["rebound"], abs=1e-9)
+    settle = 0.6 - 0.3 * 3 / 310
+    assert settle - ONE_STEP_US <= found["settle_us"] <= settle
+
+
+@pytest.mark.parametrize("case", ["ringing", "creep"])
+def test_code_step_that_never_settles_prints_nothing(tmp_path, case):
+    with pytest.raises(SpiceError, match="was not printed"):
+        code_step(case, tmp_path)
+    assert "did not stay within the band" in (tmp_path / f"{case}.log").read_text()
+
+
+@pytest.mark.parametrize("case", ["misnamed_output", "not_a_number"])
+def test_code_step_garbled_waveform_raises(tmp_path, case):
+    with pytest.raises(SpiceError):
+        code_step(case, tmp_path)
+
+
+def test_code_step_cut_short_raises(tmp_path):
+    text = cut_short(code_step_deck("exponential"), 10e-6)
+    with pytest.raises(SpiceError, match="was not printed"):
+        spice.run(text, tmp_path, CODE_FIGURES)
+    assert "stopped short" in (tmp_path / "deck.log").read_text()
+
+
+def code_step_standin(code_from, code_to):
+    # no load, which would only lower the stand-in's output by iload * rfeed
+    title, rest = benches.render("trim_code_step").split("\n", 1)
+    return "\n".join([title, f".param vdd=1.8 code_from={code_from} code_to={code_to} iload=0",
+                      (TRIM_STEPS / "line_step_standin.sp").read_text(), rest])
+
+
+def first_order_ramp(change, constant, settings):
+    """Settling time in us, final value and excursion past it in mV of an RC whose input ramps by change over the
+    edge, against the mean of the run's tail."""
+    edge, band = settings["edge"], settings["band"]
+    lag = constant / edge * (math.exp(edge / constant) - 1)
+
+    # the output is change * (1 - lag exp(-t / constant)) after the ramp, t from the start of the edge
+    first, last = (settings[name] - settings["edge_at"] for name in ("stop", "stop"))
+    first -= settings["tail"]
+    mean = constant * (math.exp(-first / constant) - math.exp(-last / constant)) / (last - first)
+    final = change * (1 - lag * mean)
+
+    # still closing in at the end of the run, the output ends a little past the tail's mean
+    past = abs(change) * lag * (mean - math.exp(-last / constant)) * 1000
+    return -constant * math.log(band * abs(final) / (abs(change) * lag) + mean) * 1e6, final, past
+
+
+# the stand-in reads its code from the code inputs, so its change is 20 mV for each code between the two, and it
+# follows through one RC, so it settles as a first-order step would from a 10 ns ramp
+@pytest.mark.parametrize("code_from, code_to", [(0, 15), (8, 7)])
+def test_trim_code_step_drives_both_codes(tmp_path, code_from, code_to):
+    values = parameters("line_step_standin", TRIM_STEPS)
+    settings = benches.SETTINGS["trim_code_step"]
+    change = 0.02 * (code_to - code_from)
+    settle, final, past = first_order_ramp(change, values["rfeed"] * values["cload"], settings)
+    assert settle == pytest.approx(values["rfeed"] * values["cload"] * math.log(100) * 1e6, abs=0.01)
+    found = spice.run(code_step_standin(code_from, code_to), tmp_path, CODE_FIGURES, name=f"code{code_from}_{code_to}")
+    assert found["start_v"] == pytest.approx(1.2 + 0.02 * code_from, abs=1e-6)
+    assert found["change_mv"] == pytest.approx(final * 1000, abs=1e-3)
+    assert settle - ONE_STEP_US <= found["settle_us"] <= settle
+    assert found["past_mv"] == pytest.approx(past, abs=1e-5)
+    assert found["dip_mv"] == 0

@@ -1,0 +1,7 @@
+* rises from 1.2 V to 1.5 V: first 8 mV down below the start, then 5 mV above 1.5 V, back at
+* the final value 400 ns after the edge; it leaves the 3 mV band for the last time on the way back, at
+* 200 ns + 200 ns * (5 - 3) / 5 after the edge
+* edge_at is set in front from benches.SETTINGS
+.param start=1.2 end=1.5 dip=8e-3 past=5e-3
+vwave vout 0 pwl(0 {start} {edge_at} {start} {edge_at + 20n} {start - dip} {edge_at + 200n} {end + past}
++ {edge_at + 400n} {end})
