@@ -42,8 +42,8 @@ SETTINGS = {
     "startup": {"ramp": "10u", "stop": 100e-6, "step": "10n", "band": 0.03},
     # the code edge at edge_at, the final value the mean of the last tail, settled within band of the change for the
     # last hold at least, and a change of at least least volts
-    "trim_code_step": {"edge": 10e-9, "edge_at": 1e-6, "stop": 13e-6, "step": 1e-9, "tail": 1e-6, "hold": 5e-6,
-                       "band": 0.01, "least": 1e-3},
+    "trim_code_step": {"edge": 10e-9, "edge_at": 0.5e-6, "stop": 8.5e-6, "step": 0.25e-9, "tail": 1e-6,
+                       "hold": 4e-6, "band": 0.01, "least": 1e-3},
 }
 SETTINGS["trim_load_step"] = SETTINGS["load_step"]
 SETTINGS["trim_line_step"] = SETTINGS["line_step"]

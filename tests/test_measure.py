@@ -462,8 +462,10 @@ def test_code_step_first_order_settles_in_tau_ln_100(tmp_path):
     assert found["dip_mv"] == 0
 
 
-# 1.01% and 0.99% of the change short of the final value for 2 us: only the first is outside the band
-@pytest.mark.parametrize("case, settle, outside", [("band_101", 3.0, True), ("band_099", 1.0 * 297 / 297.03, False)])
+# 1.01% and 0.99% of the change short of the final value for 2 us: only the first is outside the band, until the
+# last 10 ns ramp has closed 0.03 of its 3.03 mV
+@pytest.mark.parametrize("case, settle, outside", [("band_101", 3.0 + 0.01 * 0.03 / 3.03, True),
+                                                   ("band_099", 1.0 * 297 / 297.03, False)])
 def test_code_step_shelf_either_side_of_the_band(tmp_path, case, settle, outside):
     found = code_step(case, tmp_path)
     assert found["change_mv"] == pytest.approx(300, abs=1e-6)
@@ -516,17 +518,23 @@ def test_code_step_garbled_waveform_raises(tmp_path, case):
 
 
 def test_code_step_cut_short_raises(tmp_path):
-    text = cut_short(code_step_deck("exponential"), 10e-6)
+    text = cut_short(code_step_deck("exponential"), 6e-6)
     with pytest.raises(SpiceError, match="was not printed"):
         spice.run(text, tmp_path, CODE_FIGURES)
     assert "stopped short" in (tmp_path / "deck.log").read_text()
 
 
+# the line-step stand-in with a 0.4 us RC in place of its 1 us one, so that it settles well inside the window
+CODE_STANDIN = ("cload=1e-9", "cload=0.4e-9")
+
+
 def code_step_standin(code_from, code_to):
     # no load, which would only lower the stand-in's output by iload * rfeed
     title, rest = benches.render("trim_code_step").split("\n", 1)
+    standin = (TRIM_STEPS / "line_step_standin.sp").read_text()
+    assert CODE_STANDIN[0] in standin
     return "\n".join([title, f".param vdd=1.8 code_from={code_from} code_to={code_to} iload=0",
-                      (TRIM_STEPS / "line_step_standin.sp").read_text(), rest])
+                      standin.replace(*CODE_STANDIN), rest])
 
 
 def first_order_ramp(change, constant, settings):
@@ -547,14 +555,15 @@ def first_order_ramp(change, constant, settings):
 
 
 # the stand-in reads its code from the code inputs, so its change is 20 mV for each code between the two, and it
-# follows through one RC, so it settles as a first-order step would from a 10 ns ramp
+# follows through one RC, so it settles as a first-order step would from a 10 ns ramp, about tau ln(100)
 @pytest.mark.parametrize("code_from, code_to", [(0, 15), (8, 7)])
 def test_trim_code_step_drives_both_codes(tmp_path, code_from, code_to):
     values = parameters("line_step_standin", TRIM_STEPS)
+    constant = values["rfeed"] * float(CODE_STANDIN[1].split("=")[1])
     settings = benches.SETTINGS["trim_code_step"]
     change = 0.02 * (code_to - code_from)
-    settle, final, past = first_order_ramp(change, values["rfeed"] * values["cload"], settings)
-    assert settle == pytest.approx(values["rfeed"] * values["cload"] * math.log(100) * 1e6, abs=0.01)
+    settle, final, past = first_order_ramp(change, constant, settings)
+    assert settle == pytest.approx(constant * math.log(100) * 1e6, abs=0.01)
     found = spice.run(code_step_standin(code_from, code_to), tmp_path, CODE_FIGURES, name=f"code{code_from}_{code_to}")
     assert found["start_v"] == pytest.approx(1.2 + 0.02 * code_from, abs=1e-6)
     assert found["change_mv"] == pytest.approx(final * 1000, abs=1e-3)
