@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 DESIGN := designs/sib_ldo.toml
 CELL := sib_ldo
 
-.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va datasheet datasheet-check clean
+.PHONY: all install views test signoff predict crossings startup sim sim-trim bench size size-case refine-case parasitics parasitics-check check-layout extracted mc mc500 va datasheet datasheet-check trim-steps clean
 
 all: install
 	$(BIN)/python -m sibrailsizer build $(DESIGN) --out build
@@ -85,6 +85,13 @@ datasheet: all
 # after signoff run: the datasheet's tables against the run just made, without the plots
 datasheet-check: install
 	$(BIN)/python -m sibrailsizer datasheet-check doc/datasheet.md --run build/signoff/$(CELL)
+
+# after signoff run, outside CI: sib_ldo_trim's code changed under load on the run's extraction, into
+# doc/trim_steps.rst and the datasheet's part; after signoff extract instead, TRIM_NETLIST=build/extracted/sib_ldo_trim.spice
+TRIM_NETLIST ?= build/signoff/$(CELL)/netlists/$(CELL)_trim.spice
+
+trim-steps: install
+	$(BIN)/python -m sibrailsizer trim-steps --netlist $(TRIM_NETLIST)
 
 sim: install
 	$(BIN)/python -m sibrailsizer sim $(DESIGN) --report doc/corners.rst

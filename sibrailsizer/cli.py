@@ -190,6 +190,26 @@ def run_application(arguments) -> int:
     return 0
 
 
+def run_trim_steps(arguments) -> int:
+    from . import sim, trimsteps
+    netlist = Path(arguments.netlist)
+
+    # the commit is settled before the runs, so that a netlist of another design fails at once
+    found = trimsteps.source(netlist)
+    study = trimsteps.run(netlist, Path(arguments.out), arguments.workers or sim.cores(), Path(arguments.limits))
+    for check in study.failed():
+        print(f"sibrailsizer: half step at {check.point}: {check.figure} {check.value:.6g} against {check.other:.6g}, "
+              f"{check.difference:+.3g} past {check.allowed:g} allowed", file=sys.stderr)
+    if study.failed():
+        return 1
+    command = command_line(arguments)
+    text = trimsteps.report(study, found, command)
+    Path(arguments.report).write_text(text)
+    Path(arguments.fragment).write_text(trimsteps.fragment(study, found, command))
+    print(text)
+    return 0
+
+
 def run_va(arguments) -> int:
     from . import vacompare, vafit
     signoff = Path(arguments.signoff)
@@ -284,6 +304,16 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--work", default="build/application")
     command.add_argument("--workers", type=int, default=0, help="ngspice runs at once, one for each core by default")
     command.set_defaults(run=run_application)
+
+    command = commands.add_parser("trim-steps", help="sib_ldo_trim's code changed under load on an extracted netlist")
+    command.add_argument("--netlist", default="build/signoff/sib_ldo/netlists/sib_ldo_trim.spice",
+                         help="signoff's extraction of sib_ldo_trim, from signoff run or signoff extract")
+    command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
+    command.add_argument("--out", default="build/trim_steps")
+    command.add_argument("--report", default="doc/trim_steps.rst")
+    command.add_argument("--fragment", default="doc/datasheet/trim_steps.md", help="the datasheet's part")
+    command.add_argument("--workers", type=int, default=0, help="ngspice runs at once, one for each core by default")
+    command.set_defaults(run=run_trim_steps)
 
     command = commands.add_parser("predict", help="hand figures, loop margins and load-step estimate of a design")
     command.add_argument("design")
