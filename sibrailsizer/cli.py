@@ -236,7 +236,7 @@ def run_va(arguments) -> int:
 def run_datasheet(arguments) -> int:
     from . import datasheet
     datasheet.write(arguments.folder, arguments.out, arguments.pictures, arguments.application, arguments.limits,
-                    arguments.gds)
+                    arguments.gds, trim_steps=arguments.trim_steps)
     print(f"{arguments.out} written from {arguments.folder}")
     return 0
 
@@ -244,6 +244,8 @@ def run_datasheet(arguments) -> int:
 def run_datasheet_check(arguments) -> int:
     from . import datasheet
     problems = datasheet.check(arguments.folder, arguments.datasheet, arguments.limits)
+    for line in datasheet.unchecked(arguments.datasheet):
+        print(f"sibrailsizer: {arguments.datasheet}: {line}")
     for line in problems:
         print(f"sibrailsizer: {arguments.datasheet}: {line}", file=sys.stderr)
     if problems:
@@ -420,6 +422,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--run", dest="folder", required=True, help="the folder of the signoff run")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--application", default="doc/datasheet/application.md")
+    command.add_argument("--trim-steps", default="doc/datasheet/trim_steps.md", help="the part from make trim-steps")
     command.add_argument("--gds", default="build/gds", help="the folder of the GDS that the run judged")
     command.add_argument("--out", default="doc/datasheet.md")
     command.add_argument("--pictures", default="doc/datasheet")

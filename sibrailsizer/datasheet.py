@@ -546,6 +546,22 @@ def compare(heading: str, header: list[str], rows: list[list[str]], committed: t
     return problems
 
 
+# the part that make trim-steps writes, whose figures come from runs of its own and are not checked here
+UNCHECKED = "### Trim code changes under load"
+
+
+def unchecked(datasheet: str | Path) -> list[str]:
+    """The parts of the datasheet that check() does not compare with the run, each in a sentence."""
+    try:
+        lines = Path(datasheet).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{datasheet}: {error.strerror or error}") from None
+    if UNCHECKED not in lines:
+        return []
+    return [f"the tables under {UNCHECKED!r} are not checked: they come from make trim-steps (doc/trim_steps.rst), "
+            "not from the signoff run, and this check does not rerun them"]
+
+
 def check(run: str | Path, datasheet: str | Path, limits: str | Path) -> list[str]:
     """Differences between the committed datasheet's tables and the same tables rebuilt from the run."""
     checked = tables(run, read_limits(limits))[0]
@@ -680,8 +696,12 @@ def pin_table(ports: tuple[str, ...]) -> list[str]:
 
 
 def write(run: str | Path, out: str | Path, pictures: str | Path, application: str | Path, limits_path: str | Path,
-          gds: str | Path, root: str | Path = ".", commit: str | None = None) -> str:
-    """Write the datasheet and its pictures; commit is taken from git after the run's inputs are checked."""
+          gds: str | Path, root: str | Path = ".", commit: str | None = None,
+          trim_steps: str | Path | None = None) -> str:
+    """Write the datasheet and its pictures; commit is taken from git after the run's inputs are checked.
+
+    trim_steps is the part that make trim-steps writes, which follows the application figures when it is given.
+    """
     run, out, pictures, application, gds, root = map(Path, (run, out, pictures, application, gds, root))
     limits = read_limits(limits_path)
     report = read_report(run)
@@ -695,6 +715,14 @@ def write(run: str | Path, out: str | Path, pictures: str | Path, application: s
         raise DatasheetError(f"{application}: {error.strerror or error}") from None
     if not fragment.strip():
         raise DatasheetError(f"{application} is empty")
+    if trim_steps is not None:
+        try:
+            steps = Path(trim_steps).read_text()
+        except OSError as error:
+            raise DatasheetError(f"{trim_steps}: {error.strerror or error}") from None
+        if UNCHECKED not in steps.splitlines():
+            raise DatasheetError(f"{trim_steps} has no heading {UNCHECKED!r}")
+        fragment = fragment.rstrip("\n") + "\n\n" + steps
 
     # the GDS that the run judged
     areas = {}

@@ -415,6 +415,28 @@ def test_missing_fragment_fails(run):
     assert not (run.parent / "doc" / "datasheet.md").exists()
 
 
+def test_trim_steps_follow_the_application_and_are_listed_as_not_checked(run):
+    out = write(run, trim_steps=CASES / "trim_steps.md")
+    lines = out.read_text().splitlines()
+    assert lines.index(datasheet.UNCHECKED) > lines.index("## Beyond the specification")
+    assert "| 0 to 15 | 1.2012 | 1.5043 | 0.68 | 31.66 | 0.236 | 1.1695 | 1.5049 |" in lines
+    assert datasheet.check(run, out, LIMITS) == []
+    assert len(datasheet.unchecked(out)) == 1 and "make trim-steps" in datasheet.unchecked(out)[0]
+
+
+def test_datasheet_without_trim_steps_lists_nothing_unchecked(run):
+    assert datasheet.unchecked(write(run)) == []
+
+
+def test_missing_or_headless_trim_steps_fail(run):
+    with pytest.raises(DatasheetError, match="trim_steps.md"):
+        write(run, trim_steps=run / "trim_steps.md")
+    (run / "trim_steps.md").write_text("| a |\n|---|\n| 1 |\n")
+    with pytest.raises(DatasheetError, match="no heading"):
+        write(run, trim_steps=run / "trim_steps.md")
+    assert not (run.parent / "doc" / "datasheet.md").exists()
+
+
 def test_gds_other_than_the_runs_fails(run):
     cases.BOXES["sib_ldo"], saved = (100.0, 100.0), cases.BOXES["sib_ldo"]
     try:
