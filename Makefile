@@ -77,7 +77,8 @@ mc500: all
 va: all
 	$(BIN)/python -m sibrailsizer va compare
 
-# after signoff run: the datasheet, its plots and the study beyond the specification on the run's extraction
+# after signoff run and make trim-steps: the datasheet, its plots and the study beyond the specification on the run's
+# extraction, with the part that make trim-steps wrote
 datasheet: all
 	$(BIN)/python -m sibrailsizer application --run build/signoff/$(CELL)
 	$(BIN)/python -m sibrailsizer datasheet --run build/signoff/$(CELL)
