@@ -422,7 +422,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--run", dest="folder", required=True, help="the folder of the signoff run")
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--application", default="doc/datasheet/application.md")
-    command.add_argument("--trim-steps", default="doc/datasheet/trim_steps.md", help="the part from make trim-steps")
+    command.add_argument("--trim-steps", default="doc/datasheet/trim_steps.md",
+                         help="the part that make trim-steps wrote")
     command.add_argument("--gds", default="build/gds", help="the folder of the GDS that the run judged")
     command.add_argument("--out", default="doc/datasheet.md")
     command.add_argument("--pictures", default="doc/datasheet")

@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import math
 import os
 import subprocess
 import tempfile
@@ -69,7 +68,8 @@ def deck(corner: kit.Corner, netlist: Path, code_from: int, code_to: int, load: 
                f".param code_to={code_to}", f".include {Path(netlist).resolve()}"]
     harness = benches.ENVIRONMENT.get_template(f"harness/{BENCH}.sp.j2").render(cell=CELL, **timing).rstrip()
     measure = benches.ENVIRONMENT.get_template(f"measure/{BENCH}.sp.j2").render(**timing).rstrip()
-    title = f"* {benches.TITLES[BENCH]}, code {code_from} to {code_to} at {corner.name}, {timing['step'] * 1e9:g} ns step"
+    title = (f"* {benches.TITLES[BENCH]}, code {code_from} to {code_to} at {corner.name}, "
+             f"{timing['step'] * 1e9:g} ns step")
     return "\n".join([title, *header, harness, ".control", measure, *application.writer(RAW, {"v(vout)": ""}),
                       ".endc", ".end", ""])
 
@@ -378,18 +378,19 @@ def _tables(study: Study) -> dict[str, list[list[str]]]:
 
 def checks_text(study: Study, timing: dict) -> str:
     """The checks in a sentence or two, for both documents."""
-    points = [f"{check.point}" for check in study.checks if check.figure == next(iter(HALF_STEP_ALLOWED))]
+    points = [check.point for check in study.checks if check.figure == next(iter(HALF_STEP_ALLOWED))]
     moved = {figure: max((abs(check.difference) for check in study.checks if check.figure == figure), default=0.0)
              for figure in HALF_STEP_ALLOWED}
+    excursions = max(study.largest[figure] for figure in ("change_mv", "past_mv", "dip_mv"))
     text = (f"Each run prints its figures with the bench's own measurement lines in ngspice and writes its output "
             f"waveform, which sibrailsizer/trimsteps.py measures again to the same definitions. The two agree within "
-            f"{max(study.largest[figure] for figure in ('change_mv', 'past_mv', 'dip_mv')):.2g} mV in the excursions and {study.largest['settle_us'] * 1000:.2g} ns in "
-            "the settling time, and a run whose two measurements differ by more than "
+            f"{excursions:.2g} mV in the excursions and {study.largest['settle_us'] * 1000:.2g} ns in the settling "
+            "time, and a run whose two measurements differ by more than "
             f"{AGREE['past_mv']:g} mV or {AGREE['settle_us'] * 1000:g} ns fails.")
     if points:
-        text += (f" The run{'' if len(points) == 1 else 's'} of {joined(points)} {'was' if len(points) == 1 else 'were'} "
-                 f"repeated with half the step "
-                 f"({timing['step'] / 2 * 1e9:g} ns), and the figures moved by at most "
+        one = len(points) == 1
+        text += (f" The run{'' if one else 's'} of {joined(points)} {'was' if one else 'were'} repeated with half "
+                 f"the step ({timing['step'] / 2 * 1e9:g} ns), and the figures moved by at most "
                  f"{moved['past_mv']:.2g} mV past the final value, {moved['dip_mv']:.2g} mV in the dip and "
                  f"{moved['settle_us'] * 1000:.2g} ns in the settling time, against "
                  f"{HALF_STEP_ALLOWED['past_mv']:g} mV, {HALF_STEP_ALLOWED['dip_mv']:g} mV and "
