@@ -144,6 +144,9 @@ Benches
    * - trim_line_step
      - line_step's 0.1 V supply drop at code {code}
      - dv_mv, settle_us, ring_mv
+   * - trim_code_step
+     - code {code_from} to {code_to} in one 10 ns edge at {iload}, outside signoff (make trim-steps)
+     - change_mv, past_mv, dip_mv, settle_us, start_v, final_v, low_v, high_v
 
 trim_dc, trim_lstb and trim_noise drive the four code inputs from {code} with sources at 0 V or
 {vdd}. They reuse the measurement lines of dc, lstb and noise. trim_linearity sweeps one select
@@ -171,6 +174,47 @@ that the code arrived and that SENSE is tied to the output. The line-step stand-
 (1.2 V + 20 mV per code) / 1.8 V of the supply behind a 1 us RC and reads its code as fractions of
 the supply, so its change of 66.67 mV at code 0 and 83.33 mV at code 15, and its settling of
 4.656 us from the RC's own formula, hold only when the code inputs follow the supply.
+
+trim_code_step changes the code while the rail is loaded. It is not one of signoff's benches: the
+build does not write it to benches/, and ``make trim-steps`` runs it on signoff's extraction of
+sib_ldo_trim at tt_27, ss_m40 and ff_125, from 0 to 15, 15 to 0, 7 to 8 and 8 to 7 at 200 uA, into
+doc/trim_steps.rst and the datasheet. The four code inputs move together from the bits of
+{code_from} to those of {code_to} at 0 V or {vdd} in one 10 ns edge, 0.5 us into a run of 8.5 us with
+a 0.25 ns step. Its measurement lines are written in ngspice's control language, as line_step's
+settling is. The start is the output at the edge and the final value the trapezoidal mean of the
+last 1 us, both taken from the vectors, because meas would round them to seven digits. Both
+excursions are positive in the direction that they name and zero when there is none:
+
+* past_mv, the excursion past the final value, is the greatest distance beyond the final value in the
+  direction of the change, from the edge to the end. When the output rises (0 to 15, 7 to 8) it is an
+  overshoot above the final value, and when it falls (15 to 0, 8 to 7) an undershoot below it.
+* dip_mv, the dip before it, is the greatest distance beyond the start against the direction of the
+  change, from the edge until the output first reaches the middle of its change: a move down below
+  the start when the output rises, up above the start when it falls. A swing back past the start
+  after the middle is in neither figure, so the bench also prints low_v and high_v, the least and
+  greatest output from the edge to the end.
+* settle_us runs from the start of the code edge to the last sample more than 1% of the change from
+  the final value, as in line_step.
+
+A run that stops short, an output that changes by less than 1 mV, or one that leaves the band within
+the last 4 us of the run prints nothing, so every figure fails. make trim-steps measures the waveform
+that each run writes once more in Python (sibrailsizer/trimsteps.py) and fails when the two
+measurements disagree, and it repeats 0 to 15 and 8 to 7 at tt_27 with half the step. The step is
+finer than the 1 ns of the datasheet's 10 ns load edges, because the output turns within a few
+nanoseconds of the code edge. On the extraction of the design that this page describes, at tt_27,
+a 1 ns step read the dip of 0 to 15 as 31.66 mV and the undershoot of 8 to 7 as 32.62 mV, 0.5 ns
+read the latter as 33.20 mV, and 0.25 ns reads 32.85 and 33.34 mV (trial runs, not kept, beside
+the figures of doc/trim_steps.rst).
+
+tests/test_measure.py proves the lines on waveforms given by hand (tests/cases/code_step): a
+first-order rise whose 1% settling time is tau ln(100), a shelf 1.01% and 0.99% of the change short
+of the final value, rising and falling steps with a dip of 8 mV and an excursion of 5 mV and the
+other way round, a falling step that swings back above its start after the middle, an output that
+rings or creeps to the end of the run and an output that stops short (no figure), and a waveform
+that is no number or not on VDD_1V2 (ngspice fails). The line-step stand-in, with a 0.4 us RC,
+shows that the harness drives both codes: 0 to 15 and 8 to 7 change its output by 20 mV a code and
+settle as the RC's formula says. tests/test_trimsteps.py checks the Python measurement against the
+bench's lines on the same cases and runs make trim-steps' pool on the stand-in.
 
 Checks on the schematic
 -----------------------

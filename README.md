@@ -110,6 +110,7 @@ Every testbench is a jinja2 template in sibrailsizer/templates, split into a har
 | trim_linearity | dc sweep over the 16 codes | monotonic, dnl_lsb, vout_code0 to vout_code15 |
 | trim_load_step | load_step's transient on sib_ldo_trim at code {code} | undershoot_mv, overshoot_mv |
 | trim_line_step | line_step's transient on sib_ldo_trim at code {code}, with the code inputs following the supply | dv_mv, settle_us, ring_mv |
+| trim_code_step | sib_ldo_trim's code from {code_from} to {code_to} in one 10 ns edge at {iload}; outside signoff, run by `make trim-steps` | change_mv, past_mv, dip_mv, settle_us, start_v, final_v, low_v, high_v |
 
 A measurement that can't find its answer (no 0 dB crossing, positive feedback, a run that stops short of its window) prints no figure, so signoff fails the row.
 
@@ -162,7 +163,7 @@ CI runs `make va` after signoff. On the run of commit c1e9914 all 53 compared fi
 
 ## Results
 
-designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). doc/datasheet.md is generated from the last signoff run by `make datasheet`. It gives the pins, the operating conditions, every row of the specification for both cells with its minimum, typical and maximum over the corners and its margin, the sixteen trim codes, the Monte Carlo result, the areas and layout pictures, and what a user asks beyond the specification (phase margin with capacitance on the output, load steps with 10 ns edges, and plots of the loop gain, the steps, PSRR and noise). CI rebuilds its tables from its own run with `make datasheet-check` and fails when one differs from the committed datasheet at its printed precision. The plots and the study beyond the specification are not rebuilt in CI.
+designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). doc/datasheet.md is generated from the last signoff run by `make datasheet`. It gives the pins, the operating conditions, every row of the specification for both cells with its minimum, typical and maximum over the corners and its margin, the sixteen trim codes, the Monte Carlo result, the areas and layout pictures, and what a user asks beyond the specification (phase margin with capacitance on the output, load steps with 10 ns edges, and plots of the loop gain, the steps, PSRR and noise), and the trim code changed under load from `make trim-steps`. CI rebuilds its tables from its own run with `make datasheet-check` and fails when one differs from the committed datasheet at its printed precision. The plots and the study beyond the specification are not rebuilt in CI, and `make datasheet-check` says that it does not check the trim code changes.
 
 In the run that the datasheet names, sib_ldo's least binding margin is 6.1%, on the phase margin at ss_m40 and 200 uA and on the undershoot at ss_125. sib_ldo_trim's is 12.5%, on the phase margin at code 0, tt_m40 and 200 uA, and both trim stretch rows are met (doc/sib_ldo_trim.rst). The run ends in SIGNOFF OPEN, because the four trim rows that the lock added last (the trimmed regulator's load step and line step) have no bench yet and stand on signoff/pending. Its other rows, DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). psrr_1mhz (-15.35 dB at ff_m40 against -20 dB) and sib_ldo's area (21278 um2 against 20000 um2) are the two stretch rows missed.
 
@@ -170,4 +171,4 @@ Both cells keep at least the 5% that the plan aims for after extraction. The siz
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
-The crossings (`make crossings`, doc/crossings.rst) and start-up (`make startup`, doc/startup.rst) are run outside CI. On the sized design the only miss at the crossings is 63.73 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7). sib_ldo_trim at code 15 meets every figure there, its output at 1.7 V judged against 2/3 of the supply over f(15).
+The crossings (`make crossings`, doc/crossings.rst), start-up (`make startup`, doc/startup.rst) and the trim code changed under load (`make trim-steps`, doc/trim_steps.rst, after `signoff run`) are run outside CI. On the sized design the only miss at the crossings is 63.73 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7). sib_ldo_trim at code 15 meets every figure there, its output at 1.7 V judged against 2/3 of the supply over f(15).
