@@ -387,13 +387,25 @@ def string_transfer(values: dict, code: int, hertz: np.ndarray) -> np.ndarray:
     return (at_tap * into_lpi + switch * into_tap) / (at_tap * at_lpi - switch * switch)
 
 
+# LPI reads above SENSE by ngspice's tolerance at code 0, where no current flows through the tree
+TAP_ABOVE_ONE = 1e-6
+
+
+def tap_fraction(lpi: float, sense: float, code: int) -> float:
+    """LPI over SENSE at one code, within (0, 1] as the model's parameter is declared."""
+    fraction = float(lpi / sense)
+    if not 0.0 < fraction <= 1.0 + TAP_ABOVE_ONE:
+        raise ModelError(f"the tap fraction at code {code} is {fraction!r}, outside (0, 1]")
+    return min(fraction, 1.0)
+
+
 def fit_string(data: dict) -> dict:
     """Tap fractions, the string's resistance, and the tree's resistance with the capacitance at the tap and LPI."""
     string = data["string"]
     lpi, sense, current = (np.asarray(string[key]) for key in ("lpi", "sense", "current"))
     if len(lpi) != trim.CODES:
         raise ModelError(f"the string was measured at {len(lpi)} codes, not {trim.CODES}")
-    found = {f"tap_{code}": float(lpi[code] / sense[code]) for code in range(trim.CODES)}
+    found = {f"tap_{code}": tap_fraction(lpi[code], sense[code], code) for code in range(trim.CODES)}
     found["r_string"] = float(np.mean(sense / current))
     found["c_ff"] = data["passives"]["c_ff"]
     tables = []

@@ -383,3 +383,16 @@ def test_a_raw_file_with_a_garbled_value_fails(tmp_path):
         vamodel.read_raw(path)
     path.write_text(path.read_text().replace("1.0,zero", "0.5,-0.5"))
     assert vamodel.read_raw(path)["v(out)"][0] == 0.5 - 0.5j
+
+
+# tap fractions
+
+@pytest.mark.parametrize("lpi, expected", [(1.2000011, 1.0), (1.2, 1.0), (0.6, 0.5)])
+def test_tap_fraction_within_tolerance_of_one_is_one(lpi, expected):
+    assert vafit.tap_fraction(lpi, 1.2, 0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lpi", [1.2000013, 1.3, 0.0, -0.1, math.nan])
+def test_tap_fraction_outside_the_declared_range_fails(lpi):
+    with pytest.raises(ModelError, match="code 3"):
+        vafit.tap_fraction(lpi, 1.2, 3)
