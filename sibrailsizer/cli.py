@@ -131,7 +131,8 @@ def run_mc(arguments) -> int:
     found = montecarlo.study(design, Path(arguments.limits), arguments.samples, Path(arguments.out),
                              arguments.workers or sim.cores())
     values = Path(arguments.signoff_values)
-    signoff = montecarlo.signoff_values(values) if values.is_file() else None
+    signoff = ({name: montecarlo.signoff_values(values, name) for name in montecarlo.SIGNOFF_ROWS}
+               if values.is_file() else None)
     text = montecarlo.report(arguments.design, found, command_line(arguments), Path(arguments.report).parent, signoff)
     Path(arguments.report).write_text(text)
     print(text)

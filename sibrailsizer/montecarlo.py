@@ -259,20 +259,24 @@ def histogram(values: list, path: Path, title: str) -> None:
     plot.close(figure)
 
 
-def signoff_values(path: Path) -> dict:
-    """signoff's vout_mc figures by load, the least and the greatest of each, from its values.csv."""
+# signoff's Monte Carlo rows, each with its cell and where it holds
+SIGNOFF_ROWS = {"vout_mc": "sib_ldo", "trim_vout_low_mc": "sib_ldo_trim at code 0"}
+
+
+def signoff_values(path: Path, name: str = "vout_mc") -> dict:
+    """One of signoff's Monte Carlo rows by load, the least and the greatest of each, from its values.csv."""
     import csv
     found = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            if row.get("row") != "vout_mc":
+            if row.get("row") != name:
                 continue
             load = "0" if "iload=0" in row["where"] else "200u" if "iload=200u" in row["where"] else None
             if load is None:
-                raise MonteCarloError(f"{path}: vout_mc at {row['where']!r} names no load")
+                raise MonteCarloError(f"{path}: {name} at {row['where']!r} names no load")
             found.setdefault(load, []).append(float(row["value"]))
     if set(found) != set(LOADS):
-        raise MonteCarloError(f"{path}: vout_mc is not there at both loads")
+        raise MonteCarloError(f"{path}: {name} is not there at both loads")
     return {load: (min(values), max(values)) for load, values in found.items()}
 
 
@@ -300,14 +304,16 @@ def report(design_source: str, result: Study, command: str, images: Path, signof
     for count in result.vout:
         lines += [f".. image:: montecarlo_{count}_{load}.png" for load in LOADS]
     if signoff:
-        cells = [["Load", "signoff, 3 sigma", "Ours, 40 samples, 3 sigma"]]
-        for load in LOADS:
-            ours = statistics(result.vout[min(result.vout)][load])
-            cells.append([load, f"{signoff[load][0]:.4f} to {signoff[load][1]:.4f} V",
-                          f"{ours.low:.4f} to {ours.high:.4f} V"])
-        lines += ["", "signoff's vout_mc row (40 fixed-seed samples on the extracted layout, in the last "
-                      "``signoff run signoff/sib_ldo.toml``) against ours on the schematic:", "",
-                  *simple_table(cells)]
+        cells = [["Row", "Cell", "Load", "signoff, 3 sigma", "Ours, 40 samples, 3 sigma"]]
+        for name, figures in signoff.items():
+            for load in LOADS:
+                ours = statistics(result.vout[min(result.vout)][load])
+                cells.append([name, SIGNOFF_ROWS[name], load, f"{figures[load][0]:.4f} to {figures[load][1]:.4f} V",
+                              f"{ours.low:.4f} to {ours.high:.4f} V" if name == "vout_mc" else "not run"])
+        lines += ["", "signoff's Monte Carlo rows (40 fixed-seed samples on the extracted layout, in the last "
+                      "``signoff run signoff/sib_ldo.toml``) against ours on sib_ldo's schematic. At code 0 "
+                      "sib_ldo_trim's output is the reference itself, as in sib_ldo, and our study does not run "
+                      "the trim cell.", "", *simple_table(cells)]
     pm = statistics(result.pm)
     least = min(value for value in result.pm if not isinstance(value, str))
     lines += ["", f"Phase margin at {PM_CORNER} and {PM_LOAD} on the schematic over the seeds {FIRST_SEED} to "

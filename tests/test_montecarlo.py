@@ -55,6 +55,19 @@ def test_signoff_values(tmp_path):
         montecarlo.signoff_values(path)
 
 
+def test_signoff_values_of_the_trim_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\n'
+                    'vout_mc,"tt_27 iload=0, 3sigma of 40 samples",1.19,V,layout\n'
+                    'trim_vout_low_mc,"tt_27 code=0 iload=0, 3sigma of 40 samples",1.214,V,layout\n'
+                    'trim_vout_low_mc,"tt_27 code=0 iload=0, 3sigma of 40 samples",1.191,V,layout\n'
+                    'trim_vout_low_mc,"tt_27 code=0 iload=200u, 3sigma of 40 samples",1.2,V,layout\n')
+    assert montecarlo.signoff_values(path, "trim_vout_low_mc") == {"0": (1.191, 1.214), "200u": (1.2, 1.2)}
+    with pytest.raises(MonteCarloError, match="trim_vout_low_mc at 'tt_27 code=0'"):
+        path.write_text('row,where,value,unit,netlist\ntrim_vout_low_mc,"tt_27 code=0",1.19,V,layout\n')
+        montecarlo.signoff_values(path, "trim_vout_low_mc")
+
+
 # the split
 
 def test_probes_print_before_the_end_of_control():
