@@ -155,3 +155,62 @@ sib_ldo_trim least margin  6.4%             6.9%            12.5%
 PSRR at 1 MHz (stretch)    -8.07 dB         -11.44 dB       -15.35 dB
 Area (stretch)             17832 um2        19480 um2       21278 um2
 =========================  ===============  ==============  ==============
+
+The trim cell's rows of the specification table
+------------------------------------------------
+
+The specification table's rows now hold for sib_ldo_trim too (trim_load_step_undershoot at codes
+0 and 15, and the line-step rows). On the design above the trim cell undershot by 74.84 mV at
+ss_125 and code 15 after extraction, because at 1.5 V the feedback reaches the pair through the
+string's upper part and the tree, and the pass device has only 0.3 V across it. The first stage
+gained sib_ldo_trim's load-step estimate at both codes and the two crossings as points of the
+search, and the second stage runs trim_load_step and trim_line_step (doc/sizer.rst). The trim cell
+is now drawn compact (doc/layout.rst), and both rounds below searched with the estimate of that
+drawing before the DAC's small couplings were kept (doc/attempts/trim_estimate_1.rst).
+
+A few hand runs in the sessions at ss_125 and code 15, on the design of commit 0c8cefb with the
+estimate of the first trim drawing, showed where the undershoot comes from. More tail current
+lowers it most (77.8 mV to 56.5 mV for half the tail resistance), but a tail resistor of 12 um for
+16.3 um already takes the trim cell's phase margin at tt_m40, code 0 and 200 uA from 57.8 deg to
+48.5 deg (68.0 mV) and adds 3.3 uA of supply current. A larger C_ff lowers it at code 15 and raises the trim cell's phase margin at
+code 0 too (57.8 to 69.0 deg for a C_ff of 20 um), because it bypasses the tree's resistance at
+LPI. A smaller pass device (40 um for 59 um) gains about 9 deg of phase margin in both cells for
+3 mV more undershoot. A design with all three and a 0.5 um mirror (designs/rounds/trim_rows_hand.toml)
+came to 56.9 mV at code 15 in the sessions.
+
+**Round 1** (code of commit 8db0be4, the crossings counted like corners) ended in the first stage
+with its best candidate predicted 1.5% under the limit of trim_load_step_undershoot at
+ff_high_125_1v7 and code 15 and 4.1% over the quiescent current row, because more tail current
+was the cheapest way to speed up the loop at 1.7 V. The second stage, which runs the seven corners
+only, ended at -3.1% (designs/rounds/trim_rows_1.toml). It was not built. The crossings now rank
+after the specification's rows (doc/sizer.rst).
+
+**Round 2** (commit b42904a) searched from designs/start.toml with round 1's result, the hand
+design and the earlier sized design in the first population. The first stage's best met every
+row with 7.5% in the model, with the crossings at -2.7% (sib_ldo_trim at code 0 and
+ff_high_125_1v7). The second stage ended at 7.2% in the sessions (55.67 mV at ss_125 and code 15),
+close to the hand design: C_ff 26 um, tail 12.21 um, pass device 40 by 0.15 um, mirror length
+0.5 um. ``signoff run signoff/sib_ldo.toml`` on commit 706f433 met every binding row of both cells
+after extraction:
+
+==========================  ==========================  ==========================
+Row                         Before (commit 3415ec9)     Round 2 (commit 706f433)
+==========================  ==========================  ==========================
+phase_margin                53.04 deg, ss_m40 (6.1%)    59.25 deg, ss_m40 (18.5%)
+load_step_undershoot        56.36 mV, ss_125 (6.1%)     50.16 mV, ss_125 (16.4%)
+quiescent_current           31.50 uA (21.3%)            34.38 uA, ff_m40 (14.1%)
+trim_phase_margin           56.27 deg, tt_m40 (12.5%)   62.43 deg, tt_125 (24.9%)
+trim_quiescent_current      33.60 uA (16.0%)            36.70 uA, ff_125 (8.3%)
+trim_load_step_undershoot   74.84 mV, code 15 (missed)  55.64 mV, ss_125, code 15 (7.3%)
+trim_line_step_settling     3.18 us                     3.16 us, ss_125 (36.8%)
+trim_vout_low_mc            1.1950 to 1.2108 V          1.1914 to 1.2141 V
+sib_ldo least margin        6.1%                        14.1% (quiescent current)
+sib_ldo_trim least margin   12.5% (one row missed)      7.3% (load step at code 15)
+PSRR at 1 MHz (stretch)     -15.35 dB                   -14.85 dB
+Area (stretch)              21278 um2                   21278 um2
+sib_ldo_trim area           78324 um2                   29503 um2
+==========================  ==========================  ==========================
+
+So two rounds of the three allowed were used. The trim cell's least margin is lower than before,
+because the load step at code 15 that had missed is now its least margin, and its supply current
+rose by 3.1 uA for the tail current that the load step needed.

@@ -280,9 +280,9 @@ def test_capacitor_lines(short):
 
 
 # Finding 9: the sessions with the committed estimate against signoff's figures on the extracted layout of the
-# same design, from signoff run signoff/sib_ldo.toml on the sized design (build/signoff/sib_ldo/spec/values.csv).
+# same design, from signoff run signoff/sib_ldo.toml on commit 706f433 (build/signoff/sib_ldo/spec/values.csv).
 ROOT = CASES.parents[2]
-EXTRACTED = {"design": ROOT / "designs" / "sib_ldo.toml", "pm_deg": 53.25, "undershoot_mv": 56.36}
+EXTRACTED = {"design": ROOT / "designs" / "sib_ldo.toml", "pm_deg": 59.92, "undershoot_mv": 50.16}
 
 
 def estimated(name, corner_name, load, figure):
@@ -338,11 +338,10 @@ def test_c_out_plates_missing_on_one_side_is_stale():
                                                    "series.C_OUT_BOTTOM: committed 7.800 Ohm, extracted nothing"]
 
 
-# Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, on the sized
-# design with the DAC drawn over the core and C_ff right of C_c (commit b59a098), from signoff sim
-# signoff/sib_ldo.toml trim_lstb at each point on that drawing's extraction. Code 15 missed by 2.2 deg until the
+# Finding 16: sib_ldo_trim's sessions with its own estimate against signoff's extracted trim figures, from signoff run
+# signoff/sib_ldo.toml on commit 706f433 (spec/values.csv). Code 15 missed by 2.2 deg on the earlier design until the
 # estimate kept the couplings under 5 fF between the DAC's nets (doc/attempts/trim_estimate_1.rst).
-TRIM_EXTRACTED = {("tt_m40", "200u", 0): 50.75, ("ff_125", "0", 15): 61.53}
+TRIM_EXTRACTED = {("tt_m40", "200u", 0): 66.33, ("ff_125", "0", 15): 72.74}
 
 
 def trim_estimated(corner_name, load, code):
