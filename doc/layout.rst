@@ -87,9 +87,14 @@ sib_ldo_trim
 
 sib_ldo_trim is drawn by the same generator from the same design (build/gds/sib_ldo_trim.gds and
 lef/sib_ldo_trim.lef). Its core is sib_ldo's floorplan with R_b left out of the row above the
-channel, and the trim DAC lies over the core with a routing channel of its own. The sized design
-comes out at 124.1 um by 220.3 um, 27352 um2, exactly as wide as sib_ldo, so the DAC, its channel
-and C_ff take 6074 um2 over sib_ldo's 21278 um2. sib_ldo's own drawing did not change (its GDS has
+channel, and the trim DAC lies over the core with a routing channel of its own. The design sized
+with the trim cell's load and line steps (commit 706f433, doc/sizing_loop.rst) comes out at
+124.1 um by 237.7 um, 29503 um2, exactly as wide as sib_ldo, so the DAC, its channel and C_ff (now
+26 um a side) take 8225 um2 over sib_ldo's 21278 um2. On that design the estimate of
+``make parasitics`` holds 24.8 fF from LPI to VSS and 48.1 fF from SENSE to VSS, and C_out's
+plates sit 2.6 and 8.2 Ohm from the ports as before. The rest of this section describes the
+drawing at commit b59a098, on the design sized before, which came out at 124.1 um by 220.3 um,
+27352 um2. sib_ldo's own drawing did not change (its GDS has
 the same sha256, 7d7d3d65..., as on main at 0c8cefb). The first drawing of this cell, with the DAC
 after C_c above the core's channel, came to 337.3 um by 232.2 um (78324 um2), and trim area
 attempt 1 (doc/attempts/trim_area_1.rst) drew the DAC over the core as here, with C_ff above the
