@@ -313,7 +313,7 @@ def test_the_reference_and_the_noise_fit_their_data(data, fitted):
 def test_the_string_fits_its_fractions_and_transfer(data, fitted):
     string = data["sib_ldo_trim"]["string"]
     for code in range(trim.CODES):
-        assert fitted["sib_ldo_trim"][f"tap_{code}"] == string["lpi"][code] / string["sense"][code]
+        assert fitted["sib_ldo_trim"][f"tap_{code}"] == min(string["lpi"][code] / string["sense"][code], 1.0)
         assert fitted["sib_ldo_trim"][f"tap_{code}"] == pytest.approx(trim.fraction(code), rel=3e-3)
     for code in vacompare.TRIM_CODES:
         hertz, measured = vafit._complex(string["transfer"][str(code)])
