@@ -113,9 +113,11 @@ The cell was first built with a 16 um square (0.52 pF), several times the capaci
 that design's schematic at ss_m40 and 200 uA, removing it took code 0 from 79.9 to 72.3 deg and code
 15 from 96.8 to 68.9 deg, and the gain margin at code 15 from 26.2 to 8.7 dB (``signoff sim ...
 trim_lstb --schematic --corner ss_m40,ff_125`` on a copy of the netlist without C_ff, not kept).
-The sizer now sets its side with the other sizes, and in the sized design it is 8.055 um (0.135
-pF), close to its lower bound of 8 um, against 40 fF of wiring capacitance and the LPI device's
-gate at LPI. The joint sizing's last allowed round reached that bound, so it was not widened.
+The sizer sets its side with the other sizes. The joint sizing left it at 8.055 um (0.135 pF),
+close to its lower bound of 8 um, but once the trim cell's load step joined the search it grew to
+26 um, about 1.4 pF against 25 fF of wiring capacitance at LPI. There it lowers the undershoot at
+code 15 and raises the phase margin at code 0 as well, because above the crossover it carries
+the feedback past the tree's resistance (doc/sizing_loop.rst).
 
 Benches
 -------
@@ -333,14 +335,12 @@ lower (1.20296 V against 1.20330 V, one operating point at tt_27 of both codes, 
 Results after extraction
 ------------------------
 
-From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on commit 3415ec9, on the design that the
-joint sizing of both cells left in designs/sib_ldo.toml (doc/sizing_loop.rst, round 3), on Magic's
-RC extraction of sib_ldo_trim. Each cell is the worst value at that corner over both loads and,
-where the row asks, codes 0 and 15. The rows down to trim_dnl repeat the figures of the run of
-c1e9914, which signed the same layout off in SIGNOFF PASS. The load-step and line-step rows came
-with the lock after that run. The run on 3415ec9 ended in SIGNOFF OPEN, with trim_load_step_undershoot
-missed and on signoff/pending, and with DRC, LVS, the LEF, the rebuilt views, every other row and
-seven planted faults passing.
+From ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on commit 706f433, on the design of the
+second trim-rows round (doc/sizing_loop.rst) and the compact drawing (doc/layout.rst), on Magic's RC
+extraction of sib_ldo_trim. Each cell is the worst value at that corner over both loads and, where
+the row asks, codes 0 and 15. Every row of both cells passed, and DRC, LVS, the LEF, the rebuilt
+views and seven planted faults passed too. The run ended in SIGNOFF FAIL only because the pending
+row of trim_load_step_undershoot had nothing left under it, and that row was then removed.
 
 .. list-table::
    :header-rows: 1
@@ -356,49 +356,49 @@ seven planted faults passing.
      - ff_125
    * - trim_phase_margin
      - at least 50 deg
-     - 63.54
-     - 56.27
-     - 59.70
-     - 58.84
-     - 60.52
-     - 56.73
-     - 59.00
+     - 69.74
+     - 66.33
+     - 62.43
+     - 65.28
+     - 62.61
+     - 69.80
+     - 62.61
    * - trim_vout_low
      - 1.17 to 1.23 V
-     - 1.2032
-     - 1.2028
-     - 1.2042
-     - 1.2025
-     - 1.2037
-     - 1.2032
-     - 1.2050
+     - 1.2043
+     - 1.2036
+     - 1.2059
+     - 1.2030
+     - 1.2048
+     - 1.2045
+     - 1.2076
    * - trim_vout_high
      - 1.45 to 1.55 V
-     - 1.5067
-     - 1.5077
-     - 1.5050
-     - 1.5141
-     - 1.5111
-     - 1.5021
-     - 1.4964
+     - 1.5076
+     - 1.5082
+     - 1.5065
+     - 1.5144
+     - 1.5121
+     - 1.5030
+     - 1.4971
    * - trim_quiescent_current
      - at most 40 uA
-     - 29.23
-     - 29.33
-     - 28.70
-     - 26.46
-     - 25.76
-     - 33.43
-     - 33.60
+     - 31.84
+     - 31.82
+     - 31.39
+     - 28.66
+     - 28.16
+     - 36.31
+     - 36.70
    * - trim_noise
      - at most 80 uV
-     - 54.28
-     - 50.72
-     - 60.45
-     - 51.64
-     - 61.80
-     - 49.72
-     - 58.92
+     - 55.10
+     - 51.55
+     - 61.06
+     - 52.38
+     - 62.33
+     - 50.64
+     - 59.60
    * - trim_monotonic (stretch)
      - 1
      - 1
@@ -410,40 +410,40 @@ seven planted faults passing.
      - 1
    * - trim_dnl (stretch)
      - at most 0.5 LSB
-     - 0.0212
-     - 0.0197
-     - 0.0243
+     - 0.0118
+     - 0.0137
      - 0.0154
-     - 0.0180
-     - 0.0263
-     - 0.0307
+     - 0.0160
+     - 0.0100
+     - 0.0152
+     - 0.0204
    * - trim_load_step_undershoot (mV)
      - at most 60 mV
-     - 46.43
-     - 33.47
-     - 67.67
-     - 38.00
-     - 74.84
-     - 29.62
-     - 60.02
+     - 34.41
+     - 25.73
+     - 50.62
+     - 28.93
+     - 55.64
+     - 22.43
+     - 45.56
    * - trim_line_step_change (mV, code 0)
      - 57 to 77 mV
-     - 66.53
-     - 66.39
-     - 66.59
-     - 66.42
+     - 66.66
+     - 66.58
+     - 66.71
+     - 66.58
+     - 66.69
      - 66.60
-     - 66.35
-     - 66.60
+     - 66.76
    * - trim_line_step_settling (us)
      - at most 5 us
-     - 2.44
-     - 2.38
-     - 2.59
-     - 2.91
-     - 3.18
-     - 1.88
-     - 2.05
+     - 2.43
+     - 2.36
+     - 2.58
+     - 2.90
+     - 3.16
+     - 1.87
+     - 2.03
    * - trim_line_step_ringing (mV)
      - at most 0.67 mV
      - 0.00
@@ -454,19 +454,17 @@ seven planted faults passing.
      - 0.00
      - 0.00
 
-Every row but trim_load_step_undershoot is met after extraction. Its worst figure is at code 15,
-where the pass device has 0.3 V across it and runs in triode at 200 uA, so VGSO must fall further
-than at code 0 (63.25 mV at ss_125). The least margins of the rows met are the phase margin at
-code 0, tt_m40 and 200 uA (56.27 deg, 12.5%), the supply current at code 15 (33.60 uA at ff_125, 16.0%) and the noise at
-code 15 (61.80 uV at ss_125, 22.7%). Code 0 at ss_m40 and 200 uA, finding 15's case, keeps 58.84 deg.
-Both stretch rows are met. The DNL grows from under 0.01 LSB on the schematic to 0.031 LSB, from
-the wiring and contact resistance of the segments, and code 15 reads up to 3 mV higher than on the
-schematic for the same reason.
+Every row is met after extraction. The least margins are the undershoot at code 15 (55.64 mV at
+ss_125, 7.3%), where the pass device has 0.3 V across it, and the supply current at code 15
+(36.70 uA at ff_125, 8.3%). The phase margin keeps 62.43 deg at worst (tt_125, code 0, no load),
+and the line step settles within 3.16 us. trim_vout_low_mc gives 1.1914 V to 1.2141 V. Both
+stretch rows are met.
 
-The same command on commit 8973065, after the compact drawing of Trim area attempt 1 was set aside,
-repeats every figure above, and trim_vout_low_mc gives 1.1950 V to 1.2108 V. Its lock holds the
-five newer trim rows, so that run ended in SIGNOFF OPEN on the four of them that have no bench yet
-(trim_load_step_undershoot and the three line-step rows), with every other check passing.
+Before this design (commit 3415ec9, on the first drawing) the undershoot at code 15 was 74.84 mV
+(63.25 mV at code 0), the least margin of the rows then met was the phase margin at code 0, tt_m40
+and 200 uA (56.27 deg, 12.5%), and the supply current read 33.60 uA. A larger C_ff (26 um for
+8.055 um), more tail current and a smaller pass device bought the undershoot back
+(doc/sizing_loop.rst).
 
 Results on the schematic
 ------------------------
