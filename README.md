@@ -58,10 +58,10 @@ designs/start.toml is the start design, point C of the plan's starting-point tab
 | Part | Start | Sized |
 |---|---|---|
 | Ladder unit, two stripes of 0.35 um | 20.4 um | 59.98 um |
-| Tail, three stripes | 8.5 um | 16.275 um |
+| Tail, three stripes | 8.5 um | 12.21 um |
 | Pair, two fingers each side | 7.8 / 2 um | 9.14 / 1.205 um |
-| Mirror, four fingers each side | 16.1 / 1.12 um | 10.76 / 0.895 um |
-| Pass device, eight fingers | 40 / 0.22 um | 59.32 / 0.165 um |
+| Mirror, four fingers each side | 16.1 / 1.12 um | 10.76 / 0.5 um |
+| Pass device, eight fingers | 40 / 0.22 um | 40 / 0.15 um |
 | C_c, one unit | 29.6 um square | 29.345 um square |
 | R_z, one stripe | 19.3 um | 24.405 um |
 | C_out, nine units | 22.57 um square | 28.875 um square |
@@ -69,7 +69,7 @@ designs/start.toml is the start design, point C of the plan's starting-point tab
 | C_ref, two units | 20 um square | 21.94 um square |
 | Trim string R_S at tt_27 | 109114 Ohm | 81840 Ohm |
 | Trim switches, two fingers | 4 / 0.35 um | 3.32 / 0.545 um |
-| C_ff, one unit | 16 um square | 8.055 um square |
+| C_ff, one unit | 16 um square | 26 um square |
 
 C_out fills the lower left of the layout, and C_ref and the resistor array stand in a column to its right. A channel of met3 tracks, one for each net, runs across the block above them. Above the channel lie R_b and R_z, turned to run along x, the input pair, the mirror and the pass device, each in its own guard ring, and C_c. Blocks below the channel reach its tracks with columns running up, blocks above it with columns running down, met2 from devices and met4 from capacitors. The ports are labelled on their met3 tracks, which cross the whole block, while the inner nets' tracks end at their last column. C_c has its bottom plate (met3, with its capacitance to the substrate) on VGSO and its top plate on VMIL, because the same capacitance on VMIL would form a pole with R_z.
 
@@ -130,13 +130,13 @@ Every ngspice run that the package starts gets `set num_threads=1` from a .spice
 
 ## Sizer
 
-The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes sib_ldo and sib_ldo_trim together, because they share every core size. It reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches seventeen sizes within designs/bounds.toml: the core's thirteen and the trim DAC's R_S, switch width and length, and C_ff. The first stage runs scipy's differential evolution on the equation model: each candidate gets its operating points from the sessions, the phase margins of both cells from their loop networks, its undershoot from the load-step estimate, and the noise of both cells from one session run each. The score is the least margin over the binding rows of both cells and the plan's constraints (headroom, also at code 15, and the C_ref settling bound), and the stretch rows rank only candidates past a 7% least margin, which keeps 5% after extraction. The second stage runs Powell's method from the first stage's best with every bench of both cells in the sessions. Both stages judge their candidates with the same margins and score (sibrailsizer/margins.py), and both take each cell's parasitic estimate.
+The sizer (sibrailsizer/size.py and sibrailsizer/refine.py, doc/sizer.rst) sizes sib_ldo and sib_ldo_trim together, because they share every core size. It reads the corners and rows of the specification from signoff/sib_ldo.limits.toml and searches seventeen sizes within designs/bounds.toml: the core's thirteen and the trim DAC's R_S, switch width and length, and C_ff. The first stage runs scipy's differential evolution on the equation model: each candidate gets its operating points from the sessions, the phase margins of both cells from their loop networks, its undershoot from the load-step estimate of each cell (sib_ldo_trim at codes 0 and 15), and the noise of both cells from one session run each. The score is the least margin over the binding rows of both cells and the plan's constraints (headroom, also at code 15, and the C_ref settling bound), and the stretch rows rank only candidates past a 7% least margin, which keeps 5% after extraction. The second stage runs Powell's method from the first stage's best with every bench of both cells in the sessions. Both stages judge their candidates with the same margins and score (sibrailsizer/margins.py), and both take each cell's parasitic estimate.
 
     make size          # both stages with the estimates, doc/sizing.rst and designs/sib_ldo.toml
     make size-case     # the pinned short search behind tests/cases/size_short.toml
     make refine-case   # the pinned short local search behind tests/cases/refine_short.toml
 
-`make size` puts the last sized design into the first population beside the start design, with half of the rest drawn close around it, so that each round of the sizing loop starts where the last ended. Three rounds of search, build, extraction and sign-off gave the sized design (doc/sizing_loop.rst). Each took about 14 minutes on 8 cores.
+`make size` puts the last sized design into the first population beside the start design, with half of the rest drawn close around it, so that each round of the sizing loop starts where the last ended. It also judges the load steps and the headroom at the two crossings of the corners (`--crossings`), ranked after the specification's rows. Three rounds of search, build, extraction and sign-off gave the joint design, and two more rounds, once sib_ldo_trim's load and line steps joined the search with a load-step estimate of the trim cell at codes 0 and 15, gave the present one (doc/sizing_loop.rst). The last search took about 41 minutes on 4 cores while other jobs held the rest of the machine. On its extraction (`signoff run` on commit 706f433) every binding row of both cells is met, with sib_ldo's least margin 14.1% (34.38 uA of supply current at ff_m40) and sib_ldo_trim's 7.3% (55.64 mV of undershoot at ss_125 and code 15).
 
 ## Parasitic estimate
 
