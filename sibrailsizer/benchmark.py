@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 import multiprocessing
 import os
 import resource
@@ -187,6 +188,40 @@ def first_stage(design: Design, corners: list[kit.Corner], count: int, folder: P
     return "\n".join(lines)
 
 
+def compare(plain_jobs, plain, session_jobs, outcomes, designs) -> list[str]:
+    """The sessions' figures against the plain decks' with the tolerances of session.TOLERANCES.
+
+    A run that failed on either side is counted apart, never as agreeing.
+    """
+    found = {}
+    for (share_designs, corner, _), outcome in zip(session_jobs, outcomes):
+        for candidate, result in zip(share_designs, outcome.results):
+            found[(designs.index(candidate), corner.name)] = result
+    compared = 0
+    unmatched = 0
+    far = []
+    closest = {}
+    for (candidate, corner, name, load, _), result in zip(plain_jobs, plain):
+        index = designs.index(candidate)
+        figures = found.get((index, corner.name))
+        if isinstance(result, Exception) or not isinstance(figures, dict) or (name, load) not in figures:
+            unmatched += 1
+            continue
+        where = f"{corner.name} candidate {index} {name} {load}"
+        for figure, value in result.items():
+            share = session.closeness(figure, value, figures[(name, load)].get(figure, math.nan))
+            if share > closest.get(figure, (-1.0, ""))[0]:
+                closest[figure] = (share, where)
+        far += session.departures(result, figures[(name, load)], where)
+        compared += len(result)
+    lines = [f"  sessions against the plain decks: {compared} figures compared, {len(far)} outside the tolerances, "
+             f"{unmatched} runs without figures on one side"]
+    lines += [f"    {text}" for _, text in sorted(far, reverse=True)[:10]]
+    lines += [f"    largest {figure}: {share:.3f} of its tolerance at {where}"
+              for figure, (share, where) in sorted(closest.items())]
+    return lines
+
+
 def run(design: Design, corners: list[kit.Corner], count: int, folder: Path, workers: int | None = None) -> str:
     from .sim import cores
     workers = workers or cores()
@@ -204,6 +239,8 @@ def run(design: Design, corners: list[kit.Corner], count: int, folder: Path, wor
                     for corner in corners for share in range(shares)]
     outcomes, session_wall, session_cpu = _measured(_sessions, session_jobs, workers)
 
+    agreement = compare(plain_jobs, plain, session_jobs, outcomes, designs)
+
     plain_failed = sum(isinstance(result, Exception) for result in plain)
     session_failed = sum(isinstance(result, Exception) for outcome in outcomes for result in outcome.results)
     restarts = sum(outcome.restarts for outcome in outcomes)
@@ -216,5 +253,6 @@ def run(design: Design, corners: list[kit.Corner], count: int, folder: Path, wor
              f"cpu {plain_cpu:.1f} s",
              f"  sessions: {len(session_jobs)} sessions, {session_failed} candidates failed, {restarts} restarts, "
              f"wall {session_wall:.1f} s, cpu {session_cpu:.1f} s",
-             f"  ratio plain / sessions: wall {plain_wall / session_wall:.2f}, cpu {plain_cpu / session_cpu:.2f}"]
+             f"  ratio plain / sessions: wall {plain_wall / session_wall:.2f}, cpu {plain_cpu / session_cpu:.2f}",
+             *agreement]
     return "\n".join(lines)

@@ -8,6 +8,7 @@ answering ends the whole run, because telling a stall from a slow machine needs 
 
 from __future__ import annotations
 
+import math
 import os
 import queue
 import shutil
@@ -44,6 +45,12 @@ OPERATING_POINT = "op"
 
 # the load_step bench steps its own load, so it runs once
 STEP = "0 to 200u"
+
+# how far a session's figure may be from the plain deck's (finding 5 of the design review), relative by default
+TOLERANCES = {"pm_deg": ("abs", 0.5), "undershoot_mv": ("abs", 0.3), "dv_mv": ("abs", 0.3), "vout": ("rel", 1e-3),
+              "iq_ua": ("rel", 1e-3), "vn_uv": ("rel", 0.01), "psrr_1mhz_db": ("abs", 0.5),
+              "psrr_dc_db": ("abs", 0.5)}
+RELATIVE = 1e-3
 
 # a command may take this many times the median of the ones before it, and never less than the floor
 WATCHDOG = 100
@@ -184,6 +191,27 @@ def answer(text: str, wanted: list[str], where: str, optional: tuple[str, ...] =
 def figures(text: str, name: str, where: str) -> dict[str, float]:
     """A bench's figures from what ngspice printed for one candidate."""
     return answer(text, list(FIGURES[name]), where, OPTIONAL.get(name, ()))
+
+
+def closeness(figure: str, plain: float, found: float) -> float:
+    """A session's figure against the plain deck's, as a share of the allowed difference; above 1 is too far."""
+    kind, tolerance = TOLERANCES.get(figure, ("rel", RELATIVE))
+    allowed = tolerance if kind == "abs" else max(tolerance * abs(plain), 1e-12)
+    difference = abs(found - plain)
+    return difference / allowed if math.isfinite(difference) else math.inf
+
+
+def departures(plain: dict[str, float], found: dict[str, float], where: str) -> list[tuple[float, str]]:
+    """Every figure of the plain deck that the session gives too far off or not at all, with its closeness."""
+    far = []
+    for figure, value in plain.items():
+        if figure not in found:
+            far.append((math.inf, f"{where} {figure}: {value:.7g} in the plain deck, missing in the session"))
+            continue
+        share = closeness(figure, value, found[figure])
+        if not share <= 1:
+            far.append((share, f"{where} {figure}: {found[figure]:.7g} in the session against {value:.7g}"))
+    return far
 
 
 class Process:

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import signal
@@ -14,9 +15,7 @@ LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
 CASES = ROOT / "tests" / "cases"
 
 # finding 5 of the design review: a session against the plain decks, figure by figure
-TOLERANCES = {"pm_deg": ("abs", 0.5), "undershoot_mv": ("abs", 0.3), "dv_mv": ("abs", 0.3), "vout": ("rel", 1e-3),
-              "iq_ua": ("rel", 1e-3), "vn_uv": ("rel", 0.01), "psrr_1mhz_db": ("abs", 0.5),
-              "psrr_dc_db": ("abs", 0.5)}
+TOLERANCES = session.TOLERANCES
 
 
 def corner(name):
@@ -36,7 +35,7 @@ def test_session_agrees_with_plain_deck_at_ss_125(start, slow_session_figures, t
     deck = benchmark.plain_deck(start, corner("ss_125"), name, load)
     plain = spice.run(deck, tmp_path, list(session.FIGURES[name]), name)
     for figure, value in plain.items():
-        kind, tolerance = TOLERANCES.get(figure, ("rel", 1e-3))
+        kind, tolerance = TOLERANCES.get(figure, ("rel", session.RELATIVE))
         found = slow_session_figures[(name, load)][figure]
         if kind == "abs":
             assert found == pytest.approx(value, abs=tolerance), figure
@@ -216,3 +215,45 @@ def test_series_resistances_need_a_pass_device(start):
                      if not line.startswith("XMPASS_"))
     with pytest.raises(session.SessionError, match="no pass device"):
         session.with_series(text, Estimate({}, {}, {"VDD_1V8": 19.5, "VDD_1V2": 30.25}))
+
+
+# the session's figures against the plain deck's, as make bench compares them
+
+@pytest.mark.parametrize("figure, plain, found, far", [
+    ("pm_deg", 60.0, 60.49, False), ("pm_deg", 60.0, 60.51, True), ("pm_deg", 60.0, 59.49, True),
+    ("undershoot_mv", 50.0, 49.71, False), ("undershoot_mv", 50.0, 50.31, True),
+    ("overshoot_mv", 40.0, 40.039, False), ("overshoot_mv", 40.0, 40.041, True), ("overshoot_mv", 40.0, 39.959, True),
+    ("vn_uv", 60.0, 60.59, False), ("vn_uv", 60.0, 59.39, True),
+    ("ring_mv", 0.0, 0.0, False), ("ring_mv", 0.0, 1e-9, True),
+])
+def test_departures_just_either_side_of_each_tolerance(figure, plain, found, far):
+    assert bool(session.departures({figure: plain}, {figure: found}, "tt_27 x")) == far
+
+
+def test_departures_keep_the_order_of_the_plain_figures():
+    plain = {"undershoot_mv": 50.0, "overshoot_mv": 40.0}
+    found = session.departures(plain, {"undershoot_mv": 51.0, "overshoot_mv": 41.0}, "ss_125 load_step")
+    assert [text.split()[2] for _, text in found] == ["undershoot_mv:", "overshoot_mv:"]
+    assert found[0][0] == pytest.approx(1.0 / 0.3) and found[1][0] == pytest.approx(1.0 / 0.04)
+
+
+@pytest.mark.parametrize("found", [{}, {"pm_deg": float("nan")}, {"gain_db": 60.0}])
+def test_departures_count_a_missing_or_bad_figure(found):
+    far = session.departures({"pm_deg": 60.0}, found, "tt_27 lstb 0")
+    assert len(far) == 1 and far[0][0] == math.inf
+
+
+def test_bench_comparison_counts_far_and_failed_runs():
+    from types import SimpleNamespace
+    from sibrailsizer.spice import SpiceError
+    typical, slow = SimpleNamespace(name="tt_27"), SimpleNamespace(name="ss_125")
+    designs = ["first", "second"]
+    plain_jobs = [(design, corner, "lstb", "0", None) for design in designs for corner in (typical, slow)]
+    plain = [{"pm_deg": 60.0}, {"pm_deg": 55.0}, {"pm_deg": 61.0}, SpiceError("no figure")]
+    session_jobs = [(designs, typical, None), (designs, slow, None)]
+    outcomes = [session.Outcome([{("lstb", "0"): {"pm_deg": 60.2}}, {("lstb", "0"): {"pm_deg": 61.6}}], 0),
+                session.Outcome([{("lstb", "0"): {"pm_deg": 55.0}}, CandidateError("x")], 1)]
+    lines = benchmark.compare(plain_jobs, plain, session_jobs, outcomes, designs)
+    assert lines[0].endswith("3 figures compared, 1 outside the tolerances, 1 runs without figures on one side")
+    assert "tt_27 candidate 1 lstb 0 pm_deg: 61.6 in the session against 61" in lines[1]
+    assert lines[2].endswith("largest pm_deg: 1.200 of its tolerance at tt_27 candidate 1 lstb 0")
