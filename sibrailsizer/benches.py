@@ -49,10 +49,14 @@ def harness(name: str, cell: str = "sib_ldo") -> str:
     return ENVIRONMENT.get_template(f"harness/{name}.sp.j2").render(cell=cell, **SETTINGS.get(name, {})).rstrip()
 
 
-def measure(name: str) -> str:
+def measure(name: str, session: bool = False) -> str:
+    """The bench's measurement lines, or with session set the sessions' own where they have a quicker version."""
     template = MEASURES.get(name, name)
     settings = SETTINGS.get(name, SETTINGS.get(template, {}))
-    return ENVIRONMENT.get_template(f"measure/{template}.sp.j2").render(**settings).rstrip()
+    folder = "measure"
+    if session and (FOLDER / "session" / f"{template}.sp.j2").exists():
+        folder = "session"
+    return ENVIRONMENT.get_template(f"{folder}/{template}.sp.j2").render(**settings).rstrip()
 
 
 def cell_of(name: str, cell: str = "sib_ldo") -> str:
@@ -60,12 +64,13 @@ def cell_of(name: str, cell: str = "sib_ldo") -> str:
     return f"{cell}_trim" if name.startswith("trim_") else cell
 
 
-def render(name: str, cell: str = "sib_ldo", circuit: str | None = None, title: str | None = None) -> str:
+def render(name: str, cell: str = "sib_ldo", circuit: str | None = None, title: str | None = None,
+           session: bool = False) -> str:
     """A whole deck: the bench's own harness around the cell, or the given circuit in its place."""
     return ENVIRONMENT.get_template("bench.sp.j2").render(
         title=title or TITLES[name],
         harness=circuit.rstrip() if circuit is not None else harness(name, cell_of(name, cell)),
-        measure=measure(name))
+        measure=measure(name, session))
 
 
 def assemble(name: str, header: list[str], cell: str = "sib_ldo") -> str:

@@ -361,7 +361,7 @@ class Session:
         if name == OPERATING_POINT:
             steps += ["op", *equations.op_commands(design, self.cell, merged=self.merged)]
         else:
-            steps.append(benches.measure(name))
+            steps.append(benches.measure(name, session=True))
         where = f"{self.corner.name} {self.cell} {name} {load}" + (f" code {code}" if code is not None else "")
         text = self._send(name, steps, f"running {name} at {load}", index)
         try:

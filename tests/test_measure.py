@@ -25,15 +25,15 @@ def parameters(case, folder=CASES):
     return found
 
 
-def deck(bench, case, *names):
+def deck(bench, case, *names, session=False):
     """The bench's measurement lines around a case, with the named settings put in front as .param lines."""
     settings = benches.SETTINGS[bench]
     head = [f".param {name}={settings[name]!r}" for name in names]
-    return benches.render(bench, circuit="\n".join([*head, (CASES / f"{case}.sp").read_text()]))
+    return benches.render(bench, circuit="\n".join([*head, (CASES / f"{case}.sp").read_text()]), session=session)
 
 
-def measure(bench, case, folder, figures, *names):
-    return spice.run(deck(bench, case, *names), folder, figures, name=case)
+def measure(bench, case, folder, figures, *names, session=False):
+    return spice.run(deck(bench, case, *names, session=session), folder, figures, name=case)
 
 
 def cut_short(text, stop):
@@ -246,13 +246,14 @@ def test_load_step_cut_inside_release_window_raises(tmp_path):
         spice.run(text, tmp_path, ["undershoot_mv", "overshoot_mv"])
 
 
-# line_step
+# line_step, with the bench's measurement lines and with the sessions' own
 
 # Each case falls from 1.2 V to 1.1 V, so the band is 1 mV, and its last ramp crosses 1.099 V halfway.
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case, settle", [("line_step_settle_48", 4.8), ("line_step_settle_52", 5.2)])
-def test_line_step_settling(tmp_path, case, settle, bench):
-    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
+def test_line_step_settling(tmp_path, case, settle, bench, session):
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at", session=session)
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["ring_mv"] == pytest.approx(0, abs=1e-6)
 
@@ -261,25 +262,43 @@ def test_line_step_settling(tmp_path, case, settle, bench):
     assert (found["settle_us"] > 5) == (settle > 5)
 
 
+# a late blip just outside the band sets the settling time, one just inside leaves it at the earlier crossing
+@pytest.mark.parametrize("session", [False, True])
+@pytest.mark.parametrize("case, settle", [("line_step_blip_11", 10.1), ("line_step_blip_09", 4.8)])
+def test_line_step_settling_takes_the_last_exit(tmp_path, case, settle, session):
+    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at", session=session)
+    assert found["settle_us"] == pytest.approx(settle, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["line_step_settle_48", "line_step_settle_52", "line_step_ring_68",
+                                  "line_step_blip_11", "line_step_blip_09"])
+def test_line_step_session_lines_print_the_bench_figures(tmp_path, case):
+    bench = measure("line_step", case, tmp_path / "bench", LINE_FIGURES, "edge_at")
+    assert measure("line_step", case, tmp_path / "session", LINE_FIGURES, "edge_at", session=True) == bench
+
+
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case", ["line_step_ring_68", "line_step_ring_66"])
-def test_line_step_ringing(tmp_path, case, bench):
+def test_line_step_ringing(tmp_path, case, bench, session):
     ring = parameters(case)["ring"] * 1000
-    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at", session=session)
     assert found["ring_mv"] == pytest.approx(ring, abs=0.002)
     assert (found["ring_mv"] > 0.67) == (ring > 0.67)
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["settle_us"] == pytest.approx(4.8, abs=0.01)
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
-def test_line_step_flat_output_prints_no_settling(tmp_path, bench):
+def test_line_step_flat_output_prints_no_settling(tmp_path, bench, session):
     with pytest.raises(SpiceError, match="settle_us"):
-        measure(bench, "line_step_flat", tmp_path, LINE_FIGURES, "edge_at")
+        measure(bench, "line_step_flat", tmp_path, LINE_FIGURES, "edge_at", session=session)
 
 
-def test_line_step_cut_short_raises(tmp_path):
-    text = cut_short(deck("line_step", "line_step_settle_48", "edge_at"), 10e-6)
+@pytest.mark.parametrize("session", [False, True])
+def test_line_step_cut_short_raises(tmp_path, session):
+    text = cut_short(deck("line_step", "line_step_settle_48", "edge_at", session=session), 10e-6)
     with pytest.raises(SpiceError):
         spice.run(text, tmp_path, LINE_FIGURES)
 
