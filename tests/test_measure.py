@@ -115,22 +115,24 @@ def check_loop(found, loop, values, log):
         assert found["gm_db"] == pytest.approx(gain_margin, rel=0.02)
 
 
-# lstb
+# lstb, with the bench's measurement lines and with the sessions' own
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case, above", [("lstb_two_pole_51", True), ("lstb_two_pole_49", False)])
-def test_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above):
+def test_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above, session):
     values = parameters(case)
     crossings, _ = margins(two_pole, values)
     hand = crossings[0][1]
     assert len(crossings) == 1 and abs(hand - 50) > 1 and (hand > 50) == above
 
-    found = measure("lstb", case, tmp_path, LOOP_FIGURES)
+    found = measure("lstb", case, tmp_path, LOOP_FIGURES, session=session)
     check_loop(found, two_pole, values, tmp_path / f"{case}.log")
     assert (found["pm_deg"] > 50) == above
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case, loop, least", [("lstb_notch", notch, 0), ("lstb_peak", peak, 2)])
-def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least):
+def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least, session):
     values = parameters(case)
     crossings, gain_margin = margins(loop, values)
     hand = [margin for _, margin in crossings]
@@ -140,20 +142,33 @@ def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least):
     assert abs(hand[0] - hand[2]) > 10
 
     figures = LOOP_FIGURES + (["gm_db"] if gain_margin is not None else [])
-    check_loop(measure("lstb", case, tmp_path, figures), loop, values, tmp_path / f"{case}.log")
+    check_loop(measure("lstb", case, tmp_path, figures, session=session), loop, values, tmp_path / f"{case}.log")
 
 
-def test_lstb_gain_margin(tmp_path):
+@pytest.mark.parametrize("session", [False, True])
+def test_lstb_gain_margin(tmp_path, session):
     values = parameters("lstb_three_pole")
     assert margins(three_pole, values)[1] is not None
-    found = measure("lstb", "lstb_three_pole", tmp_path, LOOP_FIGURES + ["gm_db"])
+    found = measure("lstb", "lstb_three_pole", tmp_path, LOOP_FIGURES + ["gm_db"], session=session)
     check_loop(found, three_pole, values, tmp_path / "lstb_three_pole.log")
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case", ["lstb_positive_feedback", "lstb_low_gain", "lstb_misnamed_probe"])
-def test_lstb_without_a_margin_prints_none(tmp_path, case):
+def test_lstb_without_a_margin_prints_none(tmp_path, case, session):
     with pytest.raises(SpiceError, match="pm_deg"):
-        measure("lstb", case, tmp_path, ["pm_deg"])
+        measure("lstb", case, tmp_path, ["pm_deg"], session=session)
+
+
+@pytest.mark.parametrize("case", ["lstb_two_pole_51", "lstb_two_pole_49", "lstb_notch", "lstb_peak",
+                                  "lstb_three_pole"])
+def test_lstb_session_lines_print_the_bench_figures(tmp_path, case):
+    printed = {}
+    for session in (False, True):
+        folder = tmp_path / ("session" if session else "bench")
+        spice.run(deck("lstb", case, session=session), folder, LOOP_FIGURES, name=case)
+        printed[session] = spice.figures_in((folder / f"{case}.log").read_text(), LOOP_FIGURES, case, ("gm_db",))
+    assert printed[True] == printed[False]
 
 
 def test_lstb_low_gain_stays_below_0_db():
