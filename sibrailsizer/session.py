@@ -160,6 +160,10 @@ def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path, cell
     return "\n".join(lines)
 
 
+def amperes(load: str) -> float:
+    return float(load.replace("u", "e-6"))
+
+
 def trim_load(code: int, load: str) -> str:
     return f"code {code} {load}"
 
@@ -169,7 +173,7 @@ def sweep_command(design: Design, corner: kit.Corner, cell: str) -> tuple[str, l
 
     The load is swept inside, and for the trim cell the code source outside it, from code 0 to code 15.
     """
-    loads = [float(load.replace("u", "e-6")) for load in LOADS]
+    loads = [amperes(load) for load in LOADS]
     command = f"dc iload {LOADS[0]} {LOADS[1]} {LOADS[1]}"
     if not trimmed(design, cell):
         return command, [(load, None) for load in loads]
@@ -316,6 +320,9 @@ class Session:
             text = with_series(text, parasitics).replace(ending, "\n".join([*parasitic_lines(parasitics), ending]))
         self.schematic.write_text(text)
         self.processes: dict[str, Process] = {}
+
+        # the candidate and code each circuit was last reset with, cleared by any failure
+        self.loaded: dict[str, tuple] = {}
         try:
             for name in names:
                 self.start(name)
@@ -326,6 +333,7 @@ class Session:
     def start(self, name: str) -> None:
         (self.folder / f"{name}.sp").write_text(circuit(self.design, self.corner, name, self.schematic, self.cell,
                                                         self.merged))
+        self.loaded.pop(name, None)
         self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {self.cell} {name}")
 
     def _check(self, design: Design) -> None:
@@ -354,24 +362,31 @@ class Session:
         """One bench at one load (and code) for one candidate; the name op gives the loop model's figures."""
         self._check(design)
         index = self.candidates
-        steps = self._resize(design, load, code)
-        if name in ("lstb", "trim_lstb"):
-            steps += ["alterparam vac=1", "alterparam iac=0"]
-        steps += ["reset", "destroy all"]
+        state = (design, code)
+        if self.loaded.get(name) == state:
+            # the circuit holds this candidate already, and alter moves a dc load without the reset
+            steps = [] if load == STEP else [f"alter iload dc={amperes(load):g}"]
+        else:
+            steps = [*self._resize(design, load, code), "reset"]
+        steps.append("destroy all")
         if name == OPERATING_POINT:
             steps += ["op", *equations.op_commands(design, self.cell, merged=self.merged)]
         else:
             steps.append(benches.measure(name, session=True))
         where = f"{self.corner.name} {self.cell} {name} {load}" + (f" code {code}" if code is not None else "")
+        self.loaded.pop(name, None)
         text = self._send(name, steps, f"running {name} at {load}", index)
         try:
             if name == OPERATING_POINT:
-                return answer(text, equations.op_figures(design, self.cell, merged=self.merged),
-                              f"{where} candidate {index}")
-            return figures(text, name, f"{where} candidate {index}")
+                found = answer(text, equations.op_figures(design, self.cell, merged=self.merged),
+                               f"{where} candidate {index}")
+            else:
+                found = figures(text, name, f"{where} candidate {index}")
         except CandidateError:
             self._failed(index, name, load, text)
             raise
+        self.loaded[name] = state
+        return found
 
     def sweep(self, design: Design) -> list[equations.OperatingPoint]:
         """Every operating point of a candidate, both loads and for the trim cell both codes, after one reset.
@@ -385,6 +400,7 @@ class Session:
         raw.unlink(missing_ok=True)
         steps = self._resize(design, LOADS[0], None)
         steps += ["reset", "destroy all", command, "set filetype=ascii", f"write {raw.name}"]
+        self.loaded.pop(OPERATING_POINT, None)
         where = f"{self.corner.name} {self.cell} sweep candidate {index}"
         try:
             text = self._send(OPERATING_POINT, steps, "sweeping the operating points", index)

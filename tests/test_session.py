@@ -110,6 +110,66 @@ def dc_only(start, folder):
     return session.Session(start, corner("tt_27"), folder, names=("dc",))
 
 
+def recorded(running, name, fail_at=None):
+    """Every command text sent to one of the session's processes; the call numbered fail_at gets no answer."""
+    sent = []
+    process = running.processes[name]
+    command = process.command
+
+    def record(text, what):
+        sent.append(text.splitlines())
+        return "" if len(sent) == fail_at else command(text, what)
+
+    process.command = record
+    return sent
+
+
+def test_second_load_moves_the_load_without_a_reset(start, tmp_path):
+    running = dc_only(start, tmp_path / "session")
+    neighbour = benchmark.candidates(start, 2)[1]
+    sent = recorded(running, "dc")
+    try:
+        found = running.evaluate(start)
+        running.evaluate(neighbour)
+        running.run(neighbour, "dc", "200u")
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [True, False, True, False, False]
+    assert "alter iload dc=0.0002" in sent[1] and "alter iload dc=0.0002" in sent[4]
+
+    fresh = dc_only(start, tmp_path / "fresh")
+    try:
+        assert fresh.run(start, "dc", "200u") == pytest.approx(found[("dc", "200u")], rel=1e-6)
+    finally:
+        fresh.close()
+
+
+def test_failed_run_resets_the_next(start, tmp_path):
+    running = dc_only(start, tmp_path)
+    sent = recorded(running, "dc", fail_at=2)
+    try:
+        running.run(start, "dc", "0")
+        with pytest.raises(CandidateError, match="vout was not printed"):
+            running.run(start, "dc", "200u")
+        running.run(start, "dc", "200u")
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [True, False, True]
+
+
+def test_sweep_resets_the_next_operating_point(start, tmp_path):
+    running = session.Session(start, corner("tt_27"), tmp_path, names=())
+    try:
+        running.operating_point(start, 0.0)
+        sent = recorded(running, session.OPERATING_POINT)
+        running.operating_point(start, 200e-6)
+        running.sweep(start)
+        running.operating_point(start, 200e-6)
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [False, True, True]
+
+
 def test_killed_session_ends_the_run(start, tmp_path):
     running = dc_only(start, tmp_path)
     try:

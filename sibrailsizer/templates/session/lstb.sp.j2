@@ -1,8 +1,10 @@
 * Tian's probe: voltage injected, then current injected at the same break
+* alter sets the probe without a reset, and sets it back first because the last run may have left it on current
+alter vprobe acmag=1
+alter iprobe acmag=0
 ac dec {{ points }} {{ start }} {{ stop }}
-alterparam vac=0
-alterparam iac=1
-reset
+alter vprobe acmag=0
+alter iprobe acmag=1
 ac dec {{ points }} {{ start }} {{ stop }}
 let loop = (ac2.i(vprobe) - ac1.v({{ node }})) / (1 + ac1.v({{ node }}) - ac2.i(vprobe))
 let loop_db = db(loop)
