@@ -120,6 +120,9 @@ def _before(job):
     def evaluate(design):
         for corner in corners:
             light = sessions[corner.name].operating_point(design, 0.0)
+
+            # that stage reset the circuit for the second load too, so the session forgets its candidate
+            sessions[corner.name].loaded.clear()
             heavy = sessions[corner.name].operating_point(design, 200e-6)
             for point in (light, heavy):
                 equations.margins(hertz, equations.loop_gain(design, point, corner, hertz))
