@@ -40,9 +40,6 @@ SETTINGS = {
 SETTINGS["trim_load_step"] = SETTINGS["load_step"]
 SETTINGS["trim_line_step"] = SETTINGS["line_step"]
 
-# the sessions' transients take steps up to the length of the benches' edges
-SESSION_SETTINGS = {"load_step": {"step": 100e-9}, "line_step": {"step": "100n"}}
-
 FOLDER = Path(__file__).parent / "templates"
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(str(FOLDER)), undefined=jinja2.StrictUndefined,
                                  keep_trailing_newline=True)
@@ -59,8 +56,6 @@ def measure(name: str, session: bool = False) -> str:
     folder = "measure"
     if session and (FOLDER / "session" / f"{template}.sp.j2").exists():
         folder = "session"
-    if session:
-        settings = {**settings, **SESSION_SETTINGS.get(template, {})}
     return ENVIRONMENT.get_template(f"{folder}/{template}.sp.j2").render(**settings).rstrip()
 
 
