@@ -309,6 +309,7 @@ class Session:
         self.names = names
         self.cell = cell or design.name
         self.shape = structure(design, self.cell)
+        self.checked = design
         self.candidates = 0
         self.restarts = 0
         spice.prepare(self.folder)
@@ -337,9 +338,13 @@ class Session:
         self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {self.cell} {name}")
 
     def _check(self, design: Design) -> None:
+        # building the structure takes longer than most ngspice commands, so a candidate is checked once
+        if design == self.checked:
+            return
         if structure(design, self.cell) != self.shape:
             raise SessionError(f"{self.corner.name}: the candidate's counts, devices or resistor widths differ from "
                                f"the session's, and alterparam can't change them")
+        self.checked = design
 
     def _resize(self, design: Design, load: str, code: int | None) -> list[str]:
         # alterparam takes one parameter a line

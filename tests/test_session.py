@@ -218,6 +218,22 @@ def test_count_change_is_refused(start, tmp_path):
         running.close()
 
 
+def test_count_change_is_refused_after_a_good_candidate(start, tmp_path, monkeypatch):
+    running = dc_only(start, tmp_path)
+    built = []
+    structure = session.structure
+    monkeypatch.setattr(session, "structure", lambda design, cell="": built.append(design) or structure(design, cell))
+    neighbour = benchmark.candidates(start, 2)[1]
+    wider = dataclasses.replace(neighbour, pass_device=dataclasses.replace(neighbour.pass_device, fingers=10))
+    try:
+        running.evaluate(neighbour)
+        assert built == [neighbour]
+        with pytest.raises(SessionError, match="counts"):
+            running.evaluate(wider)
+    finally:
+        running.close()
+
+
 def test_candidates_repeat_and_keep_the_counts(start):
     first = benchmark.candidates(start, 5)
     assert first == benchmark.candidates(start, 5) and first[0] == start and len(set(first)) == 5
