@@ -8,12 +8,22 @@ with the corner's model lines from sibrailsizer/models.py. Each circuit is the b
 rendered from the same jinja2 template as ``benches/*.sp``, around the parametric schematic
 (build/cells/sib_ldo.param.spice). A candidate is run as follows, for each bench and load:
 
-1. One ``alterparam sib_ldo NAME=VALUE`` line for every continuous size, and ``alterparam iload``
-   for the load (lstb also sets its probe back to voltage injection).
-2. ``reset``, which builds the circuit again with the new sizes.
-3. ``destroy all``, so that no figure of an earlier run can be printed again.
-4. The bench's own measurement lines, the same text as in ``benches/*.sp``, and a marker line that
-   tells the reader where the answer ends.
+1. For the candidate's first run in a bench's process, one ``alterparam sib_ldo NAME=VALUE`` line for every
+   continuous size and ``alterparam iload`` for the load, then ``reset``, which builds the circuit again with the
+   new sizes. A later run of the same candidate (and code) only moves the load, with ``alter iload dc=VALUE``,
+   which needs no reset.
+2. ``destroy all``, so that no figure of an earlier run can be printed again.
+3. The bench's measurement lines and a marker line that tells the reader where the answer ends.
+
+Most benches send the same measurement lines as ``benches/*.sp``. lstb and line_step (and their trim benches)
+send the sessions' own, from sibrailsizer/templates/session/. Those find the same figures with vector
+operations where the benches walk every point in a while loop, which took longer than the analyses. The
+session's lstb also moves Tian's probe from voltage to current injection with ``alter`` on the probe sources, in
+place of alterparam and a reset, and sets it back before each run. tests/test_measure.py runs every lstb and
+line-step case through both sets of lines and wants the same figures from each.
+
+A session remembers the candidate and code of each process's last reset. A failed run, a new process and a sweep
+make it forget, so that the next run resets.
 
 The parametric schematic has exactly the instances of cells/sib_ldo.spice. Finger width and
 length, stripe length and MIM unit width and length are parameters of the subcircuit, and the
@@ -89,20 +99,35 @@ psrr.psrr_1mhz_db         0.001 dB             ss_m40, 0
 Cost
 ----
 
-``make bench`` runs the start design and 19 neighbours (every continuous size scaled by up to
-1.25 either way, fixed seed) at tt_27 and ss_125, every bench at both loads, through one
-``ngspice -b`` for each analysis and through the sessions, on 8 workers:
+``make bench`` runs the design it is given (designs/sib_ldo.toml in the Makefile) and 19 neighbours, every
+continuous size scaled by up to 1.25 either way with a fixed seed, at tt_27 and ss_125. Every bench runs at both
+loads, once through one ``ngspice -b`` for each analysis and once through the sessions, and make bench compares
+every figure of the two sides with the tolerances of tests/test_session.py (session.TOLERANCES).
 
-===========================  ========  =========  ========
-Side                         Runs      Wall       CPU
-===========================  ========  =========  ========
-one ngspice for each run     440       70.1 s     550.5 s
-sessions                     8         53.5 s     409.9 s
-===========================  ========  =========  ========
+The figures below are from ``python -m sibrailsizer bench designs/sib_ldo.toml --workers 1 --first-stage 2`` on
+one core, 440 analyses on each side. The ratio is the plain decks' CPU time over the sessions'.
 
-The sessions are 1.34 times cheaper in CPU time and 1.31 times in wall time, not the tenfold the
-plan expected. Reading the kit costs about 0.45 s here, and the analyses themselves take most of
-the time. The load_step and line_step transients take 1.7 to 1.8 s each, and a reset takes about
-0.23 s, not 30 ms, because it expands the kit's subcircuit of every one of the 57 instances again.
-For one operating point, which is what the equation model's search asks for, a session takes
-about 0.25 s against 0.6 s for a plain deck. The shortfall stands as study:session_speed.
+======================================  =======  ===============  ============  =====
+Run                                     Commit   Plain decks CPU  Sessions CPU  Ratio
+======================================  =======  ===============  ============  =====
+before the changes below                f092631  304.7 s          127.5 s       2.39
+settling search without a loop          22c32e2  289.1 s          76.4 s        3.78
+crossing search without a loop          05a1db6  294.4 s          66.4 s        4.43
+fewer resets                            0a5fe0a  291.6 s          60.1 s        4.85
+one structure check for each candidate  6b63722  298.8 s          56.0 s        5.34
+======================================  =======  ===============  ============  =====
+
+Every figure of these runs was within the tolerances. The plain side moves by up to 10% from run to run with
+the same code, because other jobs share the machine. doc/attempts/session_speed_1.rst to session_speed_5.rst give
+each change, and attempt 4 (transient steps as long as the 100 ns edges) reached 12.13 but moved 166 figures past
+their tolerances, so it was reverted.
+
+The sessions are now 5.34 times cheaper, still short of the tenfold saving that the plan expected. Their 56.0 s
+come to 1.4 s for each candidate at one corner, with the start of each corner's session (six reads of the kit,
+about 3 s) shared among its candidates. Timed on 05a1db6 at tt_27, the load step's transient takes about 0.46 s (120 us in steps of
+at most 10 ns), each line step about 0.18 s, and each reset about 0.04 s, six of which are left for a candidate.
+The transients' steps can't grow without moving the load step's figures (attempt 4), so the rest of the saving
+would have to come from fewer transients or fewer processes.
+
+For one operating point, which is what the equation model's search asks for, a session takes about 0.25 s
+against 0.6 s for a plain deck.

@@ -26,7 +26,7 @@ The sessions send their own measurement lines for line_step and trim_line_step
 band with one vector comparison, and take the largest time among them with ``vecmax``. That is the same sample
 the loop stops at, so the printed figures are the same to the last digit. The analysis, the windows and every
 other line are those of the bench. ``benches.measure(name, session=True)`` picks the session's lines where
-there are any, and the signoff benches (benches/*.sp) are rendered as before.
+there are any, and the signoff benches (``benches/*.sp``) are rendered as before.
 
 tests/test_measure.py runs every line-step case through both sets of lines, with two new cases whose late blip
 leaves the band by 1.1 mV or stays 0.1 mV inside it, and checks that both print the same figures.
@@ -47,7 +47,8 @@ after                    22c32e2  289.1                 76.4             3.78
 =======================  =======  ====================  ===============  =========
 
 The plain side changed by 5% between the two runs with the same code, which is the spread of timing on this
-machine while other jobs run on its other cores.
+machine while other jobs run on its other cores. A first run of the same command on 0b7d411, before make bench
+compared the figures, gave 328.0 s against 125.2 s (2.62).
 
 Agreement
 ---------

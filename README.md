@@ -123,7 +123,7 @@ The benches also run through ngspice sessions (sibrailsizer/session.py, doc/sess
     make sim-trim # the trim benches on the schematic of sib_ldo_trim, through signoff sim
     make bench    # the sessions against plain decks, and the first stage's cost for each candidate
 
-In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance. `make bench` on the sized design (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 313.9 s of CPU for one ngspice run for each analysis against 145.9 s for the sessions, a ratio of 2.15, and the first stage's CPU time for one candidate at all seven corners at 12.31 s before the sweeps and the trim cell and 10.07 s after, so both cells together cost 0.82 of what sib_ldo alone did (doc/sizer.rst). The transients take most of the sessions' time, so they are far from the tenfold saving that the plan expected (study:session_speed in signoff/pending).
+In doc/corners.rst (`make sim` on the sized design) every binding row is met on the bare schematic, and the psrr_1mhz stretch row is missed. The schematic leaves out the layout's capacitance and wiring resistance. `make bench` on the sized design (20 candidates at tt_27 and ss_125, 440 analyses on each side, 8 workers) measured 313.9 s of CPU for one ngspice run for each analysis against 145.9 s for the sessions, a ratio of 2.15, and the first stage's CPU time for one candidate at all seven corners at 12.31 s before the sweeps and the trim cell and 10.07 s after, so both cells together cost 0.82 of what sib_ldo alone did (doc/sizer.rst). Since then the sessions find the line step's settling time and the loop's crossings without while loops, reset only for a new candidate, and check each candidate once. On one core (`--workers 1`) that took the ratio from 2.39 at f092631 to 5.34 at 6b63722, with every figure within the tolerances of tests/test_session.py, which make bench now checks (doc/sessions.rst). The transients take most of what is left, so the sessions are still short of the tenfold saving that the plan expected (study:session_speed in signoff/pending).
 
 Every ngspice run that the package starts gets `set num_threads=1` from a .spiceinit in its run folder, because ngspice here is built with OpenMP and runs two threads by default.
 
