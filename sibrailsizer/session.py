@@ -1,9 +1,10 @@
 """ngspice sessions: the kit read once for each corner, sizes changed by alterparam and reset.
 
 A session holds one circuit for each bench, rendered from the same templates as benches/*.sp around the
-parametric schematic, and runs the benches' own measurement lines. A candidate that makes ngspice print an error
-line or leaves a figure unprinted fails alone, and the next one gets a new session. A process that dies or stops
-answering ends the whole run, because telling a stall from a slow machine needs a clock.
+parametric schematic, and runs the benches' measurement lines, or quicker ones of its own that print the same
+figures. A candidate that makes ngspice print an error line or leaves a figure unprinted fails alone, and the next
+one gets a new session. A process that dies or stops answering ends the whole run, because telling a stall from a
+slow machine needs a clock.
 """
 
 from __future__ import annotations
