@@ -1,13 +1,15 @@
 """ngspice sessions: the kit read once for each corner, sizes changed by alterparam and reset.
 
 A session holds one circuit for each bench, rendered from the same templates as benches/*.sp around the
-parametric schematic, and runs the benches' own measurement lines. A candidate that makes ngspice print an error
-line or leaves a figure unprinted fails alone, and the next one gets a new session. A process that dies or stops
-answering ends the whole run, because telling a stall from a slow machine needs a clock.
+parametric schematic, and runs the benches' measurement lines, or quicker ones of its own that print the same
+figures. A candidate that makes ngspice print an error line or leaves a figure unprinted fails alone, and the next
+one gets a new session. A process that dies or stops answering ends the whole run, because telling a stall from a
+slow machine needs a clock.
 """
 
 from __future__ import annotations
 
+import math
 import os
 import queue
 import shutil
@@ -44,6 +46,12 @@ OPERATING_POINT = "op"
 
 # the load_step bench steps its own load, so it runs once
 STEP = "0 to 200u"
+
+# how far a session's figure may be from the plain deck's (finding 5 of the design review), relative by default
+TOLERANCES = {"pm_deg": ("abs", 0.5), "undershoot_mv": ("abs", 0.3), "dv_mv": ("abs", 0.3), "vout": ("rel", 1e-3),
+              "iq_ua": ("rel", 1e-3), "vn_uv": ("rel", 0.01), "psrr_1mhz_db": ("abs", 0.5),
+              "psrr_dc_db": ("abs", 0.5)}
+RELATIVE = 1e-3
 
 # a command may take this many times the median of the ones before it, and never less than the floor
 WATCHDOG = 100
@@ -153,6 +161,10 @@ def circuit(design: Design, corner: kit.Corner, name: str, schematic: Path, cell
     return "\n".join(lines)
 
 
+def amperes(load: str) -> float:
+    return float(load.replace("u", "e-6"))
+
+
 def trim_load(code: int, load: str) -> str:
     return f"code {code} {load}"
 
@@ -162,7 +174,7 @@ def sweep_command(design: Design, corner: kit.Corner, cell: str) -> tuple[str, l
 
     The load is swept inside, and for the trim cell the code source outside it, from code 0 to code 15.
     """
-    loads = [float(load.replace("u", "e-6")) for load in LOADS]
+    loads = [amperes(load) for load in LOADS]
     command = f"dc iload {LOADS[0]} {LOADS[1]} {LOADS[1]}"
     if not trimmed(design, cell):
         return command, [(load, None) for load in loads]
@@ -184,6 +196,27 @@ def answer(text: str, wanted: list[str], where: str, optional: tuple[str, ...] =
 def figures(text: str, name: str, where: str) -> dict[str, float]:
     """A bench's figures from what ngspice printed for one candidate."""
     return answer(text, list(FIGURES[name]), where, OPTIONAL.get(name, ()))
+
+
+def closeness(figure: str, plain: float, found: float) -> float:
+    """A session's figure against the plain deck's, as a share of the allowed difference; above 1 is too far."""
+    kind, tolerance = TOLERANCES.get(figure, ("rel", RELATIVE))
+    allowed = tolerance if kind == "abs" else max(tolerance * abs(plain), 1e-12)
+    difference = abs(found - plain)
+    return difference / allowed if math.isfinite(difference) else math.inf
+
+
+def departures(plain: dict[str, float], found: dict[str, float], where: str) -> list[tuple[float, str]]:
+    """Every figure of the plain deck that the session gives too far off or not at all, with its closeness."""
+    far = []
+    for figure, value in plain.items():
+        if figure not in found:
+            far.append((math.inf, f"{where} {figure}: {value:.7g} in the plain deck, missing in the session"))
+            continue
+        share = closeness(figure, value, found[figure])
+        if not share <= 1:
+            far.append((share, f"{where} {figure}: {found[figure]:.7g} in the session against {value:.7g}"))
+    return far
 
 
 class Process:
@@ -277,6 +310,7 @@ class Session:
         self.names = names
         self.cell = cell or design.name
         self.shape = structure(design, self.cell)
+        self.checked = design
         self.candidates = 0
         self.restarts = 0
         spice.prepare(self.folder)
@@ -288,6 +322,9 @@ class Session:
             text = with_series(text, parasitics).replace(ending, "\n".join([*parasitic_lines(parasitics), ending]))
         self.schematic.write_text(text)
         self.processes: dict[str, Process] = {}
+
+        # the candidate and code each circuit was last reset with, cleared by any failure
+        self.loaded: dict[str, tuple] = {}
         try:
             for name in names:
                 self.start(name)
@@ -298,12 +335,17 @@ class Session:
     def start(self, name: str) -> None:
         (self.folder / f"{name}.sp").write_text(circuit(self.design, self.corner, name, self.schematic, self.cell,
                                                         self.merged))
+        self.loaded.pop(name, None)
         self.processes[name] = Process(self.folder, f"{name}.sp", f"{self.corner.name} {self.cell} {name}")
 
     def _check(self, design: Design) -> None:
+        # building the structure takes longer than most ngspice commands, so a candidate is checked once
+        if design == self.checked:
+            return
         if structure(design, self.cell) != self.shape:
             raise SessionError(f"{self.corner.name}: the candidate's counts, devices or resistor widths differ from "
                                f"the session's, and alterparam can't change them")
+        self.checked = design
 
     def _resize(self, design: Design, load: str, code: int | None) -> list[str]:
         # alterparam takes one parameter a line
@@ -326,24 +368,31 @@ class Session:
         """One bench at one load (and code) for one candidate; the name op gives the loop model's figures."""
         self._check(design)
         index = self.candidates
-        steps = self._resize(design, load, code)
-        if name in ("lstb", "trim_lstb"):
-            steps += ["alterparam vac=1", "alterparam iac=0"]
-        steps += ["reset", "destroy all"]
+        state = (design, code)
+        if self.loaded.get(name) == state:
+            # the circuit holds this candidate already, and alter moves a dc load without the reset
+            steps = [] if load == STEP else [f"alter iload dc={amperes(load):g}"]
+        else:
+            steps = [*self._resize(design, load, code), "reset"]
+        steps.append("destroy all")
         if name == OPERATING_POINT:
             steps += ["op", *equations.op_commands(design, self.cell, merged=self.merged)]
         else:
-            steps.append(benches.measure(name))
+            steps.append(benches.measure(name, session=True))
         where = f"{self.corner.name} {self.cell} {name} {load}" + (f" code {code}" if code is not None else "")
+        self.loaded.pop(name, None)
         text = self._send(name, steps, f"running {name} at {load}", index)
         try:
             if name == OPERATING_POINT:
-                return answer(text, equations.op_figures(design, self.cell, merged=self.merged),
-                              f"{where} candidate {index}")
-            return figures(text, name, f"{where} candidate {index}")
+                found = answer(text, equations.op_figures(design, self.cell, merged=self.merged),
+                               f"{where} candidate {index}")
+            else:
+                found = figures(text, name, f"{where} candidate {index}")
         except CandidateError:
             self._failed(index, name, load, text)
             raise
+        self.loaded[name] = state
+        return found
 
     def sweep(self, design: Design) -> list[equations.OperatingPoint]:
         """Every operating point of a candidate, both loads and for the trim cell both codes, after one reset.
@@ -357,6 +406,7 @@ class Session:
         raw.unlink(missing_ok=True)
         steps = self._resize(design, LOADS[0], None)
         steps += ["reset", "destroy all", command, "set filetype=ascii", f"write {raw.name}"]
+        self.loaded.pop(OPERATING_POINT, None)
         where = f"{self.corner.name} {self.cell} sweep candidate {index}"
         try:
             text = self._send(OPERATING_POINT, steps, "sweeping the operating points", index)

@@ -25,15 +25,15 @@ def parameters(case, folder=CASES):
     return found
 
 
-def deck(bench, case, *names):
+def deck(bench, case, *names, session=False):
     """The bench's measurement lines around a case, with the named settings put in front as .param lines."""
     settings = benches.SETTINGS[bench]
     head = [f".param {name}={settings[name]!r}" for name in names]
-    return benches.render(bench, circuit="\n".join([*head, (CASES / f"{case}.sp").read_text()]))
+    return benches.render(bench, circuit="\n".join([*head, (CASES / f"{case}.sp").read_text()]), session=session)
 
 
-def measure(bench, case, folder, figures, *names):
-    return spice.run(deck(bench, case, *names), folder, figures, name=case)
+def measure(bench, case, folder, figures, *names, session=False):
+    return spice.run(deck(bench, case, *names, session=session), folder, figures, name=case)
 
 
 def cut_short(text, stop):
@@ -115,22 +115,24 @@ def check_loop(found, loop, values, log):
         assert found["gm_db"] == pytest.approx(gain_margin, rel=0.02)
 
 
-# lstb
+# lstb, with the bench's measurement lines and with the sessions' own
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case, above", [("lstb_two_pole_51", True), ("lstb_two_pole_49", False)])
-def test_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above):
+def test_lstb_two_pole_either_side_of_50_degrees(tmp_path, case, above, session):
     values = parameters(case)
     crossings, _ = margins(two_pole, values)
     hand = crossings[0][1]
     assert len(crossings) == 1 and abs(hand - 50) > 1 and (hand > 50) == above
 
-    found = measure("lstb", case, tmp_path, LOOP_FIGURES)
+    found = measure("lstb", case, tmp_path, LOOP_FIGURES, session=session)
     check_loop(found, two_pole, values, tmp_path / f"{case}.log")
     assert (found["pm_deg"] > 50) == above
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case, loop, least", [("lstb_notch", notch, 0), ("lstb_peak", peak, 2)])
-def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least):
+def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least, session):
     values = parameters(case)
     crossings, gain_margin = margins(loop, values)
     hand = [margin for _, margin in crossings]
@@ -140,20 +142,33 @@ def test_lstb_least_margin_over_crossings(tmp_path, case, loop, least):
     assert abs(hand[0] - hand[2]) > 10
 
     figures = LOOP_FIGURES + (["gm_db"] if gain_margin is not None else [])
-    check_loop(measure("lstb", case, tmp_path, figures), loop, values, tmp_path / f"{case}.log")
+    check_loop(measure("lstb", case, tmp_path, figures, session=session), loop, values, tmp_path / f"{case}.log")
 
 
-def test_lstb_gain_margin(tmp_path):
+@pytest.mark.parametrize("session", [False, True])
+def test_lstb_gain_margin(tmp_path, session):
     values = parameters("lstb_three_pole")
     assert margins(three_pole, values)[1] is not None
-    found = measure("lstb", "lstb_three_pole", tmp_path, LOOP_FIGURES + ["gm_db"])
+    found = measure("lstb", "lstb_three_pole", tmp_path, LOOP_FIGURES + ["gm_db"], session=session)
     check_loop(found, three_pole, values, tmp_path / "lstb_three_pole.log")
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("case", ["lstb_positive_feedback", "lstb_low_gain", "lstb_misnamed_probe"])
-def test_lstb_without_a_margin_prints_none(tmp_path, case):
+def test_lstb_without_a_margin_prints_none(tmp_path, case, session):
     with pytest.raises(SpiceError, match="pm_deg"):
-        measure("lstb", case, tmp_path, ["pm_deg"])
+        measure("lstb", case, tmp_path, ["pm_deg"], session=session)
+
+
+@pytest.mark.parametrize("case", ["lstb_two_pole_51", "lstb_two_pole_49", "lstb_notch", "lstb_peak",
+                                  "lstb_three_pole"])
+def test_lstb_session_lines_print_the_bench_figures(tmp_path, case):
+    printed = {}
+    for session in (False, True):
+        folder = tmp_path / ("session" if session else "bench")
+        spice.run(deck("lstb", case, session=session), folder, LOOP_FIGURES, name=case)
+        printed[session] = spice.figures_in((folder / f"{case}.log").read_text(), LOOP_FIGURES, case, ("gm_db",))
+    assert printed[True] == printed[False]
 
 
 def test_lstb_low_gain_stays_below_0_db():
@@ -246,13 +261,14 @@ def test_load_step_cut_inside_release_window_raises(tmp_path):
         spice.run(text, tmp_path, ["undershoot_mv", "overshoot_mv"])
 
 
-# line_step
+# line_step, with the bench's measurement lines and with the sessions' own
 
 # Each case falls from 1.2 V to 1.1 V, so the band is 1 mV, and its last ramp crosses 1.099 V halfway.
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case, settle", [("line_step_settle_48", 4.8), ("line_step_settle_52", 5.2)])
-def test_line_step_settling(tmp_path, case, settle, bench):
-    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
+def test_line_step_settling(tmp_path, case, settle, bench, session):
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at", session=session)
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["ring_mv"] == pytest.approx(0, abs=1e-6)
 
@@ -261,25 +277,43 @@ def test_line_step_settling(tmp_path, case, settle, bench):
     assert (found["settle_us"] > 5) == (settle > 5)
 
 
+# a late blip just outside the band sets the settling time, one just inside leaves it at the earlier crossing
+@pytest.mark.parametrize("session", [False, True])
+@pytest.mark.parametrize("case, settle", [("line_step_blip_11", 10.1), ("line_step_blip_09", 4.8)])
+def test_line_step_settling_takes_the_last_exit(tmp_path, case, settle, session):
+    found = measure("line_step", case, tmp_path, LINE_FIGURES, "edge_at", session=session)
+    assert found["settle_us"] == pytest.approx(settle, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["line_step_settle_48", "line_step_settle_52", "line_step_ring_68",
+                                  "line_step_blip_11", "line_step_blip_09"])
+def test_line_step_session_lines_print_the_bench_figures(tmp_path, case):
+    bench = measure("line_step", case, tmp_path / "bench", LINE_FIGURES, "edge_at")
+    assert measure("line_step", case, tmp_path / "session", LINE_FIGURES, "edge_at", session=True) == bench
+
+
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
 @pytest.mark.parametrize("case", ["line_step_ring_68", "line_step_ring_66"])
-def test_line_step_ringing(tmp_path, case, bench):
+def test_line_step_ringing(tmp_path, case, bench, session):
     ring = parameters(case)["ring"] * 1000
-    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at")
+    found = measure(bench, case, tmp_path, LINE_FIGURES, "edge_at", session=session)
     assert found["ring_mv"] == pytest.approx(ring, abs=0.002)
     assert (found["ring_mv"] > 0.67) == (ring > 0.67)
     assert found["dv_mv"] == pytest.approx(100, abs=0.01)
     assert found["settle_us"] == pytest.approx(4.8, abs=0.01)
 
 
+@pytest.mark.parametrize("session", [False, True])
 @pytest.mark.parametrize("bench", ["line_step", "trim_line_step"])
-def test_line_step_flat_output_prints_no_settling(tmp_path, bench):
+def test_line_step_flat_output_prints_no_settling(tmp_path, bench, session):
     with pytest.raises(SpiceError, match="settle_us"):
-        measure(bench, "line_step_flat", tmp_path, LINE_FIGURES, "edge_at")
+        measure(bench, "line_step_flat", tmp_path, LINE_FIGURES, "edge_at", session=session)
 
 
-def test_line_step_cut_short_raises(tmp_path):
-    text = cut_short(deck("line_step", "line_step_settle_48", "edge_at"), 10e-6)
+@pytest.mark.parametrize("session", [False, True])
+def test_line_step_cut_short_raises(tmp_path, session):
+    text = cut_short(deck("line_step", "line_step_settle_48", "edge_at", session=session), 10e-6)
     with pytest.raises(SpiceError):
         spice.run(text, tmp_path, LINE_FIGURES)
 

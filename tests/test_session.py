@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import signal
@@ -14,9 +15,7 @@ LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
 CASES = ROOT / "tests" / "cases"
 
 # finding 5 of the design review: a session against the plain decks, figure by figure
-TOLERANCES = {"pm_deg": ("abs", 0.5), "undershoot_mv": ("abs", 0.3), "dv_mv": ("abs", 0.3), "vout": ("rel", 1e-3),
-              "iq_ua": ("rel", 1e-3), "vn_uv": ("rel", 0.01), "psrr_1mhz_db": ("abs", 0.5),
-              "psrr_dc_db": ("abs", 0.5)}
+TOLERANCES = session.TOLERANCES
 
 
 def corner(name):
@@ -36,7 +35,7 @@ def test_session_agrees_with_plain_deck_at_ss_125(start, slow_session_figures, t
     deck = benchmark.plain_deck(start, corner("ss_125"), name, load)
     plain = spice.run(deck, tmp_path, list(session.FIGURES[name]), name)
     for figure, value in plain.items():
-        kind, tolerance = TOLERANCES.get(figure, ("rel", 1e-3))
+        kind, tolerance = TOLERANCES.get(figure, ("rel", session.RELATIVE))
         found = slow_session_figures[(name, load)][figure]
         if kind == "abs":
             assert found == pytest.approx(value, abs=tolerance), figure
@@ -111,6 +110,66 @@ def dc_only(start, folder):
     return session.Session(start, corner("tt_27"), folder, names=("dc",))
 
 
+def recorded(running, name, fail_at=None):
+    """Every command text sent to one of the session's processes; the call numbered fail_at gets no answer."""
+    sent = []
+    process = running.processes[name]
+    command = process.command
+
+    def record(text, what):
+        sent.append(text.splitlines())
+        return "" if len(sent) == fail_at else command(text, what)
+
+    process.command = record
+    return sent
+
+
+def test_second_load_moves_the_load_without_a_reset(start, tmp_path):
+    running = dc_only(start, tmp_path / "session")
+    neighbour = benchmark.candidates(start, 2)[1]
+    sent = recorded(running, "dc")
+    try:
+        found = running.evaluate(start)
+        running.evaluate(neighbour)
+        running.run(neighbour, "dc", "200u")
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [True, False, True, False, False]
+    assert "alter iload dc=0.0002" in sent[1] and "alter iload dc=0.0002" in sent[4]
+
+    fresh = dc_only(start, tmp_path / "fresh")
+    try:
+        assert fresh.run(start, "dc", "200u") == pytest.approx(found[("dc", "200u")], rel=1e-6)
+    finally:
+        fresh.close()
+
+
+def test_failed_run_resets_the_next(start, tmp_path):
+    running = dc_only(start, tmp_path)
+    sent = recorded(running, "dc", fail_at=2)
+    try:
+        running.run(start, "dc", "0")
+        with pytest.raises(CandidateError, match="vout was not printed"):
+            running.run(start, "dc", "200u")
+        running.run(start, "dc", "200u")
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [True, False, True]
+
+
+def test_sweep_resets_the_next_operating_point(start, tmp_path):
+    running = session.Session(start, corner("tt_27"), tmp_path, names=())
+    try:
+        running.operating_point(start, 0.0)
+        sent = recorded(running, session.OPERATING_POINT)
+        running.operating_point(start, 200e-6)
+        running.sweep(start)
+        running.operating_point(start, 200e-6)
+    finally:
+        running.close()
+    assert ["reset" in lines for lines in sent] == [False, True, True]
+
+
 def test_killed_session_ends_the_run(start, tmp_path):
     running = dc_only(start, tmp_path)
     try:
@@ -153,6 +212,22 @@ def test_count_change_is_refused(start, tmp_path):
     running = dc_only(start, tmp_path)
     wider = dataclasses.replace(start, pass_device=dataclasses.replace(start.pass_device, fingers=10))
     try:
+        with pytest.raises(SessionError, match="counts"):
+            running.evaluate(wider)
+    finally:
+        running.close()
+
+
+def test_count_change_is_refused_after_a_good_candidate(start, tmp_path, monkeypatch):
+    running = dc_only(start, tmp_path)
+    built = []
+    structure = session.structure
+    monkeypatch.setattr(session, "structure", lambda design, cell="": built.append(design) or structure(design, cell))
+    neighbour = benchmark.candidates(start, 2)[1]
+    wider = dataclasses.replace(neighbour, pass_device=dataclasses.replace(neighbour.pass_device, fingers=10))
+    try:
+        running.evaluate(neighbour)
+        assert built == [neighbour]
         with pytest.raises(SessionError, match="counts"):
             running.evaluate(wider)
     finally:
@@ -216,3 +291,45 @@ def test_series_resistances_need_a_pass_device(start):
                      if not line.startswith("XMPASS_"))
     with pytest.raises(session.SessionError, match="no pass device"):
         session.with_series(text, Estimate({}, {}, {"VDD_1V8": 19.5, "VDD_1V2": 30.25}))
+
+
+# the session's figures against the plain deck's, as make bench compares them
+
+@pytest.mark.parametrize("figure, plain, found, far", [
+    ("pm_deg", 60.0, 60.49, False), ("pm_deg", 60.0, 60.51, True), ("pm_deg", 60.0, 59.49, True),
+    ("undershoot_mv", 50.0, 49.71, False), ("undershoot_mv", 50.0, 50.31, True),
+    ("overshoot_mv", 40.0, 40.039, False), ("overshoot_mv", 40.0, 40.041, True), ("overshoot_mv", 40.0, 39.959, True),
+    ("vn_uv", 60.0, 60.59, False), ("vn_uv", 60.0, 59.39, True),
+    ("ring_mv", 0.0, 0.0, False), ("ring_mv", 0.0, 1e-9, True),
+])
+def test_departures_just_either_side_of_each_tolerance(figure, plain, found, far):
+    assert bool(session.departures({figure: plain}, {figure: found}, "tt_27 x")) == far
+
+
+def test_departures_keep_the_order_of_the_plain_figures():
+    plain = {"undershoot_mv": 50.0, "overshoot_mv": 40.0}
+    found = session.departures(plain, {"undershoot_mv": 51.0, "overshoot_mv": 41.0}, "ss_125 load_step")
+    assert [text.split()[2] for _, text in found] == ["undershoot_mv:", "overshoot_mv:"]
+    assert found[0][0] == pytest.approx(1.0 / 0.3) and found[1][0] == pytest.approx(1.0 / 0.04)
+
+
+@pytest.mark.parametrize("found", [{}, {"pm_deg": float("nan")}, {"gain_db": 60.0}])
+def test_departures_count_a_missing_or_bad_figure(found):
+    far = session.departures({"pm_deg": 60.0}, found, "tt_27 lstb 0")
+    assert len(far) == 1 and far[0][0] == math.inf
+
+
+def test_bench_comparison_counts_far_and_failed_runs():
+    from types import SimpleNamespace
+    from sibrailsizer.spice import SpiceError
+    typical, slow = SimpleNamespace(name="tt_27"), SimpleNamespace(name="ss_125")
+    designs = ["first", "second"]
+    plain_jobs = [(design, corner, "lstb", "0", None) for design in designs for corner in (typical, slow)]
+    plain = [{"pm_deg": 60.0}, {"pm_deg": 55.0}, {"pm_deg": 61.0}, SpiceError("no figure")]
+    session_jobs = [(designs, typical, None), (designs, slow, None)]
+    outcomes = [session.Outcome([{("lstb", "0"): {"pm_deg": 60.2}}, {("lstb", "0"): {"pm_deg": 61.6}}], 0),
+                session.Outcome([{("lstb", "0"): {"pm_deg": 55.0}}, CandidateError("x")], 1)]
+    lines = benchmark.compare(plain_jobs, plain, session_jobs, outcomes, designs)
+    assert lines[0].endswith("3 figures compared, 1 outside the tolerances, 1 runs without figures on one side")
+    assert "tt_27 candidate 1 lstb 0 pm_deg: 61.6 in the session against 61" in lines[1]
+    assert lines[2].endswith("largest pm_deg: 1.200 of its tolerance at tt_27 candidate 1 lstb 0")
