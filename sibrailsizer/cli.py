@@ -133,7 +133,9 @@ def run_mc(arguments) -> int:
     values = Path(arguments.signoff_values)
     signoff = ({name: montecarlo.signoff_values(values, name) for name in montecarlo.SIGNOFF_ROWS}
                if values.is_file() else None)
-    text = montecarlo.report(arguments.design, found, command_line(arguments), Path(arguments.report).parent, signoff)
+    run = f"``signoff run signoff/sib_ldo.toml`` on {arguments.signoff_run}" if arguments.signoff_run else None
+    text = montecarlo.report(arguments.design, found, command_line(arguments), Path(arguments.report).parent, signoff,
+                             *([run] if run else []))
     Path(arguments.report).write_text(text)
     print(text)
     return 0
@@ -413,6 +415,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--samples", type=int, nargs="+", default=[40])
     command.add_argument("--limits", default="signoff/sib_ldo.limits.toml")
     command.add_argument("--signoff-values", default="build/signoff/sib_ldo/spec/values.csv")
+    command.add_argument("--signoff-run", default="", help="what the report calls the signoff run, such as a commit")
     command.add_argument("--out", default="build/mc")
     command.add_argument("--report", default="doc/montecarlo.rst")
     command.add_argument("--workers", type=int, default=0)
