@@ -216,7 +216,7 @@ because the load step at code 15 that had missed is now its least margin, and it
 rose by 3.1 uA for the tail current that the load step needed.
 
 doc/montecarlo.rst was run again on this design (``python -m sibrailsizer mc designs/sib_ldo.toml
---samples 40 500 --workers 2`` on commit a6df620, with the design of 706f433), and its "last signoff
+--samples 40 500 --workers 2`` on commit 9141931, with the design of 706f433), and its "last signoff
 run" is the run of 706f433. The shorter mirror (0.5 um for 0.895 um) raised the output's sigma
 from 2.48 to 3.28 mV over 40 samples at no load, and signoff's vout_mc still spans only 1.1920 to
 1.2137 V against 1.17 to 1.23 V. sib_ldo_trim's trim_vout_low_mc, which the report now gives
