@@ -62,7 +62,7 @@ trim_vout_high
 trim_quiescent_current  its supply current less the load, at both codes
 trim_noise              the session's trim_noise bench at ss_125, code 15 and no
                         load only
-trim_load_step_         sib_ldo_trim's load-step estimate at codes 0 and 15, each
+trim_load_step\_        sib_ldo_trim's load-step estimate at codes 0 and 15, each
 undershoot              code with its own fitted factor
 trim_line_step_change   the same figure as line_step_change, because at code 0
                         the output is the reference itself
