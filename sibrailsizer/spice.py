@@ -11,8 +11,9 @@ from pathlib import Path
 
 TIMEOUT = 300
 
-# ngspice built with OpenMP runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it
-SETTINGS = "set num_threads=1\nset rndseed=1\n"
+# ngspice built with OpenMP runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it. The
+# kit's models want HSPICE compatibility as signoff runs them, without which a phase margin moved by 0.05 deg.
+SETTINGS = "set num_threads=1\nset rndseed=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 ERROR_LINE = re.compile(r"\s*error\b", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=(.*)$", re.M)

@@ -85,3 +85,9 @@ def test_timeout_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", hang)
     with pytest.raises(SpiceError, match=f"ngspice ran past {spice.TIMEOUT} s before printing vout"):
         spice.run(deck("let vout = 1.2", "print vout"), tmp_path, ["vout"])
+
+
+def test_run_folder_sets_the_simulator_as_signoff_runs_it(tmp_path):
+    spice.prepare(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert {"set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"} <= set(lines)
