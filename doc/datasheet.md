@@ -2,7 +2,7 @@
 
 # sib_ldo and sib_ldo_trim
 
-The specification, the trim codes, the Monte Carlo samples and the areas come from the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF OPEN) of commit 61373c9fb9c696066941afad7a3734906fe58fbb. signoff simulated every row on the RC extraction of both layouts.
+The specification, the trim codes, the Monte Carlo samples and the areas come from the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF PASS) of commit 7dfc39d73b2784b891321fd157d6e591c095b709. signoff simulated every row on the RC extraction of both layouts.
 
 ## The cells
 
@@ -56,16 +56,16 @@ Every row is judged at a supply of 1.8 V on VDD_1V8, from -40 to 125 C, at the 7
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Worst at | Margin | Margin (%) | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| phase_margin | Loop phase margin (Tian probe, least over every 0 dB crossing) | 53.04 | 60.93 | 78.97 | deg | at least 50 | ss_m40 iload=200u | 3.04 | 6.1 | met |
-| vout | Output voltage | 1.2010 | 1.2032 | 1.2049 | V | 1.17 to 1.23 | ff_125 iload=0 | 0.0251 | 2.0 | met |
-| vout_mc | Output voltage, mean +/- 3 sigma of 40 mismatch samples | 1.1948 | 1.2035 | 1.2104 | V | 1.17 to 1.23 | tt_27 iload=0, 3sigma of 40 samples | 0.0196 | 1.6 | met |
-| load_step_undershoot | Undershoot for a 0 to 200 uA load step with 100 ns edges | 20.99 | 33.43 | 56.36 | mV | at most 60 | ss_125 | 3.64 | 6.1 | met |
-| quiescent_current | Supply current less load current | 24.17 | 27.54 | 31.50 | uA | at most 40 | ff_m40 iload=0 | 8.50 | 21.3 | met |
-| noise | Integrated output noise, 100 Hz to 100 kHz (rms) | 39.38 | 42.85 | 48.51 | uV | at most 80 | ss_125 iload=0 | 31.49 | 39.4 | met |
-| line_step_change | Output change for a -100 mV supply step with 100 ns edge | 66.36 | 66.53 | 66.70 | mV | 57 to 77 | ff_m40 iload=0 | 9.36 | 16.4 | met |
-| line_step_settling | Time from the supply edge until the output stays within 1% of its change | 1.87 | 2.43 | 3.15 | us | at most 5 | ss_125 iload=200u | 1.85 | 37.0 | met |
+| phase_margin | Loop phase margin (Tian probe, least over every 0 dB crossing) | 59.25 | 66.54 | 80.56 | deg | at least 50 | ss_m40 iload=200u | 9.25 | 18.5 | met |
+| vout | Output voltage | 1.2007 | 1.2042 | 1.2074 | V | 1.17 to 1.23 | ff_125 iload=0 | 0.0226 | 1.8 | met |
+| vout_mc | Output voltage, mean +/- 3 sigma of 40 mismatch samples | 1.1920 | 1.2041 | 1.2137 | V | 1.17 to 1.23 | tt_27 iload=0, 3sigma of 40 samples | 0.0163 | 1.3 | met |
+| load_step_undershoot | Undershoot for a 0 to 200 uA load step with 100 ns edges | 19.39 | 30.01 | 50.16 | mV | at most 60 | ss_125 | 9.84 | 16.4 | met |
+| quiescent_current | Supply current less load current | 26.53 | 30.14 | 34.38 | uA | at most 40 | ff_m40 iload=0 | 5.62 | 14.1 | met |
+| noise | Integrated output noise, 100 Hz to 100 kHz (rms) | 40.17 | 43.54 | 48.95 | uV | at most 80 | ss_125 iload=0 | 31.05 | 38.8 | met |
+| line_step_change | Output change for a -100 mV supply step with 100 ns edge | 66.58 | 66.66 | 66.82 | mV | 57 to 77 | ss_m40 iload=0 | 9.58 | 16.8 | met |
+| line_step_settling | Time from the supply edge until the output stays within 1% of its change | 1.86 | 2.42 | 3.15 | us | at most 5 | ss_125 iload=200u | 1.85 | 37.0 | met |
 | line_step_ringing | Peak-to-peak output from 15 to 20 us after the supply edge | 0.00 | 0.00 | 0.00 | mV | at most 0.67 | tt_27 iload=0 | 0.67 | 100.0 | met |
-| psrr_1mhz | Supply rejection at 1 MHz | -21.70 | -19.51 | -15.35 | dB | at most -20 | ff_m40 iload=0 | -4.65 | -23.3 | missed (stretch) |
+| psrr_1mhz | Supply rejection at 1 MHz | -21.35 | -18.78 | -14.85 | dB | at most -20 | ff_m40 iload=200u | -5.15 | -25.8 | missed (stretch) |
 | area | Cell area | 21278 | 21278 | 21278 | um2 | at most 20000 | the bounding box of sib_ldo | -1278 | -6.4 | missed (stretch) |
 
 Min and Max are the least and greatest values over every corner and condition, and Typ is the value at tt_27. Where a row has several points at tt_27 (two loads or two codes: phase_margin, vout, quiescent_current, noise, line_step_change, line_step_settling, line_step_ringing and psrr_1mhz), Typ is the one nearest its limit. Margin is the distance from the worst value to its nearer limit in the row's unit, and Margin (%) is the same distance in percent of the magnitude of that limit. A negative margin is a miss. Stretch rows gate nothing. vout_mc gives mean - 3 sigma and mean + 3 sigma of 40 mismatch samples at each load, so Min is the lowest mean - 3 sigma, Max the highest mean + 3 sigma and Typ the mean nearest its limit. The area is the bounding box of the layout, the same at every corner.
@@ -74,43 +74,43 @@ Min and Max are the least and greatest values over every corner and condition, a
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Worst at | Margin | Margin (%) | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| trim_phase_margin | Loop phase margin through the trim DAC, lowest and highest code | 56.27 | 63.54 | 100.68 | deg | at least 50 | tt_m40 code=0 iload=200u | 6.27 | 12.5 | met |
-| trim_vout_low | Output voltage at code 0 | 1.2006 | 1.2032 | 1.2050 | V | 1.17 to 1.23 | ff_125 code=0 iload=0 | 0.0250 | 2.0 | met |
-| trim_vout_high | Output voltage at code 15 | 1.4964 | 1.5067 | 1.5141 | V | 1.45 to 1.55 | ss_m40 code=15 iload=0 | 0.0359 | 2.3 | met |
-| trim_quiescent_current | Supply current less load current, DAC string included | 22.45 | 29.23 | 33.60 | uA | at most 40 | ff_125 code=15 iload=0 | 6.40 | 16.0 | met |
-| trim_noise | Integrated output noise, 100 Hz to 100 kHz (rms), DAC resistance included | 39.55 | 54.28 | 61.80 | uV | at most 80 | ss_125 code=15 iload=0 | 18.20 | 22.7 | met |
-| trim_vout_low_mc | Output voltage at code 0, mean +/- 3 sigma of 40 mismatch samples | 1.1950 | 1.2039 | 1.2108 | V | 1.17 to 1.23 | tt_27 code=0 iload=0, 3sigma of 40 samples | 0.0192 | 1.6 | met |
-| trim_load_step_undershoot | Undershoot for a 0 to 200 uA load step with 100 ns edges, lowest and highest code | 23.67 | 46.43 | 74.84 | mV | at most 60 | ss_125 code=15 | -14.84 | -24.7 | missed |
-| trim_line_step_change | Output change for a -100 mV supply step with 100 ns edge, at code 0 | 66.35 | 66.53 | 66.69 | mV | 57 to 77 | ff_m40 code=0 iload=0 | 9.35 | 16.4 | met |
-| trim_line_step_settling | Time from the supply edge until the output stays within 1% of its change, lowest and highest code | 1.88 | 2.44 | 3.18 | us | at most 5 | ss_125 code=15 iload=200u | 1.82 | 36.4 | met |
+| trim_phase_margin | Loop phase margin through the trim DAC, lowest and highest code | 62.43 | 69.74 | 96.47 | deg | at least 50 | tt_125 code=0 iload=0 | 12.43 | 24.9 | met |
+| trim_vout_low | Output voltage at code 0 | 1.2007 | 1.2043 | 1.2076 | V | 1.17 to 1.23 | ff_125 code=0 iload=0 | 0.0224 | 1.8 | met |
+| trim_vout_high | Output voltage at code 15 | 1.4971 | 1.5076 | 1.5144 | V | 1.45 to 1.55 | ss_m40 code=15 iload=0 | 0.0356 | 2.3 | met |
+| trim_quiescent_current | Supply current less load current, DAC string included | 24.83 | 31.84 | 36.70 | uA | at most 40 | ff_125 code=15 iload=0 | 3.30 | 8.3 | met |
+| trim_noise | Integrated output noise, 100 Hz to 100 kHz (rms), DAC resistance included | 40.33 | 55.10 | 62.33 | uV | at most 80 | ss_125 code=15 iload=0 | 17.67 | 22.1 | met |
+| trim_vout_low_mc | Output voltage at code 0, mean +/- 3 sigma of 40 mismatch samples | 1.1914 | 1.2041 | 1.2141 | V | 1.17 to 1.23 | tt_27 code=0 iload=0, 3sigma of 40 samples | 0.0159 | 1.3 | met |
+| trim_load_step_undershoot | Undershoot for a 0 to 200 uA load step with 100 ns edges, lowest and highest code | 20.84 | 34.41 | 55.64 | mV | at most 60 | ss_125 code=15 | 4.36 | 7.3 | met |
+| trim_line_step_change | Output change for a -100 mV supply step with 100 ns edge, at code 0 | 66.58 | 66.66 | 66.82 | mV | 57 to 77 | ss_m40 code=0 iload=0 | 9.58 | 16.8 | met |
+| trim_line_step_settling | Time from the supply edge until the output stays within 1% of its change, lowest and highest code | 1.86 | 2.43 | 3.16 | us | at most 5 | ss_125 code=15 iload=200u | 1.84 | 36.8 | met |
 | trim_line_step_ringing | Peak-to-peak output from 15 to 20 us after the supply edge, lowest and highest code | 0.00 | 0.00 | 0.00 | mV | at most 0.67 | tt_27 code=0 iload=0 | 0.67 | 100.0 | met |
 | trim_monotonic | 1 when the output rises with every code step | 1 | 1 | 1 |  | at least 1 | tt_27 | 0 | 0.0 | met (stretch) |
-| trim_dnl | Largest absolute differential nonlinearity over the 16 codes | 0.0154 | 0.0212 | 0.0307 | LSB | at most 0.5 | ff_125 | 0.4693 | 93.9 | met (stretch) |
+| trim_dnl | Largest absolute differential nonlinearity over the 16 codes | 0.0100 | 0.0118 | 0.0204 | LSB | at most 0.5 | ff_125 | 0.4796 | 95.9 | met (stretch) |
 
 Min and Max are the least and greatest values over every corner and condition, and Typ is the value at tt_27. Where a row has several points at tt_27 (two loads or two codes: trim_phase_margin, trim_vout_low, trim_vout_high, trim_quiescent_current, trim_noise, trim_load_step_undershoot, trim_line_step_change, trim_line_step_settling and trim_line_step_ringing), Typ is the one nearest its limit. Margin is the distance from the worst value to its nearer limit in the row's unit, and Margin (%) is the same distance in percent of the magnitude of that limit. A negative margin is a miss. Stretch rows gate nothing. trim_vout_low_mc gives mean - 3 sigma and mean + 3 sigma of 40 mismatch samples at each load, so Min is the lowest mean - 3 sigma, Max the highest mean + 3 sigma and Typ the mean nearest its limit.
 
 ## Output at each trim code
 
-trim_linearity sweeps the code at no load and prints each code's output. The DNL in row c is that of the step from code c to c + 1, in end-point terms. The LSB is (V15 - V0) / 15, which is 20.24 mV at tt_27, 20.49 mV at ss_125 and 19.92 mV at ff_m40, and DNL(c) = (V(c+1) - V(c)) / LSB - 1. The largest |DNL| at each of the 7 corners equals the run's trim_dnl value.
+trim_linearity sweeps the code at no load and prints each code's output. The DNL in row c is that of the step from code c to c + 1, in end-point terms. The LSB is (V15 - V0) / 15, which is 20.22 mV at tt_27, 20.48 mV at ss_125 and 19.90 mV at ff_m40, and DNL(c) = (V(c+1) - V(c)) / LSB - 1. The largest |DNL| at each of the 7 corners equals the run's trim_dnl value.
 
 | Code | tt_27 (V) | ss_125 (V) | ff_m40 (V) | DNL at tt_27 (LSB) | DNL at ss_125 (LSB) | DNL at ff_m40 (LSB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 1.2032 | 1.2037 | 1.2032 | 0.0212 | 0.0180 | 0.0263 |
-| 1 | 1.2239 | 1.2245 | 1.2237 | 0.0027 | 0.0023 | 0.0041 |
-| 2 | 1.2442 | 1.2451 | 1.2437 | -0.0123 | -0.0102 | -0.0137 |
-| 3 | 1.2642 | 1.2653 | 1.2633 | 0.0039 | 0.0033 | 0.0052 |
-| 4 | 1.2845 | 1.2859 | 1.2833 | -0.0112 | -0.0093 | -0.0130 |
-| 5 | 1.3045 | 1.3062 | 1.3030 | -0.0027 | -0.0020 | -0.0031 |
-| 6 | 1.3247 | 1.3267 | 1.3229 | 0.0064 | 0.0056 | 0.0076 |
-| 7 | 1.3450 | 1.3473 | 1.3429 | -0.0014 | -0.0009 | -0.0018 |
-| 8 | 1.3652 | 1.3677 | 1.3628 | -0.0007 | -0.0004 | -0.0010 |
-| 9 | 1.3855 | 1.3882 | 1.3827 | -0.0002 | -0.0001 | -0.0009 |
-| 10 | 1.4057 | 1.4087 | 1.4026 | -0.0097 | -0.0082 | -0.0117 |
-| 11 | 1.4257 | 1.4291 | 1.4223 | 0.0105 | 0.0088 | 0.0116 |
-| 12 | 1.4462 | 1.4497 | 1.4425 | 0.0010 | 0.0006 | 0.0006 |
-| 13 | 1.4664 | 1.4702 | 1.4624 | 0.0014 | 0.0008 | 0.0011 |
-| 14 | 1.4867 | 1.4907 | 1.4824 | -0.0090 | -0.0083 | -0.0113 |
-| 15 | 1.5067 | 1.5111 | 1.5021 |  |  |  |
+| 0 | 1.2043 | 1.2048 | 1.2045 | 0.0118 | 0.0100 | 0.0152 |
+| 1 | 1.2248 | 1.2255 | 1.2247 | -0.0047 | -0.0040 | -0.0046 |
+| 2 | 1.2449 | 1.2459 | 1.2445 | 0.0033 | 0.0029 | 0.0047 |
+| 3 | 1.2652 | 1.2664 | 1.2645 | -0.0038 | -0.0031 | -0.0039 |
+| 4 | 1.2853 | 1.2869 | 1.2844 | -0.0029 | -0.0022 | -0.0031 |
+| 5 | 1.3055 | 1.3073 | 1.3042 | -0.0110 | -0.0091 | -0.0129 |
+| 6 | 1.3255 | 1.3276 | 1.3238 | -0.0025 | -0.0020 | -0.0029 |
+| 7 | 1.3457 | 1.3480 | 1.3437 | -0.0018 | -0.0013 | -0.0022 |
+| 8 | 1.3658 | 1.3685 | 1.3635 | -0.0011 | -0.0007 | -0.0016 |
+| 9 | 1.3860 | 1.3890 | 1.3834 | 0.0090 | 0.0078 | 0.0102 |
+| 10 | 1.4064 | 1.4096 | 1.4035 | -0.0099 | -0.0084 | -0.0122 |
+| 11 | 1.4265 | 1.4299 | 1.4231 | 0.0000 | 0.0004 | -0.0006 |
+| 12 | 1.4467 | 1.4504 | 1.4430 | 0.0004 | -0.0005 | -0.0002 |
+| 13 | 1.4669 | 1.4709 | 1.4629 | 0.0116 | 0.0094 | 0.0130 |
+| 14 | 1.4874 | 1.4916 | 1.4831 | 0.0016 | 0.0008 | 0.0012 |
+| 15 | 1.5076 | 1.5121 | 1.5030 |  |  |  |
 
 ![Trim transfer curve](datasheet/trim_transfer.png)
 
@@ -120,12 +120,12 @@ signoff's vout_mc row runs the dc bench on the extracted layout at tt_27 with th
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Worst at | Margin | Margin (%) | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| vout_mc | Output voltage, mean +/- 3 sigma of 40 mismatch samples | 1.1948 | 1.2035 | 1.2104 | V | 1.17 to 1.23 | tt_27 iload=0, 3sigma of 40 samples | 0.0196 | 1.6 | met |
+| vout_mc | Output voltage, mean +/- 3 sigma of 40 mismatch samples | 1.1920 | 1.2041 | 1.2137 | V | 1.17 to 1.23 | tt_27 iload=0, 3sigma of 40 samples | 0.0163 | 1.3 | met |
 
 | Load | Samples | Mean (V) | Sigma (mV) | Mean - 3 sigma (V) | Mean + 3 sigma (V) |
 | --- | --- | --- | --- | --- | --- |
-| 0 uA | 40 | 1.2035 | 2.33 | 1.1965 | 1.2104 |
-| 200 uA | 40 | 1.2018 | 2.33 | 1.1948 | 1.2088 |
+| 0 uA | 40 | 1.2041 | 3.18 | 1.1946 | 1.2137 |
+| 200 uA | 40 | 1.2015 | 3.18 | 1.1920 | 1.2110 |
 
 ![Monte Carlo histogram of the output](datasheet/mc_histogram.png)
 
@@ -138,7 +138,7 @@ The area is the bounding box of each cell's layout, as the run measured it.
 | Cell | Width (um) | Height (um) | Area (um2) |
 | --- | --- | --- | --- |
 | sib_ldo | 124.14 | 171.40 | 21278 |
-| sib_ldo_trim | 337.32 | 232.19 | 78324 |
+| sib_ldo_trim | 124.14 | 237.65 | 29503 |
 
 ![Layout of sib_ldo](datasheet/layout_sib_ldo.png)
 
@@ -146,9 +146,9 @@ The area is the bounding box of each cell's layout, as the run measured it.
 
 ## Beyond the specification
 
-<!-- generated by sibrailsizer (python -m sibrailsizer application --run build/signoff/sib_ldo --workers 2, make datasheet) from the extracted netlists of the signoff run in build/signoff/sib_ldo, do not edit -->
+<!-- generated by sibrailsizer (python -m sibrailsizer application --run build/signoff/sib_ldo --workers 5, make datasheet) from the extracted netlists of the signoff run in build/signoff/sib_ldo, do not edit -->
 
-The figures in this part come from 221 ngspice runs of the project's benches on the extracted netlists of the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF OPEN), made by `python -m sibrailsizer application --run build/signoff/sib_ldo --workers 2`.
+The figures in this part come from 221 ngspice runs of the project's benches on the extracted netlists of the signoff run in build/signoff/sib_ldo (signoff 1.6c, SIGNOFF PASS), made by `python -m sibrailsizer application --run build/signoff/sib_ldo --workers 5`.
 
 ### Capacitance on the output
 
@@ -156,16 +156,16 @@ Neither cell needs a capacitor on VDD_1V2, and the benches that sign them off pu
 
 | Cell | Corner | Code | Load | PM at 0 pF | PM at 10 pF | PM at 50 pF | 45 deg up to | 45 deg again from | PM at 1 uF |
 |---|---|---|---|---|---|---|---|---|---|
-| sib_ldo | ff_125 |  | 0 uA | 66.2 deg | 54.3 deg | 36.8 deg | 24.6 pF | 27.1 nF | 87.7 deg |
-| sib_ldo | ss_m40 |  | 200 uA | 53.0 deg | 63.9 deg | 81.4 deg | 928 pF | 437 nF | 60.3 deg |
-| sib_ldo_trim | ff_125 | 0 | 0 uA | 59.0 deg | 48.5 deg | 33.1 deg | 15.1 pF | 21.9 nF | 88.2 deg |
-| sib_ldo_trim | tt_m40 | 0 | 200 uA | 56.3 deg | 62.6 deg | 75.4 deg | 661 pF | 158 nF | 77.3 deg |
+| sib_ldo | tt_125 |  | 0 uA | 68.7 deg | 57.8 deg | 40.7 deg | 34.4 pF | 10.7 nF | 89.2 deg |
+| sib_ldo | ss_m40 |  | 200 uA | 59.2 deg | 69.5 deg | 83.3 deg | 947 pF | 149 nF | 76.6 deg |
+| sib_ldo_trim | tt_125 | 0 | 0 uA | 62.4 deg | 52.3 deg | 37.0 deg | 22.9 pF | 9.35 nF | 89.3 deg |
+| sib_ldo_trim | ss_m40 | 0 | 200 uA | 65.3 deg | 74.7 deg | 84.5 deg | 868 pF | 149 nF | 76.7 deg |
 
 The margin does not fall steadily as C_ext grows, because a large enough capacitor becomes the dominant pole of the loop and the margin comes back. The table gives the largest C_ext up to which the margin keeps 45 deg and the smallest above it from which the margin holds 45 deg again. Between the two the margin is below 45 deg.
 
 Each point was run at 27 values of C_ext: 0 pF, 25 values from 1 pF to 1 uF at 4 to a decade, and 50 pF. In the first interval where the margin falls below 45 deg, and in the first where it comes back, 8 bisection steps on a logarithmic scale narrow the crossing to 0.23% or less. The table gives the last value found on the 45 deg side, never one that was not run. A dip below 45 deg narrower than the grid's step would not be seen.
 
-The scan stops at 1 uF, far more than a user would place on chip and enough for an off-chip capacitor at a pad. There the capacitor already sets the dominant pole, with the margin in the last column, and the lowest 0 dB crossing of the four points is 2.69 kHz, well above the bench's 1 Hz start, so the measure still holds. Nothing above 1 uF was run.
+The scan stops at 1 uF, far more than a user would place on chip and enough for an off-chip capacitor at a pad. There the capacitor already sets the dominant pole, with the margin in the last column, and the lowest 0 dB crossing of the four points is 1.66 kHz, well above the bench's 1 Hz start, so the measure still holds. Nothing above 1 uF was run.
 
 C_ext is ideal, with no series resistance or inductance. A real capacitor's ESR adds a zero at 1/(2 pi ESR C_ext), and an off-chip capacitor brings the inductance of its bond wire, so both change these figures.
 
@@ -179,37 +179,37 @@ sib_ldo:
 
 | Corner | Undershoot, 10 ns | Overshoot, 10 ns | Undershoot, 100 ns | Overshoot, 100 ns | Signed off, 100 ns |
 |---|---|---|---|---|---|
-| tt_27 | 82.12 mV | 57.26 mV | 33.43 mV | 39.62 mV | 33.43 mV |
-| tt_m40 | 66.09 mV | 46.44 mV | 24.26 mV | 30.20 mV | 24.26 mV |
-| tt_125 | 107.43 mV | 74.73 mV | 51.45 mV | 55.03 mV | 51.45 mV |
-| ss_m40 | 69.24 mV | 47.86 mV | 27.18 mV | 33.30 mV | 27.18 mV |
-| ss_125 | 110.51 mV | 75.99 mV | 56.36 mV | 58.92 mV | 56.36 mV |
-| ff_m40 | 61.73 mV | 44.64 mV | 20.99 mV | 26.97 mV | 20.99 mV |
-| ff_125 | 102.91 mV | 73.01 mV | 45.49 mV | 50.24 mV | 45.49 mV |
+| tt_27 | 71.03 mV | 53.25 mV | 30.01 mV | 37.33 mV | 30.01 mV |
+| tt_m40 | 56.73 mV | 42.76 mV | 22.19 mV | 28.45 mV | 22.19 mV |
+| tt_125 | 94.30 mV | 70.42 mV | 45.66 mV | 52.11 mV | 45.66 mV |
+| ss_m40 | 59.50 mV | 44.02 mV | 25.16 mV | 31.33 mV | 25.16 mV |
+| ss_125 | 96.87 mV | 71.40 mV | 50.16 mV | 55.73 mV | 50.16 mV |
+| ff_m40 | 53.18 mV | 41.46 mV | 19.39 mV | 25.65 mV | 19.39 mV |
+| ff_125 | 90.97 mV | 69.51 mV | 41.11 mV | 48.26 mV | 41.11 mV |
 
 sib_ldo_trim at code 0:
 
 | Corner | Undershoot, 10 ns | Overshoot, 10 ns | Undershoot, 100 ns | Overshoot, 100 ns | Signed off, 100 ns |
 |---|---|---|---|---|---|
-| tt_27 | 91.58 mV | 61.94 mV | 37.54 mV | 42.02 mV | 37.54 mV |
-| tt_m40 | 74.39 mV | 50.80 mV | 27.60 mV | 32.36 mV | 27.60 mV |
-| tt_125 | 118.20 mV | 79.83 mV | 57.47 mV | 58.16 mV | 57.47 mV |
-| ss_m40 | 78.11 mV | 52.54 mV | 30.85 mV | 35.55 mV | 30.85 mV |
-| ss_125 | 121.47 mV | 81.17 mV | 63.25 mV | 62.13 mV | 63.25 mV |
-| ff_m40 | 70.02 mV | 48.82 mV | 23.67 mV | 28.70 mV | 23.67 mV |
-| ff_125 | 113.58 mV | 78.13 mV | 51.00 mV | 52.93 mV | 51.00 mV |
+| tt_27 | 74.16 mV | 55.27 mV | 32.80 mV | 38.99 mV | 32.80 mV |
+| tt_m40 | 59.06 mV | 44.34 mV | 23.53 mV | 29.86 mV | 23.53 mV |
+| tt_125 | 98.07 mV | 73.00 mV | 49.58 mV | 54.51 mV | 49.58 mV |
+| ss_m40 | 61.73 mV | 45.60 mV | 26.61 mV | 32.79 mV | 26.61 mV |
+| ss_125 | 100.56 mV | 74.01 mV | 54.59 mV | 58.03 mV | 54.59 mV |
+| ff_m40 | 55.60 mV | 43.09 mV | 20.83 mV | 26.76 mV | 20.84 mV |
+| ff_125 | 94.71 mV | 72.13 mV | 44.87 mV | 50.21 mV | 44.87 mV |
 
 sib_ldo_trim at code 15:
 
 | Corner | Undershoot, 10 ns | Overshoot, 10 ns | Undershoot, 100 ns | Overshoot, 100 ns | Signed off, 100 ns |
 |---|---|---|---|---|---|
-| tt_27 | 102.29 mV | 74.84 mV | 46.43 mV | 48.73 mV | 46.43 mV |
-| tt_m40 | 84.36 mV | 62.68 mV | 33.47 mV | 37.80 mV | 33.47 mV |
-| tt_125 | 130.58 mV | 94.10 mV | 67.67 mV | 66.61 mV | 67.67 mV |
-| ss_m40 | 86.03 mV | 63.76 mV | 38.00 mV | 41.75 mV | 38.00 mV |
-| ss_125 | 132.82 mV | 95.18 mV | 74.84 mV | 71.45 mV | 74.84 mV |
-| ff_m40 | 80.88 mV | 60.76 mV | 29.62 mV | 33.45 mV | 29.62 mV |
-| ff_125 | 126.27 mV | 92.21 mV | 60.02 mV | 60.53 mV | 60.02 mV |
+| tt_27 | 72.19 mV | 56.68 mV | 34.41 mV | 41.70 mV | 34.41 mV |
+| tt_m40 | 57.80 mV | 45.72 mV | 25.73 mV | 32.10 mV | 25.73 mV |
+| tt_125 | 95.17 mV | 74.64 mV | 50.62 mV | 57.69 mV | 50.62 mV |
+| ss_m40 | 60.03 mV | 46.78 mV | 28.93 mV | 35.08 mV | 28.93 mV |
+| ss_125 | 97.26 mV | 75.56 mV | 55.64 mV | 61.26 mV | 55.64 mV |
+| ff_m40 | 54.86 mV | 44.42 mV | 22.43 mV | 29.00 mV | 22.43 mV |
+| ff_125 | 92.14 mV | 73.59 mV | 45.56 mV | 53.43 mV | 45.56 mV |
 
 ### Checks
 
@@ -217,48 +217,48 @@ The study fails unless every check below agrees. The margin with C_ext is checke
 
 | Check | Point | Figure | Value | Against | From | Difference | Allowed | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| signed-off undershoot | sib_ldo_trim, tt_27, code 0 | undershoot, 100 ns | 37.54 mV | 37.54 mV | values.csv | +0.000436 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, tt_m40, code 0 | undershoot, 100 ns | 27.60 mV | 27.60 mV | values.csv | -0.000136 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, tt_125, code 0 | undershoot, 100 ns | 57.47 mV | 57.47 mV | values.csv | +0.000625 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ss_m40, code 0 | undershoot, 100 ns | 30.85 mV | 30.85 mV | values.csv | +0.000442 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ss_125, code 0 | undershoot, 100 ns | 63.25 mV | 63.25 mV | values.csv | -4.64e-06 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ff_m40, code 0 | undershoot, 100 ns | 23.67 mV | 23.67 mV | values.csv | -0.000132 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ff_125, code 0 | undershoot, 100 ns | 51.00 mV | 51.00 mV | values.csv | +0.000176 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, tt_27, code 15 | undershoot, 100 ns | 46.43 mV | 46.43 mV | values.csv | -0.000773 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, tt_m40, code 15 | undershoot, 100 ns | 33.47 mV | 33.47 mV | values.csv | +0.000851 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, tt_125, code 15 | undershoot, 100 ns | 67.67 mV | 67.67 mV | values.csv | -0.000102 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ss_m40, code 15 | undershoot, 100 ns | 38.00 mV | 38.00 mV | values.csv | -0.00015 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ss_125, code 15 | undershoot, 100 ns | 74.84 mV | 74.84 mV | values.csv | +0.000181 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ff_m40, code 15 | undershoot, 100 ns | 29.62 mV | 29.62 mV | values.csv | +0.000434 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo_trim, ff_125, code 15 | undershoot, 100 ns | 60.02 mV | 60.02 mV | values.csv | -0.000157 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, tt_27 | undershoot, 100 ns | 33.43 mV | 33.43 mV | values.csv | +0.000378 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, tt_m40 | undershoot, 100 ns | 24.26 mV | 24.26 mV | values.csv | +4.5e-05 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, tt_125 | undershoot, 100 ns | 51.45 mV | 51.45 mV | values.csv | -0.000287 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, ss_m40 | undershoot, 100 ns | 27.18 mV | 27.18 mV | values.csv | -7.96e-05 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, ss_125 | undershoot, 100 ns | 56.36 mV | 56.36 mV | values.csv | -0.000355 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, ff_m40 | undershoot, 100 ns | 20.99 mV | 20.99 mV | values.csv | +3.43e-05 mV | 0.2 mV | agrees |
-| signed-off undershoot | sib_ldo, ff_125 | undershoot, 100 ns | 45.49 mV | 45.49 mV | values.csv | +0.000201 mV | 0.2 mV | agrees |
-| signed-off margin | sib_ldo, ff_125, no load | phase margin, 0 pF | 66.16 deg | 66.16 deg | values.csv | -2.55e-06 deg | 0.01 deg | agrees |
-| signed-off margin | sib_ldo, ss_m40, 200 uA | phase margin, 0 pF | 53.04 deg | 53.04 deg | values.csv | -6.4e-08 deg | 0.01 deg | agrees |
-| signed-off margin | sib_ldo_trim, ff_125, code 0, no load | phase margin, 0 pF | 59.00 deg | 59.00 deg | values.csv | +1.32e-05 deg | 0.01 deg | agrees |
-| signed-off margin | sib_ldo_trim, tt_m40, code 0, 200 uA | phase margin, 0 pF | 56.27 deg | 56.27 deg | values.csv | +2.83e-06 deg | 0.01 deg | agrees |
-| signed-off plot point | sib_ldo, ff_m40, no load | line_step_change | 66.36 mV | 66.36 mV | values.csv | +0 mV | 0.01 mV | agrees |
-| signed-off plot point | sib_ldo, ss_125, no load | noise | 48.51 uV | 48.51 uV | values.csv | +1.84e-06 uV | 0.01 uV | agrees |
-| signed-off plot point | sib_ldo, ff_m40, no load | psrr_1mhz | -15.35 dB | -15.35 dB | values.csv | -5e-05 dB | 0.01 dB | agrees |
-| signed-off plot point | sib_ldo, ff_m40, 200 uA | psrr_1mhz | -15.37 dB | -15.37 dB | values.csv | -1e-05 dB | 0.01 dB | agrees |
-| external capacitance | sib_ldo, ss_m40, 200 uA, 10 pF | phase margin | 63.90 deg | 64.68 deg | loop model with the parasitic estimate | -0.776 deg | 2 deg | agrees |
-| 10 ns edges | sib_ldo, ss_125 | undershoot | 110.51 mV | 109.34 mV | schematic with the parasitic estimate | +1.17 mV | 5.53 mV | agrees |
-| 10 ns edges | sib_ldo, ss_125 | overshoot | 75.99 mV | 75.29 mV | schematic with the parasitic estimate | +0.7 mV | 3.8 mV | agrees |
-| half step | sib_ldo, ss_125, 10 ns edges | undershoot | 110.51 mV | 110.51 mV | the same run with a 0.5 ns step | +0.00945 mV | 0.1 mV | agrees |
-| half step | sib_ldo, ss_125, 10 ns edges | overshoot | 75.99 mV | 75.96 mV | the same run with a 0.5 ns step | +0.024 mV | 0.1 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_27, code 0 | undershoot, 100 ns | 32.80 mV | 32.80 mV | values.csv | +0.000812 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_m40, code 0 | undershoot, 100 ns | 23.53 mV | 23.53 mV | values.csv | +0.000848 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_125, code 0 | undershoot, 100 ns | 49.58 mV | 49.58 mV | values.csv | +0.000608 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ss_m40, code 0 | undershoot, 100 ns | 26.61 mV | 26.61 mV | values.csv | +0.000155 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ss_125, code 0 | undershoot, 100 ns | 54.59 mV | 54.59 mV | values.csv | +0.000162 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ff_m40, code 0 | undershoot, 100 ns | 20.83 mV | 20.84 mV | values.csv | -0.000302 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ff_125, code 0 | undershoot, 100 ns | 44.87 mV | 44.87 mV | values.csv | +0.000665 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_27, code 15 | undershoot, 100 ns | 34.41 mV | 34.41 mV | values.csv | +0.000252 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_m40, code 15 | undershoot, 100 ns | 25.73 mV | 25.73 mV | values.csv | +2.9e-05 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, tt_125, code 15 | undershoot, 100 ns | 50.62 mV | 50.62 mV | values.csv | +0.000584 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ss_m40, code 15 | undershoot, 100 ns | 28.93 mV | 28.93 mV | values.csv | +0.000426 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ss_125, code 15 | undershoot, 100 ns | 55.64 mV | 55.64 mV | values.csv | +0.000119 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ff_m40, code 15 | undershoot, 100 ns | 22.43 mV | 22.43 mV | values.csv | +0.000174 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo_trim, ff_125, code 15 | undershoot, 100 ns | 45.56 mV | 45.56 mV | values.csv | +0.000259 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, tt_27 | undershoot, 100 ns | 30.01 mV | 30.01 mV | values.csv | +8.03e-05 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, tt_m40 | undershoot, 100 ns | 22.19 mV | 22.19 mV | values.csv | +1.85e-05 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, tt_125 | undershoot, 100 ns | 45.66 mV | 45.66 mV | values.csv | +0.000546 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, ss_m40 | undershoot, 100 ns | 25.16 mV | 25.16 mV | values.csv | -0.000776 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, ss_125 | undershoot, 100 ns | 50.16 mV | 50.16 mV | values.csv | +1.78e-05 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, ff_m40 | undershoot, 100 ns | 19.39 mV | 19.39 mV | values.csv | +0.000145 mV | 0.2 mV | agrees |
+| signed-off undershoot | sib_ldo, ff_125 | undershoot, 100 ns | 41.11 mV | 41.11 mV | values.csv | +0.000378 mV | 0.2 mV | agrees |
+| signed-off margin | sib_ldo, tt_125, no load | phase margin, 0 pF | 68.68 deg | 68.68 deg | values.csv | -4.99e-06 deg | 0.01 deg | agrees |
+| signed-off margin | sib_ldo, ss_m40, 200 uA | phase margin, 0 pF | 59.25 deg | 59.25 deg | values.csv | +4.2e-06 deg | 0.01 deg | agrees |
+| signed-off margin | sib_ldo_trim, tt_125, code 0, no load | phase margin, 0 pF | 62.43 deg | 62.43 deg | values.csv | +2.6e-06 deg | 0.01 deg | agrees |
+| signed-off margin | sib_ldo_trim, ss_m40, code 0, 200 uA | phase margin, 0 pF | 65.28 deg | 65.28 deg | values.csv | +5.55e-07 deg | 0.01 deg | agrees |
+| signed-off plot point | sib_ldo, ss_m40, no load | line_step_change | 66.58 mV | 66.58 mV | values.csv | +0 mV | 0.01 mV | agrees |
+| signed-off plot point | sib_ldo, ss_125, no load | noise | 48.95 uV | 48.95 uV | values.csv | -2.58e-06 uV | 0.01 uV | agrees |
+| signed-off plot point | sib_ldo, ff_m40, no load | psrr_1mhz | -14.86 dB | -14.86 dB | values.csv | -5e-05 dB | 0.01 dB | agrees |
+| signed-off plot point | sib_ldo, ff_m40, 200 uA | psrr_1mhz | -14.85 dB | -14.85 dB | values.csv | +4e-05 dB | 0.01 dB | agrees |
+| external capacitance | sib_ldo, ss_m40, 200 uA, 10 pF | phase margin | 69.54 deg | 70.62 deg | loop model with the parasitic estimate | -1.08 deg | 2 deg | agrees |
+| 10 ns edges | sib_ldo, ss_125 | undershoot | 96.87 mV | 95.59 mV | schematic with the parasitic estimate | +1.28 mV | 4.84 mV | agrees |
+| 10 ns edges | sib_ldo, ss_125 | overshoot | 71.40 mV | 70.69 mV | schematic with the parasitic estimate | +0.707 mV | 3.57 mV | agrees |
+| half step | sib_ldo, ss_125, 10 ns edges | undershoot | 96.87 mV | 96.90 mV | the same run with a 0.5 ns step | -0.0255 mV | 0.1 mV | agrees |
+| half step | sib_ldo, ss_125, 10 ns edges | overshoot | 71.40 mV | 71.38 mV | the same run with a 0.5 ns step | +0.0177 mV | 0.1 mV | agrees |
 
-Every load-step run also prints its figures with the bench's own measurement lines, and those agree with the waveform's in all 84 figures, within 0.00093 mV against the 0.01 mV allowed.
+Every load-step run also prints its figures with the bench's own measurement lines, and those agree with the waveform's in all 84 figures, within 0.00085 mV against the 0.01 mV allowed.
 
 ### Plots
 
 ![Loop gain](datasheet/loop_gain.png)
 
-Loop gain of sib_ldo through Tian's probe at the corners of the least phase margin, ff_125 with no load and ss_m40 at 200 uA.
+Loop gain of sib_ldo through Tian's probe at the corners of the least phase margin, tt_125 with no load and ss_m40 at 200 uA.
 
 ![Load steps](datasheet/load_step.png)
 
@@ -266,7 +266,7 @@ VDD_1V2 of sib_ldo through the load steps with 10 ns and 100 ns edges at ss_125,
 
 ![Line step](datasheet/line_step.png)
 
-VDD_1V2 of sib_ldo when VDD_1V8 falls by 0.1 V in 100 ns, at ff_m40 with no load, the point whose output change lies nearest a limit. The output follows the reference, which is 2/3 of the supply.
+VDD_1V2 of sib_ldo when VDD_1V8 falls by 0.1 V in 100 ns, at ss_m40 with no load, the point whose output change lies nearest a limit. The output follows the reference, which is 2/3 of the supply.
 
 ![Supply rejection](datasheet/psrr.png)
 
@@ -276,11 +276,11 @@ Supply rejection of sib_ldo from 10 Hz to 10 MHz at the corners of the worst rej
 
 Output noise density of sib_ldo at ss_125 with no load, the point of the most noise from 100 Hz to 100 kHz.
 
-<!-- generated by sibrailsizer (python -m sibrailsizer trim-steps --netlist build/extracted/sib_ldo_trim.spice, make trim-steps), do not edit -->
+<!-- generated by sibrailsizer (python -m sibrailsizer trim-steps --netlist build/signoff/sib_ldo/netlists/sib_ldo_trim.spice, make trim-steps), do not edit -->
 
 ### Trim code changes under load
 
-sib_ldo_trim's trim code was changed with 200 uA of load, from 0 to 15, 15 to 0, 7 to 8 and 8 to 7, at tt_27, ss_m40 and ff_125, by the trim_code_step bench (sibrailsizer/templates) on the extracted netlist build/extracted/sib_ldo_trim.spice (signoff extract of the build's layout). It is the layout of designs/sib_ldo.toml at commit 251596905680888f7b54cb925971386f10afb813, whose design file was last changed in commit c1e99144620a44d4540e7b77e17796a0a4e47b1e. The tables come from `make trim-steps` (doc/trim_steps.rst), not from the signoff run above, and make datasheet-check does not check them.
+sib_ldo_trim's trim code was changed with 200 uA of load, from 0 to 15, 15 to 0, 7 to 8 and 8 to 7, at tt_27, ss_m40 and ff_125, by the trim_code_step bench (sibrailsizer/templates) on the extracted netlist build/signoff/sib_ldo/netlists/sib_ldo_trim.spice (signoff's extraction in the run in build/signoff/sib_ldo). It is the layout of designs/sib_ldo.toml at commit 1e610351d65ffbedb404b4d5f302c4cf037fbea4, whose design file was last changed in commit 706f4337f118cb6b2952e7b06bf53a595a6c5333. The tables come from `make trim-steps` (doc/trim_steps.rst), not from the signoff run above, and make datasheet-check does not check them.
 
 The code inputs move from one code to the other in one 10 ns edge, all four together, 0.5 us into a run of 8.5 us with a step of 0.25 ns, while an ideal sink draws 200 uA from VDD_1V2. SENSE is on VDD_1V2 and the code inputs are at 0 V or the supply, as in the other trim benches. Start is the output at the edge and Final its mean over the last 1 us of the run.
 
@@ -288,31 +288,31 @@ Both excursions are given as positive numbers in the direction that they name, a
 
 The settling time runs from the start of the code edge to the last sample that lies more than 1% of the change (|Final - Start|) from the final value. The output must then stay within that band for at least the last 4 us of the run, and change by at least 1 mV, or the run gives no figure and fails.
 
-Each run prints its figures with the bench's own measurement lines in ngspice and writes its output waveform, which sibrailsizer/trimsteps.py measures again to the same definitions. The two agree within 0.00046 mV in the excursions and 9.4e-11 ns in the settling time, and a run whose two measurements differ by more than 0.001 mV or 0.1 ns fails. The runs of 0 to 15 at tt_27 and 8 to 7 at tt_27 were repeated with half the step (0.125 ns), and the figures moved by at most 0.072 mV past the final value, 0.049 mV in the dip and 0.56 ns in the settling time, against 0.1 mV, 0.1 mV and 5 ns allowed.
+Each run prints its figures with the bench's own measurement lines in ngspice and writes its output waveform, which sibrailsizer/trimsteps.py measures again to the same definitions. The two agree within 0.00049 mV in the excursions and 1.1e-10 ns in the settling time, and a run whose two measurements differ by more than 0.001 mV or 0.1 ns fails. The runs of 0 to 15 at tt_27 and 8 to 7 at tt_27 were repeated with half the step (0.125 ns), and the figures moved by at most 2.3e-05 mV past the final value, 0.012 mV in the dip and 0.19 ns in the settling time, against 0.1 mV, 0.1 mV and 5 ns allowed.
 
 tt_27:
 
 | Change | Start (V) | Final (V) | Past the final value (mV) | Dip (mV) | 1% settling (us) | Lowest (V) | Highest (V) |
 |---|---|---|---|---|---|---|---|
-| 0 to 15 | 1.2012 | 1.5043 | 0.68 | 32.85 | 0.236 | 1.1683 | 1.5049 |
-| 15 to 0 | 1.5043 | 1.2012 | 0.60 | 8.39 | 0.211 | 1.2005 | 1.5126 |
-| 7 to 8 | 1.3428 | 1.3629 | 11.07 | 4.83 | 0.757 | 1.3379 | 1.3740 |
-| 8 to 7 | 1.3629 | 1.3428 | 33.34 | 1.84 | 0.746 | 1.3094 | 1.3829 |
+| 0 to 15 | 1.2016 | 1.5043 | 0.19 | 10.89 | 0.335 | 1.1907 | 1.5045 |
+| 15 to 0 | 1.5043 | 1.2016 | 0.19 | 4.80 | 0.227 | 1.2014 | 1.5091 |
+| 7 to 8 | 1.3427 | 1.3628 | 0.01 | 1.72 | 0.258 | 1.3410 | 1.3628 |
+| 8 to 7 | 1.3628 | 1.3427 | 0.01 | 3.32 | 0.271 | 1.3427 | 1.3662 |
 
 ss_m40:
 
 | Change | Start (V) | Final (V) | Past the final value (mV) | Dip (mV) | 1% settling (us) | Lowest (V) | Highest (V) |
 |---|---|---|---|---|---|---|---|
-| 0 to 15 | 1.2006 | 1.5119 | 0.62 | 26.94 | 0.277 | 1.1737 | 1.5125 |
-| 15 to 0 | 1.5119 | 1.2006 | 0.55 | 13.54 | 0.248 | 1.2001 | 1.5254 |
-| 7 to 8 | 1.3455 | 1.3662 | 0.00 | 4.66 | 0.819 | 1.3409 | 1.3662 |
-| 8 to 7 | 1.3662 | 1.3455 | 16.72 | 1.46 | 0.809 | 1.3288 | 1.3778 |
+| 0 to 15 | 1.2007 | 1.5116 | 0.17 | 7.74 | 0.413 | 1.1930 | 1.5117 |
+| 15 to 0 | 1.5116 | 1.2007 | 0.18 | 5.00 | 0.262 | 1.2005 | 1.5166 |
+| 7 to 8 | 1.3451 | 1.3658 | 0.01 | 1.44 | 0.325 | 1.3436 | 1.3658 |
+| 8 to 7 | 1.3658 | 1.3451 | 0.01 | 2.37 | 0.323 | 1.3451 | 1.3682 |
 
 ff_125:
 
 | Change | Start (V) | Final (V) | Past the final value (mV) | Dip (mV) | 1% settling (us) | Lowest (V) | Highest (V) |
 |---|---|---|---|---|---|---|---|
-| 0 to 15 | 1.2022 | 1.4964 | 0.75 | 32.48 | 0.205 | 1.1697 | 1.4971 |
-| 15 to 0 | 1.4964 | 1.2022 | 0.67 | 2.64 | 0.183 | 1.2015 | 1.4990 |
-| 7 to 8 | 1.3402 | 1.3598 | 14.71 | 14.98 | 0.696 | 1.3253 | 1.3745 |
-| 8 to 7 | 1.3598 | 1.3402 | 38.32 | 2.36 | 0.685 | 1.3019 | 1.3814 |
+| 0 to 15 | 1.2033 | 1.4971 | 0.19 | 12.44 | 0.288 | 1.1909 | 1.4973 |
+| 15 to 0 | 1.4971 | 1.2033 | 0.20 | 3.96 | 0.202 | 1.2032 | 1.5010 |
+| 7 to 8 | 1.3408 | 1.3604 | 0.01 | 6.05 | 0.224 | 1.3348 | 1.3604 |
+| 8 to 7 | 1.3604 | 1.3408 | 1.50 | 4.52 | 0.235 | 1.3393 | 1.3649 |
