@@ -149,7 +149,7 @@ def simulate(deck: str, folder: Path, figures: list[str], outputs: tuple[str, ..
     This is spice.run without the wall-clock limit, because a 10 ns edge on sib_ldo_trim runs for minutes.
     """
     folder = Path(folder)
-    spice.prepare(folder)
+    spice.prepare(folder, spice.SIGNOFF_SETTINGS)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     path = folder / "deck.sp"

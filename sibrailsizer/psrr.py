@@ -968,14 +968,15 @@ def _folder(name: str) -> str:
 
 
 def emulation_study(design: Design, netlist: Path, trim_netlist: Path, limits: Path, folder: Path,
-                    workers: int = 4, progress=print, signoff: Path | None = None) -> Study:
+                    workers: int = 4, progress=print, signoff: Path | None = None,
+                    pending: Path | None = None) -> Study:
     """The signed-off netlists and attempts A, B, C and C + D.
 
     A's C_f and the added C_ref of C and of C + D are searched up to the settling rows' limit at the slow corner.
     Each is swept below its bound with the PSRR row alone, and again in finer steps around the best value of that
     sweep. B's C_g is swept over GATE_VALUES. Every attempt then runs every binding row at the value of its sweeps
     with the lowest worst PSRR. signoff is the run's spec/values.csv, by default where a signoff run folder keeps
-    it beside its netlists.
+    it beside its netlists, and pending the list of rows held open, by default the one beside the limits.
     """
     corners = _corners(limits)
     by_name = {corner.name: corner for corner in corners}
@@ -985,7 +986,7 @@ def emulation_study(design: Design, netlist: Path, trim_netlist: Path, limits: P
     for cell, path in netlists.items():
         if not path.is_file():
             raise PsrrError(f"{path}: the netlist of {cell} is missing")
-    rows, stretch, left = judged_rows(limits)
+    rows, stretch, left = judged_rows(limits, pending)
     settling = [row for row in rows if row.name in (SETTLING_ROW, TRIM_SETTLING_ROW)]
     if SETTLING_ROW not in {row.name for row in settling}:
         raise PsrrError(f"{limits}: no binding row {SETTLING_ROW} to bound the filters")

@@ -11,9 +11,13 @@ from pathlib import Path
 
 TIMEOUT = 300
 
-# ngspice built with OpenMP runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it. The
-# kit's models want HSPICE compatibility as signoff runs them, without which a phase margin moved by 0.05 deg.
-SETTINGS = "set num_threads=1\nset rndseed=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# ngspice built with OpenMP runs two threads unless told otherwise, and OMP_NUM_THREADS does not reach it
+SETTINGS = "set num_threads=1\nset rndseed=1\n"
+
+# Runs that repeat signoff's figures on its extracted netlists take its HSPICE compatibility too; without it a phase
+# margin read 0.05 deg off. The sessions keep SETTINGS, because with it their merged fingers (m=) moved VS by 56 uV
+# against separate fingers.
+SIGNOFF_SETTINGS = SETTINGS + "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 ERROR_LINE = re.compile(r"\s*error\b", re.I)
 PRINTED = re.compile(r"^\s*([^\s=]+)\s*=(.*)$", re.M)
@@ -23,10 +27,10 @@ class SpiceError(RuntimeError):
     pass
 
 
-def prepare(folder: Path) -> None:
+def prepare(folder: Path, settings: str = SETTINGS) -> None:
     """Write the run folder's .spiceinit, which ngspice reads from its working folder."""
     Path(folder).mkdir(parents=True, exist_ok=True)
-    (Path(folder) / ".spiceinit").write_text(SETTINGS)
+    (Path(folder) / ".spiceinit").write_text(settings)
 
 
 def error_line(text: str) -> str | None:

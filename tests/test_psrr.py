@@ -14,6 +14,8 @@ LIMITS = ROOT / "signoff" / "sib_ldo.limits.toml"
 CASES = ROOT / "tests" / "cases" / "psrr"
 DIVIDER = CASES / "divider.spice"
 EXTRACTED = CASES / "extracted_like.spice"
+# signoff's pending list as it stood while the trim load step missed (commit 0c8cefb)
+HELD = CASES / "pending_trim_step_open"
 EXTRACTED_TRIM = CASES / "extracted_like_trim.spice"
 OMEGA = 2 * math.pi * psrr.FREQUENCY
 SIZED = ROOT / "designs" / "sib_ldo.toml"
@@ -323,7 +325,7 @@ def test_attempt_meets_only_with_the_psrr_and_every_binding_row():
 # the rows and the benches that measure them
 
 def test_binding_rows_and_the_ones_left_out():
-    rows, stretch, left = psrr.judged_rows(LIMITS)
+    rows, stretch, left = psrr.judged_rows(LIMITS, HELD)
     names = {row.name for row in rows}
     assert stretch.name == "psrr_1mhz"
     assert {"phase_margin", "trim_phase_margin", "line_step_settling", "line_step_change", "line_step_ringing",
@@ -340,6 +342,12 @@ def test_binding_rows_and_the_ones_left_out():
         psrr.judged_rows(LIMITS, CASES / "missing_pending")
 
 
+def test_a_row_off_the_pending_list_is_judged():
+    rows, _, left = psrr.judged_rows(LIMITS, CASES / "pending_no_trim_rows")
+    assert "trim_load_step_undershoot" in {row.name for row in rows}
+    assert "trim_load_step" in psrr.bench_plan(rows)
+
+
 def test_pending_rows_of_the_cell_only(tmp_path):
     (tmp_path / "pending").write_text("sib_ldo:spec:trim_dnl   open\tfor now\nsib_ldo_bgr:spec:ref_vout  open\n"
                                       "study:psrr_1mhz  a study\n")
@@ -352,7 +360,7 @@ def test_pending_row_without_a_reason_fails():
 
 
 def test_bench_plan_has_every_point_once():
-    rows, stretch, _ = psrr.judged_rows(LIMITS)
+    rows, stretch, _ = psrr.judged_rows(LIMITS, HELD)
     plan = psrr.bench_plan(rows + [stretch])
     assert plan["load_step"] == (["undershoot_mv"], [(None, None)])
     assert plan["trim_lstb"] == (["pm_deg"], [("0", 0), ("0", 15), ("200u", 0), ("200u", 15)])
@@ -584,7 +592,7 @@ def _nominal(rows: list[spec.Row], bench: str, figure: str, code: int | None) ->
 
 
 def test_study_runs_every_attempt_on_every_binding_bench(monkeypatch, tmp_path):
-    rows, stretch, _ = psrr.judged_rows(LIMITS)
+    rows, stretch, _ = psrr.judged_rows(LIMITS, HELD)
     corners = kit.corners(LIMITS)
 
     def fake(netlists, folder, corners, plan, workers=4):
@@ -612,7 +620,8 @@ def test_study_runs_every_attempt_on_every_binding_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(psrr, "read_values", lambda path, names=None: theirs)
 
     design = design_module.load(SIZED)
-    study = psrr.emulation_study(design, EXTRACTED, EXTRACTED_TRIM, LIMITS, tmp_path, progress=lambda line: None)
+    study = psrr.emulation_study(design, EXTRACTED, EXTRACTED_TRIM, LIMITS, tmp_path, progress=lambda line: None,
+                                 pending=HELD)
     assert not study.problems
     assert [found.change.name for found in study.attempts] == ["none", "A", "B", "C", "C + D"]
     assert list(study.sweeps) == ["A", "A, finer", "C", "C, finer", "C + D", "C + D, finer", "B"]

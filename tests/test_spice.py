@@ -88,6 +88,8 @@ def test_timeout_raises(tmp_path, monkeypatch):
 
 
 def test_run_folder_sets_the_simulator_as_signoff_runs_it(tmp_path):
-    spice.prepare(tmp_path)
+    spice.prepare(tmp_path, spice.SIGNOFF_SETTINGS)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert {"set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"} <= set(lines)
+    spice.prepare(tmp_path / "session")
+    assert "set ngbehavior=hsa" not in (tmp_path / "session" / ".spiceinit").read_text()

@@ -60,8 +60,9 @@ def test_trim_estimate_fitted_at_one_corner_holds_at_another(sized, estimate, va
 
 
 def test_trim_estimate_follows_the_bench_on_c_ff(sized, estimate, tmp_path):
+    side = sized.trim.c_ff.width + 4.0
     larger = dataclasses.replace(sized, trim=dataclasses.replace(
-        sized.trim, c_ff=dataclasses.replace(sized.trim.c_ff, width=26.0, length=26.0)))
+        sized.trim, c_ff=dataclasses.replace(sized.trim.c_ff, width=side, length=side)))
     before = raw_and_bench(sized, estimate, FIT_CORNER, tmp_path / "before")[15]
     after = raw_and_bench(larger, estimate, FIT_CORNER, tmp_path / "after")[15]
     assert after[0] < before[0] and after[1] < before[1]
