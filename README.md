@@ -165,10 +165,10 @@ CI runs `make va` after signoff. On the run of commit c1e9914 all 53 compared fi
 
 designs/sib_ldo.toml is the sized design that the Makefile builds (doc/sizing.rst, doc/sizing_loop.rst). doc/datasheet.md is generated from the last signoff run by `make datasheet`. It gives the pins, the operating conditions, every row of the specification for both cells with its minimum, typical and maximum over the corners and its margin, the sixteen trim codes, the Monte Carlo result, the areas and layout pictures, and what a user asks beyond the specification (phase margin with capacitance on the output, load steps with 10 ns edges, and plots of the loop gain, the steps, PSRR and noise), and the trim code changed under load from `make trim-steps`. CI rebuilds its tables from its own run with `make datasheet-check` and fails when one differs from the committed datasheet at its printed precision. The plots and the study beyond the specification are not rebuilt in CI, and `make datasheet-check` says that it does not check the trim code changes.
 
-In the run that the datasheet names, sib_ldo's least binding margin is 6.1%, on the phase margin at ss_m40 and 200 uA and on the undershoot at ss_125. sib_ldo_trim's is 12.5%, on the phase margin at code 0, tt_m40 and 200 uA, and both trim stretch rows are met (doc/sib_ldo_trim.rst). The run ends in SIGNOFF OPEN, because the four trim rows that the lock added last (the trimmed regulator's load step and line step) have no bench yet and stand on signoff/pending. Its other rows, DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults pass, and `make check-layout` passes on the same build. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). psrr_1mhz (-15.35 dB at ff_m40 against -20 dB) and sib_ldo's area (21278 um2 against 20000 um2) are the two stretch rows missed.
+In the run that the datasheet names (commit 0cacef1's design and layout), every row of the specification of both cells is met after extraction at seven corners, and the run ends in SIGNOFF PASS with DRC, LVS, extraction, the LEF, the rebuilt views and the seven planted faults. sib_ldo's least binding margin is 14.1%, on the supply current at ff_m40, and sib_ldo_trim's is 7.3%, on the undershoot at ss_125 and code 15 (doc/sib_ldo_trim.rst), so both keep the 5% that the plan aims for. A margin is the distance to the nearer limit over the limit, or over half the window for vout and the line-step change (doc/sizer.rst). psrr_1mhz (-14.85 dB at ff_m40 and 200 uA against -20 dB) and sib_ldo's area (21278 um2 against 20000 um2) are the two stretch rows missed, and both trim stretch rows are met. doc/releases.rst says why release 3 is not cut yet and which rows stand open with their attempts.
 
-Both cells keep at least the 5% that the plan aims for after extraction. The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by their least stretch margin, the PSRR's, so it lengthened the ladder unit to 60 um, which took PSRR at 1 MHz from -8.07 to -15.35 dB and the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
+The sizer holds 7% in the sessions with the estimates, because extraction took about 0.8 mV more undershoot than the sessions in the first rounds. Past that gate it ranks designs by the crossings and then by their least stretch margin. The joint sizing lengthened the ladder unit to 60 um for PSRR, which took the area from 17832 to 21278 um2 (study:psrr_1mhz, study:area).
 
 The start design gave 51.5 deg of phase margin at tt_m40 and 200 uA and 62.3 mV of undershoot at ss_125 after extraction, a miss of the load-step row.
 
-The crossings (`make crossings`, doc/crossings.rst), start-up (`make startup`, doc/startup.rst) and the trim code changed under load (`make trim-steps`, doc/trim_steps.rst, after `signoff run`) are run outside CI. On the sized design the only miss at the crossings is 63.73 mV of undershoot at ff with high passives, 125 C and 1.7 V (study:crossing_ff_high_125_1v7). sib_ldo_trim at code 15 meets every figure there, its output at 1.7 V judged against 2/3 of the supply over f(15).
+The crossings (`make crossings`, doc/crossings.rst), start-up (`make startup`, doc/startup.rst) and the trim code changed under load (`make trim-steps`, doc/trim_steps.rst, after `signoff run`) are run outside CI. On the sized design the only misses at the crossings are sib_ldo_trim's undershoot at ff with high passives, 125 C and 1.7 V, 60.50 mV at code 0 and 62.11 mV at code 15 (study:crossing_ff_high_125_1v7, crossing attempts 1 to 3). sib_ldo meets 60 mV there with 56.24 mV, and every other figure of both cells is met, the trim cell's output at 1.7 V judged against 2/3 of the supply over f(c).
