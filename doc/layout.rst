@@ -92,7 +92,11 @@ with the trim cell's load and line steps (commit 706f433, doc/sizing_loop.rst) c
 124.1 um by 237.7 um, 29503 um2, exactly as wide as sib_ldo, so the DAC, its channel and C_ff (now
 26 um a side) take 8225 um2 over sib_ldo's 21278 um2. On that design the estimate of
 ``make parasitics`` holds 24.8 fF from LPI to VSS and 48.1 fF from SENSE to VSS, and C_out's
-plates sit 2.6 and 8.2 Ohm from the ports as before. The rest of this section describes the
+plates sit 2.6 and 8.2 Ohm from the ports as before. On the first drawing the trim cell's least
+margin was 12.5% (trim_phase_margin, run of 3415ec9) with trim_load_step_undershoot missed at
+74.84 mV; on this drawing and design every trim row is met, and the least margin is 7.3%
+(trim_load_step_undershoot, 55.64 mV at ss_125 and code 15, run of 0cacef1). Both pictures above
+are the datasheet's, rendered from the GDS of that run. The rest of this section describes the
 drawing at commit b59a098, on the design sized before, which came out at 124.1 um by 220.3 um,
 27352 um2. sib_ldo's own drawing did not change (its GDS has
 the same sha256, 7d7d3d65..., as on main at 0c8cefb). The first drawing of this cell, with the DAC
@@ -101,14 +105,13 @@ attempt 1 (doc/attempts/trim_area_1.rst) drew the DAC over the core as here, wit
 DAC's channel, at 124.1 um by 225.9 um (28044 um2).
 
 .. image:: datasheet/layout_sib_ldo.png
-.. image:: layout_sib_ldo_trim.png
+.. image:: datasheet/layout_sib_ldo_trim.png
 
-Both pictures are rendered at 3 pixels per um by sibrailsizer/picture.py, sib_ldo first. sib_ldo's
-is the datasheet's (``make datasheet``, from the GDS of the datasheet's signoff run, whose sib_ldo
-is the same drawing). sib_ldo_trim's is from build/gds/sib_ldo_trim.gds of commit b59a098 (``make``),
-and its PNG comment says so; the datasheet's picture of sib_ldo_trim is still the first drawing of
-its run. In the trim cell the core fills the lower three quarters, C_ff is the small square right of
-C_c, and the DAC's channel and its upper row are the top band.
+Both pictures are rendered at 3 pixels per um by sibrailsizer/picture.py, sib_ldo first, by
+``make datasheet`` from the GDS of the datasheet's signoff run. In the trim cell the core fills the
+lower three quarters, C_ff is the square right of C_c, and the DAC's channel and its upper row are
+the top band. doc/layout_sib_ldo_trim.png is the same picture of the drawing at commit b59a098, on
+the design sized before.
 
 The DAC over the core
 ~~~~~~~~~~~~~~~~~~~~~
