@@ -406,24 +406,23 @@ def loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: 
     return (current - voltage) / (1.0 + voltage - current)
 
 
-def trim_loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
-                   parasitics=None) -> np.ndarray:
-    """Return ratio of sib_ldo_trim's loop broken between VDD_1V2 and SENSE, as the trim_lstb bench breaks it.
+def _trim_network(design: Design, devices: dict, corner: kit.Corner, parasitics=None,
+                  probe: bool = False) -> tuple[Network, dict, tuple]:
+    """sib_ldo_trim's cell on a network by net name, with the pass device's and C_out's nodes of the estimate.
 
-    The string enters from the kit's formula at the corner, and every switch of the tree with its conductance
-    and capacitances from the operating point, so the code of the point sets which path is on. The gates of
-    the switches and the wells sit at ac ground.
+    With probe, SENSE is a node of its own and one more node is left last for Tian's probe. Without it, SENSE is
+    VDD_1V2's node, as in the closed loop, so the string loads the output and SENSE's capacitances land there.
     """
     from .trim import CODES, string
-    names = ["VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2", "SENSE"]
+    names = ["VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"] + (["SENSE"] if probe else [])
     names += [netlist.tap(code) for code in range(1, CODES)]
     names += [netlist.tree_node(level, index) for level in range(1, 4) for index in range(CODES >> level)]
     extra = _extra_nodes(parasitics, len(names))
     node = {name: index for index, name in enumerate(names)}
-    probe = len(names) + sum(index is not None for index in extra)
-    network = Network(probe + 1)
+    node.setdefault("SENSE", node["VDD_1V2"])
+    network = Network(len(names) + sum(index is not None for index in extra) + int(probe))
     core = tuple(node[name] for name in ("VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"))
-    _stamp(network, design, point.devices, corner, core, parasitics, extra, trimmed=True)
+    _stamp(network, design, devices, corner, core, parasitics, extra, trimmed=True)
     if not (design.c_c and design.r_z):
         network.admittance(node["VMIL"], None, 1.0)
 
@@ -435,9 +434,22 @@ def trim_loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, he
 
     # the tree, C_ff and the estimate
     for name, drain, _, source in netlist.tree_switches():
-        network.transistor(point.devices[name], node[drain], None, node[source], None)
+        network.transistor(devices[name], node[drain], None, node[source], None)
     network.admittance(node["LPI"], node["SENSE"], 0.0, _capacitance(design.trim.c_ff, design.kit, corner))
     add_parasitics(network, node, parasitics)
+    return network, node, extra
+
+
+def trim_loop_gain(design: Design, point: OperatingPoint, corner: kit.Corner, hertz: np.ndarray,
+                   parasitics=None) -> np.ndarray:
+    """Return ratio of sib_ldo_trim's loop broken between VDD_1V2 and SENSE, as the trim_lstb bench breaks it.
+
+    The string enters from the kit's formula at the corner, and every switch of the tree with its conductance
+    and capacitances from the operating point, so the code of the point sets which path is on. The gates of
+    the switches and the wells sit at ac ground.
+    """
+    network, node, _ = _trim_network(design, point.devices, corner, parasitics, probe=True)
+    probe = len(network.conductance) - 1
 
     # Tian's probe, a voltage source from SENSE to VDD_1V2 driven first and a current into SENSE second
     sense, vout = node["SENSE"], node["VDD_1V2"]
@@ -611,26 +623,7 @@ def _trim_closed_loop(design: Design, devices: dict, corner: kit.Corner, parasit
     behind the estimate's series resistances) and the nets of the string and the tree under their own names.
     SENSE is VDD_1V2's node, so the string is the output's load and the estimate's SENSE capacitances land there.
     """
-    from .trim import CODES, string
-    names = ["VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"]
-    names += [netlist.tap(code) for code in range(1, CODES)]
-    names += [netlist.tree_node(level, index) for level in range(1, 4) for index in range(CODES >> level)]
-    extra = _extra_nodes(parasitics, len(names))
-    node = {name: index for index, name in enumerate(names)}
-    node["SENSE"] = node["VDD_1V2"]
-    network = Network(len(names) + sum(index is not None for index in extra))
-    core = tuple(node[name] for name in ("VS", "VBP", "VGSO", "VMIL", "VDD_1V2", "LPI", "REF_1V2"))
-    _stamp(network, design, devices, corner, core, parasitics, extra, trimmed=True)
-    if not (design.c_c and design.r_z):
-        network.admittance(node["VMIL"], None, 1.0)
-    segments, bottom = string(design).resistances(design.kit, corner)
-    for code, resistance in enumerate(segments):
-        network.admittance(node[netlist.tap(code)], node[netlist.tap(code + 1)], 1.0 / resistance)
-    network.admittance(node[netlist.tap(CODES - 1)], None, 1.0 / bottom)
-    for name, drain, _, source in netlist.tree_switches():
-        network.transistor(devices[name], node[drain], None, node[source], None)
-    network.admittance(node["LPI"], node["SENSE"], 0.0, _capacitance(design.trim.c_ff, design.kit, corner))
-    add_parasitics(network, node, parasitics)
+    network, node, extra = _trim_network(design, devices, corner, parasitics)
     for name, alias in (("VS", "vs"), ("VBP", "vbp"), ("VGSO", "vgso"), ("VMIL", "vmil"), ("VDD_1V2", "vout"),
                         ("REF_1V2", "ref"), ("LPI", "lpi")):
         node[alias] = node[name]
