@@ -38,16 +38,16 @@ signoff judges DRC, LVS, extraction, the LEF abstract, the rebuilt views and eve
 
 CI also runs the layout structure check (`make check-layout`), checks the committed parasitic estimate against the netlist that signoff has just extracted (`make parasitics-check`), compares the Verilog-A models with the run (`make va`) and checks the datasheet's tables against it (`make datasheet-check`).
 
-A clean clone of commit d9e8b35 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` with a copy of the shared folder beside it, took 2057 s on 2 cores, while other runs held the machine's other cores. The time went as follows, beside the same run of dfca9a4, before the trim cell's load-step and line-step benches and the datasheet check.
+A clean clone of commit 8821e32 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` with a copy of the shared folder beside it, took 1839 s on 2 cores, while other runs held the machine's other cores. The time went as follows, beside the same run of d9e8b35, which had the earlier design and no datasheet check yet. A clean clone of commit 7c8df2f on 6 cores took 944 s, also with SIGNOFF PASS.
 
-| Step | d9e8b35 | dfca9a4 |
+| Step | 8821e32 | d9e8b35 |
 |---|---|---|
-| venv, pip and `make test` | 273 s (820 passed, 3 expected failures) | 252 s (657 passed, 3 expected failures) |
-| `make` (views and both Verilog-A models) | 3 s | 5 s |
-| signoff: lock, DRC, LVS, extraction, LEF and rebuilt views | 12 s | 12 s |
-| signoff: every row of the specification at seven corners (spec) | 1694 s | 511 s |
-| signoff: the seven planted faults | 77 s | 78 s |
-| `make check-layout`, `make parasitics-check`, `make va` and `make datasheet-check` | 8 s | 7 s |
+| venv, pip and `make test` | 460 s (1084 passed, 3 expected failures, of which one passed) | 273 s (820 passed, 3 expected failures) |
+| `make` (views and both Verilog-A models) | 3 s | 3 s |
+| signoff: lock, DRC, LVS, extraction, LEF and rebuilt views | 15 s | 12 s |
+| signoff: every row of the specification at seven corners (spec) | 1297 s | 1694 s |
+| signoff: the seven planted faults | 69 s | 77 s |
+| `make check-layout`, `make parasitics-check`, `make va` and `make datasheet-check` | 9 s | 8 s |
 
 The two trim transients take most of the growth: trim_line_step runs 28 points of 22 us at a 5 ns step and trim_load_step 14 points of 120 us at a 10 ns step, on the larger extracted netlist. The later work adds a second signoff run (sib_ldo_bgr), so its benches have about 25 minutes of the hour left, and its transients must be planned against that. The PSRR study's 84 tests, committed after d9e8b35, take about 2 s.
 
