@@ -227,7 +227,7 @@ place with the tap selection.
        resistance it sees at LPI at the chosen code
 
 The taps are the extracted ones, not f(c) = 1.2 / (1.2 + 0.02 c) itself. At code 15 the extracted
-tap sits at 0.79828 of SENSE against 0.8, from the wiring and contacts of the segments, which puts
+tap sits at 0.79839 of SENSE against 0.8, from the wiring and contacts of the segments, which puts
 the output 3 mV higher. The nominal fractions would have missed the 2 mV tolerance there, so the fit
 reads every fraction from the extraction. The four bits are smooth steps of 20 mV width, and the
 sixteen fractions are blended by them as the tree's four levels would, so a dc sweep through the
@@ -259,7 +259,10 @@ the output at its nominal value, so the fit cannot take the figures it is judged
 transconductance, pole and the pass device's curve is fitted by least squares (the pass device
 also to its current, gm and gds at every operating point). The closed loop is not fitted: its
 low-frequency gain and dominant pole check the fitted blocks, and the fit stops when the model's
-own figures are more than 1.5 dB or 30% away. In the fit that made the committed parameters:
+own figures are more than 1.5 dB or 30% away. The committed parameters were fitted on the
+extraction of commit 706f433. The table is that fit's loop check, computed with
+``vafit.check_loops`` from sibrailsizer/vamodel.toml and the measurements in tests/cases/va/, the
+same check that ``va fit`` prints.
 
 .. list-table::
    :header-rows: 1
@@ -272,40 +275,40 @@ own figures are more than 1.5 dB or 30% away. In the fit that made the committed
      - Model
    * - sib_ldo
      - 0 uA
-     - 58.87 dB
-     - 59.18 dB
-     - 7.479 kHz
-     - 7.405 kHz
+     - 53.03 dB
+     - 53.40 dB
+     - 16.713 kHz
+     - 16.748 kHz
    * - sib_ldo
      - 200 uA
-     - 61.83 dB
-     - 61.75 dB
-     - 5.693 kHz
-     - 5.726 kHz
+     - 55.33 dB
+     - 55.17 dB
+     - 13.955 kHz
+     - 14.146 kHz
    * - sib_ldo_trim
      - code 0, 0 uA
-     - 58.69 dB
-     - 59.21 dB
-     - 7.556 kHz
-     - 7.433 kHz
+     - 53.03 dB
+     - 53.42 dB
+     - 17.213 kHz
+     - 16.857 kHz
    * - sib_ldo_trim
      - code 0, 200 uA
-     - 61.64 dB
-     - 61.97 dB
-     - 5.774 kHz
-     - 5.627 kHz
+     - 55.39 dB
+     - 55.22 dB
+     - 14.399 kHz
+     - 14.190 kHz
    * - sib_ldo_trim
      - code 15, 0 uA
-     - 56.93 dB
-     - 57.73 dB
-     - 7.395 kHz
-     - 7.074 kHz
+     - 51.18 dB
+     - 51.76 dB
+     - 17.211 kHz
+     - 16.369 kHz
    * - sib_ldo_trim
      - code 15, 200 uA
-     - 57.88 dB
-     - 58.23 dB
-     - 6.917 kHz
-     - 6.803 kHz
+     - 51.52 dB
+     - 51.50 dB
+     - 17.466 kHz
+     - 16.980 kHz
 
 The fit also writes its measurements to tests/cases/va/, and tests/test_va.py fits them again and
 expects the committed parameters, and checks that the fitted blocks reproduce the measurements
@@ -324,124 +327,52 @@ unreadable on either side fails, and so does a miss. ``make va`` writes the whol
 doc/va.rst and exits nonzero unless every figure is met.
 
 The committed doc/va.rst comes from ``python -m sibrailsizer va compare --signoff
-build/va/signoff_ci``, a copy of the build/signoff/sib_ldo folder of a ``signoff run
-signoff/sib_ldo.toml`` (signoff 1.6c, SIGNOFF PASS) on a clean clone of commit c1e9914, whose
-layouts are the ones built here (sha256 7d7d3d652057 and 58bef267d208). All 53 figures are met.
-The least room is in the phase margin at 200 uA:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Place
-     - Transistors
-     - Model
-     - Tolerance
-   * - sib_ldo vout
-     - 0 uA
-     - 1.20316 V
-     - 1.20316 V
-     - 2 mV
-   * - sib_ldo iq_ua
-     - 0 uA
-     - 27.54 uA
-     - 27.54 uA
-     - 5%
-   * - sib_ldo pm_deg
-     - 0 uA
-     - 73.29 deg
-     - 73.57 deg
-     - 5 deg
-   * - sib_ldo pm_deg
-     - 200 uA
-     - 60.93 deg
-     - 59.38 deg
-     - 5 deg
-   * - sib_ldo ugf_hz
-     - 200 uA
-     - 39.00 MHz
-     - 40.33 MHz
-     - 20%
-   * - sib_ldo undershoot_mv
-     -
-     - 33.43 mV
-     - 33.44 mV
-     - 15%
-   * - sib_ldo dv_mv
-     - 0 uA
-     - 66.53 mV
-     - 66.26 mV
-     - 1 mV
-   * - sib_ldo settle_us
-     - 0 uA
-     - 2.428 us
-     - 2.447 us
-     - 20%
-   * - sib_ldo psrr_1mhz_db
-     - 0 uA
-     - -19.67 dB
-     - -19.80 dB
-     - 3 dB
-   * - sib_ldo vn_uv
-     - 0 uA
-     - 42.85 uV
-     - 42.85 uV
-     - 20%
-   * - sib_ldo_trim vout
-     - code 15, 200 uA
-     - 1.50425 V
-     - 1.50475 V
-     - 2 mV
-   * - sib_ldo_trim pm_deg
-     - code 15, 0 uA
-     - 65.44 deg
-     - 64.15 deg
-     - 5 deg
-   * - sib_ldo_trim pm_deg
-     - code 0, 200 uA
-     - 63.54 deg
-     - 62.55 deg
-     - 5 deg
-   * - sib_ldo_trim vn_uv
-     - code 15, 0 uA
-     - 54.28 uV
-     - 54.82 uV
-     - 20%
-   * - sib_ldo_trim vout_code15
-     -
-     - 1.50675 V
-     - 1.50675 V
-     - 2 mV
+build/va/signoff_ci``, where build/va/signoff_ci was a copy of the build/signoff/sib_ldo folder of
+a ``signoff run signoff/sib_ldo.toml`` (signoff 1.6c) on commit 706f433. The models were fitted on
+the extracted netlists of the same run, and the first lines of doc/va.rst give the hashes of its
+layouts and netlists. That run ended in SIGNOFF FAIL only because a pending row had nothing left
+under it (the sib_ldo_trim page, Results after extraction), and doc/va.rst names that verdict. All
+53 figures are met. The two closest to their tolerance, each at about half of it, are
+sib_ldo_trim's phase margin at code 0 and 200 uA (73.16 deg on the transistors, 70.51 deg on the
+model, with 5 deg allowed) and sib_ldo's line-step change with no load (66.66 mV against
+66.14 mV, with 1 mV allowed). doc/va.rst holds every figure.
 
 ``make bench`` times the load_step bench at tt_27 in one process with
 ``python -m sibrailsizer va speed``: one run on the extracted transistors of the last signoff run
-and the mean of ten runs on the model. On build/va/signoff_ci it gave 11.86 s of CPU against
-0.105 s, 113 times faster. Each model run includes the start of ngspice and the load of the OSDI
-file, and earlier runs of the same measurement gave between 90 and 110.
+and the mean of ten runs on the model. On the run of commit c1e9914, with the models of the fit
+before the present one, it gave 11.86 s of CPU against 0.105 s, 113 times faster. No such figure
+of the present models is kept. Each model run includes the start of ngspice and the load of the
+OSDI file, and earlier runs of the same measurement gave between 90 and 110.
 
 Where the model departs from the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The model is fitted at tt_27 alone. It has no process corner and no temperature, apart from the
   kT of the noise, so at any other corner it still gives the tt_27 cell.
-- It has no mismatch. The output at every seed is the nominal one, where the transistors spread by
-  2.5 mV of sigma (doc/montecarlo.rst).
+- It has no mismatch. The output at every seed is the nominal one, where the schematic spreads by
+  3.4 mV of sigma over 500 samples at tt_27 (doc/montecarlo.rst).
 - The supply below 1.8 V is not fitted. The tail current falls with the reference and the pass
   device's curve is fitted from 5 to 500 uA and 0.2 to 0.75 V across it, so dropout below 0.2 V
-  and start-up are extrapolations. The startup bench at tt_27 agrees all the same (10.385 us on
-  both at 0 uA, 10.395 and 10.394 us at 200 uA, from a one-off run of benches/startup.sp on both,
-  not kept).
+  and start-up are extrapolations. On the startup bench's 10 us supply ramp at tt_27 the models
+  of the earlier fit agreed with the transistors of that fit's extraction (10.385 us on both at
+  0 uA, 10.395 and 10.394 us at 200 uA, from a one-off run of benches/startup.sp on both, not
+  kept). No such run of the present models is kept. On a 1 us ramp from 0 V the model's output
+  follows the supply toward 1.8 V before the loop pulls it back to 1.2 V, which the cell does not
+  do (seen on both present models at tt_27 with no load, in a one-off run that was not kept).
+  Nothing in the modules holds the gate node between the rails, so while the supply is low
+  the model's pass device can be fully on. The model's earlier arrival at 1.2 V is therefore not
+  a faster power-up, and a chip-level power-up on the models shows the 1.2 V rail rising toward
+  1.8 V.
 - Load and line steps are judged on undershoot, the line-step change and its settling only. The
   overshoot, the ringing and the PSRR away from 1 MHz are not compared.
-- Up to 30 MHz the model's loop gain is within 0.65 dB and 1.5 deg of the transistors' at all six
-  operating points. From 60 to 100 MHz the phase differs by up to 4 deg, with the model lagging at
-  code 15 and leading at code 0 of sib_ldo_trim. These figures are from the loop gains of both
-  sides at tt_27 (Tian's probe on the models against the fit's own measurements), a one-off run
-  that was not kept. The largest low-frequency difference, 0.65 dB at code 15 and no load, comes
-  from the pass device's output conductance near triode.
-- In sib_ldo_trim the reference moves 0.4 mV with 200 uA of load, through ground wiring the model
-  does not hold, which is most of its 0.4 to 0.5 mV at 200 uA. c_tap is fitted at code 15 and
-  stands for every code, and the phase margin and noise are compared at codes 0 and 15 only.
+- The loop gain is compared at the six operating points through its low-frequency gain and
+  dominant pole in the fit (at most 0.58 dB and 5%, both at code 15 and no load), and through the
+  phase margin and unity-gain frequency in doc/va.rst. No kept run compares the whole loop-gain
+  curve of the present models with the transistors', so no bound on the phase between those
+  points is given here.
+- In sib_ldo_trim, r_switch, c_lpi and c_tap are fitted to the transfer from SENSE to LPI at codes
+  0 and 15 together and stand for every code, and the phase margin and noise are compared at
+  codes 0 and 15 only.
 - A code input between the rails gives a blend of two taps, where the real tree would switch
   somewhere inside it. The code inputs draw no current.
 - The noise is one source at the input, white plus flicker. The noise of the pass device, R_b and

@@ -9,7 +9,7 @@ sib_ldo is a 1.2 V low-dropout regulator on sky130A, fed from 1.8 V. A resistor 
 | LPI | input | Feedback input, tied to VDD_1V2 for 1.2 V out |
 | VSS | ground | Ground, substrate and every p-tap |
 
-sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo. After extraction it meets every trim row at all seven corners except trim_load_step_undershoot, which reaches 74.84 mV at ss_125 and code 15 against 60 mV (doc/sib_ldo_trim.rst, doc/layout.rst).
+sib_ldo_trim is the same regulator with a 4-bit trim DAC in place of the unity feedback at LPI, so that CODE[3:0] sets the output from 1.2 V (code 0) to 1.5 V (code 15) in 20 mV steps. A res_high_po string from SENSE to VSS, whose taps sit at 1.2 / (1.2 + 0.02 c) of its total, replaces R_b, a tree of thirty pfet_01v8_lvt switches connects one tap to LPI, and C_ff from SENSE to LPI bypasses both. Its sizes are the `[trim]` tables of the same design file. The generator draws it from the same blocks as sib_ldo. After extraction it meets every trim row at all seven corners (doc/sib_ldo_trim.rst, doc/layout.rst).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -159,7 +159,7 @@ va/sib_ldo.va and va/sib_ldo_trim.va are behavioural models of both cells for ch
 
     make va       # the benches on both models against the figures of the last signoff run, doc/va.rst
 
-CI runs `make va` after signoff. On the run of commit c1e9914 all 53 compared figures at tt_27 are within the plan's tolerances (doc/va.rst), and `make bench` timed the load_step bench at 113 times faster on the model than on the extracted transistors. doc/views.rst says how to place the symbols and load the models, and where the models depart from the transistors (other corners, mismatch, supply below 1.8 V).
+CI runs `make va` after signoff. On the run of commit 706f433, whose extraction the models were fitted on, all 53 compared figures at tt_27 are within the plan's tolerances (doc/va.rst). On the run of commit c1e9914, with the models of the earlier fit, `make bench` timed the load_step bench at 113 times faster on the model than on the extracted transistors. doc/views.rst says how to place the symbols and load the models, and where the models depart from the transistors (other corners, mismatch, supply below 1.8 V).
 
 ## Results
 
