@@ -227,7 +227,8 @@ place with the tap selection.
        resistance it sees at LPI at the chosen code
 
 The taps are the extracted ones, not f(c) = 1.2 / (1.2 + 0.02 c) itself. At code 15 the extracted
-tap sits at 0.79839 of SENSE against 0.8, from the wiring and contacts of the segments, which puts
+tap sits at 0.79839 of SENSE against 0.8 (the committed fit, on the extraction of commit 706f433),
+from the wiring and contacts of the segments, which puts
 the output 3 mV higher. The nominal fractions would have missed the 2 mV tolerance there, so the fit
 reads every fraction from the extraction. The four bits are smooth steps of 20 mV width, and the
 sixteen fractions are blended by them as the tree's four levels would, so a dc sweep through the
@@ -350,7 +351,8 @@ Where the model departs from the transistors
 - The model is fitted at tt_27 alone. It has no process corner and no temperature, apart from the
   kT of the noise, so at any other corner it still gives the tt_27 cell.
 - It has no mismatch. The output at every seed is the nominal one, where the schematic spreads by
-  3.4 mV of sigma over 500 samples at tt_27 (doc/montecarlo.rst).
+  3.4 mV of sigma over 500 samples at tt_27 (``make mc`` on the design of commit 706f433,
+  doc/montecarlo.rst).
 - The supply below 1.8 V is not fitted. The tail current falls with the reference and the pass
   device's curve is fitted from 5 to 500 uA and 0.2 to 0.75 V across it, so dropout below 0.2 V
   and start-up are extrapolations. On the startup bench's 10 us supply ramp at tt_27 the models
