@@ -351,7 +351,7 @@ Where the model departs from the transistors
 - The model is fitted at tt_27 alone. It has no process corner and no temperature, apart from the
   kT of the noise, so at any other corner it still gives the tt_27 cell.
 - It has no mismatch. The output at every seed is the nominal one, where the schematic spreads by
-  3.4 mV of sigma over 500 samples at tt_27 (``make mc`` on the design of commit 706f433,
+  3.4 mV of sigma over 500 samples at tt_27 (``make mc500`` on the design of commit 706f433,
   doc/montecarlo.rst).
 - The supply below 1.8 V is not fitted. The tail current falls with the reference and the pass
   device's curve is fitted from 5 to 500 uA and 0.2 to 0.75 V across it, so dropout below 0.2 V
